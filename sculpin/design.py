@@ -1,0 +1,90 @@
+"""Reading and checking the committed sizing results of a cell."""
+
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+from . import SculpinError, circuit
+
+GRID_UM = 0.005
+MOS_KEYS = {"w": float, "l": float, "nf": int}
+RES_KEYS = {"w": float, "l": float}
+CAP_KEYS = {"w": float, "l": float}
+RES_WIDTHS = {"sky130": (0.35, 0.69, 1.41, 2.85, 5.73)}
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    kit: str
+    cell: str
+    ibias_ua: float
+    mos: dict
+    res: dict
+    cap: dict
+    path: str = ""
+
+
+def design_path(root, kit, cell="fdota"):
+    return Path(root, "designs", kit, f"{cell}.toml")
+
+
+def load(path, kit):
+    path = Path(path)
+    if not path.is_file():
+        raise SculpinError(f"{path}: no sizing results for kit {kit}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SculpinError(f"{path}: not valid TOML ({error})") from None
+    return parse(table, kit, str(path))
+
+
+def parse(table, kit, where="design"):
+    def fail(words):
+        raise SculpinError(f"{where}: {words}")
+
+    known = {"kit", "cell", "ibias_ua", "mos", "res", "cap"}
+    if unknown := sorted(set(table) - known):
+        fail(f"unknown key {unknown[0]!r}")
+    if table.get("kit") != kit:
+        fail(f"kit is {table.get('kit')!r}, not {kit!r}")
+    if table.get("cell") != "fdota":
+        fail(f"cell is {table.get('cell')!r}, not 'fdota'")
+    ibias = table.get("ibias_ua")
+    if not isinstance(ibias, (int, float)) or isinstance(ibias, bool) or not 0 < ibias < 1000:
+        fail("ibias_ua must be a number of microamperes above 0")
+
+    def section(name, groups, keys):
+        given = table.get(name)
+        if not isinstance(given, dict):
+            fail(f"[{name}] is missing")
+        if extra := sorted(set(given) - set(groups)):
+            fail(f"[{name}.{extra[0]}] is no group of the cell")
+        sizes = {}
+        for group in groups:
+            entry = given.get(group)
+            if not isinstance(entry, dict):
+                fail(f"[{name}.{group}] is missing")
+            if extra := sorted(set(entry) - set(keys)):
+                fail(f"[{name}.{group}] has an unknown key {extra[0]!r}")
+            sizes[group] = {}
+            for key, kind in keys.items():
+                value = entry.get(key)
+                if kind is int and (not isinstance(value, int) or isinstance(value, bool) or value < 1):
+                    fail(f"{name}.{group}.{key} must be a whole number of 1 or more")
+                if kind is float:
+                    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+                        fail(f"{name}.{group}.{key} must be a length in um above 0")
+                    if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+                        fail(f"{name}.{group}.{key} = {value} is off the {GRID_UM} um grid")
+                sizes[group][key] = value
+        return sizes
+
+    mos = section("mos", circuit.MOS_GROUPS, MOS_KEYS)
+    res = section("res", circuit.RESISTOR_GROUPS, RES_KEYS)
+    cap = section("cap", circuit.CAPACITOR_GROUPS, CAP_KEYS)
+    for group, size in res.items():
+        if size["w"] not in RES_WIDTHS.get(kit, (size["w"],)):
+            fail(f"res.{group}.w = {size['w']} is none of the kit's resistor widths {RES_WIDTHS[kit]}")
+    return Design(kit, "fdota", float(ibias), mos, res, cap, where)

@@ -1,0 +1,45 @@
+import dataclasses
+import os
+from pathlib import Path
+
+from . import SculpinError
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_kit: str
+    nmos: str
+    pmos: str
+    resistor: str
+    capacitor: str
+    models: str
+    processes: tuple = ("tt", "ss", "ff", "sf", "fs")
+
+    def model_lines(self, process="tt", mismatch=False):
+        root = pdk_root()
+        if self.name == "sky130":
+            section = process + ("_mm" if mismatch else "")
+            return [f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {section}"]
+        raise SculpinError(f"kit {self.name}: model loading is not built yet")
+
+
+KITS = {
+    "sky130": Kit("sky130", "sky130", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+                  "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1", "sky130A/libs.tech/combined/sky130.lib.spice"),
+    "sg13g2": Kit("sg13g2", "ihp-sg13g2", "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim",
+                  "ihp-sg13g2/libs.tech/ngspice/models"),
+}
+
+
+def kit(name):
+    if name not in KITS:
+        raise SculpinError(f"unknown kit {name!r}; the kits are {', '.join(KITS)}")
+    return KITS[name]
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root or not Path(root).is_dir():
+        raise SculpinError("PDK_ROOT is not set to a folder")
+    return root
