@@ -22,7 +22,9 @@ TRANSISTORS = (
     ("M10", "cm_load", "p", "cmc", "cmc", "vdd"),
     ("M11", "cm_load", "p", "cmr", "cmr", "vdd"),
     ("M12", "start_sense", "p", "su", "cmr", "vdd"),
-    ("M14", "start_sink", "n", "su", "ibias", "vss"),
+    ("M15", "start_mirror", "p", "sm", "cmc", "vdd"),
+    ("M16", "start_diode", "n", "sm", "sm", "vss"),
+    ("M14", "start_sink", "n", "su", "sm", "vss"),
     ("M13A", "start_pull", "n", "d1", "su", "vss"),
     ("M13B", "start_pull", "n", "d2", "su", "vss"),
 )

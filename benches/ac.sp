@@ -1,0 +1,38 @@
+fdota open-loop differential gain, unity-gain bandwidth and phase margin
+* the cross-coupled inductors close the loop at DC only, so the inputs sit at the output
+* common mode as in the TIA, while the 1 F capacitors carry the AC drive
+.param vdd=1.8
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+ibias vdd ibias 10u
+vref vcm 0 {vdd/2}
+xdut vdd vss inp inn outp outn vcm ibias fdota
+cloadp outp 0 2p
+cloadn outn 0 2p
+lfbp outn inp 1e9
+lfbn outp inn 1e9
+cinp inp sp 1
+cinn inn sn 1
+vsp sp 0 0 ac 0.5
+vsn sn 0 0 ac 0.5 180
+* the start-up of the cell is shown by the dc bench; here the operating point search is
+* pointed at the balanced solution so that it does not stop on a false one
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+
+.control
+ac dec 40 1 10g
+let gain = v(outp,outn)/v(sp,sn)
+let phase = 180/pi*cph(gain)
+* a loop gain that starts near -180 deg or +180 deg inverts at DC, so its margin is negative
+if phase[0] > 90
+  let phase = phase - 360
+end
+let gaindb = db(gain)
+meas ac gain_db find gaindb at=1
+meas ac ugbw when gaindb=0 fall=1
+meas ac phase_u find phase at=ugbw
+let ugbw_mhz = ugbw/1e6
+let pm_deg = 180 + phase_u
+print gain_db ugbw_mhz pm_deg
+.endc
+.end

@@ -1,0 +1,37 @@
+fdota common-mode loop phase margin, measured through the ports
+* an AC source on vcm gives the closed-loop transfer h to the output common mode; the sense
+* network averages the outputs at unity gain and vcm enters the error amplifier opposite the
+* sense node, so the loop gain is t = h/(1-h)
+.param vdd=1.8
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+ibias vdd ibias 10u
+vref vcm 0 dc {vdd/2} ac 1
+xdut vdd vss inp inn outp outn vcm ibias fdota
+cloadp outp 0 2p
+cloadn outn 0 2p
+lfbp outn inp 1e9
+lfbn outp inn 1e9
+cinp inp 0 1
+cinn inn 0 1
+* the start-up of the cell is shown by the dc bench; here the operating point search is
+* pointed at the balanced solution so that it does not stop on a false one
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+
+.control
+ac dec 40 1 10g
+let h = (v(outp)+v(outn))/2/v(vcm)
+let loop = h/(1-h)
+let phase = 180/pi*cph(loop)
+if phase[0] > 90
+  let phase = phase - 360
+end
+let loopdb = db(loop)
+meas ac cm_dc_db find loopdb at=1
+meas ac cm_ugbw when loopdb=0 fall=1
+meas ac phase_u find phase at=cm_ugbw
+let cm_ugbw_mhz = cm_ugbw/1e6
+let pm_deg = 180 + phase_u
+print cm_dc_db cm_ugbw_mhz pm_deg
+.endc
+.end

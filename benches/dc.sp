@@ -1,0 +1,74 @@
+fdota start-up from each rail, output common-mode error and supply current
+* three copies of the cell in the TIA connection, each with its inputs biased only through
+* resistors from the opposite outputs. Copy "up" starts with every node at 0 V while vdd ramps.
+* Copy "lo" starts with its supply up, its outputs and inputs at 0 V and its first-stage
+* outputs at vdd, which holds the second stage off. Copy "hi" starts with its outputs and
+* inputs at vdd and its first-stage outputs at 0 V. After settling, a 1 uA current step into
+* both outputs of each copy checks that the loop holds the common mode against a load.
+.param vdd=1.8
+.param rfb=1meg
+.param tstep=20u
+
+vgnd vss 0 0
+vsupup vddup 0 pwl(0 0 1u {vdd})
+vsuplo vddlo 0 {vdd}
+vsuphi vddhi 0 {vdd}
+
+ibiasup vddup ibiasup 10u
+vrefup vcmup 0 pwl(0 0 1u {vdd/2})
+xup vddup vss inpup innup outpup outnup vcmup ibiasup fdota
+rfbpup outnup inpup {rfb}
+rfbnup outpup innup {rfb}
+cloadpup outpup 0 2p
+cloadnup outnup 0 2p
+isteppup 0 outpup pwl(0 0 {tstep} 0 {tstep+100n} 1u)
+istepnup 0 outnup pwl(0 0 {tstep} 0 {tstep+100n} 1u)
+
+ibiaslo vddlo ibiaslo 10u
+vreflo vcmlo 0 {vdd/2}
+xlo vddlo vss inplo innlo outplo outnlo vcmlo ibiaslo fdota
+rfbplo outnlo inplo {rfb}
+rfbnlo outplo innlo {rfb}
+cloadplo outplo 0 2p
+cloadnlo outnlo 0 2p
+istepplo 0 outplo pwl(0 0 {tstep} 0 {tstep+100n} 1u)
+istepnlo 0 outnlo pwl(0 0 {tstep} 0 {tstep+100n} 1u)
+
+ibiashi vddhi ibiashi 10u
+vrefhi vcmhi 0 {vdd/2}
+xhi vddhi vss inphi innhi outphi outnhi vcmhi ibiashi fdota
+rfbphi outnhi inphi {rfb}
+rfbnhi outphi innhi {rfb}
+cloadphi outphi 0 2p
+cloadnhi outnhi 0 2p
+istepphi 0 outphi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
+istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
+
+.ic v(xlo.d1)={vdd} v(xlo.d2)={vdd}
+.ic v(outphi)={vdd} v(outnhi)={vdd} v(inphi)={vdd} v(innhi)={vdd}
+
+.control
+tran 5n 30u uic
+let errup = (v(outpup)+v(outnup))/2-v(vcmup)
+let errlo = (v(outplo)+v(outnlo))/2-v(vcmlo)
+let errhi = (v(outphi)+v(outnhi))/2-v(vcmhi)
+meas tran ocmup avg errup from=29u to=30u
+meas tran ocmlo avg errlo from=29u to=30u
+meas tran ocmhi avg errhi from=29u to=30u
+meas tran iup avg i(vsupup) from=29u to=30u
+meas tran ilo avg i(vsuplo) from=29u to=30u
+meas tran ihi avg i(vsuphi) from=29u to=30u
+let vocm_err_mv = 1000*abs(ocmup)
+print vocm_err_mv
+let vocm_err_mv = 1000*abs(ocmlo)
+print vocm_err_mv
+let vocm_err_mv = 1000*abs(ocmhi)
+print vocm_err_mv
+let idd_ua = 1e6*abs(iup)
+print idd_ua
+let idd_ua = 1e6*abs(ilo)
+print idd_ua
+let idd_ua = 1e6*abs(ihi)
+print idd_ua
+.endc
+.end

@@ -1,0 +1,71 @@
+"""Running a bench deck in batch ngspice, for design work and the project's own tests."""
+
+import dataclasses
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import SculpinError, kits
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SPICEINIT = {
+    "sky130": ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"],
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    process: str = "tt"
+    vdd: float = 1.8
+    temp: float = 27
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def model_lines(kit, corner, mismatch=False):
+    lines = kits.kit(kit).model_lines(corner.process, mismatch)
+    if corner.res == "typ" and corner.cap == "typ":
+        return lines
+    # the kit pairs passive corners with typical transistors only, so its section is expanded with them swapped
+    root = kits.pdk_root()
+    folder = Path(root, "sky130A/libs.tech/combined")
+    section = corner.process + ("_mm" if mismatch else "")
+    body = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", (folder / "sky130.lib.spice").read_text(), re.S | re.M)[1]
+    body = body.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+    body = body.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+    return [re.sub(r"^\.include (\S+)", lambda match: f".include {folder / match[1]}", line) for line in body.split("\n")]
+
+
+def deck(bench, cells, kit, corner, mismatch=False, seed=1):
+    """The bench with its title first, then models, temperature, cells and supply."""
+    lines = Path(bench).read_text().split("\n")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    head = [lines[0], *model_lines(kit, corner, mismatch), f".option seed={seed}", f".temp {corner.temp}"]
+    head += [f".include {Path(cell).resolve()}" for cell in cells]
+    return "\n".join(head + body + [f".param vdd={corner.vdd}", ".end", ""])
+
+
+def run(text, folder, kit="sky130", limit_lines=None):
+    """Run one deck in its own folder and return every 'name = number' it printed."""
+    if not shutil.which("ngspice"):
+        raise SculpinError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT[kit]) + "\n")
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return values(done.stdout + done.stderr, folder / "run.log", done.returncode)
+
+
+def values(output, log="ngspice", code=0):
+    errors = [line for line in output.split("\n") if re.match(r"\s*(Error|error)\b", line) or "failed" in line.lower()]
+    if code or errors:
+        raise SculpinError(f"ngspice failed ({errors[0].strip() if errors else f'exit {code}'}); see {log}")
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z]\w*)\s*=\s*({NUMBER})\s*$", output):
+        found.setdefault(name.lower(), []).append(float(value))
+    if not found:
+        raise SculpinError(f"ngspice printed no figure; see {log}")
+    return found
