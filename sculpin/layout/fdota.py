@@ -61,120 +61,149 @@ class Floorplan:
         self.parts = []
 
     # device lookup
-    def device(self, name):
-        if name not in self.devices:
-            raise SculpinError(f"the fdota floorplan places {name}, which circuit.py no longer has")
-        return self.devices[name]
-
-    def fingers(self, name, count=None):
-        device = self.device(name)
+    def take(self, name, count=None):
+        """Fingers of a device not yet placed, or none when circuit.py has no such device."""
+        device = self.devices.get(name)
+        if device is None or device.kind not in ("nmos", "pmos") or name in self.placed:
+            return []
+        total = device.size["nf"]
+        count = total if count is None else count
+        if count >= total:
+            self.placed.add(name)
         terminals = device.terminals
         size = (device.size["w"], device.size["l"])
-        total = device.size["nf"]
-        return [rows.Finger(name, terminals["g"], (terminals["d"], terminals["s"]), size)] * (total if count is None else count)
+        return [rows.Finger(name, terminals["g"], (terminals["d"], terminals["s"]), size)] * count
 
-    def dummy(self, rail, like):
-        device = self.device(like)
-        return rows.Finger(None, rail, (rail, rail), (device.size["w"], device.size["l"]))
+    def halves(self, name):
+        device = self.devices.get(name)
+        if device is None or name in self.placed:
+            return [], []
+        total = device.size["nf"]
+        return self.take(name, total // 2), self.take(name, total)[total // 2:]
+
+    def pair(self, first, second):
+        return rows.interleave(self.take(first), self.take(second))
 
     def rail(self, names, terminal):
-        nets = {self.device(name).terminals[terminal] for name in names}
+        nets = {self.devices[name].terminals[terminal] for name in names}
         if len(nets) != 1:
             raise SculpinError(f"devices {', '.join(names)} sit on more than one body or substrate net ({', '.join(sorted(nets))})")
         return nets.pop()
 
     # rows of the floorplan, bottom to top
-    def mos_group(self, name, polarity, order):
-        devices = [finger.device for finger in order if finger.device]
-        for device in devices:
-            if self.device(device).kind != polarity:
-                raise SculpinError(f"{device} is no {polarity} but sits in the {name} row")
-        rail = self.rail(sorted(set(devices)), "b")
-        order = [rows.Finger(None, rail, (rail, rail), finger.size) if finger.device is None else finger for finger in order]
-        group = Group(name, "mos", "ptap" if polarity == "nmos" else "ntap", rail)
-        for strip in rows.strips(order):
-            width, length = strip.size
-            primitive = self.tech.primitive(polarity, w=width, l=length, nf=len(strip.gates))
-            group.primitives.append(primitive)
-            group.strips.append(strip)
-        return group
+    def mos_group(self, name, order, inner=()):
+        """A row with a dummy at each end, and dummies around the fingers of the devices named in inner."""
+        if not order:
+            return
+        polarity = self.devices[order[0].device].kind
+        devices = sorted({finger.device for finger in order})
+        if strays := [device for device in devices if self.devices[device].kind != polarity]:
+            raise SculpinError(f"{strays[0]} is no {polarity} but sits in the {name} row")
+        rail = self.rail(devices, "b")
 
-    def half(self, name):
-        total = self.device(name).size["nf"]
-        return self.fingers(name, total // 2), self.fingers(name, total - total // 2)
+        def dummy(finger):
+            return rows.Finger(None, rail, (rail, rail), finger.size)
+
+        marked = [index for index, finger in enumerate(order) if finger.device in inner]
+        lead = trail = True
+        if marked:
+            first, last = marked[0], marked[-1]
+            lead, trail = first > 0, last < len(order) - 1
+            order = order[:first] + [dummy(order[first])] + order[first:last + 1] + [dummy(order[last])] + order[last + 1:]
+        if lead:
+            order = [dummy(order[0])] + order
+        if trail:
+            order = order + [dummy(order[-1])]
+
+        group = Group(name, "mos", "ptap" if polarity == "nmos" else "ntap", rail)
+        shortest = self.tech.description.SHARED_GATE_CONTACTS_MIN_L
+        for strip in rows.strips(order, alone=lambda size: size[1] < shortest):
+            width, length = strip.size
+            group.primitives.append(self.tech.primitive(polarity, w=width, l=length, nf=len(strip.gates)))
+            group.strips.append(strip)
+        self.groups.append(group)
+
+    def leftovers(self, polarity):
+        return [finger for name, device in self.devices.items() if device.kind == polarity for finger in self.take(name)]
 
     def plan(self):
-        nfet, pfet = "nmos", "pmos"
+        self.placed = set()
 
-        tail_left, tail_right = self.half("M5")
-        sink = ([self.dummy("", "M7A")] + self.fingers("M7A") + self.fingers("M14") + tail_left + self.fingers("MB0")
-                + tail_right + self.fingers("M5C") + self.fingers("M7B") + [self.dummy("", "M7B")])
-        self.groups.append(self.mos_group("sink", nfet, sink))
+        tail_left, tail_right = self.halves("M5")
+        self.mos_group("sink", self.take("M7A") + self.take("M14") + tail_left + self.take("MB0") + tail_right
+                       + self.take("M5C") + self.take("M7B"))
+        self.mos_group("cm_pair", self.take("M13A") + self.pair("M8", "M9") + self.take("M13B"), inner=("M8", "M9"))
+        self.mos_group("input_pair", self.pair("M1", "M2"))
+        self.mos_group("nmos_other", self.leftovers("nmos"))
 
-        common = (self.fingers("M13A") + [self.dummy("", "M8")] + rows.interleave(self.fingers("M8"), self.fingers("M9"))
-                  + [self.dummy("", "M9")] + self.fingers("M13B"))
-        self.groups.append(self.mos_group("cm_pair", nfet, common))
+        self.mos_group("load", self.take("M10") + self.pair("M3", "M4") + self.take("M11") + self.take("M12"),
+                       inner=("M3", "M4"))
+        self.mos_group("second", self.take("M6A") + self.take("M6B"))
+        self.mos_group("pmos_other", self.leftovers("pmos"))
 
-        pair = [self.dummy("", "M1")] + rows.interleave(self.fingers("M1"), self.fingers("M2")) + [self.dummy("", "M2")]
-        self.groups.append(self.mos_group("input_pair", nfet, pair))
-
-        load = ([self.dummy("", "M10")] + self.fingers("M10") + rows.interleave(self.fingers("M3"), self.fingers("M4"))
-                + self.fingers("M11") + self.fingers("M12") + [self.dummy("", "M12")])
-        self.groups.append(self.mos_group("load", pfet, load))
-
-        second = [self.dummy("", "M6A")] + self.fingers("M6A") + self.fingers("M6B") + [self.dummy("", "M6B")]
-        self.groups.append(self.mos_group("second", pfet, second))
-
-        self.groups.append(self.resistor_group())
-        self.groups.append(self.capacitor_group())
+        self.resistor_group()
+        self.capacitor_group()
         return self
 
     def resistor_group(self):
-        rza, rzb, rsa, rsb = (self.device(name) for name in ("RZA", "RZB", "RSA", "RSB"))
-        substrate = self.rail(["RZA", "RZB", "RSA", "RSB"], "sub")
-        if rsa.size != rsb.size:
-            raise SculpinError("RSA and RSB differ in size, so they cannot be interleaved")
+        names = [name for name, device in self.devices.items() if device.kind == "res"]
+        if not names:
+            return
+        substrate = self.rail(names, "sub")
         group = Group("resistors", "res", "ptap", substrate)
 
-        # sense resistors cut into equal series segments and interleaved
-        length = nm(rsa.size["l"])
-        segments = 1
-        for count in range(max(1, math.ceil(rsa.size["l"] / SEGMENT_MAX_UM)), 65):
-            if length % (count * 5) == 0:
-                segments = count
+        def single(name):
+            device = self.devices[name]
+            group.primitives.append(self.tech.primitive("res", w=device.size["w"], l=device.size["l"], nx=1))
+            group.bodies.append([(device.terminals["r0"], device.terminals["r1"])])
+
+        nulling = [name for name in ("RZA", "RZB") if name in names]
+        sense = [self.devices[name] for name in ("RSA", "RSB") if name in names]
+        if nulling:
+            single(nulling[0])
+        if len(sense) == 2 and sense[0].size == sense[1].size:
+            group.primitives.append(None)
+            group.bodies.append(None)
+            self.sense_resistors(group, sense, substrate)
+        else:
+            sense = []
+        if len(nulling) > 1:
+            single(nulling[1])
+        for name in names:
+            if name not in nulling and name not in [device.name for device in sense]:
+                single(name)
+        self.groups.append(group)
+
+    def sense_resistors(self, group, sense, substrate):
+        """The two sense resistors cut into equal series segments, interleaved, with a dummy at each end."""
+        length = nm(sense[0].size["l"])
+        for segments in range(max(1, math.ceil(sense[0].size["l"] / SEGMENT_MAX_UM)), 65):
+            if length % (segments * 5) == 0:
                 break
         else:
-            raise SculpinError(f"RSA length {rsa.size['l']} um cannot be cut into equal segments on the 5 nm grid")
-        chains = {}
-        for device in (rsa, rsb):
+            raise SculpinError(f"{sense[0].name} length {sense[0].size['l']} um cannot be cut into equal segments on the 5 nm grid")
+        chains = []
+        for device in sense:
             terminals = device.terminals
             nets = [terminals["r0"]] + [f"{device.name}_{index}" for index in range(1, segments)] + [terminals["r1"]]
-            chain = []
-            for index in range(segments):
-                first, second = nets[index], nets[index + 1]
-                chain.append((first, second) if index % 2 == 0 else (second, first))
-            chains[device.name] = chain
-        order = rows.interleave(chains["RSA"], chains["RSB"])
-        bodies = [(substrate, substrate)] + order + [(substrate, substrate)]
-        segment = length / segments / 1000
-
-        nulling = []
-        for device in (rza, rzb):
-            terminals = device.terminals
-            nulling.append(((terminals["r0"], terminals["r1"]),
-                            self.tech.primitive("res", w=device.size["w"], l=device.size["l"], nx=1)))
-        sense = self.tech.primitive("res", w=rsa.size["w"], l=segment, nx=len(bodies))
-        group.primitives = [nulling[0][1], sense, nulling[1][1]]
-        group.bodies = [[nulling[0][0]], bodies, [nulling[1][0]]]
-        return group
+            chains.append([(nets[index], nets[index + 1]) if index % 2 == 0 else (nets[index + 1], nets[index])
+                           for index in range(segments)])
+        bodies = [(substrate, substrate)] + rows.interleave(*chains) + [(substrate, substrate)]
+        slot = group.primitives.index(None)
+        group.primitives[slot] = self.tech.primitive("res", w=sense[0].size["w"], l=length / segments / 1000, nx=len(bodies))
+        group.bodies[slot] = bodies
 
     def capacitor_group(self):
+        names = [name for name in ("CCA", "CSA", "CSB", "CCB") if name in self.devices]
+        names += [name for name, device in self.devices.items() if device.kind == "cap" and name not in names]
+        if not names:
+            return
         group = Group("capacitors", "cap")
-        for name in ("CCA", "CSA", "CSB", "CCB"):
-            device = self.device(name)
+        for name in names:
+            device = self.devices[name]
             group.primitives.append(self.tech.primitive("cap", w=device.size["w"], l=device.size["l"]))
             group.bodies.append(device.terminals)
-        return group
+        self.groups.append(group)
 
     def primitives(self):
         return [primitive for group in self.groups for primitive in group.primitives]
@@ -211,7 +240,9 @@ class Floorplan:
                         group.pins += [Pin(top, moved(high), "up", "met1"), Pin(bottom, moved(low), "down", "met1")]
 
     def place_caps(self, templates, band):
-        group = self.groups[-1]
+        group = next((group for group in self.groups if group.kind == "cap"), None)
+        if group is None:
+            return
         gap = self.rules["cap_gap"]
         widths = [templates[p.name].bbox[2] - templates[p.name].bbox[0] for p in group.primitives]
         half = len(widths) // 2

@@ -33,8 +33,11 @@ def interleave(first, second):
     return order
 
 
-def strips(fingers):
-    """Split a finger row into strips of shared diffusion, with as few breaks as possible."""
+def strips(fingers, alone=lambda size: False):
+    """Split a finger row into strips of shared diffusion, with as few breaks as possible.
+
+    Fingers whose size makes alone(size) true get a strip each.
+    """
     if not fingers:
         return []
 
@@ -51,7 +54,7 @@ def strips(fingers):
             left = ends(finger, flipped)[0]
             options = []
             for before in (False, True):
-                shared = previous.size == finger.size and ends(previous, before)[1] == left
+                shared = previous.size == finger.size and not alone(finger.size) and ends(previous, before)[1] == left
                 options.append((best[-1][before][0] + (0 if shared else 1), before))
             column[flipped] = min(options)
         best.append(column)
@@ -67,7 +70,7 @@ def strips(fingers):
     for finger, flipped in zip(fingers, orientation):
         left, right = ends(finger, flipped)
         current = found[-1] if found else None
-        if current is None or current.size != finger.size or current.diffusions[-1] != left:
+        if current is None or current.size != finger.size or alone(finger.size) or current.diffusions[-1] != left:
             current = Strip(finger.size, [], [left], [])
             found.append(current)
         current.gates.append(finger.gate)

@@ -49,6 +49,9 @@ GRIDS = {
 }
 PLACEMENT_PITCH = 5
 
+# below this gate length in um Magic puts the gate contacts of a multi-finger device on alternate sides
+SHARED_GATE_CONTACTS_MIN_L = 0.26
+
 # floorplan spacings
 FLOORPLAN = {
     "track_pitch": 700,
