@@ -89,6 +89,10 @@ def build_laygo(tech, templates, parts, cell, path):
         library.append(via)
     layermap = path.with_suffix(".layermap")
     layermap.write_text(tech.layermap())
+    import gdspy
+
+    # gdspy keeps every cell it has seen in one global library, so a second export in a process clashes
+    gdspy.current_library = gdspy.GdsLibrary()
     with warnings.catch_warnings(), contextlib.redirect_stdout(io.StringIO()):
         warnings.simplefilter("ignore")
         laygo2.interface.gdspy.export(library, filename=str(path), layermapfile=str(layermap))
@@ -99,17 +103,23 @@ def merge(tech, laygo_path, primitive_paths, fallback, labels, cell, path):
     """Merge the laygo2 export with the primitives, draw the fallback parts and the labels, write the GDS."""
     import klayout.db as kdb
 
+    def read(layout, gds):
+        try:
+            layout.read(str(gds))
+        except RuntimeError as error:
+            raise SculpinError(f"{gds}: klayout cannot read it ({str(error).splitlines()[0]})") from None
+
     final = kdb.Layout()
     final.dbu = 0.001
     for primitive in primitive_paths:
-        final.read(str(primitive))
+        read(final, primitive)
     boundary = final.find_layer(*tech.gds_layer("boundary"))
     if boundary is not None:
         final.clear_layer(boundary)
 
     # laygo2 writes nm as um, so every coordinate is scaled by 1/1000
     source = kdb.Layout()
-    source.read(str(laygo_path))
+    read(source, laygo_path)
     scale = kdb.ICplxTrans(1.0 / 1000)
     for source_cell in source.each_cell():
         name = source_cell.name

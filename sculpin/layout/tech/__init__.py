@@ -122,7 +122,10 @@ class Technology:
         found = {}
         for primitive in {primitive.name: primitive for primitive in primitives}.values():
             layout = kdb.Layout()
-            layout.read(str(paths[primitive.name]))
+            try:
+                layout.read(str(paths[primitive.name]))
+            except RuntimeError as error:
+                raise SculpinError(f"{paths[primitive.name]}: klayout cannot read it ({str(error).splitlines()[0]})") from None
             cell = layout.cell(primitive.name)
             if cell is None:
                 raise SculpinError(f"{paths[primitive.name]} holds no cell {primitive.name}")
