@@ -16,13 +16,6 @@ class Kit:
     models: str
     processes: tuple = ("tt", "ss", "ff", "sf", "fs")
 
-    def model_lines(self, process="tt", mismatch=False):
-        root = pdk_root()
-        if self.name == "sky130":
-            section = process + ("_mm" if mismatch else "")
-            return [f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {section}"]
-        raise SculpinError(f"kit {self.name}: model loading is not built yet")
-
 
 KITS = {
     "sky130": Kit("sky130", "sky130", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",

@@ -24,17 +24,39 @@ class Corner:
 
 
 def model_lines(kit, corner, mismatch=False):
-    lines = kits.kit(kit).model_lines(corner.process, mismatch)
-    if corner.res == "typ" and corner.cap == "typ":
-        return lines
-    # the kit pairs passive corners with typical transistors only, so its section is expanded with them swapped
-    root = kits.pdk_root()
-    folder = Path(root, "sky130A/libs.tech/combined")
+    """The model cards of the corner's section with every nested .lib written out.
+
+    ngspice reads a whole library file for each .lib line, which takes seconds on SKY130, while
+    the same models given as plain .include lines load in a fraction of a second.
+    """
+    if kit != "sky130":
+        raise SculpinError(f"kit {kit}: model loading is not built yet")
+    folder = Path(kits.pdk_root(), kits.kit(kit).models).parent
     section = corner.process + ("_mm" if mismatch else "")
-    body = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", (folder / "sky130.lib.spice").read_text(), re.S | re.M)[1]
-    body = body.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
-    body = body.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
-    return [re.sub(r"^\.include (\S+)", lambda match: f".include {folder / match[1]}", line) for line in body.split("\n")]
+    lines = list(_section(folder / "sky130.lib.spice", section))
+    if corner.res != "typ" or corner.cap != "typ":
+        # the kit pairs passive corners with typical transistors only, so they are swapped in here
+        swaps = (("res_nom", f"res_{corner.res}"), ("cap_nom", f"cap_{corner.cap}"),
+                 ("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}"))
+        for old, new in swaps:
+            lines = [line.replace(old, new) for line in lines]
+    return lines
+
+
+def _section(path, name):
+    if not path.is_file():
+        raise SculpinError(f"{path}: no such model library")
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not match:
+        raise SculpinError(f"{path}: no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
 
 
 def deck(bench, cells, kit, corner, mismatch=False, seed=1):
