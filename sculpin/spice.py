@@ -82,7 +82,9 @@ def run(text, folder, kit="sky130", limit_lines=None):
 
 
 def values(output, log="ngspice", code=0):
-    errors = [line for line in output.split("\n") if re.match(r"\s*(Error|error)\b", line) or "failed" in line.lower()]
+    # a failed gmin step is only a warning, since ngspice goes on with source stepping
+    errors = [line for line in output.split("\n")
+              if re.match(r"\s*error\b", line, re.I) or re.search(r"failed!|aborted|timestep too small", line, re.I)]
     if code or errors:
         raise SculpinError(f"ngspice failed ({errors[0].strip() if errors else f'exit {code}'}); see {log}")
     found = {}
