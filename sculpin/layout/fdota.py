@@ -17,7 +17,6 @@ class Pin:
     net: str
     box: tuple
     side: str
-    layer: str
 
     @property
     def x(self):
@@ -233,11 +232,11 @@ class Floorplan:
 
                 if group.kind == "mos":
                     strip = group.strips[index]
-                    group.pins += [Pin(net, moved(box), "down", "met1") for net, box in zip(strip.diffusions, pins["sd"])]
-                    group.pins += [Pin(net, moved(box), "up", "met1") for net, box in zip(strip.gates, pins["gate"])]
+                    group.pins += [Pin(net, moved(box), "down") for net, box in zip(strip.diffusions, pins["sd"])]
+                    group.pins += [Pin(net, moved(box), "up") for net, box in zip(strip.gates, pins["gate"])]
                 else:
                     for (top, bottom), high, low in zip(group.bodies[index], pins["top"], pins["bottom"]):
-                        group.pins += [Pin(top, moved(high), "up", "met1"), Pin(bottom, moved(low), "down", "met1")]
+                        group.pins += [Pin(top, moved(high), "up"), Pin(bottom, moved(low), "down")]
 
     def place_caps(self, templates, band):
         group = next((group for group in self.groups if group.kind == "cap"), None)
@@ -267,7 +266,7 @@ class Floorplan:
             group.items.append((primitive.name, (x, y)))
             for terminal in ("c0", "c1"):
                 box = template.pins[terminal][0]
-                group.pins.append(Pin(group.bodies[index][terminal], (box[0] + x, box[1] + y, box[2] + x, box[3] + y), "down", "met4"))
+                group.pins.append(Pin(group.bodies[index][terminal], (box[0] + x, box[1] + y, box[2] + x, box[3] + y), "down"))
 
     # routing plan
     def channels(self):
@@ -374,7 +373,7 @@ class Floorplan:
             for pin in group.pins:
                 track = group.track_y[pin.side][pin.net] + dy
                 x = pin.x
-                if pin.layer == "met4":
+                if group.kind == "cap":
                     start = pin.box[1] + dy + overlap - plate_extension
                     wiring.wire("plate", (x, start), (x, track))
                     wiring.via("plate", (x, track))

@@ -3,8 +3,6 @@
 import dataclasses
 import importlib
 
-import numpy as np
-
 from ... import SculpinError
 
 LIBRARY = "sculpin_primitives"
@@ -28,10 +26,6 @@ class Template:
 def code(value):
     text = f"{value:.3f}".rstrip("0").rstrip(".")
     return text.replace(".", "p")
-
-
-def box_of(shape):
-    return (shape.left, shape.bottom, shape.right, shape.top)
 
 
 class Technology:
@@ -143,13 +137,14 @@ class Technology:
             pins = self.read_pins(primitive, shapes)
             bbox = cell.bbox().transformed(kdb.CplxTrans(layout.dbu * 1000))
             bbox = tuple(int(round(v)) for v in (bbox.left, bbox.bottom, bbox.right, bbox.top))
+            family = "mos" if primitive.kind in ("nmos", "pmos") else primitive.kind
             laygo_pins = {}
             for group, boxes in pins.items():
                 if group.startswith("_"):
                     continue
                 for index, box in enumerate(boxes):
                     laygo_pins[f"{group}{index}"] = Pin(xy=[[box[0], box[1]], [box[2], box[3]]],
-                                                       layer=[self.description.PIN_LAYERS.get(primitive.kind, "met1"), "drawing"],
+                                                       layer=[self.description.PIN_LAYERS[family], "drawing"],
                                                        netname=f"{group}{index}")
             template = NativeInstanceTemplate(libname=LIBRARY, cellname=primitive.name,
                                               bbox=[[bbox[0], bbox[1]], [bbox[2], bbox[3]]], pins=laygo_pins)
@@ -159,11 +154,11 @@ class Technology:
     def read_pins(self, primitive, shapes):
         kind = primitive.kind
         if kind in ("nmos", "pmos"):
-            diff = shapes("diff")
+            diff = shapes(self.description.DIFFUSION)
             if not diff:
                 raise SculpinError(f"{primitive.name}: no diffusion drawn")
             bottom, top = min(b[1] for b in diff), max(b[3] for b in diff)
-            metal = shapes("met1")
+            metal = shapes(self.description.PIN_LAYERS["mos"])
             sd = sorted((b for b in metal if bottom <= (b[1] + b[3]) / 2 <= top), key=lambda b: b[0])
             gate = sorted((b for b in metal if (b[1] + b[3]) / 2 > top), key=lambda b: b[0])
             nf = primitive.size["nf"]
@@ -172,12 +167,12 @@ class Technology:
                                    f"expected {nf + 1} and {nf}")
             return {"sd": sd, "gate": gate, "_diff": [(min(b[0] for b in diff), bottom, max(b[2] for b in diff), top)]}
         if kind == "res":
-            metal = sorted(shapes("met1"), key=lambda b: (b[0], b[1]))
+            metal = sorted(shapes(self.description.PIN_LAYERS["res"]), key=lambda b: (b[0], b[1]))
             if len(metal) != 2 * primitive.size["nx"]:
                 raise SculpinError(f"{primitive.name}: found {len(metal)} resistor heads, expected {2 * primitive.size['nx']}")
             return {"bottom": metal[0::2], "top": metal[1::2]}
         if kind == "cap":
-            metal = sorted(shapes("met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]), reverse=True)
+            metal = sorted(shapes(self.description.PIN_LAYERS["cap"]), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]), reverse=True)
             if len(metal) != 2:
                 raise SculpinError(f"{primitive.name}: found {len(metal)} plate connections, expected 2")
             return {"c0": metal[:1], "c1": metal[1:]}

@@ -68,6 +68,7 @@ FLOORPLAN = {
     "label_margin": 1000,
 }
 
-# pin layers of each primitive kind
+# pin layers of each primitive kind, and the layer whose extent is a transistor's diffusion
 PIN_LAYERS = {"mos": "met1", "res": "met1", "cap": "met4", "ring": "met1"}
+DIFFUSION = "diff"
 LABEL_LAYER = "met3"
