@@ -2,6 +2,7 @@
 
 import dataclasses
 import importlib
+import importlib.util
 
 from ... import SculpinError
 
@@ -180,6 +181,9 @@ class Technology:
 
 
 def technology(kit):
+    for module in ("laygo2", "gdspy", "klayout.db"):
+        if importlib.util.find_spec(module.split(".")[0]) is None:
+            raise SculpinError(f"{module} is not installed, and the layout needs it")
     try:
         description = importlib.import_module(f"{__name__}.{kit}")
     except ModuleNotFoundError:
