@@ -1,0 +1,82 @@
+import math
+
+import pytest
+from scipy.optimize import brentq
+
+from conftest import behavioural_run, only
+
+NODE_OHMS = 1e3
+LIMIT_DEG = 60
+IBIAS_UA = 10
+
+
+def two_pole(a0, f1, f2):
+    """Unity-gain frequency in Hz and phase margin in degrees of a0/((1+s/p1)(1+s/p2))."""
+    def gain(f):
+        return abs(a0) / math.sqrt((1 + (f / f1) ** 2) * (1 + (f / f2) ** 2))
+
+    crossing = math.exp(brentq(lambda x: math.log(gain(math.exp(x))), math.log(f1), math.log(1e3 * f2), xtol=1e-12))
+    # an inverted gain starts at -180 deg, so its margin is negative
+    phase = (0 if a0 > 0 else -180) - math.degrees(math.atan(crossing / f1) + math.atan(crossing / f2))
+    return crossing, 180 + phase
+
+
+def cell_parameters(a0, f1, f2):
+    return {"gm1": a0 / NODE_OHMS, "c1": 1 / (2 * math.pi * f1 * NODE_OHMS), "c2": 1 / (2 * math.pi * f2 * NODE_OHMS)}
+
+
+# a0, f1, f2, margin above the limit
+AC_CASES = {
+    "above_limit": (1e3, 1e4, 15.5e6, True),
+    "below_limit": (1e3, 1e4, 14.5e6, False),
+}
+
+
+@pytest.mark.parametrize("case", AC_CASES)
+def test_ac_figures_match_hand_calculation(case, tmp_path, no_models):
+    a0, f1, f2, above = AC_CASES[case]
+    crossing, margin = two_pole(a0, f1, f2)
+    assert (margin > LIMIT_DEG + 0.5) if above else (margin < LIMIT_DEG - 0.5)
+
+    printed = behavioural_run("ac.sp", "fdota_twopole.spice", tmp_path, **cell_parameters(a0, f1, f2))
+
+    assert only(printed, "gain_db") == pytest.approx(20 * math.log10(a0), abs=0.01)
+    assert only(printed, "ugbw_mhz") == pytest.approx(crossing / 1e6, rel=0.01)
+    assert only(printed, "pm_deg") == pytest.approx(margin, abs=0.5)
+    assert (only(printed, "pm_deg") > LIMIT_DEG) is above
+
+
+def test_ac_inverted_gain_prints_negative_margin(tmp_path, no_models):
+    a0, f1, f2 = -1e3, 1e4, 15.5e6
+    crossing, margin = two_pole(a0, f1, f2)
+
+    printed = behavioural_run("ac.sp", "fdota_twopole.spice", tmp_path, **cell_parameters(a0, f1, f2))
+
+    assert only(printed, "gain_db") == pytest.approx(20 * math.log10(-a0), abs=0.01)
+    assert only(printed, "ugbw_mhz") == pytest.approx(crossing / 1e6, rel=0.01)
+    assert only(printed, "pm_deg") < 0
+    assert only(printed, "pm_deg") == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["negative_loop", "reversed_loop"])
+def test_cmfb_margin_matches_hand_calculation(sign, tmp_path, no_models):
+    a0, f1, f2 = sign * 300, 3e4, 20e6
+    crossing, margin = two_pole(a0, f1, f2)
+
+    printed = behavioural_run("cmfb.sp", "fdota_cmloop.spice", tmp_path, **cell_parameters(a0, f1, f2))
+
+    assert only(printed, "cm_dc_db") == pytest.approx(20 * math.log10(abs(a0)), abs=0.01)
+    assert only(printed, "cm_ugbw_mhz") == pytest.approx(crossing / 1e6, rel=0.01)
+    assert only(printed, "pm_deg") == pytest.approx(margin, abs=0.5)
+    assert (only(printed, "pm_deg") < 0) is (sign < 0)
+
+
+@pytest.mark.parametrize("offset", [4e-3, -2.5e-3], ids=["high", "low"])
+def test_dc_error_and_supply_current_are_magnitudes(offset, tmp_path, no_models):
+    idd = 40e-6
+
+    printed = behavioural_run("dc.sp", "fdota_offset.spice", tmp_path, offset=offset, idd=idd)
+
+    # one value for each of the three start-up copies
+    assert printed["vocm_err_mv"] == pytest.approx([1e3 * abs(offset)] * 3, rel=1e-3)
+    assert printed["idd_ua"] == pytest.approx([1e6 * idd + IBIAS_UA] * 3, rel=1e-3)
