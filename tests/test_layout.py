@@ -69,7 +69,8 @@ def test_fallback_report_names_every_part_or_none(built):
     assert report.name == "fdota.fallback.txt"
     lines = report.read_text().splitlines()
     assert lines[0].startswith("#")
-    assert lines[1:] == ["none"] or all(": " in line for line in lines[1:])
+    parts = [line for line in lines if not line.startswith("#")]
+    assert parts == ["none"] or (parts and all(": " in line for line in parts))
 
 
 def test_off_grid_part_falls_back_to_klayout(tmp_path):

@@ -14,7 +14,8 @@ def output_paths(root, kit, cell="fdota"):
 
 
 def fallback_text(design, parts):
-    lines = [f"# parts of {design.cell} ({design.kit}) that klayout.db drew because laygo2 could not"]
+    lines = [f"# parts of {design.cell} ({design.kit}) that klayout.db drew because laygo2 could not",
+             "# the port labels and pin shapes are placed by klayout.db in every run"]
     if not parts:
         lines.append("none")
     lines += [f"{part.name}: {part.reason}" for part in parts]
