@@ -36,7 +36,8 @@ GARBLED = {
 
 
 def sculpin(folder, *arguments):
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    paths = [str(ROOT), *filter(None, os.environ.get("PYTHONPATH", "").split(os.pathsep))]
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(paths))
     return subprocess.run([sys.executable, "-m", "sculpin", *arguments], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=60)
 

@@ -5,6 +5,8 @@ from scipy.optimize import brentq
 
 from conftest import behavioural_run, only
 
+pytestmark = pytest.mark.usefixtures("no_models")
+
 NODE_OHMS = 1e3
 LIMIT_DEG = 60
 IBIAS_UA = 10
@@ -33,7 +35,7 @@ AC_CASES = {
 
 
 @pytest.mark.parametrize("case", AC_CASES)
-def test_ac_figures_match_hand_calculation(case, tmp_path, no_models):
+def test_ac_figures_match_hand_calculation(case, tmp_path):
     a0, f1, f2, above = AC_CASES[case]
     crossing, margin = two_pole(a0, f1, f2)
     assert (margin > LIMIT_DEG + 0.5) if above else (margin < LIMIT_DEG - 0.5)
@@ -46,7 +48,7 @@ def test_ac_figures_match_hand_calculation(case, tmp_path, no_models):
     assert (only(printed, "pm_deg") > LIMIT_DEG) is above
 
 
-def test_ac_inverted_gain_prints_negative_margin(tmp_path, no_models):
+def test_ac_inverted_gain_prints_negative_margin(tmp_path):
     a0, f1, f2 = -1e3, 1e4, 15.5e6
     crossing, margin = two_pole(a0, f1, f2)
 
@@ -59,7 +61,7 @@ def test_ac_inverted_gain_prints_negative_margin(tmp_path, no_models):
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["negative_loop", "reversed_loop"])
-def test_cmfb_margin_matches_hand_calculation(sign, tmp_path, no_models):
+def test_cmfb_margin_matches_hand_calculation(sign, tmp_path):
     a0, f1, f2 = sign * 300, 3e4, 20e6
     crossing, margin = two_pole(a0, f1, f2)
 
@@ -72,7 +74,7 @@ def test_cmfb_margin_matches_hand_calculation(sign, tmp_path, no_models):
 
 
 @pytest.mark.parametrize("offset", [4e-3, -2.5e-3], ids=["high", "low"])
-def test_dc_error_and_supply_current_are_magnitudes(offset, tmp_path, no_models):
+def test_dc_error_and_supply_current_are_magnitudes(offset, tmp_path):
     idd = 40e-6
 
     printed = behavioural_run("dc.sp", "fdota_offset.spice", tmp_path, offset=offset, idd=idd)
