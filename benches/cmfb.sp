@@ -1,7 +1,9 @@
 fdota common-mode loop phase margin, measured through the ports
 * an AC source on vcm gives the closed-loop transfer h to the output common mode; the sense
 * network averages the outputs at unity gain and vcm enters the error amplifier opposite the
-* sense node, so the loop gain is t = h/(1-h)
+* sense node, so the loop gain is t = h/(1-h). The error amplifier's tail is not ideal, so vcm and
+* the sense node differ in weight by a few percent and t levels off far below the true DC loop
+* gain; near the crossover the error is a fraction of a degree, so only the margin is printed.
 .param vdd=1.8
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -27,11 +29,9 @@ if phase[0] > 90
   let phase = phase - 360
 end
 let loopdb = db(loop)
-meas ac cm_dc_db find loopdb at=1
-meas ac cm_ugbw when loopdb=0 fall=1
-meas ac phase_u find phase at=cm_ugbw
-let cm_ugbw_mhz = cm_ugbw/1e6
+meas ac crossing when loopdb=0 fall=1
+meas ac phase_u find phase at=crossing
 let pm_deg = 180 + phase_u
-print cm_dc_db cm_ugbw_mhz pm_deg
+print pm_deg
 .endc
 .end

@@ -88,7 +88,9 @@ def values(output, log="ngspice", code=0):
     if code or errors:
         raise SculpinError(f"ngspice failed ({errors[0].strip() if errors else f'exit {code}'}); see {log}")
     found = {}
-    for name, value in re.findall(rf"(?m)^\s*([A-Za-z]\w*)\s*=\s*({NUMBER})\s*$", output):
+    for name, value, rest in re.findall(r"(?m)^\s*([A-Za-z]\w*)\s*=\s*(\S+)(.*)$", output):
+        if not re.fullmatch(NUMBER, value) or rest.strip() and not re.match(r"\s+(at|from|targ|trig|with)\s*=", rest, re.I):
+            raise SculpinError(f"ngspice printed {name} = {value}{rest.rstrip()}, which is no number; see {log}")
         found.setdefault(name.lower(), []).append(float(value))
     if not found:
         raise SculpinError(f"ngspice printed no figure; see {log}")

@@ -88,7 +88,6 @@ def test_committed_netlist_is_rebuilt_exactly():
     assert (ROOT / "cells/sky130/fdota.spice").read_text() == rebuilt
 
 
-@pytest.mark.xfail(strict=True, reason="cells/sky130/fdota.spice names its generator on line 2; line 1 is the cell description")
 def test_committed_netlist_names_its_generator_first():
     first = (ROOT / "cells/sky130/fdota.spice").read_text().split("\n")[0]
 

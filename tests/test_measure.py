@@ -63,12 +63,10 @@ def test_ac_inverted_gain_prints_negative_margin(tmp_path):
 @pytest.mark.parametrize("sign", [1, -1], ids=["negative_loop", "reversed_loop"])
 def test_cmfb_margin_matches_hand_calculation(sign, tmp_path):
     a0, f1, f2 = sign * 300, 3e4, 20e6
-    crossing, margin = two_pole(a0, f1, f2)
+    _, margin = two_pole(a0, f1, f2)
 
     printed = behavioural_run("cmfb.sp", "fdota_cmloop.spice", tmp_path, **cell_parameters(a0, f1, f2))
 
-    assert only(printed, "cm_dc_db") == pytest.approx(20 * math.log10(abs(a0)), abs=0.01)
-    assert only(printed, "cm_ugbw_mhz") == pytest.approx(crossing / 1e6, rel=0.01)
     assert only(printed, "pm_deg") == pytest.approx(margin, abs=0.5)
     assert (only(printed, "pm_deg") < 0) is (sign < 0)
 

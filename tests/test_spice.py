@@ -17,7 +17,6 @@ def test_values_without_figures_fails(output):
         spice.values(output)
 
 
-@pytest.mark.xfail(strict=True, reason="spice.values drops a figure whose printed value is no number, and returns the rest")
 @pytest.mark.parametrize("line", ["pm_deg = -inf", "pm_deg = nan", "pm_deg = 0.000000e+00,1.000000e+00"],
                          ids=["infinite", "nan", "complex"])
 def test_values_with_one_unreadable_figure_fails(line):
