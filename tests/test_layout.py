@@ -1,4 +1,5 @@
 import shutil
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -109,6 +110,17 @@ def test_gate_wiring_follows_the_topology(monkeypatch):
             for device, gate in zip(strip.devices, strip.gates):
                 gates.setdefault(device, set()).add(gate)
     assert gates["M8"] == {"vcm"} and gates["M9"] == {"cms"}
+
+
+@pytest.mark.parametrize("length, segments", [(68.0, 4), (68.27, 4), (12.0, 1)])
+def test_sense_resistors_are_cut_into_segments_of_their_length(length, segments):
+    table = tomllib.loads(design.design_path(ROOT, "sky130").read_text())
+    table["res"]["sense"]["l"] = length
+    plan = fdota.Floorplan(design.parse(table, "sky130"), technology("sky130")).plan()
+    group = next(group for group in plan.groups if group.kind == "res")
+    sense = next(primitive for primitive in group.primitives if primitive.size["nx"] > 1)
+    assert sense.size["nx"] == 2 * segments + 2
+    assert abs(sense.size["l"] * segments - length) <= 0.0025 * segments
 
 
 def test_magic_is_installed():

@@ -176,11 +176,12 @@ class Floorplan:
     def sense_resistors(self, group, sense, substrate):
         """The two sense resistors cut into equal series segments, interleaved, with a dummy at each end."""
         length = nm(sense[0].size["l"])
-        for segments in range(max(1, math.ceil(sense[0].size["l"] / SEGMENT_MAX_UM)), 65):
-            if length % (segments * 5) == 0:
-                break
-        else:
-            raise SculpinError(f"{sense[0].name} length {sense[0].size['l']} um cannot be cut into equal segments on the 5 nm grid")
+        fewest = max(1, math.ceil(sense[0].size["l"] / SEGMENT_MAX_UM))
+        exact = [count for count in range(fewest, 4 * fewest + 1) if length % (count * 5) == 0]
+        # a length that no count divides on the 5 nm grid keeps the fewest segments, rounded
+        # to the grid, which moves the total by 2.5 nm a segment at most
+        segments = exact[0] if exact else fewest
+        segment = snap(length / segments)
         chains = []
         for device in sense:
             terminals = device.terminals
@@ -189,7 +190,7 @@ class Floorplan:
                            for index in range(segments)])
         bodies = [(substrate, substrate)] + rows.interleave(*chains) + [(substrate, substrate)]
         slot = group.primitives.index(None)
-        group.primitives[slot] = self.tech.primitive("res", w=sense[0].size["w"], l=length / segments / 1000, nx=len(bodies))
+        group.primitives[slot] = self.tech.primitive("res", w=sense[0].size["w"], l=segment / 1000, nx=len(bodies))
         group.bodies[slot] = bodies
 
     def capacitor_group(self):
