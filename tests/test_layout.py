@@ -120,7 +120,7 @@ def test_sense_resistors_are_cut_into_segments_of_their_length(length, segments)
     group = next(group for group in plan.groups if group.kind == "res")
     sense = next(primitive for primitive in group.primitives if primitive.size["nx"] > 1)
     assert sense.size["nx"] == 2 * segments + 2
-    assert abs(sense.size["l"] * segments - length) <= 0.0025 * segments
+    assert abs(sense.size["l"] * segments - length) <= 0.0025 * segments + 1e-9
 
 
 def test_magic_is_installed():
