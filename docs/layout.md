@@ -64,7 +64,7 @@ A part (the devices, the wiring of one group, the trunks) is made with laygo2 fi
 
 ## Results
 
-The figures below are those of the run `sculpin netlist --kit sky130 && sculpin layout --kit sky130 && signoff run signoff/ota_sky130.toml --only drc,lvs,pex -j 3` on commit `4ef55ad`, from `build/signoff/ota_sky130/report.json`.
+The figures below are those of the run `sculpin netlist --kit sky130 && sculpin layout --kit sky130 && signoff run signoff/ota_sky130.toml --only drc,lvs,pex -j 3` on commit `51970b6`, from `build/signoff/ota_sky130/report.json`.
 
 | check | result |
 |---|---|
