@@ -299,7 +299,7 @@ class Floorplan:
         band = max(abs(x) for x in self.trunks.values()) + self.tech.grid_rules["trunk"]["vertical"][2]
         self.place_caps(templates, band)
 
-        pitch = rules["track_pitch"]
+        pitch = self.tech.grid_rules["bar"]["horizontal"][1]
         for group in self.groups:
             item_boxes = []
             for name, (x, y) in group.items:
@@ -323,12 +323,14 @@ class Floorplan:
                 group.tracks[side] = {net: (assigned[net], intervals[net]) for net in intervals}
                 if side == "up":
                     base = max([pin.box[3] for pin in group.pins if pin.side == side] + [top]) + rules["pin_to_track"]
-                    group.track_y[side] = {net: snap(base + index * pitch) for net, (index, _) in group.tracks[side].items()}
+                    base = pitch * math.ceil(base / pitch)
+                    group.track_y[side] = {net: base + index * pitch for net, (index, _) in group.tracks[side].items()}
                 else:
                     base = min([pin.box[1] for pin in group.pins if pin.side == side] + [bottom]) - rules["pin_to_track"]
                     if group.kind == "cap":
                         base -= rules["cap_to_track"]
-                    group.track_y[side] = {net: snap(base - index * pitch) for net, (index, _) in group.tracks[side].items()}
+                    base = pitch * math.floor(base / pitch)
+                    group.track_y[side] = {net: base - index * pitch for net, (index, _) in group.tracks[side].items()}
                 for _, (low, high) in group.tracks[side].values():
                     left, right = min(left, low - 400), max(right, high + 400)
 
@@ -348,7 +350,8 @@ class Floorplan:
         # stack the groups
         cursor = 0
         for group in self.groups:
-            group.offset = cursor - group.box[1]
+            # offsets on the track pitch keep every bar on the track grid
+            group.offset = pitch * math.ceil((cursor - group.box[1]) / pitch)
             cursor = group.offset + group.box[3] + rules["group_gap"]
         self.bottom = min(group.box[1] + group.offset for group in self.groups)
 
@@ -382,17 +385,17 @@ class Floorplan:
                 elif pin.side == "up":
                     start = pin.box[3] + dy - overlap + stub_extension
                     wiring.wire(grid_stub, (x, start), (x, track))
-                    wiring.via(grid_stub, (x, track))
+                    wiring.via("bar", (x, track))
                 else:
                     start = pin.box[1] + dy + overlap - stub_extension
                     wiring.wire(grid_stub, (x, start), (x, track))
-                    wiring.via(grid_stub, (x, track))
+                    wiring.via("bar", (x, track))
             for side in ("up", "down"):
                 for net, (index, (low, high)) in group.tracks[side].items():
                     y = group.track_y[side][net] + dy
                     if high == low:
                         high += 10
-                    wiring.wire(grid_stub, (low, y), (high, y))
+                    wiring.wire("bar", (low, y), (high, y))
                     if net in self.trunks:
                         crossings[net].append(y)
                         wiring.via("trunk", (self.trunks[net], y))

@@ -43,6 +43,7 @@ VIAS = {
 # routing grids: vertical layer and pitch, horizontal layer and pitch, via between them
 GRIDS = {
     "stub": {"vertical": ("met1", 5, 260, 160), "horizontal": ("met2", 5, 300, 200), "via": "via1"},
+    "bar": {"vertical": ("met1", 5, 260, 160), "horizontal": ("met2", 700, 300, 200), "via": "via1"},
     "trunk": {"vertical": ("met3", 400, 400, 200), "horizontal": ("met2", 5, 300, 200), "via": "via2"},
     "riser": {"vertical": ("met3", 5, 400, 200), "horizontal": ("met2", 5, 300, 200), "via": "via2"},
     "plate": {"vertical": ("met4", 5, 400, 200), "horizontal": ("met3", 5, 400, 200), "via": "via3"},
@@ -54,7 +55,6 @@ SHARED_GATE_CONTACTS_MIN_L = 0.26
 
 # floorplan spacings
 FLOORPLAN = {
-    "track_pitch": 700,
     "trunk_pitch": 800,
     "pin_to_track": 600,
     "track_to_ring": 700,

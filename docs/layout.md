@@ -41,11 +41,11 @@ Routing uses three levels.
 | level | layer | grid | role |
 |---|---|---|---|
 | stub | met1, vertical | `stub`, 5 nm | from each pin to its net's track; gates go up, sources and drains go down |
-| bar | met2, horizontal | `stub`, 5 nm | one track per net in the channel above and below each row, assigned by the left-edge rule |
+| bar | met2, horizontal | `bar`, 700 nm tracks | one track per net in the channel above and below each row, assigned by the left-edge rule |
 | trunk | met3, vertical | `trunk`, 400 nm | one column per net that reaches more than one channel or is a port |
 | plate | met4, vertical | `plate`, 5 nm | from each capacitor plate down to its track, with via3 and via2 onto the bar |
 
-Trunks lie in a band on the centre line at a pitch of 800 nm. The pairs `inp`/`inn`, `d1`/`d2`, `outp`/`outn` and `za`/`zb` sit mirrored about the centre line, and the other trunks fill the middle. The stub and bar grids are 5 nm, because the pin pitch follows the gate length. Every guard ring is tied to its rail trunk by via1 and via2 on the top and the bottom side. Port trunks run to the bottom edge of the cell, where klayout.db places each port's label and pin shape on met3 in the top cell.
+Trunks lie in a band on the centre line at a pitch of 800 nm. The pairs `inp`/`inn`, `d1`/`d2`, `outp`/`outn` and `za`/`zb` sit mirrored about the centre line, and the other trunks fill the middle. Each group is stacked at a multiple of the track pitch, so every bar lies on the 700 nm track grid. The stub grid is 5 nm, because the pin pitch follows the gate length. Every guard ring is tied to its rail trunk by via1 and via2 on the top and the bottom side. Port trunks run to the bottom edge of the cell, where klayout.db places each port's label and pin shape on met3 in the top cell.
 
 Two properties of laygo2 0.6.9 and gdspy are worked around in the merge, and neither moves a part to klayout.db. The gdspy export writes laygo2's nm coordinates as um, so the merge scales every shape and instance position by 1/1000. gdspy also keeps every cell in one global library, so the export starts from a new one and a second export in the same process does not clash. laygo2 writes pin labels on layer 0, which is why the labels are placed by klayout.db, as intended.
 
