@@ -30,9 +30,7 @@ LAYERS = {
     ("boundary", "drawing"): (235, 4),
 }
 
-# every length in nm, the unit of the laygo2 database
-MANUFACTURING_GRID = 5
-
+# lengths in nm, the unit of the laygo2 database
 # via cells: cut and the pads on the lower and upper metal as (width, height)
 VIAS = {
     "via1": {"layers": ("met1", "via1", "met2"), "cut": 150, "bottom": (260, 320), "top": (320, 300)},
@@ -40,7 +38,7 @@ VIAS = {
     "via3": {"layers": ("met3", "via3", "met4"), "cut": 200, "bottom": (500, 500), "top": (500, 500)},
 }
 
-# routing grids: vertical layer and pitch, horizontal layer and pitch, via between them
+# routing grids: layer, pitch, wire width and end extension in each direction, and the via between them
 GRIDS = {
     "stub": {"vertical": ("met1", 5, 260, 160), "horizontal": ("met2", 5, 300, 200), "via": "via1"},
     "bar": {"vertical": ("met1", 5, 260, 160), "horizontal": ("met2", 700, 300, 200), "via": "via1"},
@@ -69,6 +67,6 @@ FLOORPLAN = {
 }
 
 # pin layers of each primitive kind, and the layer whose extent is a transistor's diffusion
-PIN_LAYERS = {"mos": "met1", "res": "met1", "cap": "met4", "ring": "met1"}
+PIN_LAYERS = {"mos": "met1", "res": "met1", "cap": "met4"}
 DIFFUSION = "diff"
 LABEL_LAYER = "met3"
