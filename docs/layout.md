@@ -64,13 +64,17 @@ A part (the devices, the wiring of one group, the trunks) is made with laygo2 fi
 
 ## Results
 
-The figures below are those of the run `sculpin netlist --kit sky130 && sculpin layout --kit sky130 && signoff run signoff/ota_sky130.toml --only drc,lvs,pex -j 3` on commit `51970b6`, from `build/signoff/ota_sky130/report.json`.
+The figures below are those of the run `sculpin netlist --kit sky130 && sculpin layout --kit sky130 && signoff run signoff/ota_sky130.toml --only drc,lvs,pex -j 3` on commit `2c3e1d3`, from `build/signoff/ota_sky130/report.json`.
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic `drc(full)` | no violation |
 | LVS with sizes | 29 devices and 8 ports match |
-| extraction | 590.1 fF of wiring capacitance |
-| cell size | 82.6 um by 151.6 um (`fdota.area_um2` = 12527) |
+| extraction | 612.2 fF of wiring capacitance |
+| cell size | 82.6 um by 161.3 um (`fdota.area_um2` = 13330) |
 | fallback report | `none` |
 | `sculpin layout --kit sky130` | about 4 s |
+
+![fdota on SKY130](layout_sky130.png)
+
+Figure 1. `build/gds/sky130/fdota.gds` of the same run on commit `2c3e1d3`, drawn by klayout.lay. The sink row is at the bottom and the capacitors are at the top, and the trunk band runs up the centre line.
