@@ -23,16 +23,15 @@ vsn sn 0 0 ac 0.5 180
 ac dec 40 1 10g
 let gain = v(outp,outn)/v(sp,sn)
 let phase = 180/pi*cph(gain)
-* a loop gain that starts near -180 deg or +180 deg inverts at DC, so its margin is negative
-if phase[0] > 90
-  let phase = phase - 360
-end
 let gaindb = db(gain)
 meas ac gain_db find gaindb at=1
 meas ac ugbw when gaindb=0 fall=1
 meas ac phase_u find phase at=ugbw
+* the lag at the crossing is counted in [0, 360) deg, so a loop that inverts at DC gets a negative
+* margin however the phase was unwrapped on the way
+let lag = -phase_u - 360*floor(-phase_u/360)
 let ugbw_mhz = ugbw/1e6
-let pm_deg = 180 + phase_u
+let pm_deg = 180 - lag
 print gain_db ugbw_mhz pm_deg
 .endc
 .end

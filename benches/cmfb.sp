@@ -25,13 +25,13 @@ ac dec 40 1 10g
 let h = (v(outp)+v(outn))/2/v(vcm)
 let loop = h/(1-h)
 let phase = 180/pi*cph(loop)
-if phase[0] > 90
-  let phase = phase - 360
-end
 let loopdb = db(loop)
 meas ac crossing when loopdb=0 fall=1
 meas ac phase_u find phase at=crossing
-let pm_deg = 180 + phase_u
+* the lag at the crossing is counted in [0, 360) deg, so a loop that inverts at DC gets a negative
+* margin however the phase was unwrapped on the way
+let lag = -phase_u - 360*floor(-phase_u/360)
+let pm_deg = 180 - lag
 print pm_deg
 .endc
 .end

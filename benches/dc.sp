@@ -4,10 +4,12 @@ fdota start-up from each rail, output common-mode error and supply current
 * Copy "lo" starts with its supply up, its outputs and inputs at 0 V and its first-stage
 * outputs at vdd, which holds the second stage off. Copy "hi" starts with its outputs and
 * inputs at vdd and its first-stage outputs at 0 V. After settling, a 1 uA current step into
-* both outputs of each copy checks that the loop holds the common mode against a load.
+* both outputs of each copy checks that the loop holds the common mode against a load. The
+* initial conditions hold their nodes through the first operating point only (no uic), so every
+* copy starts from a state that the circuit can be in.
 .param vdd=1.8
 .param rfb=1meg
-.param tstep=20u
+.param tstep=3u
 
 vgnd vss 0 0
 vsupup vddup 0 pwl(0 0 1u {vdd})
@@ -48,16 +50,19 @@ istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 .ic v(outphi)={vdd} v(outnhi)={vdd} v(inphi)={vdd} v(innhi)={vdd}
 
 .control
-tran 5n 30u uic
+* at steps of 4 ns and more, with the trapezoidal rule or Gear's method, the fast start of copy
+* "hi" jumped to a false state with nodes beyond the rails at some corners, so the step is held
+* at 2 ns
+tran 2n 5u
 let errup = (v(outpup)+v(outnup))/2-v(vcmup)
 let errlo = (v(outplo)+v(outnlo))/2-v(vcmlo)
 let errhi = (v(outphi)+v(outnhi))/2-v(vcmhi)
-meas tran ocmup avg errup from=29u to=30u
-meas tran ocmlo avg errlo from=29u to=30u
-meas tran ocmhi avg errhi from=29u to=30u
-meas tran iup avg i(vsupup) from=29u to=30u
-meas tran ilo avg i(vsuplo) from=29u to=30u
-meas tran ihi avg i(vsuphi) from=29u to=30u
+meas tran ocmup avg errup from=4.5u to=5u
+meas tran ocmlo avg errlo from=4.5u to=5u
+meas tran ocmhi avg errhi from=4.5u to=5u
+meas tran iup avg i(vsupup) from=4.5u to=5u
+meas tran ilo avg i(vsuplo) from=4.5u to=5u
+meas tran ihi avg i(vsuphi) from=4.5u to=5u
 let vocm_err_mv = 1000*abs(ocmup)
 print vocm_err_mv
 let vocm_err_mv = 1000*abs(ocmlo)

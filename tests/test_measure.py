@@ -65,7 +65,7 @@ def test_cmfb_margin_matches_hand_calculation(sign, tmp_path):
     a0, f1, f2 = sign * 300, 3e4, 20e6
     _, margin = two_pole(a0, f1, f2)
 
-    printed = behavioural_run("cmfb.sp", "fdota_cmloop.spice", tmp_path, **cell_parameters(a0, f1, f2))
+    printed = behavioural_run("cmfb.sp", "fdota_cmloop.spice", tmp_path, eps=0, **cell_parameters(a0, f1, f2))
 
     assert only(printed, "pm_deg") == pytest.approx(margin, abs=0.5)
     assert (only(printed, "pm_deg") < 0) is (sign < 0)
@@ -80,3 +80,15 @@ def test_dc_error_and_supply_current_are_magnitudes(offset, tmp_path):
     # one value for each of the three start-up copies
     assert printed["vocm_err_mv"] == pytest.approx([1e3 * abs(offset)] * 3, rel=1e-3)
     assert printed["idd_ua"] == pytest.approx([1e6 * idd + IBIAS_UA] * 3, rel=1e-3)
+
+
+@pytest.mark.parametrize("eps", [0.02, -0.02], ids=["vcm_heavier", "vcm_lighter"])
+def test_cmfb_margin_survives_an_unequal_error_amplifier(eps, tmp_path):
+    # with vcm weighed 2 % above the sense node the port loop gain h/(1-h) passes through
+    # infinity below the crossing and changes sign, which once printed a margin of 420 deg
+    a0, f1, f2 = 300, 3e4, 20e6
+    _, margin = two_pole(a0, f1, f2)
+
+    printed = behavioural_run("cmfb.sp", "fdota_cmloop.spice", tmp_path, eps=eps, **cell_parameters(a0, f1, f2))
+
+    assert only(printed, "pm_deg") == pytest.approx(margin, abs=2)
