@@ -1,0 +1,40 @@
+from pathlib import Path
+
+import pytest
+
+from sculpin import circuit, design, netlist, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMIT_MV = 20
+CORNERS = {
+    "typical": spice.Corner(),
+    "slow_cold_low": spice.Corner("ss", 1.62, -40, "high", "high"),
+}
+
+
+def cell_netlist(tmp_path, drop_pull_downs):
+    sized = design.load(ROOT / "designs/sky130/fdota.toml", "sky130")
+    lines = netlist.text(sized).split("\n")
+    pull_downs = [f"X{name} " for name, group, *_ in circuit.TRANSISTORS if group == "start_pull"]
+    if drop_pull_downs:
+        lines = [line for line in lines if not line.startswith(tuple(pull_downs))]
+    cell = tmp_path / "fdota.spice"
+    cell.write_text("\n".join(lines))
+    return cell
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_copy_starts_with_the_pull_downs(corner, tmp_path):
+    cell = cell_netlist(tmp_path, drop_pull_downs=False)
+    printed = spice.run(spice.deck(ROOT / "benches/dc.sp", [cell], "sky130", CORNERS[corner]), tmp_path / "run")
+    assert len(printed["vocm_err_mv"]) == 3
+    assert max(printed["vocm_err_mv"]) < LIMIT_MV, printed
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_stuck_copy_latches_without_the_pull_downs(corner, tmp_path):
+    # the bench must see the latch of the TIA connection, so the copy started with its outputs
+    # at 0 V and its first-stage outputs at vdd stays near 0 V once the pull-downs are gone
+    cell = cell_netlist(tmp_path, drop_pull_downs=True)
+    printed = spice.run(spice.deck(ROOT / "benches/dc.sp", [cell], "sky130", CORNERS[corner]), tmp_path / "run")
+    assert printed["vocm_err_mv"][1] > 20 * LIMIT_MV, printed
