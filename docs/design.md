@@ -1,6 +1,6 @@
 # fdota on SKY130
 
-`fdota` is a fully differential two-stage Miller OTA with resistive-sense common-mode feedback. It is the amplifier of the fully differential TIA that follows the inverted-current-mirror preamplifier of "A low noise current readout architecture with 160 dB transimpedance gain and 1.3 MHz bandwidth" (sections 2.1 and 2.5). The sizes below are the committed sizing results in `designs/sky130/fdota.toml`, from which `sculpin netlist --kit sky130` writes the schematic. They were set by hand from short ngspice sweeps over the locked corners, because the sizing code is not built yet.
+`fdota` is a fully differential two-stage Miller OTA with resistive-sense common-mode feedback. It is the amplifier of the fully differential TIA that follows the inverted-current-mirror preamplifier of "A low noise current readout architecture with 160 dB transimpedance gain and 1.3 MHz bandwidth" (sections 2.1 and 2.5). The sizes below are the committed sizing results in `designs/sky130/fdota.toml`, from which `sculpin netlist --kit sky130` writes the schematic. They were chosen from short ngspice sweeps of the whole cell over the locked corners, because the sizing code is not built yet.
 
 ## Circuit
 
