@@ -36,7 +36,7 @@ def test_garbled_design_fails_with_one_line_and_writes_nothing(tmp_path, monkeyp
 
 def test_unknown_kit_fails_before_drawing(tmp_path):
     with pytest.raises(SculpinError, match="no layout technology"):
-        technology("gf180")
+        technology("nokit")
     assert not (tmp_path / "build").exists()
 
 
