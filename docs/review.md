@@ -4,7 +4,7 @@ One row for each finding of the design review of the architecture, with the test
 
 | finding | covered by | state |
 |---|---|---|
-| R1. The CM loop bench cannot break a net of the extracted netlist | `benches/cmfb.sp` measures the CM loop through the ports (T = H/(1-H)) and prints a negative margin for a loop of the wrong sign at DC. `tests/test_cmfb_probe.py` compares it at tt, 27 C and 1.8 V with a loop-gain probe written into a copy of the schematic, within 2 degrees (67.10 against 67.39 degrees when written). `tests/test_measure.py` checks the printed margin against a hand calculation on a behavioural loop of either sign. | covered |
+| R1. The CM loop bench cannot break a net of the extracted netlist | `benches/cmfb.sp` measures the CM loop through the ports (T = H/(1-H)) and prints a negative margin for a loop of the wrong sign at DC. `tests/test_cmfb_probe.py` compares it at tt, 27 C and 1.8 V with a loop-gain probe written into a copy of the schematic, within 2 degrees (75.59 degrees by the ports against 75.03 by the probe on the committed design). `tests/test_measure.py` checks the printed margin against a hand calculation on a behavioural loop of either sign. | covered |
 | R2. A DC operating point cannot see the CM loop sign, start-up or offset | `benches/dc.sp` starts three copies in the TIA connection (from 0 V with `vdd` ramping, from the stuck state with the outputs at 0 V, and from the outputs at `vdd`), applies a 1 uA CM current step and prints both figures as magnitudes. The `reversed_cmfb_sense` fault entry runs it on the patched layout. `tests/test_measure.py` checks that the printed figures are magnitudes. | covered |
 | R3. Halving the input pair barely moves the DC gain | The patch halves the finger count at the same finger width. `docs/design.md` gives the faulted figures on the schematic, and the fault entries of `signoff run` measure them after extraction. Neither half-width fault is caught by the present design, and both stay open in `signoff/pending` with their figures. The prediction by the sizing code waits for that code (`sculpin:sizing:miller_cmfb`). | partly covered; sizing prediction not built |
 | R4. Built netlists overwrote the committed ones | `sculpin netlist` writes under `build/` only. The `[[rebuilt]]` entry of `signoff/ota_sky130.toml` compares `cells/sky130/fdota.spice` with the built netlist, and `tests/test_commands.py` checks that the committed netlist equals the one written from the committed design. | covered |
