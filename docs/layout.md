@@ -75,6 +75,8 @@ The figures below are those of the run `sculpin netlist --kit sky130 && sculpin 
 | fallback report | `none` |
 | `sculpin layout --kit sky130` | about 4 s |
 
+The sizes changed after that run (shorter first-stage loads and CM diodes, 25 uA tails). The whole run `signoff run signoff/ota_sky130.toml` of `.ci/run` on a fresh clone of commit `6de069a` gave no DRC violation, an LVS match with sizes, 567.0 fF of wiring capacitance and `fdota.area_um2` = 13156.
+
 ![fdota on SKY130](layout_sky130.png)
 
 Figure 1. `build/gds/sky130/fdota.gds` of the same run on commit `2c3e1d3`, drawn by klayout.lay. The sink row is at the bottom and the capacitors are at the top, and the trunk band runs up the centre line.
