@@ -50,10 +50,7 @@ istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 .ic v(outphi)={vdd} v(outnhi)={vdd} v(inphi)={vdd} v(innhi)={vdd}
 
 .control
-* at steps of 4 ns and more, with the trapezoidal rule or Gear's method, the fast start of copy
-* "hi" jumped to a false state with nodes beyond the rails at some corners, so the step is held
-* at 2 ns
-tran 2n 5u
+tran 10n 5u
 let errup = (v(outpup)+v(outnup))/2-v(vcmup)
 let errlo = (v(outplo)+v(outnlo))/2-v(vcmlo)
 let errhi = (v(outphi)+v(outnhi))/2-v(vcmhi)

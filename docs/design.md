@@ -25,12 +25,14 @@ An NMOS input pair with PMOS loads drives a PMOS common-source stage on each sid
 
 | device | role | size |
 |---|---|---|
-| RZA, RZB | nulling resistors, `res_xhigh_po_1p41` | L = 2 um |
+| RZA, RZB | nulling resistors, `res_xhigh_po_5p73` | L = 8 um |
 | CCA, CCB | Miller capacitors, `cap_mim_m3_1`, top plate on the resistor side | 20 x 20 um |
 | RSA, RSB | CM sense resistors, `res_xhigh_po_0p35` | L = 68 um |
 | CSA, CSB | sense bypass capacitors, `cap_mim_m3_1`, top plate on `cms` | 7 x 7 um |
 
 The operating point above was printed by an `.op` of `benches/ac.sp` on the schematic at tt, 27 C and 1.8 V. The supply headroom is tightest at 1.62 V and -40 C, where the PMOS gate-source voltage of the second stage reaches about 1.2 V and the first-stage outputs sit near 0.42 V. The CM error amplifier pair is wide and 1 um long to keep its common source above 0.1 V there, so that its tail stays in saturation. The first-stage loads and the CM diodes are 0.5 um long, which lowers their gate-source voltage and keeps the pole at `cmc` high (see below).
+
+The nulling resistors are wide and 8 um long rather than 1.41 um wide and 2 um long, for the same resistance. The kit's `res_xhigh_po` model has a negative quadratic voltage coefficient, so the resistance of its body turns negative once the voltage across it exceeds about 9.1/(1.304 Efac), where Efac is close to 1/L. For a 2 um body that is about 16 V. A Newton iterate of a fast transient can reach it, and the simulator then held a false state in which `za` ran hundreds of volts below ground and the outputs sat below ground. This was seen in the `dc` bench at steps of 4 ns and more, at some corners. At 8 um the turning point lies near 56 V, and the `dc` bench gave the same figures at steps of 10 ns as at 2 ns at all 45 combinations and 270 mismatch runs on the schematic.
 
 ## Start-up
 
