@@ -49,6 +49,11 @@ istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 .ic v(xlo.d1)={vdd} v(xlo.d2)={vdd}
 .ic v(outphi)={vdd} v(outnhi)={vdd} v(inphi)={vdd} v(innhi)={vdd}
 
+* with the default truncation tolerance a 10 ns step in the fast start of copy "hi" was accepted
+* although it threw the nulling resistors' node far beyond the rails, where the kit's resistor
+* model turns negative and holds a false state; a tighter tolerance rejects such steps
+.option trtol=1
+
 .control
 tran 10n 5u
 let errup = (v(outpup)+v(outnup))/2-v(vcmup)
