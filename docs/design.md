@@ -32,7 +32,7 @@ An NMOS input pair with PMOS loads drives a PMOS common-source stage on each sid
 
 The operating point above was printed by an `.op` of `benches/ac.sp` on the schematic at tt, 27 C and 1.8 V. The supply headroom is tightest at 1.62 V and -40 C, where the PMOS gate-source voltage of the second stage reaches about 1.2 V and the first-stage outputs sit near 0.42 V. The CM error amplifier pair is wide and 1 um long to keep its common source above 0.1 V there, so that its tail stays in saturation. The first-stage loads and the CM diodes are 0.5 um long, which lowers their gate-source voltage and keeps the pole at `cmc` high (see below).
 
-The nulling resistors are wide and 8 um long rather than 1.41 um wide and 2 um long, for the same resistance. The kit's `res_xhigh_po` model has a negative quadratic voltage coefficient, so the resistance of its body turns negative once the voltage across it exceeds about 9.1/(1.304 Efac), where Efac is close to 1/L. For a 2 um body that is about 16 V. A Newton iterate of a fast transient can reach it, and the simulator then held a false state in which `za` ran hundreds of volts below ground and the outputs sat below ground. This was seen in the `dc` bench at steps of 4 ns and more, at some corners. At 8 um the turning point lies near 56 V, and the `dc` bench gave the same figures at steps of 10 ns as at 2 ns at all 45 combinations and 270 mismatch runs on the schematic.
+The nulling resistors are wide and 8 um long rather than 1.41 um wide and 2 um long, for the same resistance. The kit's `res_xhigh_po` model has a negative quadratic voltage coefficient, so the resistance of its body turns negative once the voltage across it exceeds about 9.1/(1.304 Efac), where Efac is close to 1/L. For a 2 um body that is about 16 V. A Newton iterate of a fast transient can reach it, and the simulator then held a false state in which `za` ran hundreds of volts below ground and the outputs sat below ground. This was seen in the `dc` bench at steps of 4 ns and more, at some corners. At 8 um the turning point lies near 56 V (`tests/test_nulling_resistor.py` checks this figure, and checks the formula against the model at 10 V). A 10 ns step still threw the node past it in 2 of 270 mismatch runs on the extracted netlist, so the `dc` bench also holds a tight truncation tolerance, with which it gives the figures of 2 ns steps.
 
 ## Start-up
 
@@ -47,23 +47,23 @@ Each figure below is the worst of the 45 combinations of the five corners with s
 | row | limit | schematic | after extraction | where (extracted) | margin after extraction |
 |---|---|---|---|---|---|
 | dc_gain | at least 60 dB | 67.21 dB | 67.21 dB | ff, 125 C, 1.62 V | 7.21 dB |
-| ugbw | at least 20 MHz | 33.67 MHz | 31.53 MHz | ss, 125 C, 1.62 V | 11.53 MHz |
-| phase_margin | at least 60 deg | 70.14 deg | 69.21 deg | ff, 125 C, 1.98 V | 9.21 deg |
-| cmfb_phase_margin | at least 50 deg | 68.19 deg | 61.13 deg | ff, 125 C, 1.98 V | 11.13 deg |
+| ugbw | at least 20 MHz | 33.23 MHz | 31.14 MHz | ss, 125 C, 1.62 V | 11.14 MHz |
+| phase_margin | at least 60 deg | 69.08 deg | 68.19 deg | ff, 125 C, 1.98 V | 8.19 deg |
+| cmfb_phase_margin | at least 50 deg | 67.69 deg | 60.71 deg | ff, 125 C, 1.98 V | 10.71 deg |
 | cm_error | at most 20 mV | 3.97 mV | 3.98 mV | fs, 125 C, 1.62 V | 16.02 mV |
-| cm_error_mismatch | at most 20 mV | 13.77 mV | 14.24 mV | tt, 125 C, 1.62 V, sample 1 | 5.76 mV |
+| cm_error_mismatch | at most 20 mV | 13.77 mV | 13.75 mV | tt, 125 C, 1.62 V, sample 13 | 6.25 mV |
 | supply_current | at most 400 uA | 251.7 uA | 250.2 uA | ff, 125 C, 1.98 V | 149.8 uA |
 
-The layout is clean in DRC (the kit's KLayout deck and Magic's full rules), matches its schematic in LVS with sizes, and has an area of 13156 um2 in that run. The extracted cell carries wiring capacitance only (`parasitics = "c"`, the default of `signoff`), so wire resistance is not in these figures.
+The layout is clean in DRC (the kit's KLayout deck and Magic's full rules), matches its schematic in LVS with sizes, and has an area of 13156 um2 and 569 fF of wiring capacitance in that run. The extracted cell carries wiring capacitance only (`parasitics = "c"`, the default of `signoff`), so wire resistance is not in these figures.
 
-The CM loop crosses unity at 11 to 18 MHz. Its margin is set by the pole at `cmc`, the gate of the first-stage loads, which the diode `M10` drives. The loads and `M10` carry the same current (a mirror ratio of 1) and are 0.5 um long, which put that pole high. With 1 um loads the CM margin after extraction was 53.5 deg. The mismatch row has the thinnest margin, because the CM error is set by the offset of the error amplifier, whose 0.5 um diodes match less well than longer ones would.
+The margin of the CM loop is set by the pole at `cmc`, the gate of the first-stage loads, which the diode `M10` drives. The loads and `M10` carry the same current (a mirror ratio of 1) and are 0.5 um long, which put that pole high. With 1 um loads the CM margin after extraction was 53.5 deg. The mismatch row has the thinnest margin, because the CM error is set by the offset of the error amplifier, whose 0.5 um diodes match less well than longer ones would.
 
 ## Planted faults
 
 | fault | patch | row | faulted worst after extraction | good design | caught |
 |---|---|---|---|---|---|
 | `half_width_input_pair` | input fingers 6 to 3 at 4 um | dc_gain | 67.04 dB | 67.21 dB | no |
-| `half_width_input_pair_ugbw` | the same | ugbw | 28.55 MHz | 31.53 MHz | no |
+| `half_width_input_pair_ugbw` | the same | ugbw | 28.24 MHz | 31.14 MHz | no |
 | `reversed_cmfb_sense` | `cms` and `vcm` swapped at M8/M9 | cm_error | 989 mV (all 45 combinations fail) | 3.98 mV | yes |
 
 Halving the input pair at a fixed tail current raises its gm/ID, so its gm falls by only about 9 % here, and the gain, which the output resistances set, falls by 0.2 dB. Both half-width faults therefore pass their rows, as finding R3 of the design review expects of a design with normal margin. They stay open in `signoff/pending` with these figures, and the design is not thinned to catch them. The figures are those of the fault runs of the whole sign-off run above.

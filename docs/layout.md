@@ -75,7 +75,7 @@ The figures below are those of the run `sculpin netlist --kit sky130 && sculpin 
 | fallback report | `none` |
 | `sculpin layout --kit sky130` | about 4 s |
 
-The sizes changed after that run (shorter first-stage loads and CM diodes, 25 uA tails). The whole run `signoff run signoff/ota_sky130.toml` of `.ci/run` on a fresh clone of commit `6de069a` gave no DRC violation, an LVS match with sizes, 567.0 fF of wiring capacitance and `fdota.area_um2` = 13156.
+The sizes changed after that run (shorter first-stage loads and CM diodes, 25 uA tails). The whole run `signoff run signoff/ota_sky130.toml` of `.ci/run` on a fresh clone of commit `6de069a` gave no DRC violation, an LVS match with sizes, 567.0 fF of wiring capacitance and `fdota.area_um2` = 13156. With the 8 um nulling resistors of the present design the whole run gave 569.0 fF and the same area.
 
 ![fdota on SKY130](layout_sky130.png)
 
