@@ -68,7 +68,7 @@ def deck(bench, cells, kit, corner, mismatch=False, seed=1):
     return "\n".join(head + body + [f".param vdd={corner.vdd}", ".end", ""])
 
 
-def run(text, folder, kit="sky130", limit_lines=None):
+def run(text, folder, kit="sky130"):
     """Run one deck in its own folder and return every 'name = number' it printed."""
     if not shutil.which("ngspice"):
         raise SculpinError("ngspice is not on PATH")
