@@ -8,19 +8,17 @@ from . import SculpinError
 @dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
-    signoff_kit: str
     nmos: str
     pmos: str
     resistor: str
     capacitor: str
     models: str
-    processes: tuple = ("tt", "ss", "ff", "sf", "fs")
 
 
 KITS = {
-    "sky130": Kit("sky130", "sky130", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+    "sky130": Kit("sky130", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
                   "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1", "sky130A/libs.tech/combined/sky130.lib.spice"),
-    "sg13g2": Kit("sg13g2", "ihp-sg13g2", "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim",
+    "sg13g2": Kit("sg13g2", "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim",
                   "ihp-sg13g2/libs.tech/ngspice/models"),
 }
 

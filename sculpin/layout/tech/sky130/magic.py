@@ -3,12 +3,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ... import SculpinError
+from .... import SculpinError, design, kits
 
-MOS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
-RESISTOR = "sky130_fd_pr__res_xhigh_po"
-CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
-RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+KIT = kits.kit("sky130")
+MOS = {"nmos": KIT.nmos, "pmos": KIT.pmos}
+RESISTOR = KIT.resistor
+CAPACITOR = KIT.capacitor
+RESISTOR_WIDTHS = design.RES_WIDTHS["sky130"]
 GENERATOR = "Magic device generators (sky130A.tcl)"
 
 
