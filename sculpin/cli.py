@@ -17,9 +17,10 @@ def run_netlist(arguments):
 
 def run_layout(arguments):
     kit = kits.kit(arguments.kit)
-    sized = design.load(design.design_path(root(), kit.name), kit.name)
     from . import layout
-    for path in layout.build(sized, root()):
+    tech = layout.technology(kit.name)
+    sized = design.load(design.design_path(root(), kit.name), kit.name)
+    for path in layout.build(sized, root(), tech):
         print(path)
 
 

@@ -1,15 +1,20 @@
+import os
 import shutil
+import subprocess
+import sys
 import tomllib
+import types
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from sculpin import SculpinError, circuit, cli, design, layout
+from sculpin import circuit, cli, design, layout
 from sculpin.layout import export, fdota, rows
 from sculpin.layout.tech import technology
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def sized():
@@ -20,6 +25,42 @@ def sized():
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("layout")
     return layout.build(sized(), root)
+
+
+def sculpin(folder, *arguments, package=ROOT, unset=(), **variables):
+    """Run the command line in folder, importing the package from the tree at package."""
+    paths = [str(package), *filter(None, os.environ.get("PYTHONPATH", "").split(os.pathsep))]
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(paths), **variables)
+    for name in unset:
+        environment.pop(name, None)
+    return subprocess.run([sys.executable, "-m", "sculpin", *arguments], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def work_copy(folder):
+    shutil.copytree(ROOT / "designs", folder / "designs")
+    return folder
+
+
+def assert_fails_with_one_line(done, folder, words):
+    lines = done.stderr.strip().split("\n")
+    assert done.returncode == 1, done.stderr
+    assert len(lines) == 1 and lines[0].startswith("sculpin layout: "), done.stderr
+    assert words in lines[0]
+    assert done.stdout == ""
+    assert not (folder / "build").exists()
+
+
+def trunk_positions(root):
+    """The trunk x of each net, planned again on the primitives that the build in root has drawn."""
+    tech = technology("sky130")
+    plan = fdota.Floorplan(sized(), tech).plan()
+    devices = plan.primitives()
+    folder = Path(root, "build", "layout", "sky130", "primitives")
+    templates = tech.templates(devices, {device.name: folder / f"{device.name}.gds" for device in devices})
+    plan.place_rows(templates)
+    plan.route(templates)
+    return plan.trunks
 
 
 def test_garbled_design_fails_with_one_line_and_writes_nothing(tmp_path, monkeypatch, capsys):
@@ -34,13 +75,30 @@ def test_garbled_design_fails_with_one_line_and_writes_nothing(tmp_path, monkeyp
     assert not (tmp_path / "build").exists()
 
 
-def test_unknown_kit_fails_before_drawing(tmp_path):
-    with pytest.raises(SculpinError, match="no layout technology"):
-        technology("nokit")
-    assert not (tmp_path / "build").exists()
+@pytest.mark.parametrize("kit, words", [("nokit", "unknown kit 'nokit'"),
+                                       ("sg13g2", "kit 'sg13g2' has no layout technology description yet")])
+def test_kit_without_layout_fails_with_one_line(kit, words, tmp_path):
+    done = sculpin(work_copy(tmp_path), "layout", "--kit", kit)
+
+    assert_fails_with_one_line(done, tmp_path, words)
 
 
-def test_every_port_is_labelled_on_metal_in_the_top_cell(built):
+def test_unset_pdk_root_fails_with_one_line(tmp_path):
+    done = sculpin(work_copy(tmp_path), "layout", "--kit", "sky130", unset=["PDK_ROOT"])
+
+    assert_fails_with_one_line(done, tmp_path, "PDK_ROOT is not set")
+
+
+def test_empty_pdk_root_fails_with_one_line(tmp_path):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    work = work_copy(tmp_path / "work")
+    done = sculpin(work, "layout", "--kit", "sky130", PDK_ROOT=str(empty))
+
+    assert_fails_with_one_line(done, work, f"PDK_ROOT={empty} holds no sky130A/libs.tech/magic/sky130A.magicrc")
+
+
+def test_every_port_is_labelled_once_on_its_own_trunk(built):
     gds = Path(built[0])
     assert gds.name == "fdota.gds"
     read = kdb.Layout()
@@ -48,45 +106,99 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(built):
     top = read.top_cell()
     assert top.name == "fdota"
 
+    # labels of the top cell
     tech = technology("sky130")
-    metals = {number: name for (name, purpose), (number, datatype) in tech.layers.items()
-              if name.startswith("met") and purpose == "drawing"}
-    found = set()
+    labels = {}
     for index in read.layer_indexes():
-        info = read.get_info(index)
         for shape in top.shapes(index).each():
-            if not shape.is_text() or info.layer not in metals:
-                continue
-            drawing = read.find_layer(info.layer, tech.gds_layer(metals[info.layer])[1])
-            point = shape.text.trans.disp
-            under = top.shapes(drawing).each_touching(kdb.Box(point, point)) if drawing is not None else []
-            if any(True for _ in under):
-                found.add(shape.text.string)
-    assert found >= set(circuit.PORTS)
+            if shape.is_text():
+                labels.setdefault(shape.text.string, []).append((read.get_info(index), shape.text.trans.disp))
+    assert sorted(labels) == sorted(circuit.PORTS)
+    assert all(len(found) == 1 for found in labels.values()), labels
+
+    # the merge draws metal and a pin box under every label, so those boxes are left out
+    layer = tech.description.LABEL_LAYER
+    metal = read.find_layer(*tech.gds_layer(layer))
+    pin = read.find_layer(*tech.gds_layer(layer, "pin"))
+    pin_boxes = {shape.bbox() for shape in top.shapes(pin).each()}
+    trunks = kdb.Region()
+    for shape in top.shapes(metal).each():
+        if shape.bbox() not in pin_boxes:
+            trunks.insert(shape.polygon)
+    trunks.merge()
+
+    planned = trunk_positions(gds.parents[3])
+    for net, [(info, point)] in labels.items():
+        assert (info.layer, info.datatype) == tech.gds_layer(layer, "label"), net
+        under = [polygon for polygon in trunks.each() if polygon.inside(point)]
+        assert len(under) == 1, f"{net} label at {point} lies on {len(under)} trunks"
+        assert under[0].bbox().center().x == planned[net], f"{net} label lies on the trunk at x = {under[0].bbox().center().x}"
 
 
-def test_fallback_report_names_every_part_or_none(built):
+def test_committed_design_draws_every_part_in_laygo2(built):
     report = Path(built[1])
     assert report.name == "fdota.fallback.txt"
     lines = report.read_text().splitlines()
     assert lines[0].startswith("#")
-    parts = [line for line in lines if not line.startswith("#")]
-    assert parts == ["none"] or (parts and all(": " in line for line in parts))
+    assert [line for line in lines if not line.startswith("#")] == ["none"]
 
 
-def test_off_grid_part_falls_back_to_klayout(tmp_path):
+@pytest.mark.parametrize("xy, words", [((130, 0), "(130, 0) nm is off the trunk grid"),
+                                       ((405, 0), "(405, 0) nm is off the trunk grid"),
+                                       ((400, 3), "(400, 3) nm is off the trunk grid")])
+def test_off_grid_part_falls_back_to_klayout(xy, words, tmp_path):
     tech = technology("sky130")
     good = export.Part("good")
     good.wire("stub", (0, 0), (0, 2000))
+    good.via("trunk", (400, 0))
     bad = export.Part("bad")
-    bad.via("trunk", (130, 0))
+    bad.via("trunk", xy)
     fallback = export.build_laygo(tech, {}, [good, bad], "probe", tmp_path / "probe.gds")
     assert [part.name for part in fallback] == ["bad"]
-    assert "off the trunk grid" in bad.reason
+    assert words in bad.reason
 
     merged = export.merge(tech, tmp_path / "probe.gds", [], fallback, [], "probe", tmp_path / "merged.gds")
     cell = merged.cell("probe")
-    assert [instance.trans.disp.x for instance in cell.each_inst()] == [130]
+    assert sorted((instance.trans.disp.x, instance.trans.disp.y) for instance in cell.each_inst()) == sorted([(400, 0), xy])
+
+
+def test_mirrored_instance_falls_back_to_klayout(tmp_path):
+    from laygo2.object.template import NativeInstanceTemplate
+
+    tech = technology("sky130")
+    native = NativeInstanceTemplate(libname="probe", cellname="probe_cell", bbox=[[0, 0], [100, 100]])
+    mirrored = types.SimpleNamespace(generate=lambda name: native.generate(name=name, transform="MX"))
+    part = export.Part("mirrored")
+    part.place("probe_cell", (0, 0))
+    fallback = export.build_laygo(tech, {"probe_cell": types.SimpleNamespace(laygo=mirrored)}, [part],
+                                  "probe", tmp_path / "probe.gds")
+
+    assert fallback == [part]
+    assert "drops the MX transform" in part.reason
+
+
+def test_other_error_in_a_part_ends_the_build(tmp_path):
+    part = export.Part("stray")
+    part.place("undrawn_cell", (0, 0))
+
+    with pytest.raises(KeyError, match="undrawn_cell"):
+        export.build_laygo(technology("sky130"), {}, [part], "probe", tmp_path / "probe.gds")
+    assert not (tmp_path / "probe.gds").exists()
+
+
+def test_programming_error_in_laygo2_step_fails_the_command(tmp_path):
+    tree = tmp_path / "tree"
+    for folder in ("sculpin", "designs"):
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(CASES / "layout_place_type_error.patch")], cwd=tree, check=True,
+                   capture_output=True)
+
+    done = sculpin(tree, "layout", "--kit", "sky130", package=tree)
+
+    assert done.returncode != 0
+    assert "TypeError: on_grid()" in done.stderr, done.stderr
+    assert str(tree / "sculpin" / "layout" / "export.py") in done.stderr
+    assert not any(path.exists() for path in layout.output_paths(tree, "sky130"))
 
 
 def test_input_pair_is_common_centroid_with_shared_source():

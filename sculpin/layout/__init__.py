@@ -22,9 +22,10 @@ def fallback_text(design, parts):
     return "\n".join(lines) + "\n"
 
 
-def build(design, root):
+def build(design, root, tech=None):
     """Draw the cell and return the paths written: the GDS and the fallback report."""
-    tech = technology(design.kit)
+    if tech is None:
+        tech = technology(design.kit)
     plan = fdota.Floorplan(design, tech).plan()
 
     run = Path(root, "build", "layout", design.kit)

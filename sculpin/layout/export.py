@@ -33,17 +33,21 @@ class Label:
     box: tuple
 
 
+class CannotDraw(SculpinError):
+    """A part that laygo2 cannot draw, as a position lies off its grid or the gdspy export would drop an instance transform."""
+
+
 def on_grid(grid, xy, what):
     mn = grid.mn(list(xy))
     if mn is None or any(value is None for value in mn):
-        raise SculpinError(f"{what} at {xy} nm is off the {grid.name} grid")
+        raise CannotDraw(f"{what} at {xy} nm is off the {grid.name} grid")
     if tuple(int(v) for v in grid[int(mn[0]), int(mn[1])]) != tuple(xy):
-        raise SculpinError(f"{what} at {xy} nm is off the {grid.name} grid")
+        raise CannotDraw(f"{what} at {xy} nm is off the {grid.name} grid")
     return [int(mn[0]), int(mn[1])]
 
 
 def laygo_objects(tech, templates, part):
-    """Every laygo2 object of a part, or SculpinError naming the first that laygo2 cannot make."""
+    """Every laygo2 object of a part, or CannotDraw naming the first that laygo2 cannot make."""
     from laygo2.object.database import Design
 
     scratch = Design(name="scratch", libname="scratch")
@@ -61,7 +65,7 @@ def laygo_objects(tech, templates, part):
         made.append(scratch.via(grid=grid, mn=on_grid(grid, xy, "via")))
     for item in made:
         if getattr(item, "transform", "R0") != "R0":
-            raise SculpinError("the gdspy export drops instance transforms")
+            raise CannotDraw(f"the gdspy export drops the {item.transform} transform of {item.name}")
     return made
 
 
@@ -70,15 +74,13 @@ def build_laygo(tech, templates, parts, cell, path):
     import laygo2.interface
     from laygo2.object.database import Design, Library
 
+    # only CannotDraw falls back, because any other error here is a fault of the generator
     design = Design(name=cell, libname="sculpin")
     for part in parts:
         try:
             objects = laygo_objects(tech, templates, part)
-        except SculpinError as error:
+        except CannotDraw as error:
             part.reason = str(error)
-            continue
-        except Exception as error:
-            part.reason = f"laygo2 raised {type(error).__name__}: {error}"
             continue
         for item in objects:
             design.append(item)

@@ -184,8 +184,11 @@ def technology(kit):
     for module in ("laygo2", "gdspy", "klayout.db"):
         if importlib.util.find_spec(module.split(".")[0]) is None:
             raise SculpinError(f"{module} is not installed, and the layout needs it")
+    name = f"{__name__}.{kit}"
     try:
-        description = importlib.import_module(f"{__name__}.{kit}")
-    except ModuleNotFoundError:
+        description = importlib.import_module(name)
+    except ModuleNotFoundError as error:
+        if error.name != name:
+            raise
         raise SculpinError(f"kit {kit!r} has no layout technology description yet") from None
     return Technology(description)

@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -55,10 +54,10 @@ def generate(primitives, folder):
     magic = shutil.which("magic")
     if not magic:
         raise SculpinError("magic is not on PATH, so the SKY130 primitives cannot be drawn")
-    pdk = os.environ.get("PDK_ROOT", "")
-    rcfile = Path(pdk, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    if not pdk or not rcfile.is_file():
-        raise SculpinError(f"no sky130A.magicrc under PDK_ROOT={pdk!r}")
+    root = kits.pdk_root()
+    rcfile = Path(root, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    if not rcfile.is_file():
+        raise SculpinError(f"PDK_ROOT={root} holds no {rcfile.relative_to(root)}, so the SKY130 primitives cannot be drawn")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
