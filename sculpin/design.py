@@ -52,30 +52,38 @@ def parse(table, kit, where="design"):
     if table.get("cell") != "fdota":
         fail(f"cell is {table.get('cell')!r}, not 'fdota'")
     ibias = table.get("ibias_ua")
+    if ibias is None:
+        fail("ibias_ua is missing")
     if not isinstance(ibias, (int, float)) or isinstance(ibias, bool) or not 0 < ibias < 1000:
-        fail("ibias_ua must be a number of microamperes above 0")
+        fail(f"ibias_ua = {ibias!r} is not a number of microamperes above 0 and below 1000")
 
     def section(name, groups, keys):
         given = table.get(name)
-        if not isinstance(given, dict):
+        if given is None:
             fail(f"[{name}] is missing")
+        if not isinstance(given, dict):
+            fail(f"{name} is not a table")
         if extra := sorted(set(given) - set(groups)):
             fail(f"[{name}.{extra[0]}] is no group of the cell")
         sizes = {}
         for group in groups:
             entry = given.get(group)
-            if not isinstance(entry, dict):
+            if entry is None:
                 fail(f"[{name}.{group}] is missing")
+            if not isinstance(entry, dict):
+                fail(f"{name}.{group} is not a table")
             if extra := sorted(set(entry) - set(keys)):
                 fail(f"[{name}.{group}] has an unknown key {extra[0]!r}")
             sizes[group] = {}
             for key, kind in keys.items():
                 value = entry.get(key)
+                if value is None:
+                    fail(f"{name}.{group}.{key} is missing")
                 if kind is int and (not isinstance(value, int) or isinstance(value, bool) or value < 1):
                     fail(f"{name}.{group}.{key} must be a whole number of 1 or more")
                 if kind is float:
                     if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-                        fail(f"{name}.{group}.{key} must be a length in um above 0")
+                        fail(f"{name}.{group}.{key} must be a finite length in um above 0")
                     if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
                         fail(f"{name}.{group}.{key} = {value} is off the {GRID_UM} um grid")
                 sizes[group][key] = value
@@ -85,6 +93,8 @@ def parse(table, kit, where="design"):
     res = section("res", circuit.RESISTOR_GROUPS, RES_KEYS)
     cap = section("cap", circuit.CAPACITOR_GROUPS, CAP_KEYS)
     for group, size in res.items():
-        if size["w"] not in RES_WIDTHS.get(kit, (size["w"],)):
-            fail(f"res.{group}.w = {size['w']} is none of the kit's resistor widths {RES_WIDTHS[kit]}")
+        if kit not in RES_WIDTHS:
+            fail(f"res.{group}.w = {size['w']} cannot be accepted, because kit {kit} has no list of resistor widths yet")
+        if size["w"] not in RES_WIDTHS[kit]:
+            fail(f"res.{group}.w = {size['w']} is none of the resistor widths of kit {kit} {RES_WIDTHS[kit]}")
     return Design(kit, "fdota", float(ibias), mos, res, cap, where)

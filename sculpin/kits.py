@@ -31,6 +31,8 @@ def kit(name):
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "")
-    if not root or not Path(root).is_dir():
-        raise SculpinError("PDK_ROOT is not set to a folder")
+    if not root:
+        raise SculpinError("PDK_ROOT is not set")
+    if not Path(root).is_dir():
+        raise SculpinError(f"PDK_ROOT={root} is not an existing folder")
     return root

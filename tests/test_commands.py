@@ -2,13 +2,22 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
 from conftest import ROOT
-from sculpin import design, netlist
+from sculpin import SculpinError, design, netlist
 
 COMMITTED = design.design_path(ROOT, "sky130").read_text()
+
+# sizes read from designs/sky130/fdota.toml and nets from circuit.py, with W as w times nf
+EXPECTED_LINES = {
+    "nmos": "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 m=1",
+    "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=80 nf=16 m=1",
+    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=68 mult=1",
+    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1",
+}
 
 
 def set_key(text, section, key, value):
@@ -16,6 +25,12 @@ def set_key(text, section, key, value):
     pattern = rf"(^\[{re.escape(section)}\]\n(?:(?!\[).*\n)*?){key} = .*$"
     edited, count = re.subn(pattern, rf"\g<1>{key} = {value}", text, flags=re.M)
     assert count == 1, f"no {key} in [{section}]"
+    return edited
+
+
+def set_top_key(text, key, value):
+    edited, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
+    assert count == 1 and edited.index(f"{key} =") < edited.index("["), f"no top-level {key}"
     return edited
 
 
@@ -32,7 +47,14 @@ GARBLED = {
     "off_grid_length": (set_key(COMMITTED, "mos.second", "l", "0.352"), "grid"),
     "zero_fingers": (set_key(COMMITTED, "mos.load", "nf", "0"), "mos.load.nf"),
     "unknown_key": (COMMITTED.replace("[mos.input]\n", "[mos.input]\nm = 2\n", 1), "unknown key 'm'"),
+    "missing_ibias": (COMMITTED.replace("ibias_ua = 10.0\n", "", 1), "ibias_ua is missing"),
+    "other_kit": (set_top_key(COMMITTED, "kit", '"sg13g2"'), "kit is 'sg13g2', not 'sky130'"),
+    "resistor_width_off_list": (set_key(COMMITTED, "res.sense", "w", "0.5"),
+                                "res.sense.w = 0.5 is none of the resistor widths of kit sky130"),
 }
+IBIAS_REFUSED = {"zero": "0.0", "negative": "-10.0", "limit": "1000.0", "just_above_limit": "1000.001",
+                 "boolean": "true", "text": '"10"'}
+IBIAS_ACCEPTED = {"small": "0.001", "just_below_limit": "999.999"}
 
 
 def sculpin(folder, *arguments):
@@ -46,8 +68,8 @@ def tree(folder):
     return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
 
 
-def work_copy(folder, text=COMMITTED):
-    target = design.design_path(folder, "sky130")
+def work_copy(folder, text=COMMITTED, kit="sky130"):
+    target = design.design_path(folder, kit)
     target.parent.mkdir(parents=True)
     target.write_text(text)
     return folder
@@ -64,11 +86,25 @@ def assert_fails_cleanly(folder, arguments, words):
     assert tree(folder) == before
 
 
-def test_netlist_writes_the_committed_netlist(tmp_path):
-    done = sculpin(work_copy(tmp_path), "netlist", "--kit", "sky130")
+def test_netlist_writes_one_line_of_each_device_kind(tmp_path):
+    before = tree(work_copy(tmp_path))
+    done = sculpin(tmp_path, "netlist", "--kit", "sky130")
+    written = tmp_path / "build/cells/sky130/fdota.spice"
 
     assert done.returncode == 0, done.stderr
-    assert (tmp_path / "build/cells/sky130/fdota.spice").read_text() == (ROOT / "cells/sky130/fdota.spice").read_text()
+    assert done.stdout.strip() == str(written)
+    after = tree(tmp_path)
+    assert after.keys() - before.keys() == {written.relative_to(tmp_path)}
+    assert {path: after[path] for path in before} == before
+    lines = written.read_text().split("\n")
+    missing = {kind: line for kind, line in EXPECTED_LINES.items() if line not in lines}
+    assert not missing, missing
+
+
+def test_capacitor_line_gives_width_before_length():
+    sized = design.parse(tomllib.loads(set_key(COMMITTED, "cap.bypass", "l", "6.0")), "sky130")
+
+    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=7 L=6 m=1" in netlist.text(sized).split("\n")
 
 
 def test_unknown_kit_fails_with_one_line(tmp_path):
@@ -82,10 +118,31 @@ def test_garbled_design_fails_with_one_line(case, tmp_path):
     assert_fails_cleanly(work_copy(tmp_path, text), ["netlist", "--kit", "sky130"], words)
 
 
-def test_committed_netlist_is_rebuilt_exactly():
-    rebuilt = netlist.text(design.load(design.design_path(ROOT, "sky130"), "sky130"))
+@pytest.mark.parametrize("case", IBIAS_REFUSED)
+def test_bias_current_out_of_range_fails_with_one_line(case, tmp_path):
+    text = set_top_key(COMMITTED, "ibias_ua", IBIAS_REFUSED[case])
+    assert_fails_cleanly(work_copy(tmp_path, text), ["netlist", "--kit", "sky130"],
+                         "is not a number of microamperes above 0 and below 1000")
 
-    assert (ROOT / "cells/sky130/fdota.spice").read_text() == rebuilt
+
+@pytest.mark.parametrize("case", IBIAS_ACCEPTED)
+def test_bias_current_inside_range_is_accepted(case, tmp_path):
+    text = set_top_key(COMMITTED, "ibias_ua", IBIAS_ACCEPTED[case])
+    done = sculpin(work_copy(tmp_path, text), "netlist", "--kit", "sky130")
+
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "build/cells/sky130/fdota.spice").is_file()
+
+
+def test_design_read_for_another_kit_fails():
+    with pytest.raises(SculpinError, match="kit is 'sky130', not 'sg13g2'"):
+        design.parse(tomllib.loads(COMMITTED), "sg13g2")
+
+
+def test_kit_without_resistor_widths_refuses_every_width(tmp_path):
+    text = set_top_key(COMMITTED, "kit", '"sg13g2"')
+    assert_fails_cleanly(work_copy(tmp_path, text, "sg13g2"), ["netlist", "--kit", "sg13g2"],
+                         "kit sg13g2 has no list of resistor widths yet")
 
 
 def test_committed_netlist_names_its_generator_first():

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from sculpin import SculpinError, spice
+from sculpin import SculpinError, kits, spice
 
 GOOD = "Circuit: fdota\n\nNo. of Data Rows : 401\ngain_db = 6.000000e+01\npm_deg = 6.071260e+01\n"
 
@@ -51,3 +53,19 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
 
     with pytest.raises(SculpinError, match="ngspice is not on PATH"):
         spice.run("no ngspice\n.end\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("setting", ["unset", "absent_folder"])
+@pytest.mark.parametrize("call", ["pdk_root", "model_lines"])
+def test_without_a_pdk_folder_fails(call, setting, tmp_path, monkeypatch):
+    absent = tmp_path / "pdk"
+    if setting == "unset":
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+        words = "PDK_ROOT is not set"
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(absent))
+        words = f"PDK_ROOT={absent} is not an existing folder"
+    calls = {"pdk_root": kits.pdk_root, "model_lines": lambda: spice.model_lines("sky130", spice.Corner())}
+
+    with pytest.raises(SculpinError, match=re.escape(words)):
+        calls[call]()

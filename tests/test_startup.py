@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -5,7 +6,17 @@ import pytest
 from sculpin import circuit, design, netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMIT_MV = 20
+
+
+def spec_limit(name, key):
+    path = ROOT / "signoff/ota_sky130.limits.toml"
+    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or key not in rows[0]:
+        raise LookupError(f"{path}: no single spec row {name!r} with a {key!r}")
+    return rows[0][key]
+
+
+LIMIT_MV = spec_limit("cm_error", "max")
 CORNERS = {
     "typical": spice.Corner(),
     "slow_cold_low": spice.Corner("ss", 1.62, -40, "high", "high"),
