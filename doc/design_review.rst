@@ -1,48 +1,130 @@
-Design review cases
+Design review table
 ===================
 
-These cases came from a second reading of the plan. Each was checked with the shortest simulation
-that shows it, on the SKY130 ``fdota`` schematic. The cases that held for the plan are entered here.
+Each row is a failing case found in a review of ``fdota`` and its plan, with the fix or the reason
+for none and the test or run that covers it. R1 to R13 are the findings of "Design review of the
+architecture" (sections "Findings" and "Findings of the first review of the built SKY130
+amplifier"). Three rows come from a second reading of the plan, each checked with the shortest
+run that shows it on the SKY130 schematic, and the last row is a random draw of device faults.
 
-Start-up latch with the outputs at 0 V
---------------------------------------
+Severity is what the case would cost the readout if it were left in. It is high where the readout
+would fail or miss a binding figure, medium where a fault or a drift could pass sign-off unseen,
+and low where only time or tooling is lost. Figures that a row needs are given in the design note
+"fdota on SKY130", in the section that the row names.
 
-In the TIA connection the inputs follow the outputs through the feedback resistors. If the cell
-comes up with its outputs at 0 V and its first-stage outputs high, the input pair is off, the CM
-loop sees a low output but can only turn the first-stage loads down, the second stage stays off and
-the sinks hold the outputs at 0 V. A bench that holds the inputs at ``vcm`` never sees this state.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
 
-Shown by ``benches/dc.sp`` at tt, 27 C and 1.8 V on a copy of the schematic without the start-up
-pull-downs: the copy started in that state stayed 836 mV below ``vcm``.
-
-Fix: a start-up path (``M12`` to ``M16``, ``M13A``, ``M13B``) pulls both first-stage outputs down
-while the sense half of the CM error amplifier carries less than half the current of the ``vcm``
-half. The ``dc`` bench now biases the inputs only through resistors from the outputs and starts one
-copy from each rail and one from the stuck state. Its rows ``cm_error`` and ``cm_error_mismatch``
-hold the case in the sign-off configuration.
-
-Single-ended preamplifier current moves the input common mode
--------------------------------------------------------------
-
-A preamplifier with one output mirror feeds one TIA input only. Both inputs then settle at
-``vcm - I*RF/2``. With 500 nA drawn from ``inp`` through 1 MOhm feedback resistors,
-``tests/cases/single_ended_input.sp`` puts the input common mode at 0.52 V instead of 0.81 V at
-1.62 V and leaves the input tail node at 0.8 mV at ss and -40 C, and at 7.8 mV at tt and 27 C. The
-tail has collapsed, so the first stage runs on its residual current. The opposite sign lifts the
-inputs to 1.07 V. The same holds with more force on SG13G2 at 1.08 V.
-
-Rule for the readout, which is not built yet: the preamplifier drives ``inp`` and ``inn`` with equal
-and opposite currents, each 50 times the input current, so the transimpedance stays 100 times RF and
-the input common mode stays at ``vcm``. The case is carried in the reasons of the TIA rows in
-``signoff/pending``.
-
-Model loading and the sign-off budget
--------------------------------------
-
-The plan's figure of about 8 s for each load of the SKY130 models holds for a ``.lib`` of the kit's
-``libs.tech/ngspice`` library. ``signoff`` writes the corner's section of
-``libs.tech/combined/sky130.lib.spice`` out as plain ``.include`` lines, and a deck with those lines
-and nothing else ran in 0.28 s here; the ``ac`` bench on the schematic ran whole in 0.36 s. A
-``.lib`` line of the same combined library takes about 2.5 s, because ngspice reads the whole file
-for it, so ``sculpin.spice`` writes the section out in the same way. The case does not hold for the
-sign-off path. The measured budget is in ``docs/budget.md``.
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1. The CM loop bench cannot break a net of the extracted netlist.
+     - high
+     - ``benches/cmfb.sp`` measures the CM loop through the ports (T = H/(1-H)) and prints a
+       negative margin for a loop of the wrong sign at DC.
+     - ``tests/test_cmfb_probe.py`` compares it with a loop-gain probe in the schematic within
+       2 deg (design note, "Common-mode loop measurement"). ``tests/test_measure.py`` checks the
+       printed margin on a behavioural loop of either sign.
+   * - R2. A DC operating point cannot see the CM loop sign, start-up or offset.
+     - high
+     - ``benches/dc.sp`` starts three copies in the TIA connection (from 0 V with ``vdd``
+       ramping, from the stuck state and from ``vdd``), applies a 1 uA CM current step and prints
+       its figures as magnitudes.
+     - The fault ``reversed_cmfb_sense`` of ``signoff run``. ``tests/test_measure.py`` checks that
+       the figures are magnitudes.
+   * - R3. Halving the input pair barely moves the DC gain.
+     - medium
+     - The patch halves the finger count at the same finger width. The design is not thinned to
+       catch the fault. The prediction by the sizing code waits for that code
+       (``sculpin:sizing:miller_cmfb``).
+     - The faults ``half_width_input_pair`` and ``half_width_input_pair_ugbw`` of
+       ``signoff run``, both open in ``signoff/pending`` (design note, "Planted faults").
+   * - R4. Built netlists overwrote the committed ones.
+     - medium
+     - ``sculpin netlist`` writes under ``build/`` only.
+     - The ``[[rebuilt]]`` entry of ``signoff/ota_sky130.toml`` compares
+       ``cells/sky130/fdota.spice`` with the built netlist. ``tests/test_commands.py`` checks
+       device lines worked out from ``designs/sky130/fdota.toml`` by reading it.
+   * - R5. Readout benches measured bias artefacts.
+     - high
+     - None yet, because the ``tia`` and ``esd`` benches are not built.
+     - Open as the ``sculpin:stretch:*`` rows of ``signoff/pending``.
+   * - R6. Stability was sized at the wrong corner.
+     - high
+     - The passive tables and the sizing code are not built. The sign-off corners include the
+       fast corner with low resistors at 125 C.
+     - ``spec:phase_margin`` of ``signoff run`` (design note, "Margins"). The tables are open as
+       ``sculpin:tables:sky130``.
+   * - R7. Wildcard pending rows excused rows already met.
+     - medium
+     - ``signoff/pending`` names each row, item and fault exactly.
+     - The ``lock`` check of every ``signoff run``.
+   * - R8. CI did not fit in 60 minutes on 2 cores.
+     - low
+     - Budgets are wall time on 2 cores and add up to 45 minutes. The budget of the table sweeps
+       waits for the table tool.
+     - The budget note ("Budget") and the step times that ``.ci/run`` prints.
+   * - R9. The sign-off budget was not measured, and fault builds could redo everything.
+     - low
+     - Each fault entry builds with ``make cell KIT=sky130``, which writes only the SKY130
+       netlist and ``fdota`` layout.
+     - The budget note, with the time of one run of each bench on the extracted netlist
+       multiplied by the run counts. SKY130 only.
+   * - R10. The TIA had no margin on transimpedance or bandwidth across corners.
+     - high
+     - None yet, because the ``tia`` cell is not built.
+     - Open as ``sculpin:stretch:KIT:transimpedance`` and ``sculpin:stretch:KIT:tia_bandwidth``.
+   * - Start-up latch with the outputs at 0 V. In the TIA connection a cell that comes up with
+       its outputs at 0 V and its first-stage outputs high stays there, and a bench that holds
+       the inputs at ``vcm`` never sees it.
+     - high
+     - A start-up path (``M12`` to ``M16``, ``M13A``, ``M13B``) pulls both first-stage outputs
+       down while the sense half of the CM error amplifier carries less than half the current of
+       the ``vcm`` half. The ``dc`` bench starts one copy in the stuck state.
+     - ``tests/test_startup.py``, at two corners with and without the pull-downs (design note,
+       "Start-up"). The rows ``cm_error`` and ``cm_error_mismatch``.
+   * - Single-ended preamplifier current moves the input common mode. Both inputs settle near
+       ``vcm - I*RF/2`` and the input tail collapses.
+     - high
+     - A rule for the readout, which is not built yet. The preamplifier must drive ``inp`` and
+       ``inn`` with equal and opposite currents, each 50 times the input current.
+     - ``tests/cases/single_ended_input.sp`` (design note, "Input common mode in the TIA"). The
+       reasons of the TIA rows in ``signoff/pending``.
+   * - Model loading and the sign-off budget. At the plan's 8 s for each load of the SKY130
+       models, the benches alone would overrun the sign-off budget.
+     - low
+     - None needed. ``signoff`` writes the corner's section of the kit's combined library as plain
+       ``.include`` lines, which load in well under a second, and ``sculpin.spice`` does the same.
+     - Run F of the design note ("Schematic runs"). The budget note.
+   * - R11. The TIA loop is nearly unstable without a feedback capacitor.
+     - high
+     - Open case. The amplifier is not changed for it, because the feedback capacitor belongs to
+       the readout cells.
+     - ``tests/cases/tia_loop.sp`` prints the differential loop margin of ``fdota`` in the TIA
+       connection, and ``tests/test_tia_loop.py`` checks the deck against a hand calculation. The
+       margins at three corners are in the design note.
+   * - R12. Every layout failure was taken as a laygo2 fallback.
+     - medium
+     - ``sculpin/layout/export.py`` catches only the named failures that mean laygo2 cannot draw a
+       part.
+     - ``tests/test_layout.py`` plants a programming error on a copy (patch in ``tests/cases/``)
+       and expects the build to fail, and expects a fallback report of exactly ``none`` for the
+       committed design.
+   * - R13. Capacitance-only extraction.
+     - medium
+     - ``parasitics = "rc"`` in ``signoff/ota_sky130.toml``.
+     - The margins of the design note come from a whole ``signoff run`` with resistance
+       extracted.
+   * - Fault draw (seed 20261221). Eight faults drawn from widths halved, lengths doubled, devices
+       opened, gate pairs swapped and passives cut, each run through every bench at every corner
+       with ``signoff sim --schematic``. Five survived: M2 alone at twice its length, M7A alone at
+       twice its length, M14 at twice its length, M16 at twice its length and M16 at half its
+       width. M4 opened, CCA at a quarter of its area and M2 at half its width were caught.
+     - medium
+     - The ``dc`` bench prints the differential output offset of each copy (``vod_mv``), and
+       ``benches/startup.sp`` prints the trip point of the start-up detector (``trip_mv``).
+       Survivors stay in ``signoff/pending`` as ``sculpin:draw:sky130:FAULT``.
+     - The own rows ``output_offset``, ``output_offset_mismatch`` and ``startup_trip`` of
+       ``signoff/ota_sky130.toml``. The design note gives their limits and reasons.

@@ -1,4 +1,4 @@
-"""gm/ID sizing, netlists and layouts of fully differential Miller OTAs."""
+"""Netlists and layouts of fully differential Miller OTAs from committed sizes."""
 
 __version__ = "0.1.0"
 

@@ -25,7 +25,7 @@ def run_layout(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sculpin", description="gm/ID sizing, netlists and layouts of fully differential Miller OTAs")
+    parser = argparse.ArgumentParser(prog="sculpin", description="netlists and layouts of fully differential Miller OTAs from committed sizes")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, words in (("netlist", run_netlist, "write build/cells/KIT/fdota.spice from the committed sizes"),
                                 ("layout", run_layout, "draw build/gds/KIT/fdota.gds from the committed sizes")):

@@ -57,4 +57,6 @@ def test_port_method_agrees_with_probe(tmp_path):
     data = np.loadtxt(tmp_path / "probe" / "loop.txt")
     probe = margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
-    assert abs(port - probe) < 2, f"cm phase margin: port method {port:.2f} deg, probe {probe:.2f} deg"
+    figures = f"cm phase margin: port method {port:.2f} deg, probe {probe:.2f} deg"
+    print(figures)
+    assert abs(port - probe) < 2, figures

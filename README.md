@@ -1,6 +1,8 @@
 # sculpin
 
-sculpin sizes fully differential two-stage Miller OTAs with resistive-sense common-mode feedback by gm/ID, writes their netlists, draws their layouts with laygo2 and signs them off on open PDKs. The block it proves is `fdota`, the amplifier of a fully differential transimpedance amplifier behind a 100x inverted-current-mirror preamplifier. SKY130 is built; IHP SG13G2 follows.
+sculpin writes the netlist and the layout of a fully differential two-stage Miller OTA with resistive-sense common-mode feedback, and signs it off on an open PDK. The block is `fdota`, the amplifier of a fully differential transimpedance amplifier behind a 100x inverted-current-mirror preamplifier.
+
+What is built today is the SKY130 `fdota`. Its netlist and its laygo2 layout are generated from the sizes committed in `designs/sky130/fdota.toml`, and `signoff` checks them. The gm/ID tables, the sizing code that will choose those sizes, the views (symbol, LEF, Verilog-A model, datasheet), the readout cells around the amplifier and the design on IHP SG13G2 are not built yet. They stand as open items in `signoff/pending`.
 
 ## Use
 
@@ -13,7 +15,7 @@ Both commands do their own set-up: the first run installs the Python package and
 
 | tool | used for |
 |---|---|
-| Python 3.11 with pip | the `sculpin` package (numpy, scipy, laygo2 0.6.9, gdspy, PyYAML, matplotlib, pytest) |
+| Python 3.11 with pip | the `sculpin` package (laygo2 0.6.9 with numpy, PyYAML, matplotlib and gdspy), and pytest and scipy for the tests |
 | ngspice 45 | every simulation, in batch mode |
 | Magic 8.3 | the kit's device generators for the layout primitives |
 | KLayout's Python module (`klayout.db`) | merging the laygo2 export with the primitives and placing pin labels |
@@ -34,7 +36,7 @@ Every package that the architecture names is served by PyPI here, so no stand-in
 | `benches/` | ngspice testbench decks shared by the kits |
 | `signoff/` | sign-off configurations, the copied limits files and `pending` |
 | `tests/` | pytest suite, `tests/cases/` (inputs the project writes), `tests/faults/` (deliberate test bug patches) |
-| `docs/` | design note, layout, budget and review tables |
+| `doc/` | design note, layout, budget and the review table |
 | `build/` | everything generated; never committed |
 
 ## Commands

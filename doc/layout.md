@@ -20,7 +20,7 @@ The cell is a stack of device groups, centred on one vertical line. The A side o
 
 A row holds the fingers of its devices in the order given. Fingers that share a net on facing sides share one diffusion, and the order of source and drain in each finger is chosen so that the row has as few diffusion breaks as possible. Dummies are shorted devices whose gate, source and drain are tied to the group's rail (`vss` or `vdd`), so LVS drops them. The common centroid of the input pair is exact for an even finger count. For an odd count (the `half_width_input_pair` fault gives 3) the order is ABBAAB, the closest that one row allows. A device that `circuit.py` adds and no named row takes is placed in the extra row of its polarity, so a new device is never left out of the layout. Below a gate length of 0.26 um each finger becomes a strip of its own, because Magic then alternates the gate contacts between the top and the bottom of a multi-finger device.
 
-The sense resistors are cut into the fewest equal segments of at most 20 um whose length stays on the 5 nm grid (68 um gives four of 17 um). LVS merges the segments in series again. A length that no such count divides keeps the fewest segments, each rounded to the grid, so the total moves by at most 2.5 nm a segment (68.27 um is drawn as 68.26 um), well inside the 1 % that LVS allows.
+The sense resistors are cut into the fewest equal segments of at most 20 um whose length stays on the 5 nm grid (68 um gives four of 17 um). LVS merges the segments in series again. A length that no such count divides keeps the fewest segments, each rounded to the grid, so the total moves by at most 2.5 nm a segment, well inside the 1 % that LVS allows. For example, 68.27 um is drawn as four segments of 17.07 um, 68.28 um in all, because the quarter of 68.27 um (17.0675 um) is rounded up to the grid.
 
 ## Flow
 
@@ -55,7 +55,7 @@ Everything that belongs to a process is kept in `sculpin/layout/tech/KIT/`. For 
 
 ## Fallback parts
 
-A part (the devices, the wiring of one group, the trunks) is made with laygo2 first. If laygo2 cannot make it, for example because a wire or a via lies off its grid or an instance needs a transform that the gdspy export drops, the part is drawn by klayout.db with the same geometry, and the fallback report names it with the reason. A report that reads `none` means that laygo2 drew every part.
+A part (the devices, the wiring of one group, the trunks) is made with laygo2 first. Two named failures mean that laygo2 cannot make it: a wire, a via or an instance lies off its grid, or an instance needs a transform that the gdspy export drops. The part is then drawn by klayout.db with the same geometry, and the fallback report names it with the reason. Any other error ends the layout command and writes no GDS, because it is a fault of the generator and not of laygo2. A report that reads `none` means that laygo2 drew every part, which the committed design must give.
 
 | part | drawn by | reason |
 |---|---|---|
@@ -64,19 +64,25 @@ A part (the devices, the wiring of one group, the trunks) is made with laygo2 fi
 
 ## Results
 
-The figures below are those of the run `sculpin netlist --kit sky130 && sculpin layout --kit sky130 && signoff run signoff/ota_sky130.toml --only drc,lvs,pex -j 3` on commit `2c3e1d3`, from `build/signoff/ota_sky130/report.json`.
+The figures below come from this run on commit `50fc22e`, with 2 cores, taken from `build/signoff/ota_sky130/report.json`, the fallback report and the GDS.
+
+    python3 -m sculpin netlist --kit sky130
+    time python3 -m sculpin layout --kit sky130
+    signoff run signoff/ota_sky130.toml --only drc,lvs,pex -j 2
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic `drc(full)` | no violation |
 | LVS with sizes | 29 devices and 8 ports match |
-| extraction | 612.2 fF of wiring capacitance |
-| cell size | 82.6 um by 161.3 um (`fdota.area_um2` = 13330) |
+| extraction, capacitance only (`parasitics = "c"` at that commit) | 569.0 fF of wiring capacitance |
+| cell size | 82.64 um by 159.20 um (`fdota.area_um2` = 13156) |
 | fallback report | `none` |
-| `sculpin layout --kit sky130` | about 4 s |
+| `sculpin layout --kit sky130` | 5.2 s of wall time, the fastest of three repeats on a machine shared with other simulations |
 
-The sizes changed after that run (shorter first-stage loads and CM diodes, 25 uA tails). The whole run `signoff run signoff/ota_sky130.toml` of `.ci/run` on a fresh clone of commit `6de069a` gave no DRC violation, an LVS match with sizes, 567.0 fF of wiring capacitance and `fdota.area_um2` = 13156. With the 8 um nulling resistors of the present design the whole run gave 569.0 fF and the same area.
+Earlier versions of this page gave figures of runs on commits `2c3e1d3` and `6de069a`. Both are older designs, `2c3e1d3` from before the shorter first-stage loads and `6de069a` from before the 8 um nulling resistors, so their figures are not repeated here.
 
 ![fdota on SKY130](layout_sky130.png)
 
-Figure 1. `build/gds/sky130/fdota.gds` of the same run on commit `2c3e1d3`, drawn by klayout.lay. The sink row is at the bottom and the capacitors are at the top, and the trunk band runs up the centre line.
+Figure 1. `build/gds/sky130/fdota.gds` of the run above, drawn by klayout.lay with the command below. The sink row is at the bottom and the capacitors are at the top, and the trunk band runs up the centre line.
+
+    python3 -c "import klayout.lay as lay; v = lay.LayoutView(); v.set_config('background-color', '#ffffff'); v.set_config('grid-visible', 'true'); v.load_layout('build/gds/sky130/fdota.gds', True); v.max_hier(); v.zoom_fit(); v.save_image('doc/layout_sky130.png', 700, 1360)"
