@@ -1,4 +1,4 @@
-fdota start-up from each rail, output common-mode error and supply current
+fdota start-up from each rail, output common-mode error, supply current and output offset
 * three copies of the cell in the TIA connection, each with its inputs biased only through
 * resistors from the opposite outputs. Copy "up" starts with every node at 0 V while vdd ramps.
 * Copy "lo" starts with its supply up, its outputs and inputs at 0 V and its first-stage
@@ -7,6 +7,8 @@ fdota start-up from each rail, output common-mode error and supply current
 * both outputs of each copy checks that the loop holds the common mode against a load. The
 * initial conditions hold their nodes through the first operating point only (no uic), so every
 * copy starts from a state that the circuit can be in.
+* Each copy prints its output common-mode error, its supply current and its differential output
+* offset, always in the order up, lo, hi.
 .param vdd=1.8
 .param rfb=1meg
 .param tstep=3u
@@ -51,8 +53,10 @@ istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 
 * with the default truncation tolerance a 10 ns step in the fast start of copy "hi" was accepted
 * although it threw the nulling resistors' node far beyond the rails, where the kit's resistor
-* model turns negative and holds a false state; a tighter tolerance rejects such steps
-.option trtol=1
+* model turns negative and holds a false state; a tighter tolerance rejects such steps.
+* KLU solves the three copies of an extracted netlist with wire resistance about three times
+* faster than the default sparse solver, with the same figures
+.option trtol=1 klu
 
 .control
 tran 10n 5u
@@ -65,6 +69,12 @@ meas tran ocmhi avg errhi from=4.5u to=5u
 meas tran iup avg i(vsupup) from=4.5u to=5u
 meas tran ilo avg i(vsuplo) from=4.5u to=5u
 meas tran ihi avg i(vsuphi) from=4.5u to=5u
+let vodup = v(outpup)-v(outnup)
+let vodlo = v(outplo)-v(outnlo)
+let vodhi = v(outphi)-v(outnhi)
+meas tran odup avg vodup from=4.5u to=5u
+meas tran odlo avg vodlo from=4.5u to=5u
+meas tran odhi avg vodhi from=4.5u to=5u
 let vocm_err_mv = 1000*abs(ocmup)
 print vocm_err_mv
 let vocm_err_mv = 1000*abs(ocmlo)
@@ -77,5 +87,11 @@ let idd_ua = 1e6*abs(ilo)
 print idd_ua
 let idd_ua = 1e6*abs(ihi)
 print idd_ua
+let vod_mv = 1000*abs(odup)
+print vod_mv
+let vod_mv = 1000*abs(odlo)
+print vod_mv
+let vod_mv = 1000*abs(odhi)
+print vod_mv
 .endc
 .end

@@ -1,9 +1,11 @@
 import math
+import re
 
 import pytest
 from scipy.optimize import brentq
 
-from conftest import behavioural_run, only
+from conftest import CASES, ROOT, behavioural_run, only
+from sculpin import SculpinError, spice
 
 pytestmark = pytest.mark.usefixtures("no_models")
 
@@ -71,15 +73,57 @@ def test_cmfb_margin_matches_hand_calculation(sign, tmp_path):
     assert (only(printed, "pm_deg") < 0) is (sign < 0)
 
 
-@pytest.mark.parametrize("offset", [4e-3, -2.5e-3], ids=["high", "low"])
-def test_dc_error_and_supply_current_are_magnitudes(offset, tmp_path):
-    idd = 40e-6
+# offset (V), vod (V), idd (A) of each copy, in the order that dc.sp prints them
+COPIES = {"up": (4e-3, -3e-3, 40e-6), "lo": (-2.5e-3, 5e-3, 55e-6), "hi": (7e-3, 1.5e-3, 70e-6)}
 
-    printed = behavioural_run("dc.sp", "fdota_offset.spice", tmp_path, offset=offset, idd=idd)
 
-    # one value for each of the three start-up copies
-    assert printed["vocm_err_mv"] == pytest.approx([1e3 * abs(offset)] * 3, rel=1e-3)
-    assert printed["idd_ua"] == pytest.approx([1e6 * idd + IBIAS_UA] * 3, rel=1e-3)
+def dc_copies_run(folder, copies):
+    """The dc bench with each copy on the behavioural cell with its own offset, vod and idd."""
+    text = (ROOT / "benches" / "dc.sp").read_text()
+    for name, (offset, vod, idd) in copies.items():
+        text, count = re.subn(rf"(?m)^(x{name} .* fdota)$", rf"\g<1> offset={offset} vod={vod} idd={idd}", text)
+        assert count == 1, f"no single instance x{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / "dc.sp"
+    bench.write_text(text)
+    return spice.run(spice.deck(bench, [CASES / "fdota_offset.spice"], "sky130", spice.Corner()), folder / "run")
+
+
+@pytest.mark.parametrize("order", [("up", "lo", "hi"), ("hi", "up", "lo")], ids=["as_drawn", "rotated"])
+def test_dc_figures_are_magnitudes_of_each_copy_in_order(order, tmp_path):
+    # the figures of the copies are rotated between the two cases, so a slot that prints another
+    # copy's figure fails in at least one of them
+    copies = dict(zip(("up", "lo", "hi"), (COPIES[name] for name in order)))
+
+    printed = dc_copies_run(tmp_path, copies)
+
+    assert printed["vocm_err_mv"] == pytest.approx([1e3 * abs(offset) for offset, _, _ in copies.values()], rel=1e-3)
+    assert printed["vod_mv"] == pytest.approx([1e3 * abs(vod) for _, vod, _ in copies.values()], rel=1e-3)
+    assert printed["idd_ua"] == pytest.approx([1e6 * idd + IBIAS_UA for _, _, idd in copies.values()], rel=1e-3)
+
+
+# trip (V), gain of the detector node (V/V)
+TRIP_CASES = {
+    "typical": (0.04, 10),
+    "just_below_limit": (0.0195, 10),
+    "just_above_limit": (0.0205, 10),
+    "past_upper_limit": (0.45, 10),
+}
+
+
+@pytest.mark.parametrize("case", TRIP_CASES)
+def test_startup_trip_matches_the_detector(case, tmp_path):
+    trip, gain = TRIP_CASES[case]
+
+    printed = behavioural_run("startup.sp", "fdota_detector.spice", tmp_path, trip=trip, gain=gain)
+
+    assert only(printed, "trip_mv") == pytest.approx(1e3 * trip, abs=0.05)
+
+
+@pytest.mark.parametrize("trip, gain", [(0.6, 10), (0.04, -10)], ids=["never_fires", "falls_instead"])
+def test_startup_detector_that_does_not_rise_voids_the_run(trip, gain, tmp_path):
+    with pytest.raises(SculpinError, match="trip"):
+        behavioural_run("startup.sp", "fdota_detector.spice", tmp_path, trip=trip, gain=gain)
 
 
 @pytest.mark.parametrize("eps", [0.02, -0.02], ids=["vcm_heavier", "vcm_lighter"])
