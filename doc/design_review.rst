@@ -114,9 +114,13 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        committed design.
    * - R13. Capacitance-only extraction.
      - medium
-     - ``parasitics = "rc"`` in ``signoff/ota_sky130.toml``.
-     - The margins of the design note come from a whole ``signoff run`` with resistance
-       extracted.
+     - ``signoff/ota_sky130.toml`` takes the extraction from its ``parasitics`` variable, and
+       ``-D parasitics=rc`` extracts wire resistance too. That netlist makes every ``dc`` run
+       about 20 times slower, past the CI limit on 2 cores, so CI signs off with capacitance only
+       and ``make rc`` simulates the worst combinations with resistance. The item stays open as a
+       ``tool:`` row of ``signoff/pending``.
+     - A whole ``signoff run`` with ``-D parasitics=rc`` (design note, "Margins") and ``make rc``
+       in every CI run.
    * - Fault draw (seed 20261221). Eight faults drawn from widths halved, lengths doubled, devices
        opened, gate pairs swapped and passives cut, each run through every bench at every corner
        with ``signoff sim --schematic``. Five survived: M2 alone at twice its length, M7A alone at

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -49,3 +50,32 @@ def test_the_stuck_copy_latches_without_the_pull_downs(corner, tmp_path):
     cell = cell_netlist(tmp_path, drop_pull_downs=True)
     printed = spice.run(spice.deck(ROOT / "benches/dc.sp", [cell], "sky130", CORNERS[corner]), tmp_path / "run")
     assert printed["vocm_err_mv"][1] > 20 * LIMIT_MV, printed
+
+
+def scaled(lines, device, key, factor):
+    """The netlist lines with one size of one device multiplied by factor."""
+    found = [index for index, line in enumerate(lines) if line.startswith(f"X{device} ")]
+    assert len(found) == 1, device
+    line = lines[found[0]]
+    value = float(re.search(rf" {key}=([\d.]+)", line)[1])
+    edited = list(lines)
+    edited[found[0]] = re.sub(rf" {key}=[\d.]+", f" {key}={value * factor:g}", line)
+    assert edited[found[0]] != line
+    return edited
+
+
+# survivors of the fault draw that weaken the detector mirror: the trip point moves, and the start
+# from every rail must still hold at the slow, cold, low corner
+WEAKENED = {"double_l_XM14": ("M14", "L", 2), "double_l_XM16": ("M16", "L", 2), "halve_w_XM16": ("M16", "W", 0.5)}
+
+
+@pytest.mark.parametrize("case", WEAKENED)
+def test_every_copy_starts_with_a_weakened_detector(case, tmp_path):
+    lines = scaled(cell_netlist(tmp_path, drop_pull_downs=False).read_text().split("\n"), *WEAKENED[case])
+    cell = tmp_path / "weakened.spice"
+    cell.write_text("\n".join(lines))
+
+    printed = spice.run(spice.deck(ROOT / "benches/dc.sp", [cell], "sky130", CORNERS["slow_cold_low"]), tmp_path / "run")
+
+    assert len(printed["vocm_err_mv"]) == 3
+    assert max(printed["vocm_err_mv"]) < LIMIT_MV, printed

@@ -66,6 +66,18 @@ A preamplifier with one output mirror would feed one TIA input only. Both inputs
 
 The input common mode should be 0.81 V at 1.62 V. With the tail collapsed, the first stage runs on its residual current. The preamplifier of the readout, which is not built yet, must therefore drive `inp` and `inn` with equal and opposite currents, each 50 times the input current, so the transimpedance stays 100 times RF and the input common mode stays at `vcm`.
 
+## TIA connection
+
+In the readout each output drives the opposite input through the 1 MOhm feedback resistor, and the preamplifier feeds the inputs as a current source. The pole of that resistor with the input capacitance of the pair (Cgg of `M1` is 53 fF at tt, 27 C and 1.8 V, a pole near 3 MHz) lies far inside the crossover of the amplifier, so the TIA loop has much less margin than the `ac` bench shows at unity feedback. `tests/cases/tia_loop.sp` holds `fdota` in that connection with 2 pF on each output and no feedback capacitor, measures the differential loop gain by voltage injection in both feedback paths, and steps the input current by 0.5 uA differentially, which gives 0.5 V at the outputs. `tests/test_tia_loop.py` checks the deck against a hand calculation on a behavioural two-pole cell with an input capacitance.
+
+| point | crossing | phase margin | overshoot of the 0.5 V step |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 10.2 MHz | 11.3 deg | 71 % |
+| ss, 125 C, 1.62 V, high resistors and capacitors | 8.7 MHz | 14.1 deg | 65 % |
+| ff, -40 C, 1.98 V, low resistors and capacitors | 11.4 MHz | 9.0 deg | 76 % |
+
+The figures come from the deck on the schematic of commit 50fc22e, run through `sculpin.spice` as in "Schematic runs" below with `spice.Corner()`, `spice.Corner("ss", 1.62, 125, "high", "high")` and `spice.Corner("ff", 1.98, -40, "low", "low")`. This is an open case of the design review. The amplifier is not changed for it, because the cure is the feedback capacitor of the `tia` cell, sized with the output capacitance of the preamplifier at the inputs, and the `tia` bench will print the loop margin at every corner.
+
 ## Common-mode loop measurement
 
 The `cmfb` bench measures the CM loop through the ports, because a testbench cannot break a net inside the flat extracted netlist. An AC source on `vcm` gives the closed-loop transfer H to the output common mode, and the loop gain is T = H/(1-H). `tests/test_cmfb_probe.py` compares this with a loop-gain probe written into a copy of the schematic at the gate of `M8`, at tt, 27 C and 1.8 V, and requires the two margins to agree within 2 deg. Run E gave 74.86 deg by the ports and 74.40 deg by the probe.
