@@ -2,8 +2,10 @@ fdota start-up detector trip point
 * the outputs are held together by sources and their common mode is ramped down from vcm, with the
 * inputs at vcm. The detector compares a quarter of the vcm-side current of the CM error amplifier
 * with half its sense-side current, and su rises once the sense side has fallen below half of the
-* vcm side. trip_mv is the drop of the output common mode below vcm at which su crosses half the
-* supply. A detector that never fires within 0.5 V fails the measure and voids the run.
+* vcm side. trip_mv is the drop of the sense node cms below vcm at which su crosses half the supply.
+* It is read at cms rather than at the ports, because the held outputs draw milliamperes from the
+* second stage, whose drop in the output wiring of an extraction with resistance moved the port
+* figure by 20 mV. A detector that never fires within 0.5 V fails the measure and voids the run.
 .param vdd=1.8
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -21,8 +23,9 @@ vpair outp outn 0
 .control
 tran 400n 200u
 let half = v(vdd)/2
-meas tran tripped when v(xdut.su)=half rise=1
-let trip_mv = 1000*0.5*tripped/200u
+let sensed = v(vcm)-v(xdut.cms)
+meas tran tripped find sensed when v(xdut.su)=half rise=1
+let trip_mv = 1000*tripped
 print trip_mv
 .endc
 .end

@@ -102,20 +102,23 @@ def test_dc_figures_are_magnitudes_of_each_copy_in_order(order, tmp_path):
     assert printed["idd_ua"] == pytest.approx([1e6 * idd + IBIAS_UA for _, _, idd in copies.values()], rel=1e-3)
 
 
-# trip (V), gain of the detector node (V/V)
+# trip (V), gain of the detector node (V/V), drop of cms below the average of the held outputs (V)
 TRIP_CASES = {
-    "typical": (0.04, 10),
-    "just_below_limit": (0.0195, 10),
-    "just_above_limit": (0.0205, 10),
-    "past_upper_limit": (0.45, 10),
+    "typical": (0.04, 10, 0),
+    "just_below_limit": (0.0195, 10, 0),
+    "just_above_limit": (0.0205, 10, 0),
+    "past_upper_limit": (0.45, 10, 0),
+    "cms_below_outputs": (0.04, 10, 0.02),
+    "cms_above_outputs": (0.04, 10, -0.02),
 }
 
 
 @pytest.mark.parametrize("case", TRIP_CASES)
 def test_startup_trip_matches_the_detector(case, tmp_path):
-    trip, gain = TRIP_CASES[case]
+    # the figure is the drop at cms, so a shift between the outputs and cms must not move it
+    trip, gain, shift = TRIP_CASES[case]
 
-    printed = behavioural_run("startup.sp", "fdota_detector.spice", tmp_path, trip=trip, gain=gain)
+    printed = behavioural_run("startup.sp", "fdota_detector.spice", tmp_path, trip=trip, gain=gain, shift=shift)
 
     assert only(printed, "trip_mv") == pytest.approx(1e3 * trip, abs=0.05)
 
@@ -123,7 +126,7 @@ def test_startup_trip_matches_the_detector(case, tmp_path):
 @pytest.mark.parametrize("trip, gain", [(0.6, 10), (0.04, -10)], ids=["never_fires", "falls_instead"])
 def test_startup_detector_that_does_not_rise_voids_the_run(trip, gain, tmp_path):
     with pytest.raises(SculpinError, match="trip"):
-        behavioural_run("startup.sp", "fdota_detector.spice", tmp_path, trip=trip, gain=gain)
+        behavioural_run("startup.sp", "fdota_detector.spice", tmp_path, trip=trip, gain=gain, shift=0)
 
 
 @pytest.mark.parametrize("eps", [0.02, -0.02], ids=["vcm_heavier", "vcm_lighter"])
