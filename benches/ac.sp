@@ -16,8 +16,10 @@ cinn inn sn 1
 vsp sp 0 0 ac 0.5
 vsn sn 0 0 ac 0.5 180
 * the start-up of the cell is shown by the dc bench; here the operating point search is
-* pointed at the balanced solution so that it does not stop on a false one
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+* pointed at the balanced solution so that it does not stop on a false one. On the netlist with
+* wire resistance it once stopped with the sense node at -411 V, where the kit's xhigh_po model
+* turns negative, so the sense node is pointed there too
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2}
 
 .control
 ac dec 40 1 10g
