@@ -20,8 +20,8 @@ vpair outp outn 0
 * with the inputs at vcm the CM loop drove the second stage to about 5 mA against the held
 * outputs, and its drop in the supply and output wiring of the extraction with resistance moved
 * the figure by up to 23 mV; the pull-downs, once on, turn the second stage on as well, hence the
-* quarter-supply threshold. A dc sweep fell back to gmin stepping at most points and took about 20
-* times longer than the slow ramp
+* quarter-supply threshold. A dc sweep fell back to gmin stepping at most points and took about 17
+* times the CPU time of the slow ramp
 .control
 tran 400n 200u
 let quarter = v(vdd)/4

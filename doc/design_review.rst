@@ -115,12 +115,12 @@ and low where only time or tooling is lost. Figures that a row needs are given i
    * - R13. Capacitance-only extraction.
      - medium
      - ``signoff/ota_sky130.toml`` takes the extraction from its ``parasitics`` variable, and
-       ``-D parasitics=rc`` extracts wire resistance too. That netlist makes every ``dc`` run
-       about 20 times slower, past the CI limit on 2 cores, so CI signs off with capacitance only
-       and ``make rc`` simulates the worst combinations with resistance. The item stays open as a
+       ``-D parasitics=rc`` extracts wire resistance too. That netlist takes the whole run to
+       about 7 times its CPU time, past the CI limit on 2 cores, so CI signs off with capacitance
+       only and ``make rc`` simulates the worst combinations with resistance. The item stays open as a
        ``tool:`` row of ``signoff/pending``.
-     - A whole ``signoff run`` with ``-D parasitics=rc`` (design note, "Margins") and ``make rc``
-       in every CI run.
+     - A whole ``signoff run`` with ``-D parasitics=rc`` and a rerun of the changed benches with
+       it (design note, "Margins"), and ``make rc`` in every CI run.
    * - Fault draw (seed 20261221). Eight faults drawn from widths halved, lengths doubled, devices
        opened, gate pairs swapped and passives cut, each run through every bench at every corner
        with ``signoff sim --schematic``. Five survived: M2 alone at twice its length, M7A alone at
@@ -128,7 +128,12 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        width. M4 opened, CCA at a quarter of its area and M2 at half its width were caught.
      - medium
      - The ``dc`` bench prints the differential output offset of each copy (``vod_mv``), and
-       ``benches/startup.sp`` prints the trip point of the start-up detector (``trip_mv``).
-       Survivors stay in ``signoff/pending`` as ``sculpin:draw:sky130:FAULT``.
-     - The own rows ``output_offset``, ``output_offset_mismatch`` and ``startup_trip`` of
-       ``signoff/ota_sky130.toml``. The design note gives their limits and reasons.
+       ``benches/startup.sp`` prints the trip point of the start-up detector (``trip_mv``). M14 at
+       twice its length is now caught by ``startup_trip``. The other four stay within the limits
+       (the two M16 faults move the trip point without stopping the detector, and M2 and M7A give
+       offsets within the random offset of a good design), so they stay in ``signoff/pending`` as
+       ``sculpin:draw:sky130:FAULT``. The design was not weakened to catch them.
+     - The own rows ``output_offset``, ``output_offset_mismatch``, ``startup_trip`` and
+       ``startup_trip_mismatch`` of ``signoff/ota_sky130.toml``, and ``tests/test_startup.py``
+       with the three weakened detectors at ss, -40 C and 1.62 V. The design note ("Rows of the
+       project's own configuration", "Fault draw") gives the limits, the reasons and the figures.

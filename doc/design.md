@@ -55,6 +55,8 @@ The `dc` bench starts three copies of the cell in the TIA connection (inputs bia
 
 Each copy that stays off sits below `vcm`.
 
+The trip point of the detector is a figure of its own (`startup.trip_mv`, see "Rows of the project's own configuration"). `tests/test_startup.py` also starts the three copies at ss, -40 C and 1.62 V with the detector weakened in each of three ways (`M14` at twice its length, `M16` at twice its length, `M16` at half its width), and requires every copy to settle within the 20 mV of the `cm_error` row.
+
 ## Input common mode in the TIA
 
 A preamplifier with one output mirror would feed one TIA input only. Both inputs then settle near `vcm - I*RF/2`, and the input pair takes its tail node down with them. Run D draws 500 nA from `inp` through 1 MOhm feedback resistors (`tests/cases/single_ended_input.sp`).
@@ -108,28 +110,72 @@ Every run loads the corner's model section of the kit's combined library as plai
 
 ## Margins
 
-Each figure below is the worst of the 45 combinations of the five corners with supplies of 1.62, 1.8 and 1.98 V and temperatures of -40, 27 and 125 C. The mismatch row takes 30 samples at each of the 9 combinations at tt, and each sample holds three copies of the cell with draws of their own. The schematic figures come from `signoff sim signoff/ota_sky130.toml BENCH --schematic` for `ac`, `cmfb` and `dc`, the extracted ones from the whole run `signoff run signoff/ota_sky130.toml` on the same design (SIGNOFF OPEN, with only the two half-width faults open).
+Each figure below is the worst of the 45 combinations of the five corners with supplies of 1.62, 1.8 and 1.98 V and temperatures of -40, 27 and 125 C. A mismatch row takes 30 samples at each of the 9 combinations at tt, and each `dc` sample holds three copies of the cell with draws of their own. The design is the same in every run below. The `dc` bench did not change between commits 851d551 and 4dd3cca, while `ac` and `cmfb` gained a nodeset on the sense node and `startup` was changed to hold the inputs at `vss` (see "Rows of the project's own configuration"). The figures of `ac`, `cmfb` and `startup` therefore come from the runs on 4dd3cca.
 
-| row | limit | schematic | after extraction | where (extracted) | margin after extraction |
-|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 67.21 dB | 67.21 dB | ff, 125 C, 1.62 V | 7.21 dB |
-| ugbw | at least 20 MHz | 33.23 MHz | 31.14 MHz | ss, 125 C, 1.62 V | 11.14 MHz |
-| phase_margin | at least 60 deg | 69.08 deg | 68.19 deg | ff, 125 C, 1.98 V | 8.19 deg |
-| cmfb_phase_margin | at least 50 deg | 67.69 deg | 60.71 deg | ff, 125 C, 1.98 V | 10.71 deg |
-| cm_error | at most 20 mV | 3.97 mV | 3.98 mV | fs, 125 C, 1.62 V | 16.02 mV |
-| cm_error_mismatch | at most 20 mV | 13.77 mV | 13.75 mV | tt, 125 C, 1.62 V, sample 13 | 6.25 mV |
-| supply_current | at most 400 uA | 251.7 uA | 250.2 uA | ff, 125 C, 1.98 V | 149.8 uA |
+| run | commit | command | verdict |
+|---|---|---|---|
+| S1 | 851d551 | `signoff sim signoff/ota_sky130.toml ac cmfb dc startup --schematic` | every row met |
+| S2 | 4dd3cca | `signoff sim signoff/ota_sky130.toml startup --schematic` | every row met |
+| C1 | 851d551 | `signoff run signoff/ota_sky130.toml`, the sign-off of CI | SIGNOFF OPEN, with only the two half-width faults open |
+| C2 | 4dd3cca | `signoff sim signoff/ota_sky130.toml ac cmfb startup` | every row met |
+| R1 | 851d551 | `signoff run signoff/ota_sky130.toml -D parasitics=rc` | SIGNOFF FAIL on `cmfb_phase_margin` and `startup_trip_mismatch`, see below |
+| R2 | 4dd3cca | `signoff sim signoff/ota_sky130.toml ac cmfb startup -D parasitics=rc` | every row met |
 
-The layout is clean in DRC (the kit's KLayout deck and Magic's full rules), matches its schematic in LVS with sizes, and has an area of 13156 um2 and 569 fF of wiring capacitance in that run. The extracted cell carries wiring capacitance only (`parasitics = "c"`, the default of `signoff`), so wire resistance is not in these figures.
+| row | limit | schematic | capacitance only | with wire resistance | where (with wire resistance) | margin with wire resistance |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 67.21 dB (S1) | 67.21 dB (C2) | 67.19 dB (R2) | ff, 125 C, 1.62 V | 7.19 dB |
+| ugbw | at least 20 MHz | 33.23 MHz (S1) | 31.14 MHz (C2) | 31.12 MHz (R2) | ss, 125 C, 1.62 V | 11.12 MHz |
+| phase_margin | at least 60 deg | 69.08 deg (S1) | 68.19 deg (C2) | 67.93 deg (R2) | ff, 125 C, 1.98 V | 7.93 deg |
+| cmfb_phase_margin | at least 50 deg | 67.69 deg (S1) | 60.71 deg (C2) | 60.42 deg (R2) | ff, 125 C, 1.98 V | 10.42 deg |
+| cm_error | at most 20 mV | 3.97 mV (S1) | 3.98 mV (C1) | 4.86 mV (R1) | fs, 125 C, 1.62 V | 15.14 mV |
+| cm_error_mismatch | at most 20 mV | 13.77 mV (S1) | 13.75 mV (C1) | 14.71 mV (R1) | tt, 125 C, 1.62 V, sample 13 | 5.29 mV |
+| supply_current | at most 400 uA | 251.7 uA (S1) | 250.2 uA (C1) | 247.8 uA (R1) | ff, 125 C, 1.98 V | 152.2 uA |
+| output_offset (own) | at most 20 mV | below 1 nV (S1) | 0.3 uV (C1) | 0.33 mV (R1) | ff, 125 C, 1.98 V | 19.67 mV |
+| output_offset_mismatch (own) | at most 20 mV | 5.76 mV (S1) | 7.26 mV (C1) | 6.91 mV (R1) | tt, -40 C, 1.62 V, sample 7 | 13.09 mV |
+| startup_trip (own) | 20 to 400 mV | 30.14 mV (S2) | 31.86 mV (C2) | 30.28 mV (R2) | fs, -40 C, 1.62 V | 10.28 mV |
+| startup_trip_mismatch (own) | 20 to 400 mV | 21.79 mV (S2) | 22.68 mV (C2) | 21.17 mV (R2) | tt, -40 C, 1.62 V, sample 19 | 1.17 mV |
 
-The margin of the CM loop is set by the pole at `cmc`, the gate of the first-stage loads, which the diode `M10` drives. The loads and `M10` carry the same current (a mirror ratio of 1) and are 0.5 um long, which put that pole high. With 1 um loads the CM margin after extraction was 53.5 deg. The mismatch row has the thinnest margin, because the CM error is set by the offset of the error amplifier, whose 0.5 um diodes match less well than longer ones would.
+The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 13156 um2. The capacitance-only extraction holds 569 fF of wiring capacitance and no resistor. The extraction with wire resistance holds about 9800 resistors, most of them in meshes of the `vss` and `vdd` taps. Wire resistance gives the cell a systematic output offset of 0.33 mV, which the capacitance-only netlist does not show. It moves the CM error by up to 1 mV, the phase margins by less than 0.3 deg and the trip point of the detector by up to 1.6 mV, toward its bound.
+
+R1 failed two items, and both were benches at fault rather than the design. At tt, -40 C and 1.62 V the operating point of `cmfb` stopped in a false state with the sense node at -411 V, where the kit's `res_xhigh_po` model turns negative, so the loop gain read -66 dB at every frequency and no crossing was found. `ac` and `cmfb` now point the search at the balanced sense node as well. The `startup` bench of 851d551 held the inputs at `vcm`, so the CM loop drove the second stage to about 5 mA against the held outputs. The drop of that current in the wiring moved the trip point read at the sense node by about 8 mV (43.0 against 51.4 mV at ss, 125 C and 1.62 V), and under mismatch it fell to 16.7 mV at the worst sample. Runs C2 and R2 use the present benches.
+
+The thinnest margins are those of the mismatch rows. The CM error under mismatch is set by the offset of the error amplifier, whose 0.5 um diodes match less well than longer ones would. The trip point of the detector under mismatch lies within 1 to 3 mV of its 20 mV bound, because a quarter of the current of `M9` is compared with half the current of `M8` in small mirrors (2.5/0.5 and 2/1 um). A wider detector ratio, for example three fingers in `M14`, would move the trip point away from the bound. That change is left to the sizing code, and the row holds as it stands. Over the 810 copies of the mismatch row of C1 the differential output offset is 2.7 mV rms.
+
+The margin of the CM loop is set by the pole at `cmc`, the gate of the first-stage loads, which the diode `M10` drives. The loads and `M10` carry the same current (a mirror ratio of 1) and are 0.5 um long, which put that pole high. The design before commit 5698701 had 1 um loads, and its CM margin after extraction was 53.5 deg. That design is no longer in the tree.
+
+## Rows of the project's own configuration
+
+`signoff/ota_sky130.toml` adds four rows to the specification. Each holds at every one of the 45 combinations, and the mismatch rows at the 30 samples of each of the 9 combinations at tt, as the binding rows do.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| `output_offset`, `output_offset_mismatch` | `dc.vod_mv`, the differential output offset of each `dc` copy | at most 20 mV | In the TIA connection the offset reaches the output at a gain of one and reads as an input current of the offset over 100 RF (1e8 Ohm). 20 mV is the bound that the specification sets on the output common-mode error. It takes 4 % of the 0.5 V differential output at the largest test current of the readout (5 nA, section 3 of "A low noise current readout architecture"), and reads as 200 pA at the input, a static term that the readout must take off. |
+| `startup_trip`, `startup_trip_mismatch` | `startup.trip_mv`, the drop of the sense node `cms` below `vcm` at which the detector output `su` crosses a quarter of the supply | 20 to 400 mV | The pull-downs must stay off while the output common mode is within the 20 mV that the `cm_error` row allows, and the detector must fire before the output common mode has fallen half of the way to the stuck state at the lowest supply (810 mV below `vcm` at 1.62 V). |
+
+The `startup` bench holds the inputs at `vss`, as they are in the stuck state that the detector serves, so the first and the second stage are off. It holds both outputs at one voltage and ramps them down from `vcm` by 0.5 V in 200 us, and reads the drop of `cms` below `vcm` at the moment that `su` rises through a quarter of the supply, below the threshold of the pull-downs. A detector that does not fire within 0.5 V voids the run, so the row fails. The figure is read at `cms` rather than at the ports so that no drop in the output wiring enters it. The first version of the bench held the inputs at `vcm`, where the CM loop drives the second stage to about 5 mA against the held outputs, and read the trip where `su` crosses half the supply, where the pull-downs have turned the second stage on again. With that version the slow ramp read 0.2 mV above a dc sweep of the same drop, the lag of the detector, and the dc sweep fell back to gmin stepping at most points and took about 17 times the CPU time of the ramp.
 
 ## Planted faults
 
-| fault | patch | row | faulted worst after extraction | good design | caught |
-|---|---|---|---|---|---|
-| `half_width_input_pair` | input fingers 6 to 3 at 4 um | dc_gain | 67.04 dB | 67.21 dB | no |
-| `half_width_input_pair_ugbw` | the same | ugbw | 28.24 MHz | 31.14 MHz | no |
-| `reversed_cmfb_sense` | `cms` and `vcm` swapped at M8/M9 | cm_error | 989 mV (all 45 combinations fail) | 3.98 mV | yes |
+| fault | patch | row | faulted worst, capacitance only | faulted worst, with wire resistance | good design, with wire resistance | caught |
+|---|---|---|---|---|---|---|
+| `half_width_input_pair` | input fingers 6 to 3 at 4 um | dc_gain | 67.04 dB | 67.01 dB | 67.19 dB | no |
+| `half_width_input_pair_ugbw` | the same | ugbw | 28.24 MHz | 28.19 MHz | 31.12 MHz | no |
+| `reversed_cmfb_sense` | `cms` and `vcm` swapped at M8/M9 | cm_error | 989 mV, every combination fails | 989 mV, every combination fails | 4.86 mV | yes |
 
-Halving the input pair at a fixed tail current raises its gm/ID, so its gm falls by only about 9 % here, and the gain, which the output resistances set, falls by 0.2 dB. Both half-width faults therefore pass their rows, as finding R3 of the design review expects of a design with normal margin. They stay open in `signoff/pending` with these figures, and the design is not thinned to catch them. The figures are those of the fault runs of the whole sign-off run above.
+Halving the input pair at a fixed tail current doubles its current density, so its gm/ID falls from 21.1 to 19.3 1/V and its gm falls by only 9.3 % (an operating point of the schematic with the patch, at tt, 27 C and 1.8 V, through `tests/cases/op_fdota.sp`). The gain, which the output resistances set, falls by 0.2 dB. Both half-width faults therefore pass their rows, as finding R3 of the design review expects of a design with normal margin. They stay open in `signoff/pending` with these figures, and the design is not thinned to catch them. The figures are those of the fault runs of C1 and R1 above, and the good design's of R1 and R2.
+
+## Fault draw
+
+Eight faults were drawn with seed 20261221 from a list of widths halved, lengths doubled, devices opened, gate pairs swapped and passives cut, and each was run through every bench at every corner on the schematic (`signoff sim --schematic`). Three were caught by the rows of the specification (`M4` opened, `CCA` at a quarter of its area and `M2` at half its width). The five survivors were run again on copies of the schematic with the new figures, at ss, -40 C and 1.62 V with high resistors and capacitors, and at tt, 27 C and 1.8 V.
+
+| fault | what it does | figure, good design | figure, fault | caught |
+|---|---|---|---|---|
+| `M2` alone at twice its length | unbalances the input pair | `vod_mv` 0.0 and 0.0 mV | 4.7 and 3.9 mV | no |
+| `M7A` alone at twice its length | halves one output sink | `vod_mv` 0.0 and 0.0 mV, `idd_ua` 241 and 246 uA | 0.3 and 0.3 mV, 213 and 218 uA | no |
+| `M14` at twice its length | halves the sink of the detector | `trip_mv` 33.1 and 38.4 mV | 12.9 and 14.5 mV | yes, by `startup_trip` |
+| `M16` at twice its length | doubles the mirror ratio into the detector sink | `trip_mv` 33.1 and 38.4 mV | 52.2 and 61.4 mV | no |
+| `M16` at half its width | the same | `trip_mv` 33.1 and 38.4 mV | 79.8 and 82.2 mV | no |
+
+Each copy changes one line of the schematic that `sculpin netlist` writes and runs `benches/dc.sp` and `benches/startup.sp` through `sculpin.spice`. `signoff sim signoff/ota_sky130.toml startup --schematic --samples 0` on the copy with `M14` at twice its length misses `startup_trip` at 35 of the 45 combinations (8.9 to 23.8 mV) and exits 1.
+
+`M2` at twice its length gives an offset of a few mV, which lies inside the random offset of the good design (2.7 mV rms over the 810 copies of the mismatch row after extraction, see "Margins"). No limit that the good design meets under mismatch can catch it, and it stays in `signoff/pending`. `M7A` at twice its length moves no figure of any row beyond what corners move, and stays too. Both `M16` faults make the detector less sensitive without stopping it, and `tests/test_startup.py` shows that every `dc` copy still starts with each of the three weakened detectors at ss, -40 C and 1.62 V. They stay in `signoff/pending` with their figures. The design was not changed to catch any of them.
