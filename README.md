@@ -10,7 +10,7 @@ What is built today is the SKY130 `fdota`. Its netlist and its laygo2 layout are
     make test     # runs the tests, signs off as above, then runs make rc
     make rc       # simulates the worst combinations with wire resistance extracted
 
-The sign-off of `make` extracts wiring capacitance only. `signoff run signoff/ota_sky130.toml -D parasitics=rc` extracts wire resistance as well, and takes about 7 times the CPU time, about 2.7 h on 2 cores, past the CI limit, so CI runs it only at the combinations of `make rc`. That item stays open in `signoff/pending`.
+The sign-off of `make` extracts wiring capacitance only. `signoff run signoff/ota_sky130.toml -D parasitics=rc` extracts wire resistance as well, and takes about 7 times the CPU time, hours on 2 cores, past the CI limit, so CI runs it only at the combinations of `make rc`. That item stays open in `signoff/pending`.
 
 Each command does its own set-up: the first run installs the Python package and its dependencies (`pip install -e ".[test]"`). `make KIT=sky130` selects the kit; SKY130 is the default and the only kit built so far.
 

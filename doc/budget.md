@@ -25,10 +25,24 @@ The SKY130 models load in about 0.3 s, because `signoff` writes the corner's sec
 | `startup`, the same | 315 | 410 s | 8064 s |
 | faults `half_width_input_pair` and `half_width_input_pair_ugbw` (`ac`) | 90 | 53 s | 729 s |
 | fault `reversed_cmfb_sense` (`dc`) | 45 | 261 s | 1251 s |
-| total of the benches | 855 | 43 min | 5.4 h |
+| total of the benches, estimated | 855 | 43 min | 5.4 h |
 
-The rows of `dc` share their runs, and so do those of `startup`. The totals take the time of one run at ss, 125 C and 1.62 V for every run of its bench, so they are estimates. On 2 cores the capacitance-only sign-off takes about 22 min for the benches, plus DRC, LVS, extraction and three fault builds of about 5 s each. That is past the budget of 15 min for one kit. Most of it is the `dc` bench, whose one run at tt, 27 C and 1.8 V took 1.75 s in the budget of commit 9da1306 and here takes 5.8 s at ss, 125 C and 1.62 V with KLU, and the new `startup` rows add about 7 min of CPU time. The run with wire resistance would take about 2.7 h on 2 cores, past the CI limit of 60 min, so CI signs off with capacitance only and `make rc` simulates `ac`, `cmfb`, `dc` and `startup` with resistance at ss, ff and fs, 125 C, 1.62 and 1.98 V. Those 24 runs take about 7 min of CPU time, 3.5 min on 2 cores.
+The rows of `dc` share their runs, and so do those of `startup`. The totals above take the time of one run at ss, 125 C and 1.62 V for every run of its bench, and they fall short of the measured whole run below, so the measured figures govern.
 
-The whole runs of the design note were made while other runs shared the machine, so their times are upper bounds. Run C1 took 21 min 29 s of wall time and 74 min 42 s of user CPU time on 8 cores, and run R1 took 71 min 54 s and 414 min 38 s, with C1 and later other simulations running beside it.
+## Measured CI run
 
-The whole CI run (set-up, tests, build, capacitance-only sign-off and `make rc`) is estimated at about 28 min on 2 cores, within the CI budget of 45 min.
+`.ci/run` on a fresh clone of commit acbbf3a, alone on the 8-core machine (8 cores of one thread each), took 13 min 38 s of wall time and 86 min 32 s of CPU time (user and system), which is about 43 min on 2 cores. It is within the CI limit of 60 min and at the edge of the CI budget of 45 min.
+
+| step | wall time on 8 cores | user CPU time | on 2 cores |
+|---|---|---|---|
+| install | 12 s | | |
+| pytest | 35 s | 39 s | |
+| netlist and layout | 4 s | 5 s | |
+| `signoff run signoff/ota_sky130.toml` | 11 min 3 s | 73 min 8 s | about 37 min |
+| `make rc` | 1 min 43 s | 9 min 47 s | about 5 min |
+
+The sign-off of one kit thus takes about 37 min on 2 cores, past its budget of 15 min. Most of it is the `dc` bench. One run of it at tt, 27 C and 1.8 V on today's extracted netlist takes 7.1 s of CPU time with the default solver and 10.1 s with KLU, and the `dc` bench of commit 50fc22e takes 8.6 s on the same netlist, so the 1.75 s that the budget of commit 9da1306 gave for it does not hold here. KLU is about three times faster than the default solver with wire resistance and about 40 % slower without it at that point, and at tt, 125 C and 1.62 V with mismatch it is 10 % faster (5.5 against 6.2 s). The cost of the `dc` bench must be cut before the second kit is signed off in the same CI run.
+
+The run with wire resistance would take about 7 times the CPU time of the capacitance-only run, past the CI limit on 2 cores, so CI signs off with capacitance only and `make rc` simulates `ac`, `cmfb`, `dc` and `startup` with resistance at ss, ff and fs, 125 C, 1.62 and 1.98 V.
+
+The whole runs of the design note were made while other runs shared the machine. Run C1 took 21 min 29 s of wall time and 74 min 42 s of user CPU time on 8 cores, and run R1 took 71 min 54 s and 414 min 38 s.
