@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,6 +17,25 @@ def only(printed, name):
     found = set(printed.get(name, []))
     assert len(found) == 1, f"{name} printed as {printed.get(name)}"
     return found.pop()
+
+
+def spec_limit(name, key):
+    """A bound of one row of the copied SKY130 limits file."""
+    path = ROOT / "signoff/ota_sky130.limits.toml"
+    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or key not in rows[0]:
+        raise LookupError(f"{path}: no single spec row {name!r} with a {key!r}")
+    return rows[0][key]
+
+
+def sculpin(folder, *arguments, package=ROOT, unset=(), **variables):
+    """Run the command line in folder, importing the package from the tree at package."""
+    paths = [str(package), *filter(None, os.environ.get("PYTHONPATH", "").split(os.pathsep))]
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(paths), **variables)
+    for name in unset:
+        environment.pop(name, None)
+    return subprocess.run([sys.executable, "-m", "sculpin", *arguments], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
 
 
 def behavioural_run(bench, cell, folder, **parameters):

@@ -1,12 +1,9 @@
-import os
 import re
-import subprocess
-import sys
 import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, sculpin
 from sculpin import SculpinError, design, netlist
 
 COMMITTED = design.design_path(ROOT, "sky130").read_text()
@@ -55,13 +52,6 @@ GARBLED = {
 IBIAS_REFUSED = {"zero": "0.0", "negative": "-10.0", "limit": "1000.0", "just_above_limit": "1000.001",
                  "boolean": "true", "text": '"10"'}
 IBIAS_ACCEPTED = {"small": "0.001", "just_below_limit": "999.999"}
-
-
-def sculpin(folder, *arguments):
-    paths = [str(ROOT), *filter(None, os.environ.get("PYTHONPATH", "").split(os.pathsep))]
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(paths))
-    return subprocess.run([sys.executable, "-m", "sculpin", *arguments], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=60)
 
 
 def tree(folder):

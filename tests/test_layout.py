@@ -1,7 +1,5 @@
-import os
 import shutil
 import subprocess
-import sys
 import tomllib
 import types
 from pathlib import Path
@@ -9,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import sculpin
 from sculpin import circuit, cli, design, layout
 from sculpin.layout import export, fdota, rows
 from sculpin.layout.tech import technology
@@ -25,16 +24,6 @@ def sized():
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("layout")
     return layout.build(sized(), root)
-
-
-def sculpin(folder, *arguments, package=ROOT, unset=(), **variables):
-    """Run the command line in folder, importing the package from the tree at package."""
-    paths = [str(package), *filter(None, os.environ.get("PYTHONPATH", "").split(os.pathsep))]
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(paths), **variables)
-    for name in unset:
-        environment.pop(name, None)
-    return subprocess.run([sys.executable, "-m", "sculpin", *arguments], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
 
 
 def work_copy(folder):

@@ -4,13 +4,13 @@ import re
 import pytest
 from scipy.optimize import brentq
 
-from conftest import CASES, ROOT, behavioural_run, only
+from conftest import CASES, ROOT, behavioural_run, only, spec_limit
 from sculpin import SculpinError, spice
 
 pytestmark = pytest.mark.usefixtures("no_models")
 
 NODE_OHMS = 1e3
-LIMIT_DEG = 60
+LIMIT_DEG = spec_limit("phase_margin", "min")
 IBIAS_UA = 10
 
 

@@ -1,20 +1,12 @@
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import spec_limit
 from sculpin import circuit, design, netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def spec_limit(name, key):
-    path = ROOT / "signoff/ota_sky130.limits.toml"
-    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == name]
-    if len(rows) != 1 or key not in rows[0]:
-        raise LookupError(f"{path}: no single spec row {name!r} with a {key!r}")
-    return rows[0][key]
 
 
 LIMIT_MV = spec_limit("cm_error", "max")

@@ -6,7 +6,7 @@ import pytest
 from scipy import signal
 from scipy.optimize import brentq
 
-from conftest import CASES, behavioural_run, only
+from conftest import CASES, behavioural_run, only, spec_limit
 from sculpin import SculpinError, design, netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +15,7 @@ CELL = "fdota_twopole_input.spice"
 NODE_OHMS = 1e3
 FEEDBACK_OHMS = 1e6
 STEP_AMPS = 0.5e-6
-LIMIT_DEG = 60
+LIMIT_DEG = spec_limit("phase_margin", "min")
 
 
 def cell_parameters(a0, f1, f2, cin):
