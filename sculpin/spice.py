@@ -11,7 +11,22 @@ from . import SculpinError, kits
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SPICEINIT = {
     "sky130": ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"],
+    "sg13g2": ["set num_threads=1", "set ng_nomodcheck"],
 }
+# compiled Verilog-A models that the SG13G2 cards name (PSP 103 for the MOS devices)
+OSDI = {"sg13g2": ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]}
+
+
+def spiceinit(kit):
+    """The lines of the .spiceinit that a run on this kit needs."""
+    lines = list(SPICEINIT[kits.kit(kit).name])
+    if kit in OSDI:
+        folder = Path(kits.pdk_root(), kits.kit(kit).models).parent / "osdi"
+        for name in OSDI[kit]:
+            if not (folder / name).is_file():
+                raise SculpinError(f"{folder / name}: no such compiled model")
+            lines.append(f"osdi '{folder / name}'")
+    return lines
 
 
 @dataclasses.dataclass(frozen=True)
@@ -29,6 +44,8 @@ def model_lines(kit, corner, mismatch=False):
     ngspice reads a whole library file for each .lib line, which takes seconds on SKY130, while
     the same models given as plain .include lines load in a fraction of a second.
     """
+    if kit == "sg13g2":
+        return _sg13g2_lines(corner, mismatch)
     if kit != "sky130":
         raise SculpinError(f"kit {kit}: model loading is not built yet")
     folder = Path(kits.pdk_root(), kits.kit(kit).models).parent
@@ -40,6 +57,22 @@ def model_lines(kit, corner, mismatch=False):
                  ("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}"))
         for old, new in swaps:
             lines = [line.replace(old, new) for line in lines]
+    return lines
+
+
+def _sg13g2_lines(corner, mismatch):
+    # the kit keeps transistor, resistor and capacitor corners in separate libraries, each small
+    folder = Path(kits.pdk_root(), kits.kit("sg13g2").models)
+    tail = "_mismatch" if mismatch else ""
+    lines = []
+    for library, section in (("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerRES.lib", f"res_{corner.res}"),
+                             ("cornerCAP.lib", f"cap_{corner.cap}")):
+        path = folder / library
+        if not path.is_file():
+            raise SculpinError(f"{path}: no such model library")
+        if not re.search(rf"^\.lib {section}{tail}[ \t]*$", path.read_text(), re.M | re.I):
+            raise SculpinError(f"{path}: no section {section}{tail}")
+        lines.append(f".lib {path} {section}{tail}")
     return lines
 
 
@@ -74,7 +107,7 @@ def run(text, folder, kit="sky130"):
         raise SculpinError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT[kit]) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(spiceinit(kit)) + "\n")
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)

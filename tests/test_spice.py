@@ -69,3 +69,20 @@ def test_without_a_pdk_folder_fails(call, setting, tmp_path, monkeypatch):
 
     with pytest.raises(SculpinError, match=re.escape(words)):
         calls[call]()
+
+
+def test_sg13g2_corner_loads_three_sections_of_its_libraries():
+    lines = spice.model_lines("sg13g2", spice.Corner("ss", 1.08, 125, "wcs", "wcs"))
+
+    assert [line.split()[1].rsplit("/", 1)[1] + " " + line.split()[2] for line in lines] == [
+        "cornerMOSlv.lib mos_ss", "cornerRES.lib res_wcs", "cornerCAP.lib cap_wcs"]
+    assert spice.model_lines("sg13g2", spice.Corner("tt"), mismatch=True)[0].endswith("mos_tt_mismatch")
+
+
+def test_sg13g2_corner_the_kit_lacks_is_refused():
+    with pytest.raises(SculpinError, match="no section res_high"):
+        spice.model_lines("sg13g2", spice.Corner("tt", res="high"))
+
+
+def test_sg13g2_runs_load_the_compiled_psp_model():
+    assert any(line.startswith("osdi ") and line.rstrip("'").endswith("psp103.osdi") for line in spice.spiceinit("sg13g2"))
