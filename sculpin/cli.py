@@ -24,14 +24,37 @@ def run_layout(arguments):
         print(path)
 
 
+def run_tables(arguments):
+    from . import tables
+    listed = lambda text: None if text is None else [word for word in text.split(",") if word]
+    print(tables.build(arguments.kit, root(), device=listed(arguments.device), corner=listed(arguments.corner),
+                       jobs=arguments.jobs))
+
+
+def run_plot(arguments):
+    from . import plots
+    for path in plots.draw(arguments.kit, root(), arguments.overview):
+        print(path)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sculpin", description="netlists and layouts of fully differential Miller OTAs from committed sizes")
+    parser = argparse.ArgumentParser(prog="sculpin", description="gm/ID tables, netlists and layouts of fully differential Miller OTAs")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, words in (("netlist", run_netlist, "write build/cells/KIT/fdota.spice from the committed sizes"),
                                 ("layout", run_layout, "draw build/gds/KIT/fdota.gds from the committed sizes")):
         command = commands.add_parser(name, help=words)
         command.add_argument("--kit", default="sky130")
         command.set_defaults(action=action)
+    command = commands.add_parser("tables", help="sweep the MOS and passive tables of a kit into build/tables/KIT")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--device", help="comma-separated devices of the kit (default: both)")
+    command.add_argument("--corner", help="comma-separated process corners of the limits file (default: all)")
+    command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
+    command.set_defaults(action=run_tables)
+    command = commands.add_parser("plot", help="draw gm/ID charts of a kit's tables into build/plots/KIT")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--overview", help="also write the overview chart to this path")
+    command.set_defaults(action=run_plot)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
