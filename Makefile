@@ -7,7 +7,9 @@ SIGNOFF ?= signoff
 # that copy; netlist and layout skip the set-up step for the same reason
 SCULPIN = $(PYTHON) -m sculpin
 
-.PHONY: all setup netlist layout cell signoff rc test pytest
+TABLE_KITS = sky130 sg13g2
+
+.PHONY: all setup tables plots netlist layout cell signoff rc test pytest
 
 all: signoff
 
@@ -16,6 +18,15 @@ setup: build/setup.stamp
 build/setup.stamp: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	@mkdir -p build && touch $@
+
+# gm/ID and passive tables of both kits, rebuilt when the sweep code or the limits change
+tables: $(TABLE_KITS:%=build/tables/%/index.json)
+
+build/tables/%/index.json: build/setup.stamp sculpin/tables.py sculpin/passive.py sculpin/spice.py signoff/ota_%.limits.toml
+	time $(SCULPIN) tables --kit $*
+
+plots: tables
+	for kit in $(TABLE_KITS); do $(SCULPIN) plot --kit $$kit --overview doc/gmid_$$kit.png || exit 1; done
 
 netlist:
 	time $(SCULPIN) netlist --kit $(KIT)
@@ -35,7 +46,7 @@ rc: setup cell
 	time $(SIGNOFF) sim signoff/ota_$(KIT).toml ac cmfb dc startup -D parasitics=rc --corner $(RC_CORNERS) \
 		--at temp=125 --at vdd=1.62,1.98 --samples 0 --out build/signoff/ota_$(KIT).rc
 
-pytest: setup
+pytest: setup tables
 	time $(PYTHON) -m pytest -q tests
 
 test: pytest signoff rc

@@ -53,19 +53,27 @@ and low where only time or tooling is lost. Figures that a row needs are given i
      - Open as the ``sculpin:stretch:*`` rows of ``signoff/pending``.
    * - R6. Stability was sized at the wrong corner.
      - high
-     - The passive tables and the sizing code are not built. The sign-off corners include the
-       fast corner with low resistors at 125 C.
-     - ``spec:phase_margin`` of ``signoff run`` (design note, "Margins"). The tables are open as
-       ``sculpin:tables:sky130``.
+     - ``sculpin tables`` measures the resistance per square and the MIM capacitance per area at
+       every resistor and capacitor corner and temperature of the limits files. ngspice holds the
+       SKY130 resistor flat over temperature, because it ignores the model card's temperature
+       coefficients there, so the hot corner of the nulling zero shows in simulation only through
+       the transistors (the tables reference, "Passive tables"). The sizing code that evaluates the
+       45 combinations is open as ``sculpin:sizing:miller_cmfb``.
+     - ``tests/test_passive.py`` (each corner against the kits' model files, corner order,
+       temperature coefficients of SG13G2), ``test_passive_table_agrees_with_the_model_files`` of
+       ``tests/test_table_proof.py`` for the built tables, and ``spec:phase_margin`` of
+       ``signoff run`` (design note, "Margins").
    * - R7. Wildcard pending rows excused rows already met.
      - medium
      - ``signoff/pending`` names each row, item and fault exactly.
      - The ``lock`` check of every ``signoff run``.
    * - R8. CI did not fit in 60 minutes on 2 cores.
      - low
-     - Budgets are wall time on 2 cores and add up to 45 minutes. The budget of the table sweeps
-       waits for the table tool.
-     - The budget note ("Budget") and the step times that ``.ci/run`` prints.
+     - Budgets are wall time on 2 cores and add up to 45 minutes. Each ngspice process sweeps one
+       device at one corner and loops the three temperatures inside it. The tables of one kit take
+       2 min 10 s (SKY130) and 31 s (SG13G2) on 2 cores, within their 3 min.
+     - The budget note ("Tables", run T1), ``test_temperatures_loop_inside_one_run`` of
+       ``tests/test_tables.py`` and the step times that ``.ci/run`` prints.
    * - R9. The sign-off budget was not measured, and fault builds could redo everything.
      - low
      - Each fault entry builds with ``make cell KIT=sky130``, which writes only the SKY130

@@ -2,6 +2,17 @@
 
 The budgets of the architecture are wall time on a machine with 2 cores. The figures here were measured on an 8-core machine of the same kind and scaled to 2 cores by the CPU time, because every ngspice run uses one thread.
 
+## Tables
+
+Run T1 built the tables of both kits on commit d8eefc5 with `/usr/bin/time taskset -c 0,1 python3 -m sculpin tables --kit KIT --jobs 2`, one kit after the other, on two cores of the 8-core machine while little else ran. The budget is 3 min a kit on 2 cores.
+
+| kit | sweeps | wall time on 2 cores | user and system CPU time |
+|---|---|---|---|
+| SKY130 | 10 MOS and 1 passive | 2 min 10 s | 4 min 11 s |
+| SG13G2 | 10 MOS and 1 passive | 31 s | 1 min 1 s |
+
+One SKY130 sweep of a device at one corner, with its three temperatures, takes about 10 s for the DC sweeps and 11 s for the noise analyses on one core (timed with `taskset -c 5 ngspice -b sweep.sp` in its run folder). Models load in a fraction of a second on both kits. The SG13G2 sweeps need no noise analyses, because PSP reports its noise densities at each operating point. An earlier trial with noise circuits of two lengths took 2 min 38 s for SKY130 on 2 cores. Circuits of four lengths cost about 15 % less per point, and the number of lengths to a noise circuit is four for that reason.
+
 ## One run of each bench on the extracted netlist
 
 Each time below is the user CPU time of one ngspice run of the bench on the extracted `fdota` at ss, 125 C and 1.62 V, on one thread, timed once with `/usr/bin/time ngspice -b run.sp` in a copy of its run folder with the start-up file that `signoff` wrote, while nothing else ran on the machine. The decks are those of commit 4dd3cca (runs C1, C2, R1 and R2 of the design note).

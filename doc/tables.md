@@ -1,0 +1,95 @@
+# gm/ID tables
+
+The sizing code reads the small-signal behaviour of each transistor from tables rather than from the model cards. Each MOS table holds one device of a kit at one process corner and one temperature, per unit width, on a grid of length, gate, drain and body voltage. The passive tables hold the resistance per square of the kit's high-resistance poly and the capacitance per area of its MIM capacitor at every resistor and capacitor corner and temperature. Both are swept in batch ngspice by `sculpin tables --kit KIT` into `build/tables/KIT/`, which CI rebuilds from source on every run.
+
+## Grid
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | `sg13_lv_nmos`, `sg13_lv_pmos` |
+| swept transistor | 2 fingers of 4 um (`nf=2`) | 2 fingers of 4 um (`ng=2`) |
+| lengths (um) | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 2, 4 | 0.13, 0.25, 0.35, 0.5, 0.75, 1, 2, 4 |
+| gate and drain voltage | 0 to 2.0 V in steps of 25 mV | 0 to 1.35 V in steps of 25 mV |
+| body voltage | 0, 0.3 and 0.6 V | 0, 0.2 and 0.4 V |
+| drain voltage of the noise columns | 0 to 2.0 V in steps of 200 mV | as the other columns |
+| process corners | tt, ss, ff, sf, fs | tt, ss, ff, sf, fs |
+| temperatures | -40, 27 and 125 C | -40, 27 and 125 C |
+
+The process corners are read from the `[[corner]]` entries of the copied limits file, so the tables follow the specification. Resistors and capacitors are typical in the MOS tables. Every voltage is a magnitude taken from the source, so a PMOS table is indexed by its source-gate, source-drain and body-source voltages.
+
+The swept transistor is drawn as the design draws its devices, with fingers of 4 um and the drain between two of them. ngspice selects a SKY130 model bin by the width of one finger, and 4 um lies inside the 3 to 5 um bins of both devices, so every length of the grid is evaluated in the bin that the design's fingers use. A finger width outside that bin needs a table of its own.
+
+The noise columns of SKY130 are swept on a drain grid of 200 mV, not 25 mV. BSIM4 in ngspice gives no noise density at an operating point, so each point of those columns is a noise analysis of its own, which costs about ten points of the DC sweep. A noise analysis of one drain voltage over the whole gate grid takes about 1 s for the eight lengths and three body voltages of one device and corner, so the 81 drain voltages of the 25 mV grid would take the SKY130 tables to about 8 min on 2 cores against their budget of 3 min (see "Budget"). This is an open item (`sculpin:tables:sky130` in `signoff/pending`). PSP, the SG13G2 model, gives its noise densities at every operating point, so those columns share the full grid.
+
+## Columns
+
+| column | unit | taken from the model outputs |
+|---|---|---|
+| `id_w` | A/um | drain current |
+| `gm_w`, `gds_w`, `gmb_w` | S/um | transconductance, output conductance, body transconductance |
+| `cgg_w` | F/um | gate capacitance: intrinsic `cgg` plus the gate-source, gate-drain and gate-body overlaps |
+| `cgs_w`, `cgd_w` | F/um | gate-source and gate-drain capacitance, intrinsic plus overlap, as capacitances (positive) |
+| `cdd_w` | F/um | drain capacitance: intrinsic, gate-drain overlap and drain junction |
+| `vth` | V | threshold voltage, as a magnitude |
+| `sth_w` | A^2/Hz/um | thermal noise density of the drain current |
+| `sfl_w` | A^2/Hz/um | flicker noise density of the drain current at 1 Hz |
+| `ef` | | flicker exponent, so the flicker density at f is `sfl_w / f**ef` |
+
+Both models report their intrinsic capacitances apart from the overlap capacitances, so a table that stored `cgg` alone would be about 20 % short of the gate capacitance that the Miller and input poles see. BSIM4 in ngspice gives `cgs` and `cgd` as derivatives of the gate charge (negative), while PSP gives them as capacitances. The table forms every capacitance as a capacitance, and `tests/test_table_proof.py` compares them with the currents of an AC run.
+
+The SKY130 noise analyses keep each generator apart. The drain current of every transistor flows through its own sense source and is copied into a 1 ohm output, so the contribution of the channel thermal generator (`id`) and of the flicker generator (`1overf`) reads directly as a current density. They are taken at 1 kHz and 100 kHz, and the flicker exponent follows from the two. On SG13G2 the columns are PSP's `sid`, `sfl` and its flicker exponent.
+
+## Files
+
+| file | contents |
+|---|---|
+| `DEVICE.CORNER.tTEMP.npz` | one float32 array per column, indexed (length, body, gate, drain), and `meta`, a JSON record of the kit, device, corner, temperature, width, fingers, grid, units and ngspice version |
+| `passive.json` | the passive tables, with the method of each measurement |
+| `index.json` | what was swept, in how many seconds and on how many workers |
+
+`index.json` is written last, and the folder is renamed into place only when every sweep has finished. A sweep that fails names its device and corner, removes the kit's tables and leaves its runs in `build/tables/KIT.failed/`.
+
+## Lookup
+
+`sculpin.lookup.look` gives one quantity at one bias point in a single call, in the manner of the gm/ID starter kit's `look_up`:
+
+    from sculpin import lookup
+    lookup.look("sky130", "sky130_fd_pr__nfet_01v8", "id_w", L=0.5, gm_id=15, vds=0.9)
+    lookup.look("sky130", "sky130_fd_pr__nfet_01v8", "ft", corner="ss", temp=125, L=0.5, vgs=0.7, vds=0.9, vsb=0.2)
+
+The quantities are the columns above and `gm_id` (1/V), `gm_cgg` (rad/s), `ft` (Hz), `gm_gds`, `noise_w` (A^2/Hz/um at a given `frequency`) and `vgs`. With `gm_id` in place of `vgs`, the gate voltage is found first on the branch above the peak of gm/ID. `lookup.spread` gives the least and greatest of a quantity over corners and temperatures and where each falls.
+
+Between grid points the value is interpolated linearly in log L and quadratically through three grid points in body, gate and drain voltage. Quantities that span decades are interpolated as asinh of the value over a small scale, which is logarithmic where they are large and linear near zero. A request outside the grid in any of the four voltages or in length is refused, as is a temperature or corner that the tables do not hold, a missing or damaged file and a file whose record names another device, corner or temperature.
+
+## Passive tables
+
+The resistance per square is the slope of resistance against L/W over lengths of 4, 16 and 64 um at each resistor width that the design may use, with 0.1 V across the resistor, and the head resistance is half the intercept. The MIM capacitance per area and per perimeter come from the AC current of squares of 7, 14 and 28 um at 1 MHz. `tests/test_passive.py` compares both with the sheet resistance and capacitance density that the kits' model files state, at every corner, and `tests/test_table_proof.py` does so for the built `passive.json` at the typical corner.
+
+ngspice does not apply the temperature coefficients of the `res_xhigh_po` model card to its body, because the body resistance is an expression of node voltages, so the SKY130 table holds the same resistance per square at -40, 27 and 125 C, where the card states a tc1 of about -2.5e-3 /K. Sign-off simulates the same flat resistor. The silicon would drift, which matters to the nulling zero at the fast, hot corner (design review, finding R6). Two cases of `tests/test_passive.py` that expect the card's temperature coefficient stay in as expected failures.
+
+## Proof
+
+At one bias point of each device, in saturation and between grid points in gate, drain and body voltage, the lookup is compared with a direct ngspice run of a transistor of four fingers of 4 um, twice the table's, as the design draws its devices. The drain current, gm and gds come from `.op`, the noise density from `.noise` of the lone transistor at 1 kHz, 100 kHz and 10 MHz, and the capacitances from the gate and drain currents of an AC run at 1 MHz, Im(I)/(2 pi f V). The noise output is the drain current through a CCVS of 1 ohm, which the table sweeps do not use. The bounds are 2 % for current, conductances and noise, and 5 % for the capacitances.
+
+The figures below are the errors of the lookup in percent, from run P1, the lookup of commit d8eefc5 on the tables of run T1 (see the budget note), against the direct runs of `tests/test_table_proof.py`. The last two columns compare with a transistor of two fingers.
+
+| device | id | gm | gds | noise 1 kHz | noise 100 kHz | noise 10 MHz | Cgg | Cgd | Cdd | Cgd, 2 fingers | Cdd, 2 fingers |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `sky130_fd_pr__nfet_01v8` | -0.50 | -0.60 | -0.26 | -0.89 | -0.90 | -1.06 | +0.16 | -0.01 | -0.02 | -0.01 | +0.00 |
+| `sky130_fd_pr__pfet_01v8` | +0.82 | +0.95 | +0.82 | +1.03 | +1.53 | +1.60 | +0.06 | +0.00 | +0.03 | +0.00 | +0.03 |
+| `sg13_lv_nmos` | +0.00 | -0.00 | +0.00 | +0.00 | -0.01 | -0.26 | +2.51 | +10.94 | +7.67 | +0.00 | -0.21 |
+| `sg13_lv_pmos` | +0.05 | +0.04 | +0.07 | +0.09 | +0.09 | +0.05 | +1.15 | +6.20 | +4.48 | +0.00 | +0.00 |
+
+The bias points are (L = 0.5 um, VGS = 0.71 V, VDS = 0.93 V, VSB = 0.1 V) for the SKY130 NMOS, VSG 0.83 V with the same other voltages for its PMOS, and (0.5 um, 0.47 V, 0.61 V, 0.1 V) and (0.5 um, 0.53 V, 0.61 V, 0.1 V) for the SG13G2 NMOS and PMOS. The SKY130 errors come mostly from the coarse body grid. With linear interpolation in body voltage they reached 3 % in gm and 5 % in noise at the same points, which is why the body and gate axes are interpolated quadratically.
+
+In saturation PSP gives less gate-drain and drain capacitance per um at four fingers than at two, so the table overstates the SG13G2 Cgd of a four-finger transistor by 6 to 11 % and its Cdd by 4 to 8 %, and its Cgg by 1 to 2.5 %. The two Cgd and Cdd cases stay in `tests/test_table_proof.py` as expected failures. With two fingers, as swept, every capacitance agrees within 0.3 %. The SKY130 devices scale with finger count within 0.1 %.
+
+## Charts
+
+`sculpin plot --kit KIT --overview doc/gmid_KIT.png` draws transit frequency, intrinsic gain and current density against gm/ID for both devices at tt and 27 C, VDS at half the nominal supply and VSB = 0, for three lengths, with the spread over every corner and temperature shaded. `make plots` draws both kits. The committed charts are `doc/gmid_sky130.png` and `doc/gmid_sg13g2.png`.
+
+The SKY130 PMOS curves of 0.15 and 0.5 um fold back between gm/ID of about 14 and 17, where gm/ID of the model is not monotonic in VSG. `vgs` from `gm_id` takes the first crossing above the peak. Its 2 um curve steps in intrinsic gain near gm/ID of 18.
+
+## Budget
+
+See "Tables" in the budget note.
