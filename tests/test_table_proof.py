@@ -128,3 +128,25 @@ def test_tables_cover_every_device_corner_and_temperature(kit):
     assert sorted(index["corners"]) == sorted(process)
     assert index["tables"] == sorted(tables.table_name(device, corner, temp) for device in tables.devices(kit)
                                      for corner in process for temp in tables.TEMPS)
+
+
+BETWEEN_LENGTHS = pytest.mark.xfail(strict=True, reason="between grid lengths the SKY130 lookup is off by 3 to 19 %, "
+                                                       "because the model's length bins change its parameters")
+
+
+@pytest.mark.parametrize("length", [0.6, 1.5])
+@pytest.mark.parametrize("kit, device", list(POINTS))
+def test_lookup_between_grid_lengths(kit, device, length, tmp_path, request):
+    built(kit)
+    if kit == "sky130":
+        request.applymarker(BETWEEN_LENGTHS)
+    if (device, length) == ("sg13_lv_nmos", 0.6):
+        request.applymarker(pytest.mark.xfail(strict=True, reason="noise at 100 kHz 2.03 % low between 0.5 and 0.75 um"))
+    point = dict(POINTS[(kit, device)], L=length)
+    printed, width = direct(kit, device, point, tmp_path)
+    look = lambda quantity, **extra: width * lookup.look(kit, device, quantity, root=ROOT, **point, **extra)
+
+    assert look("id_w") == pytest.approx(abs(printed["drain_current"]), rel=0.02, abs=0)
+    assert look("gm_w") == pytest.approx(printed["gm"], rel=0.02, abs=0)
+    assert look("gds_w") == pytest.approx(printed["gds"], rel=0.02, abs=0)
+    assert look("noise_w", frequency=1e5) == pytest.approx(printed["density1"] ** 2, rel=0.02, abs=0)

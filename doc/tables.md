@@ -82,6 +82,8 @@ The figures below are the errors of the lookup in percent, from run P1, the look
 
 The bias points are (L = 0.5 um, VGS = 0.71 V, VDS = 0.93 V, VSB = 0.1 V) for the SKY130 NMOS, VSG 0.83 V with the same other voltages for its PMOS, and (0.5 um, 0.47 V, 0.61 V, 0.1 V) and (0.5 um, 0.53 V, 0.61 V, 0.1 V) for the SG13G2 NMOS and PMOS. The SKY130 errors come mostly from the coarse body grid. With linear interpolation in body voltage they reached 3 % in gm and 5 % in noise at the same points, which is why the body and gate axes are interpolated quadratically.
 
+Between grid lengths the lookup is linear in log L. At 0.6 and 1.5 um, with the other voltages of the bias points, SKY130 current, gm and noise were off by 1 to 6 % and gds by up to 19 % (the NMOS at 0.6 um), because the model's length bins change its parameters from bin to bin. SG13G2 agreed within 2 % except the NMOS noise at 0.6 um, 2.03 % low. The sizing code must choose lengths of the grid on SKY130. These cases stay in `tests/test_table_proof.py` as expected failures, and quadratic interpolation in log L, tried on the same points, did not bring gds within 2 %.
+
 In saturation PSP gives less gate-drain and drain capacitance per um at four fingers than at two, so the table overstates the SG13G2 Cgd of a four-finger transistor by 6 to 11 % and its Cdd by 4 to 8 %, and its Cgg by 1 to 2.5 %. The two Cgd and Cdd cases stay in `tests/test_table_proof.py` as expected failures. With two fingers, as swept, every capacitance agrees within 0.3 %. The SKY130 devices scale with finger count within 0.1 %.
 
 ## Charts
