@@ -75,9 +75,11 @@ def draw(kit, root, overview=None):
                     f"{', '.join(f'{t} C' for t in tables.TEMPS)}", fontsize=9)
     figure.tight_layout()
     written = [out / "overview.png"]
-    figure.savefig(written[0], dpi=72)
+    # the chart names its generator, as a generated file must
+    stamp = {"Software": "sculpin", "Description": f"made by `sculpin plot --kit {kit}` from build/tables/{kit}"}
+    figure.savefig(written[0], dpi=72, metadata=stamp)
     if overview is not None:
-        figure.savefig(overview, dpi=72)
+        figure.savefig(overview, dpi=72, metadata=stamp)
         written.append(Path(overview))
     pyplot.close(figure)
     return written

@@ -151,6 +151,7 @@ def test_plot_draws_the_overview_of_built_tables(project):
 
     assert written == [project / "build/plots/sg13g2/overview.png", overview]
     assert overview.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert b"made by `sculpin plot --kit sg13g2`" in overview.read_bytes()
 
 
 def test_plot_without_tables_names_the_command(project):

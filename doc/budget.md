@@ -42,15 +42,19 @@ The rows of `dc` share their runs, and so do those of `startup`. The totals abov
 
 ## Measured CI run
 
-`.ci/run` on a fresh clone of commit acbbf3a, alone on the 8-core machine (8 cores of one thread each), took 13 min 38 s of wall time and 86 min 32 s of CPU time (user and system), which is about 43 min on 2 cores. It is within the CI limit of 60 min and at the edge of the CI budget of 45 min.
+`.ci/run` on a fresh clone of commit 71d3d4f, alone on the 8-core machine (8 cores of one thread each), took 14 min 55 s of wall time and 93 min 20 s of CPU time (user and system), which is about 47 min on 2 cores. It is within the CI limit of 60 min and past the CI budget of 45 min by about 2 min.
 
 | step | wall time on 8 cores | user CPU time | on 2 cores |
 |---|---|---|---|
-| install | 12 s | | |
-| pytest | 35 s | 39 s | |
-| netlist and layout | 4 s | 5 s | |
-| `signoff run signoff/ota_sky130.toml` | 11 min 3 s | 73 min 8 s | about 37 min |
-| `make rc` | 1 min 43 s | 9 min 47 s | about 5 min |
+| install | 7 s | | |
+| `sculpin tables --kit sky130` | 1 min 9 s | 5 min 34 s | 2 min 10 s (run T1) |
+| `sculpin tables --kit sg13g2` | 17 s | 1 min 34 s | 31 s (run T1) |
+| pytest | 50 s | 61 s | about 1 min |
+| netlist and layout | 4 s | 4 s | |
+| `signoff run signoff/ota_sky130.toml` | 10 min 44 s | 71 min 29 s | about 37 min |
+| `make rc` | 1 min 45 s | 10 min 23 s | about 5 min |
+
+Eight sweeps at once on 8 cores take more CPU time each than two on 2 cores, so the 2-core times of the tables are those measured in run T1. The earlier clone of commit acbbf3a, without tables, took 13 min 38 s and 86 min 32 s.
 
 The sign-off of one kit thus takes about 37 min on 2 cores, past its budget of 15 min. Most of it is the `dc` bench. One run of it at tt, 27 C and 1.8 V on today's extracted netlist takes 7.1 s of CPU time with the default solver and 10.1 s with KLU, and the `dc` bench of commit 50fc22e takes 8.6 s on the same netlist, so the 1.75 s that the budget of commit 9da1306 gave for it does not hold here. KLU is about three times faster than the default solver with wire resistance and about 40 % slower without it at that point, and at tt, 125 C and 1.62 V with mismatch it is 10 % faster (5.5 against 6.2 s). The cost of the `dc` bench must be cut before the second kit is signed off in the same CI run.
 

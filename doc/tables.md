@@ -19,7 +19,15 @@ The process corners are read from the `[[corner]]` entries of the copied limits 
 
 The swept transistor is drawn as the design draws its devices, with fingers of 4 um and the drain between two of them. ngspice selects a SKY130 model bin by the width of one finger, and 4 um lies inside the 3 to 5 um bins of both devices, so every length of the grid is evaluated in the bin that the design's fingers use. A finger width outside that bin needs a table of its own.
 
-The noise columns of SKY130 are swept on a drain grid of 200 mV, not 25 mV. BSIM4 in ngspice gives no noise density at an operating point, so each point of those columns is a noise analysis of its own, which costs about ten points of the DC sweep. A noise analysis of one drain voltage over the whole gate grid takes about 1 s for the eight lengths and three body voltages of one device and corner, so the 81 drain voltages of the 25 mV grid would take the SKY130 tables to about 8 min on 2 cores against their budget of 3 min (see "Budget"). This is an open item (`sculpin:tables:sky130` in `signoff/pending`). PSP, the SG13G2 model, gives its noise densities at every operating point, so those columns share the full grid.
+The noise columns of SKY130 are swept on a drain grid of 200 mV, not 25 mV. BSIM4 in ngspice gives no noise density at an operating point, so each point of those columns is a noise analysis of its own, which costs about ten points of the DC sweep. A noise analysis of one drain voltage over the whole gate grid takes about 1 s for the eight lengths and three body voltages of one device and corner, so the 81 drain voltages of the 25 mV grid would take the SKY130 tables to about 8 min on 2 cores against their budget of 3 min (see "Budget"). This is an open item (`sculpin:tables:sky130` in `signoff/pending`). Three ways were timed on one core for the SKY130 NMOS at tt:
+
+| attempt | cost |
+|---|---|
+| a noise analysis a point in circuits of two lengths, the chosen generators written as text (`wrdata`) | 1.6 ms an analysis, 46 s a device and corner on a 100 mV drain grid |
+| one circuit holding every gate voltage at once (6 lengths, 3 body voltages, 81 gate voltages: 1458 transistors), one noise analysis a drain voltage | 0.9 ms a transistor and point, about four times the cost of small circuits |
+| circuits of four lengths, the whole noise plot written in binary, as built | about 1 s a drain voltage, 11 s a device and corner on the 200 mV grid |
+
+The DC sweep cannot carry the noise, because the BSIM4 model of ngspice lists no noise density among its operating-point outputs. PSP, the SG13G2 model, gives its noise densities at every operating point, so those columns share the full grid.
 
 ## Columns
 
