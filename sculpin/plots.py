@@ -75,7 +75,7 @@ def draw(kit, root, overview=None):
                     f"{', '.join(f'{t} C' for t in tables.TEMPS)}", fontsize=9)
     figure.tight_layout()
     written = [out / "overview.png"]
-    # the chart names its generator, as a generated file must
+    # the PNG record names the command that made it
     stamp = {"Software": "sculpin", "Description": f"made by `sculpin plot --kit {kit}` from build/tables/{kit}"}
     figure.savefig(written[0], dpi=72, metadata=stamp)
     if overview is not None:
