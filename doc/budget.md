@@ -56,6 +56,8 @@ The rows of `dc` share their runs, and so do those of `startup`. The totals abov
 
 Eight sweeps at once on 8 cores take more CPU time each than two on 2 cores, so the 2-core times of the tables are those measured in run T1. The earlier clone of commit acbbf3a, without tables, took 13 min 38 s and 86 min 32 s.
 
+A second clone, of commit 3a7c89e, took 18 min 30 s of wall time and 111 min 27 s of CPU time, about 56 min on 2 cores. Its sign-off step alone used 86 min 0 s of user CPU time against 71 min 29 s in the first run, for the same design and benches, and its tables and pytest steps grew by similar fractions. CPU time on this shared machine thus varies by about a fifth from run to run, and on 2 cores CI can come close to its limit of 60 min until the cost of the `dc` bench is cut.
+
 The sign-off of one kit thus takes about 37 min on 2 cores, past its budget of 15 min. Most of it is the `dc` bench. One run of it at tt, 27 C and 1.8 V on today's extracted netlist takes 7.1 s of CPU time with the default solver and 10.1 s with KLU, and the `dc` bench of commit 50fc22e takes 8.6 s on the same netlist, so the 1.75 s that the budget of commit 9da1306 gave for it does not hold here. KLU is about three times faster than the default solver with wire resistance and about 40 % slower without it at that point, and at tt, 125 C and 1.62 V with mismatch it is 10 % faster (5.5 against 6.2 s). The cost of the `dc` bench must be cut before the second kit is signed off in the same CI run.
 
 The run with wire resistance would take about 7 times the CPU time of the capacitance-only run, past the CI limit on 2 cores, so CI signs off with capacitance only and `make rc` simulates `ac`, `cmfb`, `dc` and `startup` with resistance at ss, ff and fs, 125 C, 1.62 and 1.98 V.
