@@ -193,10 +193,4 @@ def spread(kit, device, quantity, corners, temps=tables.TEMPS, root=".", **bias)
 
 def worst(found):
     """(least, greatest) of (value, corner, temp) rows; the first row wins a tie."""
-    least, greatest = found[0], found[0]
-    for row in found[1:]:
-        if row[0] < least[0]:
-            least = row
-        if row[0] > greatest[0]:
-            greatest = row
-    return least, greatest
+    return min(found, key=lambda row: row[0]), max(found, key=lambda row: row[0])

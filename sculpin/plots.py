@@ -10,8 +10,7 @@ LENGTHS = {"sky130": (0.15, 0.5, 2.0), "sg13g2": (0.13, 0.5, 2.0)}
 # drain at half the nominal supply, source and body together
 VDS = {"sky130": 0.9, "sg13g2": 0.6}
 FLOOR = 1e-9
-CHARTS = (("ft", "transit frequency (Hz)", True), ("gm_gds", "intrinsic gain gm/gds", True),
-          ("id_w", "current density (A/um)", True))
+CHARTS = (("ft", "transit frequency (Hz)"), ("gm_gds", "intrinsic gain gm/gds"), ("id_w", "current density (A/um)"))
 
 
 def curves(kit, device, corner, temp, root, length):
@@ -23,13 +22,13 @@ def curves(kit, device, corner, temp, root, length):
     # deep weak inversion, below 1 nA/um, is left out
     start = max(int(np.argmax(ratio)), int(np.argmax(density >= FLOOR)))
     keep = slice(start, None)
-    values = {name: np.array([found.value(name, length, vgs, vds) for vgs in found.vgs[keep]]) for name, _, _ in CHARTS}
+    values = {name: np.array([found.value(name, length, vgs, vds) for vgs in found.vgs[keep]]) for name, _ in CHARTS}
     return ratio[keep], values
 
 
 def spread(kit, device, root, length, axis, corners):
     """Least and greatest of each charted quantity at every gm/ID of axis, over corners and temperatures."""
-    rows = {name: [] for name, _, _ in CHARTS}
+    rows = {name: [] for name, _ in CHARTS}
     for corner in corners:
         for temp in tables.TEMPS:
             ratio, values = curves(kit, device, corner, temp, root, length)
@@ -61,11 +60,11 @@ def draw(kit, root, overview=None):
             ratio, values = curves(kit, device, "tt", 27, root, length)
             axis = np.linspace(max(3.0, ratio.min()), ratio.max(), 60)
             band = spread(kit, device, root, length, axis, process)
-            for column, (name, label, logarithmic) in enumerate(CHARTS):
+            for column, (name, label) in enumerate(CHARTS):
                 pane = panes[row][column]
                 pane.fill_between(axis, *band[name], color=colour, alpha=0.2, linewidth=0)
                 pane.plot(ratio, values[name], color=colour, label=f"L = {length:g} um")
-                pane.set_yscale("log" if logarithmic else "linear")
+                pane.set_yscale("log")
                 pane.set_xlabel("gm/ID (1/V)")
                 pane.set_ylabel(label)
                 pane.grid(True, which="both", alpha=0.3)

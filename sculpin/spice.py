@@ -101,8 +101,8 @@ def deck(bench, cells, kit, corner, mismatch=False, seed=1):
     return "\n".join(head + body + [f".param vdd={corner.vdd}", ".end", ""])
 
 
-def run(text, folder, kit="sky130"):
-    """Run one deck in its own folder and return every 'name = number' it printed."""
+def execute(text, folder, kit="sky130"):
+    """Run one deck in its own folder and return what ngspice printed, failing on any error it names."""
     if not shutil.which("ngspice"):
         raise SculpinError("ngspice is not on PATH")
     folder = Path(folder)
@@ -110,16 +110,27 @@ def run(text, folder, kit="sky130"):
     (folder / ".spiceinit").write_text("\n".join(spiceinit(kit)) + "\n")
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    return values(done.stdout + done.stderr, folder / "run.log", done.returncode)
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    check(output, folder / "run.log", done.returncode)
+    return output
+
+
+def run(text, folder, kit="sky130"):
+    """Run one deck in its own folder and return every 'name = number' it printed."""
+    return values(execute(text, folder, kit), Path(folder) / "run.log")
+
+
+def check(output, log="ngspice", code=0):
+    # a failed gmin step is only a warning, since ngspice goes on with source stepping
+    errors = [line for line in output.split("\n") if re.match(r"\s*error\b", line, re.I)
+              or re.search(r"failed!|aborted|timestep too small|no such", line, re.I)]
+    if code or errors:
+        raise SculpinError(f"ngspice failed ({errors[0].strip() if errors else f'exit {code}'}); see {log}")
 
 
 def values(output, log="ngspice", code=0):
-    # a failed gmin step is only a warning, since ngspice goes on with source stepping
-    errors = [line for line in output.split("\n")
-              if re.match(r"\s*error\b", line, re.I) or re.search(r"failed!|aborted|timestep too small", line, re.I)]
-    if code or errors:
-        raise SculpinError(f"ngspice failed ({errors[0].strip() if errors else f'exit {code}'}); see {log}")
+    check(output, log, code)
     found = {}
     for name, value, rest in re.findall(r"(?m)^\s*([A-Za-z]\w*)\s*=\s*(\S+)(.*)$", output):
         if not re.fullmatch(NUMBER, value) or rest.strip() and not re.match(r"\s+(at|from|targ|trig|with)\s*=", rest, re.I):

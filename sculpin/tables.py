@@ -111,7 +111,7 @@ SAVED = {
 
 
 def columns(kit, saved):
-    """Table columns from the saved device outputs of one instance.
+    """Table columns of the whole instance from its saved device outputs; _w columns are divided by width later.
 
     Both models give the intrinsic capacitances apart from the overlap (and junction) capacitances,
     so the gate capacitance that sizing needs is their sum. BSIM4 in ngspice gives cgs and cgd as the
@@ -119,12 +119,12 @@ def columns(kit, saved):
     """
     s = saved
     if kit == "sky130":
-        return {"id": np.abs(s["id"]), "gm": s["gm"], "gds": s["gds"], "gmb": s["gmbs"], "vth": np.abs(s["vth"]),
-                "cgg": s["cgg"] + s["cgso"] + s["cgdo"] + s["cgbo"], "cgs": s["cgso"] - s["cgs"],
-                "cgd": s["cgdo"] - s["cgd"], "cdd": s["cdd"] + s["cgdo"] + s["capbd"]}
-    return {"id": np.abs(s["ids"]), "gm": s["gm"], "gds": s["gds"], "gmb": s["gmb"], "vth": np.abs(s["vth"]),
-            "cgg": s["cgg"] + s["cgsol"] + s["cgdol"], "cgs": s["cgs"] + s["cgsol"], "cgd": s["cgd"] + s["cgdol"],
-            "cdd": s["cdd"] + s["cgdol"] + s["cjd"], "sth": s["sid"], "sfl": s["sfl"], "ef": s["lp_ef"]}
+        return {"id_w": np.abs(s["id"]), "gm_w": s["gm"], "gds_w": s["gds"], "gmb_w": s["gmbs"], "vth": np.abs(s["vth"]),
+                "cgg_w": s["cgg"] + s["cgso"] + s["cgdo"] + s["cgbo"], "cgs_w": s["cgso"] - s["cgs"],
+                "cgd_w": s["cgdo"] - s["cgd"], "cdd_w": s["cdd"] + s["cgdo"] + s["capbd"]}
+    return {"id_w": np.abs(s["ids"]), "gm_w": s["gm"], "gds_w": s["gds"], "gmb_w": s["gmb"], "vth": np.abs(s["vth"]),
+            "cgg_w": s["cgg"] + s["cgsol"] + s["cgdol"], "cgs_w": s["cgs"] + s["cgsol"], "cgd_w": s["cgd"] + s["cgdol"],
+            "cdd_w": s["cdd"] + s["cgdol"] + s["cjd"], "sth_w": s["sid"], "sfl_w": s["sfl"], "ef": s["lp_ef"]}
 
 
 def _number(value):
@@ -273,25 +273,19 @@ def ngspice_version():
 
 def run_job(job, grid, folder):
     """Sweep one device at one corner; return {temp: {column: array (length, vsb, vgs, vds)}}."""
+    # a fresh folder, because the noise plots are appended to their files
     folder.mkdir(parents=True)
     kit, device = job.kit, job.device
     groups = noise_groups(grid) if kit in NOISE_RUNS else []
     deck = sweep_deck(kit, device, job.corner, grid, groups)
     for k, group in enumerate(groups):
         (folder / f"noise{k}.cir").write_text(noise_deck(kit, device, job.corner, grid, group))
-    (folder / ".spiceinit").write_text("\n".join(spice.spiceinit(kit)) + "\n")
-    (folder / "sweep.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.split("\n")
-              if re.match(r"\s*error\b", line, re.I) or re.search(r"failed!|aborted|timestep too small|no such", line, re.I)]
-    if done.returncode or errors:
-        raise SculpinError(f"{errors[0].strip() if errors else f'ngspice exit {done.returncode}'}; see {folder / 'run.log'}")
-    return {temp: _collect(job, grid, folder, k, groups) for k, temp in enumerate(TEMPS)}
+    spice.execute(deck, folder, kit)
+    noise = _noise(job, grid, folder, groups) if groups else {temp: {} for temp in TEMPS}
+    return {temp: _collect(job, grid, folder, k, noise[temp]) for k, temp in enumerate(TEMPS)}
 
 
-def _collect(job, grid, folder, k, groups):
+def _collect(job, grid, folder, k, noise):
     kit, device = job.kit, job.device
     plots = read_raw(folder / f"dc{k}.raw")
     if len(plots) != 1:
@@ -314,50 +308,48 @@ def _collect(job, grid, folder, k, groups):
                 saved[name] = vector.reshape(shape)
             for column, values in columns(kit, saved).items():
                 table.setdefault(column, np.empty((len(grid.lengths_um), len(grid.vsb_v), *shape)))[i, j] = values
-    if groups:
-        table.update(_noise(job, grid, folder, k, groups))
+    table.update(noise)
     for column, values in table.items():
         if not np.all(np.isfinite(values)):
             raise SculpinError(f"{folder}: column {column} at {TEMPS[k]} C holds values that are not finite")
-        if column == "cgg" and np.any(values <= 0):
+        if column == "cgg_w" and np.any(values <= 0):
             raise SculpinError(f"{folder}: the gate capacitance at {TEMPS[k]} C is not positive everywhere")
-    return {column if column in ("vth", "ef") else f"{column}_w":
-            values if column in ("vth", "ef") else values / grid.total_um for column, values in table.items()}
+    return {column: values / grid.total_um if column.endswith("_w") else values for column, values in table.items()}
 
 
-def _noise(job, grid, folder, k, groups):
+def _noise(job, grid, folder, groups):
+    """The noise columns at every temperature, read once from the appended noise plots."""
     gates, drains = grid.voltages(), grid.noise_voltages()
-    runs = len(TEMPS) * gates.size * drains.size
-    sth = np.empty((len(grid.lengths_um), len(grid.vsb_v), gates.size, drains.size))
+    shape = (len(TEMPS), gates.size, drains.size)
+    sth = np.empty((len(TEMPS), len(grid.lengths_um), len(grid.vsb_v), gates.size, drains.size))
     flicker = [np.empty_like(sth), np.empty_like(sth)]
     for g, group in enumerate(groups):
         path = folder / f"noise{g}.raw"
         names = noise_vectors(job.kit, job.device, grid, group)
         plots = [plot for name, plot in read_raw(path, keep={"frequency", *names}) if name.startswith("Noise Spectral")]
-        if len(plots) != runs:
-            raise SculpinError(f"{path}: {len(plots)} noise analyses instead of {runs}")
-        start = k * gates.size * drains.size
-        for plot in plots[start:start + gates.size * drains.size]:
+        if len(plots) != np.prod(shape):
+            raise SculpinError(f"{path}: {len(plots)} noise analyses instead of {np.prod(shape)}")
+        for plot in plots:
             if set(plot) != {"frequency", *names} or not np.allclose(plot["frequency"], NOISE_FREQUENCIES, rtol=1e-9):
                 raise SculpinError(f"{path}: a noise analysis without the channel generators at {NOISE_FREQUENCIES} Hz")
         for n, i in enumerate(group):
             for j in range(len(grid.vsb_v)):
                 generator = instance_path(job.kit, job.device, f"x{n}_{j}")
-                # the output is the drain current through 1 ohm, in V/sqrt(Hz)
-                thermal = np.array([plot[f"onoise.{generator}.id"] for plot in plots[start:start + gates.size * drains.size]])
-                pink = np.array([plot[f"onoise.{generator}.1overf"] for plot in plots[start:start + gates.size * drains.size]])
-                sth[i, j] = (thermal[:, 1] ** 2).reshape(gates.size, drains.size)
-                flicker[0][i, j] = (pink[:, 0] ** 2).reshape(gates.size, drains.size)
-                flicker[1][i, j] = (pink[:, 1] ** 2).reshape(gates.size, drains.size)
+                # the output is the drain current through 1 ohm, in V/sqrt(Hz); rows run temperature, gate, drain
+                thermal = np.array([plot[f"onoise.{generator}.id"] for plot in plots]) ** 2
+                pink = np.array([plot[f"onoise.{generator}.1overf"] for plot in plots]) ** 2
+                sth[:, i, j] = thermal[:, 1].reshape(shape)
+                flicker[0][:, i, j] = pink[:, 0].reshape(shape)
+                flicker[1][:, i, j] = pink[:, 1].reshape(shape)
     low, high = NOISE_FREQUENCIES
     valid = (flicker[0] > 0) & (flicker[1] > 0)
-    ef = np.full_like(sth, np.nan)
-    ef[valid] = np.log(flicker[0][valid] / flicker[1][valid]) / math.log(high / low)
     if not valid.any():
         raise SculpinError(f"{folder}: no flicker noise at any point")
+    ef = np.full_like(sth, np.nan)
+    ef[valid] = np.log(flicker[0][valid] / flicker[1][valid]) / math.log(high / low)
     # where the drain carries no current there is no flicker noise, and its exponent is the device's
     ef[~valid] = np.median(ef[valid])
-    return {"sth": sth, "sfl": flicker[0] * low ** ef, "ef": ef}
+    return {temp: {"sth_w": sth[k], "sfl_w": flicker[0][k] * low ** ef[k], "ef": ef[k]} for k, temp in enumerate(TEMPS)}
 
 
 def table_name(device, corner, temp):

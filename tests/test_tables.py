@@ -107,7 +107,7 @@ def test_sweep_has_the_sense_of_each_terminal(kit, device, tmp_path):
 
 def test_temperatures_loop_inside_one_run(tmp_path):
     table = tables.run_job(tables.Job("sky130", "sky130_fd_pr__nfet_01v8", "tt"), TINY, tmp_path / "run")
-    deck = (tmp_path / "run/sweep.sp").read_text()
+    deck = (tmp_path / "run/deck.sp").read_text()
 
     assert [line for line in deck.splitlines() if line.startswith("option temp")][:3] == \
         [f"option temp={temp}" for temp in tables.TEMPS]
