@@ -1,0 +1,31 @@
+fdota input-referred differential noise density
+* the cross-coupled inductors close the loop at DC only, and the 1 F capacitors carry the drive.
+* vdiff reaches the inputs through controlled sources of gain 0.5 and -0.5, so its voltage is the
+* differential input voltage and the input-referred density is given per volt of that voltage
+.param vdd=1.8
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+ibias vdd ibias 10u
+vref vcm 0 {vdd/2}
+xdut vdd vss inp inn outp outn vcm ibias fdota
+cloadp outp 0 2p
+cloadn outn 0 2p
+lfbp outn inp 1e9
+lfbn outp inn 1e9
+cinp inp sp 1
+cinn inn sn 1
+vdiff diff 0 0 ac 1
+esp sp 0 diff 0 0.5
+esn sn 0 diff 0 -0.5
+* operating point pointed at the balanced solution, as in the ac bench
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.d1)={vdd/2} v(xdut.d2)={vdd/2} v(xdut.za)={vdd/2} v(xdut.zb)={vdd/2}
+
+.control
+* one point a decade from 100 kHz, so the two figures are the first two points
+noise v(outp,outn) vdiff dec 1 100k 1meg
+setplot noise1
+let vn_nv = 1e9*inoise_spectrum[0]
+let vn_1m_nv = 1e9*inoise_spectrum[1]
+print vn_nv vn_1m_nv
+.endc
+.end
