@@ -9,7 +9,7 @@ SCULPIN = $(PYTHON) -m sculpin
 
 TABLE_KITS = sky130 sg13g2
 
-.PHONY: all setup tables plots netlist layout cell signoff rc test pytest
+.PHONY: all setup tables plots sizing netlist layout cell signoff rc test pytest
 
 all: signoff
 
@@ -25,6 +25,15 @@ tables: $(TABLE_KITS:%=build/tables/%/index.json)
 build/tables/%/index.json: build/setup.stamp sculpin/tables.py sculpin/passive.py sculpin/spice.py signoff/ota_%.limits.toml
 	time $(SCULPIN) tables --kit $*
 
+# the sizing result of each kit with a targets file; the committed designs/KIT/fdota.toml is compared
+# with it by signoff's [[rebuilt]] entry
+SIZING_KITS = sky130
+
+sizing: $(SIZING_KITS:%=build/sizing/%/fdota.toml)
+
+build/sizing/%/fdota.toml: build/tables/%/index.json designs/%/targets.toml sculpin/sizing.py sculpin/model.py sculpin/mismatch.py sculpin/lookup.py signoff/ota_%.limits.toml
+	time $(SCULPIN) size --kit $*
+
 plots: tables
 	for kit in $(TABLE_KITS); do $(SCULPIN) plot --kit $$kit --overview doc/gmid_$$kit.png || exit 1; done
 
@@ -36,7 +45,7 @@ layout:
 
 cell: netlist layout
 
-signoff: setup cell
+signoff: setup sizing cell
 	time $(SIGNOFF) run signoff/ota_$(KIT).toml
 
 # the worst combinations of the capacitance-only run, simulated with wire resistance extracted;

@@ -16,10 +16,11 @@ cinn inn sn 1
 vsp sp 0 0 ac 0.5
 vsn sn 0 0 ac 0.5 180
 * the start-up of the cell is shown by the dc bench; here the operating point search is
-* pointed at the balanced solution so that it does not stop on a false one. On the netlist with
-* wire resistance it once stopped with the sense node at -411 V, where the kit's xhigh_po model
-* turns negative, so the sense node is pointed there too
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2}
+* pointed at the balanced solution so that it does not stop on a false one. The kit's xhigh_po
+* model turns negative far beyond the rails, where the search once stopped with the sense node at
+* -411 V (wire resistance, earlier design) and, on the sizing code's design, at 1e6 to 1e14 V on
+* the sense or nulling node in 5 of 90 ac and cmfb runs; so every node on a resistor is pointed too
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.d1)={vdd/2} v(xdut.d2)={vdd/2} v(xdut.za)={vdd/2} v(xdut.zb)={vdd/2}
 
 .control
 ac dec 40 1 10g

@@ -1,8 +1,9 @@
 fdota start-up detector trip point
 * the inputs are held at vss, as in the stuck state that the detector serves, so the first and
 * second stages are off. Both outputs are held at one voltage, ramped down from vcm. The detector
-* compares a quarter of the vcm-side current of the CM error amplifier with half its sense-side
-* current, and su rises once the sense side has fallen below half of the vcm side. trip_mv is the
+* compares a copy of the vcm-side current of the CM error amplifier with a larger copy of its
+* sense-side current, and su rises once the sense side has fallen below the ratio of the two copies
+* (the sizes of M12, M15, M16 and M14 set it). trip_mv is the
 * drop of the sense node cms below vcm at which su crosses a quarter of the supply, below the
 * threshold of the pull-downs. A detector that never fires within 0.5 V fails the measure and
 * voids the run.

@@ -31,6 +31,12 @@ def run_tables(arguments):
                        jobs=arguments.jobs))
 
 
+def run_size(arguments):
+    from . import sizing
+    result = sizing.size(kits.kit(arguments.kit).name, root())
+    print(sizing.write(result, root()))
+
+
 def run_plot(arguments):
     from . import plots
     for path in plots.draw(arguments.kit, root(), arguments.overview):
@@ -38,7 +44,7 @@ def run_plot(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sculpin", description="gm/ID tables, netlists and layouts of fully differential Miller OTAs")
+    parser = argparse.ArgumentParser(prog="sculpin", description="gm/ID tables, sizing, netlists and layouts of fully differential Miller OTAs")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, words in (("netlist", run_netlist, "write build/cells/KIT/fdota.spice from the committed sizes"),
                                 ("layout", run_layout, "draw build/gds/KIT/fdota.gds from the committed sizes")):
@@ -51,6 +57,9 @@ def main(argv=None):
     command.add_argument("--corner", help="comma-separated process corners of the limits file (default: all)")
     command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     command.set_defaults(action=run_tables)
+    command = commands.add_parser("size", help="size fdota from the tables and designs/KIT/targets.toml into build/sizing/KIT")
+    command.add_argument("--kit", required=True)
+    command.set_defaults(action=run_size)
     command = commands.add_parser("plot", help="draw gm/ID charts of a kit's tables into build/plots/KIT")
     command.add_argument("--kit", required=True)
     command.add_argument("--overview", help="also write the overview chart to this path")

@@ -44,13 +44,16 @@ def parse(table, kit, where="design"):
     def fail(words):
         raise SculpinError(f"{where}: {words}")
 
-    known = {"kit", "cell", "ibias_ua", "mos", "res", "cap"}
+    # the sizing code writes its predictions after the sizes; nothing here reads them
+    known = {"kit", "cell", "ibias_ua", "mos", "res", "cap", "prediction"}
     if unknown := sorted(set(table) - known):
         fail(f"unknown key {unknown[0]!r}")
     if table.get("kit") != kit:
         fail(f"kit is {table.get('kit')!r}, not {kit!r}")
     if table.get("cell") != "fdota":
         fail(f"cell is {table.get('cell')!r}, not 'fdota'")
+    if not isinstance(table.get("prediction", {}), dict):
+        fail("prediction is not a table")
     ibias = table.get("ibias_ua")
     if ibias is None:
         fail("ibias_ua is missing")

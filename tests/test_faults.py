@@ -33,8 +33,10 @@ def test_half_width_patch_halves_the_input_fingers_only(tmp_path):
     bad = tomllib.loads((tmp_path / "designs/sky130/fdota.toml").read_text())
     assert bad["mos"]["input"]["nf"] * 2 == good["mos"]["input"]["nf"]
     assert bad["mos"]["input"]["w"] == good["mos"]["input"]["w"]
-    bad["mos"]["input"] = good["mos"]["input"]
-    assert bad == good
+    # compared as text, because the predictions hold nan where no mismatch figure is predicted
+    changed = [(old, new) for old, new in zip((ROOT / "designs/sky130/fdota.toml").read_text().split("\n"),
+                                              (tmp_path / "designs/sky130/fdota.toml").read_text().split("\n")) if old != new]
+    assert changed == [(f"nf = {good['mos']['input']['nf']}", f"nf = {bad['mos']['input']['nf']}")]
 
 
 def test_reversed_sense_patch_swaps_the_error_amplifier_gates(tmp_path):

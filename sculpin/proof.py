@@ -1,0 +1,152 @@
+"""Predictions of the sizing code against ngspice on the schematic of the sized cell."""
+
+import concurrent.futures
+import math
+import os
+import statistics
+from pathlib import Path
+
+from . import SculpinError, circuit, design, kits, model, netlist, sizing, spice
+
+# tt at 27 C and the nominal supply, and the two extreme corners of the limits file
+POINTS = (("tt", 27, 1.8), ("ss", 125, 1.62), ("ff", -40, 1.98))
+SAMPLES = 30
+COPIES = 10
+BENCHES = ("ac", "cmfb", "noise", "startup")
+
+
+def op_deck(kit):
+    """Operating point in the ac bench's surroundings, printing the gm of every transistor and the supply current."""
+    found = kits.kit(kit)
+    lines = ["fdota gm of every transistor and supply current",
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0", "ibias vdd ibias 10u", "vref vcm 0 {vdd/2}",
+             "xdut vdd vss inp inn outp outn vcm ibias fdota", "cloadp outp 0 2p", "cloadn outn 0 2p",
+             "lfbp outn inp 1e9", "lfbn outp inn 1e9",
+             ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} "
+             "v(xdut.d1)={vdd/2} v(xdut.d2)={vdd/2} v(xdut.za)={vdd/2} v(xdut.zb)={vdd/2}",
+             ".control", "op"]
+    for name, group, polarity, *_ in circuit.TRANSISTORS:
+        model_name = found.nmos if polarity == "n" else found.pmos
+        lines.append(f"let gm_{name.lower()}_us = 1e6*@m.xdut.x{name.lower()}.m{model_name}[gm]")
+        lines.append(f"print gm_{name.lower()}_us")
+    lines += ["let idd_ua = -1e6*i(vsup)", "print idd_ua", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mismatch_deck():
+    """COPIES cells in the dc bench's TIA connection at DC, each with 1 uA into both outputs."""
+    lines = ["fdota output common-mode error and offset of independent copies over mismatch",
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vref vcm 0 {vdd/2}"]
+    for k in range(COPIES):
+        lines += [f"ibias{k} vdd ibias{k} 10u", f"x{k} vdd vss inp{k} inn{k} outp{k} outn{k} vcm ibias{k} fdota",
+                  f"rfbp{k} outn{k} inp{k} 1meg", f"rfbn{k} outp{k} inn{k} 1meg",
+                  f"istepp{k} 0 outp{k} 1u", f"istepn{k} 0 outn{k} 1u"]
+    nodes = " ".join(f"v(outp{k})={{vdd/2}} v(outn{k})={{vdd/2}} v(inp{k})={{vdd/2}} v(inn{k})={{vdd/2}} "
+                     + " ".join(f"v(x{k}.{net})={{vdd/2}}" for net in ("cms", "d1", "d2", "za", "zb"))
+                     for k in range(COPIES))
+    lines += [f".nodeset {nodes}", ".control", "op"]
+    for k in range(COPIES):
+        lines += [f"let cm{k}_mv = 1000*((v(outp{k})+v(outn{k}))/2-v(vcm))", f"let od{k}_mv = 1000*(v(outp{k})-v(outn{k}))",
+                  f"print cm{k}_mv od{k}_mv"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _combination(combinations, corner, temp, vdd):
+    for combination in combinations:
+        if (combination.corner, combination.temp, combination.vdd) == (corner, temp, vdd):
+            return combination
+    raise SculpinError(f"the limits file signs off no combination {corner}, {temp} C, {vdd} V")
+
+
+def simulate(kit, cell, combination, folder, jobs=None):
+    """Every figure that the prediction states, from ngspice at one combination."""
+    corner = spice.Corner(combination.process, combination.vdd, combination.temp, combination.res, combination.cap)
+    folder = Path(folder)
+    root = Path(__file__).resolve().parents[1]
+    work = {"op": (folder / "op.sp", False, 1)}
+    (folder).mkdir(parents=True, exist_ok=True)
+    (folder / "op.sp").write_text(op_deck(kit))
+    (folder / "mismatch.sp").write_text(mismatch_deck())
+    for bench in BENCHES:
+        work[bench] = (root / "benches" / f"{bench}.sp", False, 1)
+    for seed in range(1, SAMPLES // COPIES + 1):
+        work[f"mismatch{seed}"] = (folder / "mismatch.sp", True, seed)
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        futures = {name: pool.submit(spice.run, spice.deck(bench, [cell], kit, corner, mismatch, seed), folder / name, kit)
+                   for name, (bench, mismatch, seed) in work.items()}
+        printed = {name: future.result() for name, future in futures.items()}
+    for name, *_ in circuit.TRANSISTORS:
+        found[f"gm_{name}_us"] = _one(printed["op"], f"gm_{name.lower()}_us")
+    found["idd_ua"] = _one(printed["op"], "idd_ua")
+    found["gain_db"] = _one(printed["ac"], "gain_db")
+    found["ugbw_mhz"] = _one(printed["ac"], "ugbw_mhz")
+    found["pm_deg"] = _one(printed["ac"], "pm_deg")
+    found["cmfb_pm_deg"] = _one(printed["cmfb"], "pm_deg")
+    found["noise_nv"] = _one(printed["noise"], "vn_nv")
+    found["trip_mv"] = _one(printed["startup"], "trip_mv")
+    errors, offsets = [], []
+    for seed in range(1, SAMPLES // COPIES + 1):
+        for k in range(COPIES):
+            errors.append(_one(printed[f"mismatch{seed}"], f"cm{k}_mv"))
+            offsets.append(_one(printed[f"mismatch{seed}"], f"od{k}_mv"))
+    found["cm_sigma_mv"] = statistics.stdev(errors)
+    found["offset_sigma_mv"] = statistics.stdev(offsets)
+    return found
+
+
+def _one(printed, name):
+    values = set(printed.get(name, []))
+    if len(values) != 1:
+        raise SculpinError(f"ngspice printed {name} as {printed.get(name)}, not once")
+    return values.pop()
+
+
+# figures compared, and how: linear gain, since a relative error of a figure in dB means little
+COMPARED = ("idd_ua", "gain_db", "ugbw_mhz", "pm_deg", "cmfb_pm_deg", "noise_nv", "trip_mv", "cm_sigma_mv", "offset_sigma_mv")
+
+
+def error(name, predicted, simulated):
+    """Relative error of a prediction; the DC gain is compared as a voltage ratio."""
+    if name == "gain_db":
+        predicted, simulated = 10 ** (predicted / 20), 10 ** (simulated / 20)
+    if simulated == 0:
+        raise SculpinError(f"{name}: ngspice gives 0, so no relative error can be formed")
+    return (predicted - simulated) / abs(simulated)
+
+
+def compare(kit, root, folder, jobs=None, sized=None):
+    """Rows (point, figure, predicted, simulated, error) for the committed sizes at the three points."""
+    root = Path(root)
+    sized = sized or design.load(design.design_path(root, kit), kit)
+    targets = sizing.load_targets(sizing.targets_path(root, kit), kit)
+    combinations = model.combinations(kit, root)
+    m = model.Model(kit, root, targets.vcm_fraction, targets.load_pf * 1e-12, targets.ibias_ua * 1e-6)
+    sigma = sizing.sigma_of(kit, sized)
+    folder = Path(folder)
+    cell = folder / "fdota.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    cell.write_text(netlist.text(sized))
+    rows = []
+    for corner, temp, vdd in POINTS:
+        combination = _combination(combinations, corner, temp, vdd)
+        predicted, _, _ = model.figures(m, sized, combination, sigma)
+        predicted["trip_mv"] = model.trip(m, sized, combination)[0] * 1e3
+        simulated = simulate(kit, cell, combination, folder / f"{corner}_{temp}_{vdd}", jobs)
+        names = [f"gm_{name}_us" for name, *_ in circuit.TRANSISTORS if name not in IDLE] + list(COMPARED)
+        for name in names:
+            rows.append((combination, name, float(predicted[name]), simulated[name],
+                         error(name, float(predicted[name]), simulated[name])))
+    return rows
+
+
+# the pull-downs are off in normal operation, so their gm is a leakage figure and not compared
+IDLE = ("M13A", "M13B")
+
+
+def table(rows):
+    lines = ["| combination | figure | predicted | ngspice | error |", "|---|---|---|---|---|"]
+    for combination, name, predicted, simulated, relative in rows:
+        lines.append(f"| {combination.name} | {name} | {predicted:.4g} | {simulated:.4g} | {100 * relative:+.1f} % |")
+    return "\n".join(lines) + "\n"

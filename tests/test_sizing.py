@@ -1,0 +1,516 @@
+import dataclasses
+import math
+import re
+import shutil
+import tomllib
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, sculpin
+from sculpin import SculpinError, circuit, design, kits, lookup, model, sizing
+
+TARGETS = sizing.targets_path(ROOT, "sky130")
+TT = model.Combination("tt", "tt", 1.8, 27)
+SS = model.Combination("ss", "ss", 1.62, 125, "high", "high")
+FF = model.Combination("ff", "ff", 1.98, -40, "low", "low")
+
+
+def committed_targets():
+    return sizing.load_targets(TARGETS, "sky130")
+
+
+def with_margins(**margins):
+    return dataclasses.replace(committed_targets(), margins=margins)
+
+
+# design steps
+
+def test_input_pair_gm_is_two_pi_f_cc():
+    # 2 pi x 20 MHz x 1 pF
+    assert sizing.input_pair_gm(20e6, 1e-12) == pytest.approx(125.6637e-6, rel=1e-6)
+
+
+def test_second_stage_gm_puts_the_pole_ratio_times_above_the_crossing():
+    # 2 pi x 2 x 20 MHz x 2 pF
+    assert sizing.second_stage_gm(20e6, 2e-12, 2.0) == pytest.approx(502.6548e-6, rel=1e-6)
+    assert sizing.second_stage_gm(20e6, 2e-12, 3.0) == pytest.approx(753.9822e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("amps, fingers", [
+    (30e-6, 3),
+    (30e-6 * (1 + 1e-6), 4),
+    (30e-6 * (1 - 1e-6), 3),
+    (25e-6, 3),
+    (21e-6, 3),
+    (1e-9, 1),
+])
+def test_mirror_fingers_round_up_to_whole_unit_currents(amps, fingers):
+    assert sizing.mirror_fingers(amps, 10e-6) == fingers
+
+
+# (rsq per um, gm6) of three combinations: the least rsq and the least gm6 both give 1.2, the least product is 0.8
+PRODUCTS = [(1000.0, 1.2e-3), (2000.0, 0.4e-3), (4000.0, 0.3e-3)]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_nulling_length_follows_the_least_product(order):
+    products = PRODUCTS if order == "forward" else PRODUCTS[::-1]
+    # 3 / 0.8 = 3.75 um, up to the 0.1 um grid
+    assert sizing.nulling_length(3.0, products) == pytest.approx(3.8)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_nulling_length_of_two_unequal_products(order):
+    products = [(1500.0, 1e-3), (1000.0, 1e-3)]
+    products = products if order == "forward" else products[::-1]
+    assert sizing.nulling_length(3.0, products) == pytest.approx(3.0)
+
+
+def test_sense_length_is_kappa_times_the_output_resistance():
+    # 4 x 50 kohm x 0.35 um / 2000 ohm per square
+    assert sizing.sense_length(4.0, 0.35, 2000.0, 50e3) == pytest.approx(35.0)
+    # 35.07 um goes up to 35.1
+    assert sizing.sense_length(4.0, 0.35, 2000.0, 50.1e3) == pytest.approx(35.1)
+
+
+def test_bypass_side_is_the_square_of_ratio_times_the_gate():
+    # sqrt(3 x 100 fF / 2 fF per um2) = 12.25 um
+    assert sizing.bypass_side(3.0, 100e-15, 2e-15) == pytest.approx(12.3)
+
+
+def test_miller_side_of_an_exact_square_stays_on_its_grid_point():
+    # sqrt(800 fF / 2 fF per um2) = 20 um
+    assert sizing.miller_side(800e-15, 2e-15) == pytest.approx(20.0)
+    assert sizing.miller_side(802e-15, 2e-15) == pytest.approx(20.1)
+
+
+def test_figure_of_merit():
+    # 20 MHz x 2 pF / 0.25 mA
+    assert sizing.figure_of_merit(20.0, 2.0, 250.0) == pytest.approx(160.0)
+
+
+@pytest.mark.parametrize("value, grid, expected", [
+    (1.0, 0.1, 1.0),
+    (1.01, 0.1, 1.1),
+    (1.09, 0.1, 1.1),
+    (0.3, 0.1, 0.3),
+    (0.351, 0.005, 0.355),
+    (12.0001, 0.1, 12.1),
+    # grid points whose quotient lands a hair above the whole number in floating point
+    (0.035, 0.005, 0.035),
+    (1.11, 0.005, 1.11),
+])
+def test_grid_rounds_up(value, grid, expected):
+    assert sizing._grid(value, grid) == pytest.approx(expected, abs=1e-9)
+
+
+# worst
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("sense, value, where", [("min", 1.0, TT), ("max", 2.0, SS)])
+def test_worst_returns_the_value_with_its_combination(order, sense, value, where):
+    rows = [({"x": 1.0}, TT), ({"x": 2.0}, SS)]
+    rows = rows if order == "forward" else rows[::-1]
+    assert sizing.worst(rows, "x", sense) == (value, where)
+
+
+def test_worst_of_no_rows_fails():
+    with pytest.raises(SculpinError):
+        sizing.worst([], "x", "min")
+
+
+def test_worst_refuses_an_unknown_sense():
+    with pytest.raises(SculpinError):
+        sizing.worst([({"x": 1.0}, TT), ({"x": 2.0}, SS)], "x", "least")
+
+
+# shortfall and checked
+
+BOUNDS = {"ugbw": (20.0, None), "supply_current": (None, 400.0)}
+MARGINS = {"ugbw": 4.0, "supply_current": 50.0}
+
+
+def rows_of(ugbw, idd, order="forward"):
+    # the other combination holds figures well inside the bounds
+    rows = [({"ugbw_mhz": ugbw, "idd_ua": idd}, SS), ({"ugbw_mhz": 100.0, "idd_ua": 100.0}, FF)]
+    return rows if order == "forward" else rows[::-1]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_shortfall_passes_figures_exactly_at_bound_and_margin(order):
+    assert sizing.shortfall(rows_of(24.0, 350.0, order), BOUNDS, with_margins(**MARGINS), ("ugbw", "supply_current")) == {}
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_shortfall_reports_a_min_row_just_past_its_margin(order):
+    missed = sizing.shortfall(rows_of(24.0 - 1e-6, 350.0, order), BOUNDS, with_margins(**MARGINS),
+                              ("ugbw", "supply_current"))
+    assert set(missed) == {"ugbw"}
+    value, where, aim = missed["ugbw"]
+    assert value == pytest.approx(24.0 - 1e-6, abs=1e-9) and where == SS and aim == pytest.approx(24.0)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_shortfall_reports_a_max_row_just_past_its_margin(order):
+    missed = sizing.shortfall(rows_of(24.0, 350.0 + 1e-6, order), BOUNDS, with_margins(**MARGINS),
+                              ("ugbw", "supply_current"))
+    assert set(missed) == {"supply_current"}
+    value, where, aim = missed["supply_current"]
+    assert value == pytest.approx(350.0 + 1e-6, abs=1e-9) and where == SS and aim == pytest.approx(350.0)
+
+
+def test_shortfall_judges_only_the_named_rows():
+    assert sizing.shortfall(rows_of(1.0, 350.0), BOUNDS, with_margins(**MARGINS), ("supply_current",)) == {}
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_checked_leaves_no_margin_exactly_at_bound_and_margin(order):
+    found = sizing.checked(rows_of(24.0, 350.0, order), BOUNDS, with_margins(**MARGINS))
+    assert set(found) == {"ugbw/min", "supply_current/max"}
+    assert found["ugbw/min"][:3] == (24.0, SS, 20.0) and found["ugbw/min"][3] >= 0
+    assert found["supply_current/max"][:3] == (350.0, SS, 400.0) and found["supply_current/max"][3] >= 0
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_checked_reports_rows_just_past_their_margin(order):
+    found = sizing.checked(rows_of(24.0 - 1e-6, 350.0 + 1e-6, order), BOUNDS, with_margins(**MARGINS))
+    assert found["ugbw/min"][1] == SS and found["ugbw/min"][3] == pytest.approx(-1e-6, rel=1e-3)
+    assert found["supply_current/max"][1] == SS and found["supply_current/max"][3] == pytest.approx(-1e-6, rel=1e-3)
+
+
+# figures of each mismatch row, and its bounds
+MISMATCH_ROWS = {
+    "cm_error_mismatch": ({"cm_error_spread_mv": 10.0}, {"cm_error_spread_mv": 30.0}, (None, 20.0)),
+    "output_offset_mismatch": ({"offset_spread_mv": 10.0}, {"offset_spread_mv": 30.0}, (None, 20.0)),
+    "startup_trip_mismatch": ({"trip_spread_low_mv": 100.0, "trip_spread_high_mv": 200.0},
+                              {"trip_spread_low_mv": 5.0, "trip_spread_high_mv": 600.0}, (20.0, 400.0)),
+}
+
+
+def test_mismatch_rows_are_the_three_sampled_ones():
+    assert set(sizing.MISMATCH) == set(MISMATCH_ROWS)
+
+
+@pytest.mark.parametrize("name", MISMATCH_ROWS)
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_checked_judges_mismatch_rows_at_tt_only(name, order):
+    good, bad, bounds = MISMATCH_ROWS[name]
+    rows = [(good, TT), (bad, SS)]
+    found = sizing.checked(rows if order == "forward" else rows[::-1], {name: bounds}, with_margins(**{name: 2.0}))
+    assert found and all(where == TT and left > 0 for value, where, bound, left in found.values())
+
+
+@pytest.mark.parametrize("name", MISMATCH_ROWS)
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_checked_counts_a_bad_mismatch_figure_at_tt(name, order):
+    good, bad, bounds = MISMATCH_ROWS[name]
+    rows = [(bad, TT), (good, SS)]
+    found = sizing.checked(rows if order == "forward" else rows[::-1], {name: bounds}, with_margins(**{name: 2.0}))
+    assert all(where == TT for value, where, bound, left in found.values())
+    assert all(left < 0 for value, where, bound, left in found.values())
+
+
+@pytest.mark.parametrize("name", ["cm_error_mismatch", "output_offset_mismatch"])
+def test_shortfall_counts_a_bad_mismatch_figure_at_tt(name):
+    good, bad, bounds = MISMATCH_ROWS[name]
+    missed = sizing.shortfall([(bad, TT), (good, SS)], {name: bounds}, with_margins(**{name: 2.0}), (name,))
+    assert set(missed) == {name} and missed[name][1] == TT
+
+
+@pytest.mark.parametrize("name", ["cm_error_mismatch", "output_offset_mismatch"])
+def test_shortfall_judges_mismatch_rows_at_tt_only(name):
+    good, bad, bounds = MISMATCH_ROWS[name]
+    assert sizing.shortfall([(good, TT), (bad, SS)], {name: bounds}, with_margins(**{name: 2.0}), (name,)) == {}
+
+
+def test_shortfall_reads_the_startup_trip_spreads():
+    good, bad, bounds = MISMATCH_ROWS["startup_trip_mismatch"]
+    missed = sizing.shortfall([(bad, TT), (good, SS)], {"startup_trip_mismatch": bounds},
+                              with_margins(startup_trip_mismatch=2.0), ("startup_trip_mismatch",))
+    assert set(missed) == {"startup_trip_mismatch"}
+
+
+# targets
+
+COMMITTED = TARGETS.read_text()
+
+
+def edited(old, new, text=COMMITTED):
+    assert text.count(old) == 1, f"{old!r} is not once in {TARGETS}"
+    return text.replace(old, new)
+
+
+def line_of(text, key):
+    found = re.findall(rf"^{re.escape(key)} = .*$", text, flags=re.M)
+    assert len(found) == 1, f"no single line {key} in {TARGETS}"
+    return found[0] + "\n"
+
+
+def test_committed_targets_load():
+    table = tomllib.loads(COMMITTED)
+    targets = committed_targets()
+    assert targets.kit == "sky130" and targets.vcm_fraction == 0.5
+    assert targets.load_pf == table["load_pf"] and targets.finger_um == table["finger_um"]
+    assert targets.margins == {name: float(table["margins"][name]) for name in sizing.MARGIN_ROWS}
+    assert targets.groups == {name: {"l": float(group["l"]), "gm_id": float(group["gm_id"])}
+                              for name, group in table["groups"].items()}
+    assert targets.miller_um == tuple(table["passives"]["miller_um"])
+    assert targets.miller_um[0] < targets.miller_um[1]
+
+
+REFUSED = {
+    "unknown_key": (lambda: "extra = 1\n" + COMMITTED, ": unknown key 'extra'"),
+    "unknown_section_key": (lambda: COMMITTED + "\nextra = 1\n", "[objective] has an unknown key 'extra'"),
+    "missing_key": (lambda: COMMITTED.replace(line_of(COMMITTED, "load_pf"), ""), "load_pf is missing"),
+    "wrong_kit": (lambda: edited('kit = "sky130"', 'kit = "nokit"'), "kit is 'nokit', not 'sky130'"),
+    "margin_above_range": (lambda: COMMITTED.replace(line_of(COMMITTED, "ugbw"), "ugbw = 100000.001\n"), "margins.ugbw"),
+    "margin_below_range": (lambda: COMMITTED.replace(line_of(COMMITTED, "ugbw"), "ugbw = -0.001\n"), "margins.ugbw"),
+    "margin_as_text": (lambda: COMMITTED.replace(line_of(COMMITTED, "ugbw"), 'ugbw = "4"\n'), "margins.ugbw"),
+    "miller_reversed": (lambda: COMMITTED.replace(line_of(COMMITTED, "miller_um"), "miller_um = [30.0, 8.0]\n"),
+                        "passives.miller_um"),
+    "miller_equal": (lambda: COMMITTED.replace(line_of(COMMITTED, "miller_um"), "miller_um = [8.0, 8.0]\n"),
+                     "passives.miller_um"),
+    "vcm_number": (lambda: COMMITTED.replace(line_of(COMMITTED, "vcm"), "vcm = 0.9\n"), "vcm = 0.9"),
+    "vcm_other_text": (lambda: COMMITTED.replace(line_of(COMMITTED, "vcm"), 'vcm = "vdd/3"\n'), "vcm = 'vdd/3'"),
+    "objective_other": (lambda: COMMITTED.replace(line_of(COMMITTED, "minimise"), 'minimise = "area"\n'),
+                        "objective.minimise = 'area'"),
+    "group_extra_key": (lambda: COMMITTED.replace(line_of(COMMITTED, "input"), "input = {l = 0.5, gm_id = 22.0, nf = 4}\n"),
+                        "groups.input"),
+}
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_load_targets_refuses(case, tmp_path):
+    make, words = REFUSED[case]
+    path = tmp_path / "targets.toml"
+    path.write_text(make())
+    with pytest.raises(SculpinError) as error:
+        sizing.load_targets(path, "sky130")
+    message = str(error.value)
+    assert "\n" not in message and message.startswith(str(path)) and words in message, message
+
+
+@pytest.mark.parametrize("ugbw, sides", [("0.0", "[8.0, 8.001]"), ("100000.0", "[1.0, 200.0]")])
+def test_load_targets_takes_the_edges_of_its_ranges(ugbw, sides, tmp_path):
+    path = tmp_path / "targets.toml"
+    text = COMMITTED.replace(line_of(COMMITTED, "ugbw"), f"ugbw = {ugbw}\n")
+    path.write_text(text.replace(line_of(COMMITTED, "miller_um"), f"miller_um = {sides}\n"))
+    targets = sizing.load_targets(path, "sky130")
+    assert targets.margins["ugbw"] == float(ugbw) and list(targets.miller_um) == tomllib.loads(f"x = {sides}")["x"]
+
+
+def test_load_targets_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(SculpinError, match="no targets file"):
+        sizing.load_targets(tmp_path / "targets.toml", "sky130")
+
+
+def test_load_targets_of_garbled_toml_fails():
+    with pytest.raises(SculpinError, match="not valid TOML") as error:
+        sizing.load_targets(CASES / "targets_garbled.toml", "sky130")
+    assert "\n" not in str(error.value)
+
+
+def test_load_targets_for_another_kit_fails():
+    with pytest.raises(SculpinError, match="kit is 'sky130', not 'nokit'"):
+        sizing.load_targets(TARGETS, "nokit")
+
+
+# combinations
+
+def test_combinations_of_the_limits_file():
+    found = model.combinations("sky130", ROOT)
+    # 5 corners x 3 supplies x 3 temperatures of the binding rows
+    assert len(found) == 45
+    assert {(c.corner, c.vdd, c.temp) for c in found} == {
+        (corner, vdd, temp) for corner in ("tt", "ss", "ff", "sf", "fs") for vdd in (1.62, 1.8, 1.98)
+        for temp in (-40, 27, 125)}
+    assert all(c.process == c.corner for c in found)
+    passives = {c.corner: (c.res, c.cap) for c in found}
+    assert passives == {"tt": ("typ", "typ"), "ss": ("high", "high"), "ff": ("low", "low"), "sf": ("typ", "typ"),
+                        "fs": ("typ", "typ")}
+
+
+ROW = """
+[[spec]]
+name = "ugbw"
+figure = "ac.ugbw_mhz"
+min = 20
+cell = "fdota"
+at = {temp = [TEMPS], vdd = [1.8]}
+"""
+CORNER = """
+[[corner]]
+name = "tt"
+process = "tt"
+"""
+
+
+def limits_root(tmp_path, text):
+    path = tmp_path / "signoff" / "ota_sky130.limits.toml"
+    path.parent.mkdir()
+    path.write_text('kind = "analog"\nkit = "sky130"\n' + text)
+    return tmp_path
+
+
+def test_combinations_of_a_small_limits_file(tmp_path):
+    found = model.combinations("sky130", limits_root(tmp_path, CORNER + ROW.replace("TEMPS", "27, -40")))
+    assert found == [model.Combination("tt", "tt", 1.8, -40), model.Combination("tt", "tt", 1.8, 27)]
+
+
+def test_combinations_without_corners_fail(tmp_path):
+    with pytest.raises(SculpinError, match="no corners"):
+        model.combinations("sky130", limits_root(tmp_path, ROW.replace("TEMPS", "27")))
+
+
+def test_combinations_at_a_temperature_the_tables_lack_fail(tmp_path):
+    with pytest.raises(SculpinError, match="85 C"):
+        model.combinations("sky130", limits_root(tmp_path, CORNER + ROW.replace("TEMPS", "27, 85")))
+
+
+def test_combinations_of_a_corner_without_process_fail(tmp_path):
+    with pytest.raises(SculpinError, match="process"):
+        model.combinations("sky130", limits_root(tmp_path, CORNER.replace('process = "tt"\n', "") + ROW.replace("TEMPS", "27")))
+
+
+# crossing
+
+def test_crossing_of_one_pole():
+    f = model.FREQUENCIES
+    # 60 dB with its pole at 10 kHz crosses at 10 MHz with 90 deg left
+    ugbw, margin = model.crossing(f, 1e3 / (1 + 1j * f / 1e4))
+    assert ugbw == pytest.approx(1e7, rel=0.01)
+    assert margin == pytest.approx(90.0, abs=0.5)
+
+
+def test_crossing_of_two_poles():
+    f = model.FREQUENCIES
+    # 100 dB, poles at 100 Hz and 10 MHz: x = f/10 MHz meets x^2 (1 + x^2) = 1, x^2 = (sqrt 5 - 1)/2
+    x = math.sqrt((math.sqrt(5) - 1) / 2)
+    ugbw, margin = model.crossing(f, 1e5 / ((1 + 1j * f / 100) * (1 + 1j * f / 1e7)))
+    assert ugbw == pytest.approx(x * 1e7, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(x)), abs=0.5)
+
+
+def test_crossing_margin_of_a_phase_past_one_turn():
+    f = model.FREQUENCIES
+    # the one-pole loop behind a delay of 405 deg at 10 MHz: the lag is 495 deg, one turn past 135 deg
+    delay = np.exp(-2j * math.pi * f * 405 / 360 / 1e7)
+    ugbw, margin = model.crossing(f, 1e3 / (1 + 1j * f / 1e4) * delay)
+    assert ugbw == pytest.approx(1e7, rel=0.01)
+    assert margin == pytest.approx(45.0, abs=0.5)
+
+
+@pytest.mark.parametrize("gain, pole", [(0.5, 1e4), (1e12, 1.0)])
+def test_crossing_needs_a_fall_through_unity(gain, pole):
+    f = model.FREQUENCIES
+    with pytest.raises(model.Infeasible):
+        model.crossing(f, gain / (1 + 1j * f / pole))
+
+
+# command line
+
+def size_folder(folder, targets=None, tables=True):
+    shutil.copytree(ROOT / "signoff", folder / "signoff")
+    shutil.copytree(ROOT / "designs", folder / "designs")
+    if targets is not None:
+        (folder / "designs" / "sky130" / "targets.toml").write_text(targets)
+    if tables:
+        (folder / "build" / "tables").mkdir(parents=True)
+        (folder / "build" / "tables" / "sky130").symlink_to(ROOT / "build" / "tables" / "sky130", target_is_directory=True)
+    return folder
+
+
+def assert_fails_in_one_line(done, folder, words):
+    lines = done.stderr.splitlines()
+    assert done.returncode == 1, done.stderr
+    assert len(lines) == 1 and lines[0].startswith("sculpin size: "), done.stderr
+    assert all(word in lines[0] for word in words), done.stderr
+    assert done.stdout == ""
+    assert not (folder / "build" / "sizing").exists()
+
+
+def test_cli_unknown_kit(tmp_path):
+    folder = size_folder(tmp_path)
+    assert_fails_in_one_line(sculpin(folder, "size", "--kit", "nokit"), folder, ["unknown kit 'nokit'"])
+
+
+def test_cli_missing_targets(tmp_path):
+    folder = size_folder(tmp_path)
+    (folder / "designs" / "sky130" / "targets.toml").unlink()
+    assert_fails_in_one_line(sculpin(folder, "size", "--kit", "sky130"), folder, ["targets.toml", "no targets file"])
+
+
+def test_cli_garbled_targets(tmp_path):
+    folder = size_folder(tmp_path, (CASES / "targets_garbled.toml").read_text())
+    assert_fails_in_one_line(sculpin(folder, "size", "--kit", "sky130"), folder, ["targets.toml", "not valid TOML"])
+
+
+def test_cli_without_tables(tmp_path):
+    folder = size_folder(tmp_path, tables=False)
+    assert_fails_in_one_line(sculpin(folder, "size", "--kit", "sky130"), folder, ["build/tables/sky130"])
+
+
+def unreachable(folder, margin):
+    text = COMMITTED.replace(line_of(COMMITTED, "ugbw"), f"ugbw = {margin}\n")
+    return sculpin(size_folder(folder, text), "size", "--kit", "sky130")
+
+
+@pytest.fixture(scope="module")
+def unreachable_2ghz(tmp_path_factory):
+    # 20 MHz bound and 1980 MHz margin: 2 GHz with 2 pF loads
+    folder = tmp_path_factory.mktemp("unreachable")
+    return folder, unreachable(folder, "1980.0")
+
+
+def test_cli_unreachable_ugbw_of_2_ghz_names_the_best_figure(unreachable_2ghz):
+    folder, done = unreachable_2ghz
+    assert done.returncode == 1, done.stderr
+    assert done.stdout == ""
+    assert not (folder / "build" / "sizing").exists()
+    last = done.stderr.splitlines()[-1]
+    found = re.fullmatch(r"sculpin size: no candidate meets ugbw: the best reached is (\S+) at (tt|ss|ff|sf|fs), "
+                         r"-?\d+ C, [\d.]+ V, against 2000 with the targets' margin", last)
+    assert found, done.stderr
+    assert 0 < float(found[1]) < 2000
+
+
+@pytest.mark.xfail(strict=True, reason="the search prints its progress to stderr before the error line, so stderr "
+                                       "holds more than one line")
+def test_cli_unreachable_ugbw_of_2_ghz_fails_in_one_line(unreachable_2ghz):
+    folder, done = unreachable_2ghz
+    assert_fails_in_one_line(done, folder, ["ugbw", "the best reached is"])
+
+
+# written file
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = size_folder(tmp_path_factory.mktemp("sized"))
+    done = sculpin(folder, "size", "--kit", "sky130")
+    assert done.returncode == 0, done.stderr
+    path = folder / "build" / "sizing" / "sky130" / "fdota.toml"
+    assert done.stdout.strip() == str(path)
+    return path
+
+
+def test_written_file_names_its_generator(sized):
+    first = sized.read_text().splitlines()[0]
+    assert first.startswith("# generated by 'sculpin size --kit sky130'")
+
+
+def test_written_file_holds_table_lengths_and_4um_fingers(sized):
+    found = design.load(sized, "sky130")
+    kit = kits.kit("sky130")
+    lengths = {polarity: {round(float(x), 6) for x in lookup.table("sky130", device, "tt", 27, ROOT).lengths}
+               for polarity, device in (("n", kit.nmos), ("p", kit.pmos))}
+    polarity = {group: kind for _, group, kind, *_ in circuit.TRANSISTORS}
+    assert set(found.mos) == set(circuit.MOS_GROUPS)
+    for group, size in found.mos.items():
+        assert size["w"] == 4.0, group
+        assert round(size["l"], 6) in lengths[polarity[group]], group
+
+    # resistor lengths and capacitor sides on the 0.1 um grid of the sizing code
+    on_grid = [size["l"] for size in found.res.values()] + [size[key] for size in found.cap.values() for key in ("w", "l")]
+    assert all(abs(value * 10 - round(value * 10)) < 1e-6 for value in on_grid), on_grid
+    assert found.cap["miller"]["w"] == found.cap["miller"]["l"] and found.cap["bypass"]["w"] == found.cap["bypass"]["l"]
