@@ -16,13 +16,21 @@ cinn inn sn 1
 vsp sp 0 0 ac 0.5
 vsn sn 0 0 ac 0.5 180
 * the start-up of the cell is shown by the dc bench; here the operating point search is
-* pointed at the balanced solution so that it does not stop on a false one. The kit's xhigh_po
-* model turns negative far beyond the rails, where the search once stopped with the sense node at
-* -411 V (wire resistance, earlier design) and, on the sizing code's design, at 1e6 to 1e14 V on
-* the sense or nulling node in 5 of 90 ac and cmfb runs; so every node on a resistor is pointed too
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} v(xdut.d1)={vdd/2} v(xdut.d2)={vdd/2} v(xdut.za)={vdd/2} v(xdut.zb)={vdd/2}
+* pointed at the balanced solution, every inner node at a fraction of the supply near its value.
+* The kit's xhigh_po model turns negative far beyond the rails and holds false states there: the
+* search stopped with the sense node at -411 V (wire resistance, earlier design) and, on the sizing
+* code's design, at 1e6 to 1e14 V on the sense or nulling node in up to 5 of 90 ac and cmfb runs
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2}
++ v(xdut.d1)={0.53*vdd} v(xdut.d2)={0.53*vdd} v(xdut.za)={0.53*vdd} v(xdut.zb)={0.53*vdd}
++ v(xdut.tail)={0.14*vdd} v(xdut.ctail)={0.14*vdd} v(xdut.cmc)={vdd/2} v(xdut.cmr)={vdd/2} v(xdut.su)=0
 
 .control
+* a false operating point, with the sense node far from vcm or the start-up detector fired, is
+* searched again by source stepping, the path of a supply that comes up
+op
+if abs(v(xdut.cms) - v(vcm)) > 0.2 or v(xdut.su) > v(vdd)/4
+  option gminsteps=0
+end
 ac dec 40 1 10g
 let gain = v(outp,outn)/v(sp,sn)
 let phase = 180/pi*cph(gain)

@@ -17,4 +17,14 @@ ean an vss x2 vss 1
 ep outp ap vcm vss 0.25
 en outn an vcm vss -0.25
 vbias ibias vss 0
+* inner nets that the benches point their operating point at, each tied to vss on its own
+rnetd1 d1 vss 1g
+rnetd2 d2 vss 1g
+rnetza za vss 1g
+rnetzb zb vss 1g
+rnettail tail vss 1g
+rnetctail ctail vss 1g
+rnetcmc cmc vss 1g
+rnetcmr cmr vss 1g
+rnetsu su vss 1g
 .ends fdota

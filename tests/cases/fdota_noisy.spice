@@ -13,4 +13,14 @@ en outn vcm x1 vss -0.5
 rsa outp cms 100k noisy=0
 rsb outn cms 100k noisy=0
 vbias ibias vss 0
+* inner nets that the benches point their operating point at, each tied to vss on its own
+rnetd1 d1 vss 1g noisy=0
+rnetd2 d2 vss 1g noisy=0
+rnetza za vss 1g noisy=0
+rnetzb zb vss 1g noisy=0
+rnettail tail vss 1g noisy=0
+rnetctail ctail vss 1g noisy=0
+rnetcmc cmc vss 1g noisy=0
+rnetcmr cmr vss 1g noisy=0
+rnetsu su vss 1g noisy=0
 .ends fdota
