@@ -37,6 +37,11 @@ def run_size(arguments):
     print(sizing.write(result, root()))
 
 
+def run_proof(arguments):
+    from . import proof
+    print(proof.write(kits.kit(arguments.kit).name, root(), arguments.jobs))
+
+
 def run_plot(arguments):
     from . import plots
     for path in plots.draw(arguments.kit, root(), arguments.overview):
@@ -60,6 +65,10 @@ def main(argv=None):
     command = commands.add_parser("size", help="size fdota from the tables and designs/KIT/targets.toml into build/sizing/KIT")
     command.add_argument("--kit", required=True)
     command.set_defaults(action=run_size)
+    command = commands.add_parser("proof", help="compare the sizing code's predictions with ngspice into build/proof/KIT")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
+    command.set_defaults(action=run_proof)
     command = commands.add_parser("plot", help="draw gm/ID charts of a kit's tables into build/plots/KIT")
     command.add_argument("--kit", required=True)
     command.add_argument("--overview", help="also write the overview chart to this path")

@@ -146,7 +146,23 @@ IDLE = ("M13A", "M13B")
 
 
 def table(rows):
-    lines = ["| combination | figure | predicted | ngspice | error |", "|---|---|---|---|---|"]
-    for combination, name, predicted, simulated, relative in rows:
-        lines.append(f"| {combination.name} | {name} | {predicted:.4g} | {simulated:.4g} | {100 * relative:+.1f} % |")
+    """One line a figure, with the prediction, ngspice and the error at each point."""
+    points = list(dict.fromkeys(row[0] for row in rows))
+    lines = ["| figure | " + " | ".join(f"{p.name}: predicted, ngspice, error" for p in points) + " |",
+             "|---|" + "---|" * len(points)]
+    for name in dict.fromkeys(row[1] for row in rows):
+        cells = []
+        for point in points:
+            _, _, predicted, simulated, relative = next(row for row in rows if row[0] == point and row[1] == name)
+            cells.append(f"{predicted:.4g}, {simulated:.4g}, {100 * relative:+.1f} %")
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
+
+
+def write(kit, root, jobs=None):
+    """Compare the committed sizes with ngspice and write the table to build/proof/KIT/table.md."""
+    folder = Path(root, "build", "proof", kit)
+    rows = compare(kit, root, folder / "runs", jobs)
+    path = folder / "table.md"
+    path.write_text(f"<!-- written by 'sculpin proof --kit {kit}' from designs/{kit}/fdota.toml -->\n" + table(rows))
+    return path

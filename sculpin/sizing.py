@@ -540,8 +540,8 @@ class Search:
         gm_id = self.targets.groups["input"]["gm_id"]
         while gm_id <= NOISE_GM_ID_MAX:
             trial = dataclasses.replace(choice, input_gm_id=gm_id)
-            sized = build(self.m, self.targets, trial, self.all)
             try:
+                sized = build(self.m, self.targets, trial, self.all)
                 noise = max(model.figures(self.m, sized, c, None)[0]["noise_nv"] for c in stretch)
             except (model.Infeasible, SculpinError) as error:
                 self.reasons.append(str(error))
