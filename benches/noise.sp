@@ -21,13 +21,16 @@ esn sn 0 diff 0 -0.5
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2}
 + v(xdut.d1)={0.53*vdd} v(xdut.d2)={0.53*vdd} v(xdut.za)={0.53*vdd} v(xdut.zb)={0.53*vdd}
 + v(xdut.tail)={0.14*vdd} v(xdut.ctail)={0.14*vdd} v(xdut.cmc)={vdd/2} v(xdut.cmr)={vdd/2} v(xdut.su)=0
+* dynamic gmin stepping threw nodes of the sizing code's design beyond 1e80 V, where the
+* xhigh_po model overflows, so a failed Newton search goes on by source stepping, as a supply comes up
+.option gminsteps=0
 
 .control
 * a false operating point, with the sense node far from vcm or the start-up detector fired, is
-* searched again by source stepping, the path of a supply that comes up
+* searched again by gmin stepping from the start
 op
 if abs(v(xdut.cms) - v(vcm)) > 0.2 or v(xdut.su) > v(vdd)/4
-  option gminsteps=0
+  option gminsteps=1 noopiter
 end
 * one point a decade from 100 kHz, so the two figures are the first two points
 noise v(outp,outn) vdiff dec 1 100k 1meg

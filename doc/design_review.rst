@@ -37,8 +37,8 @@ and low where only time or tooling is lost. Figures that a row needs are given i
    * - R3. Halving the input pair barely moves the DC gain.
      - medium
      - The patch halves the finger count at the same finger width. The design is not thinned to
-       catch the fault. The prediction by the sizing code waits for that code
-       (``sculpin:sizing:miller_cmfb``).
+       catch the fault. ``sculpin size`` predicts the worst gain and UGBW of the halved pair before
+       the fault run, and the page "Sizing" ("Planted faults") compares them with the run.
      - The faults ``half_width_input_pair`` and ``half_width_input_pair_ugbw`` of
        ``signoff run``, both open in ``signoff/pending`` (design note, "Planted faults").
    * - R4. Built netlists overwrote the committed ones.
@@ -57,8 +57,9 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        every resistor and capacitor corner and temperature of the limits files. ngspice holds the
        SKY130 resistor flat over temperature, because it ignores the model card's temperature
        coefficients there, so the hot corner of the nulling zero shows in simulation only through
-       the transistors (the tables reference, "Passive tables"). The sizing code that evaluates the
-       45 combinations is open as ``sculpin:sizing:miller_cmfb``.
+       the transistors (the tables reference, "Passive tables"). ``sculpin size`` places the
+       nulling resistor where Rz gm6 is least (low resistors at 125 C, at every supply) and predicts
+       every row at the 45 combinations with the passive corner of each (the page "Sizing").
      - ``tests/test_passive.py`` (each corner against the kits' model files, corner order,
        temperature coefficients of SG13G2), ``test_passive_table_agrees_with_the_model_files`` of
        ``tests/test_table_proof.py`` for the built tables, and ``spec:phase_margin`` of
@@ -145,3 +146,21 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        ``startup_trip_mismatch`` of ``signoff/ota_sky130.toml``, and ``tests/test_startup.py``
        with the three weakened detectors at ss, -40 C and 1.62 V. The design note ("Rows of the
        project's own configuration", "Fault draw") gives the limits, the reasons and the figures.
+       The draw was made on the design before the sizing code (commit 2c2a8de and its benches of
+       commit 4dd3cca), and was not repeated on the sizing code's design.
+   * - False operating points of the ``ac``, ``cmfb`` and ``noise`` benches. The kit's
+       ``res_xhigh_po`` model turns negative far beyond the rails, where it behaves as a current
+       source of about a milliampere, and the operating point search stopped in states with the
+       sense or nulling node at -413 V to 1e14 V, the start-up detector fired and the first-stage
+       outputs at 0 V. On the sizing code's first designs this voided 1 to 5 of the 90 ``ac`` and
+       ``cmfb`` runs of a whole sign-off, and other search options (a shunt on every node, no gmin
+       stepping, source stepping only, a transient operating point) only moved the failures to
+       other combinations or hung.
+     - high
+     - The three benches point every inner node at a fraction of the supply near its value, and
+       check the operating point before the analysis. With the sense node more than 0.2 V from
+       ``vcm`` or the detector output above a quarter of the supply, the search is repeated without
+       gmin stepping, which steps the sources up as a supply does.
+     - ``signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0`` on the committed design and
+       on a variant with 60 um sense resistors, every run of both valid (the page "Sizing",
+       "Sign-off"), and every ``signoff run`` of CI.

@@ -11,9 +11,9 @@ COMMITTED = design.design_path(ROOT, "sky130").read_text()
 # sizes read from designs/sky130/fdota.toml and nets from circuit.py, with W as w times nf
 EXPECTED_LINES = {
     "nmos": "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8 m=1",
-    "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=64 nf=16 m=1",
-    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=27.8 mult=1",
-    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=20.7 L=20.7 m=1",
+    "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=52 nf=13 m=1",
+    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=34.4 mult=1",
+    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8 m=1",
 }
 
 
@@ -94,7 +94,7 @@ def test_netlist_writes_one_line_of_each_device_kind(tmp_path):
 def test_capacitor_line_gives_width_before_length():
     sized = design.parse(tomllib.loads(set_key(COMMITTED, "cap.bypass", "l", "6.0")), "sky130")
 
-    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=28.1 L=6 m=1" in netlist.text(sized).split("\n")
+    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=17.4 L=6 m=1" in netlist.text(sized).split("\n")
 
 
 def test_unknown_kit_fails_with_one_line(tmp_path):

@@ -56,8 +56,9 @@ def scaled(lines, device, key, factor):
     return edited
 
 
-# survivors of the fault draw that weaken the detector mirror: the trip point moves, and the start
-# from every rail must still hold at the slow, cold, low corner
+# faults of the draw of the earlier design that weaken the detector mirror (M14 at twice its length was
+# caught there by startup_trip, the two M16 faults survived): the trip point moves, and the start from
+# every rail must still hold at the slow, cold, low corner
 WEAKENED = {"double_l_XM14": ("M14", "L", 2), "double_l_XM16": ("M16", "L", 2), "halve_w_XM16": ("M16", "W", 0.5)}
 
 

@@ -1,13 +1,14 @@
 # sculpin
 
-sculpin sweeps gm/ID tables of an open PDK's transistors and passives, writes the netlist and the layout of a fully differential two-stage Miller OTA with resistive-sense common-mode feedback, and signs it off. The block is `fdota`, the amplifier of a fully differential transimpedance amplifier behind a 100x inverted-current-mirror preamplifier.
+sculpin sweeps gm/ID tables of an open PDK's transistors and passives, sizes a fully differential two-stage Miller OTA with resistive-sense common-mode feedback from them, writes its netlist and layout, and signs it off. The block is `fdota`, the amplifier of a fully differential transimpedance amplifier behind a 100x inverted-current-mirror preamplifier.
 
-What is built today is the SKY130 `fdota` and the gm/ID tables of SKY130 and IHP SG13G2. The netlist and the laygo2 layout of `fdota` are generated from the sizes committed in `designs/sky130/fdota.toml`, and `signoff` checks them. The tables (`doc/tables.md`) are swept from source on every CI run. The sizing code that will choose the sizes from them, the views (symbol, LEF, Verilog-A model, datasheet), the readout cells around the amplifier and the design on SG13G2 are not built yet. They stand as open items in `signoff/pending`.
+What is built today is the SKY130 `fdota`, sized by the sizing code from the gm/ID tables of SKY130, and the tables of SKY130 and IHP SG13G2. `sculpin size` writes the sizes and every predicted figure into `designs/sky130/fdota.toml` (`doc/sizing.md`), the netlist and the laygo2 layout are generated from them, and `signoff` checks all three. The tables (`doc/tables.md`) and the sizes are rebuilt from source on every CI run. The views (symbol, LEF, Verilog-A model, datasheet), the readout cells around the amplifier and the design on SG13G2 are not built yet. They stand as open items in `signoff/pending`.
 
 ## Use
 
-    make          # builds fdota for SKY130 (netlist and layout) and signs it off
+    make          # sizes fdota for SKY130, builds its netlist and layout and signs it off
     make tables   # sweeps the gm/ID and passive tables of both kits into build/tables
+    make sizing   # sizes fdota from the tables and designs/KIT/targets.toml into build/sizing
     make plots    # charts the tables into doc/gmid_KIT.png
     make test     # sweeps the tables, runs the tests, signs off as above, then runs make rc
     make rc       # simulates the worst combinations with wire resistance extracted
@@ -35,13 +36,13 @@ Every package that the architecture names is served by PyPI here, so no stand-in
 
 | folder | contents |
 |---|---|
-| `sculpin/` | the package: kits, tables and lookup, topology, sizing results, netlist writer, layout generator, command line |
-| `designs/KIT/` | the committed sizing results (`fdota.toml`) |
+| `sculpin/` | the package: kits, tables and lookup, mismatch, prediction model, sizing, proof, topology, netlist writer, layout generator, command line |
+| `designs/KIT/` | the sizing targets (`targets.toml`) and the committed sizing results (`fdota.toml`) |
 | `cells/KIT/` | the committed netlists, compared by sign-off with the ones built under `build/` |
 | `benches/` | ngspice testbench decks shared by the kits |
 | `signoff/` | sign-off configurations, the copied limits files and `pending` |
 | `tests/` | pytest suite, `tests/cases/` (inputs the project writes), `tests/faults/` (deliberate test bug patches) |
-| `doc/` | design note, tables, layout, budget and the review table |
+| `doc/` | design note, sizing, tables, layout, budget and the review table |
 | `build/` | everything generated; never committed |
 
 ## Commands
@@ -50,6 +51,8 @@ Every package that the architecture names is served by PyPI here, so no stand-in
 |---|---|
 | `python -m sculpin tables --kit KIT` | `build/tables/KIT/`: MOS tables of each device, corner and temperature, `passive.json` and `index.json` |
 | `python -m sculpin plot --kit KIT [--overview PATH]` | `build/plots/KIT/overview.png`, and a copy at PATH |
+| `python -m sculpin size --kit KIT` | `build/sizing/KIT/fdota.toml`: the sizes and every predicted figure at each combination |
+| `python -m sculpin proof --kit KIT [--jobs N]` | `build/proof/KIT/table.md`: the predictions for the committed sizes against ngspice |
 | `python -m sculpin netlist --kit KIT` | `build/cells/KIT/fdota.spice` |
 | `python -m sculpin layout --kit KIT` | `build/gds/KIT/fdota.gds` and `fdota.fallback.txt` |
 

@@ -94,6 +94,61 @@ Between grid lengths the lookup is linear in log L. At 0.6 and 1.5 um, with the 
 
 In saturation PSP gives less gate-drain and drain capacitance per um at four fingers than at two, so the table overstates the SG13G2 Cgd of a four-finger transistor by 6 to 11 % and its Cdd by 4 to 8 %, and its Cgg by 1 to 2.5 %. The two Cgd and Cdd cases stay in `tests/test_table_proof.py` as expected failures. With two fingers, as swept, every capacitance agrees within 0.3 %. The SKY130 devices scale with finger count within 0.1 %.
 
+## Mismatch
+
+`sculpin.mismatch.sigma(kit, device, w_um, l_um, nf, corner)` gives the standard deviation of the threshold voltage of one transistor (`vth_v`, in V) and the relative standard deviation of its current factor (`beta`). The device is taken as the netlist writes it, with fingers of width `w_um`, a total width of `w_um*nf` and `m=1`. `current_sigma` combines both at a given gm/ID into the relative standard deviation of the drain current, sqrt((gm/ID σVth)² + σβ²). The spread of the difference of two equal devices is sqrt(2) times these figures.
+
+The figures are read from the mismatch section of the kit's models when a process first asks for them, and no slope is written into sculpin. Each `agauss` call that the device's subcircuit evaluates per instance is one independent draw. The parameters of the device line are evaluated at a small step either side of each draw, and the slopes give the spread. A draw that moves `delvto` counts to the threshold. A draw that moves the mobility factor, the width or the length counts to the current factor. A global `agauss` is drawn once for the whole circuit, so it is process spread and is held at its mean. A call fails with a `SculpinError` of one line on a missing model file, a parameter that cannot be read or is not defined, any other device parameter that moves with a draw, and a draw that moves both the threshold and the current factor.
+
+### SKY130
+
+The corner's `_mm` section of `sky130A/libs.tech/combined/sky130.lib.spice` sets `MC_MM_SWITCH=1` and `mismatch_factor=1`. The device cards are in `continuous/models_fet.spice` and the slopes in `continuous/models_global.spice`. The models run under a scale of 1u, so W (total width) and L below are in um.
+
+| device | spread of the threshold shift | slope parameter | value |
+|---|---|---|---|
+| `nfet_01v8` | A/sqrt(W L) (0.008·8/L + 0.992) (0.035·7/W + 0.965) (0.001·56/(W L) + 0.999) | `sw_mm_vth0_sky130_fd_pr__nfet_01v8` | 3.356 mV um |
+| `pfet_01v8` | A/sqrt(W L) | `sw_mm_vth0_sky130_fd_pr__pfet_01v8` | 5.856 mV um |
+
+The NMOS card multiplies its whole threshold shift, the mismatch term included, by the geometry factor of its corner shift. The factor is 1.06 at 8/1 um and 1.59 at 4/0.15 um, so short NMOS devices match worse than the area law predicts. The kit gives these devices no current-factor mismatch (its oxide term is commented out), so `beta` is 0.
+
+The area in the slope is multiplied by the subcircuit's own `mult`, which stays 1 when an instance is given `m`. A device written with `m=4` therefore gets the spread of one unit in ngspice (1.27 mV measured over 192 draws of an 8/1 um NMOS with `m=4`, against 1.25 mV predicted for one unit and 0.61 mV for four). The netlist writes `m=1`, so sculpin's designs are not affected.
+
+### SG13G2
+
+The section `mos_<corner>_mismatch` of `ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` includes the slopes (`sg13g2_moslv_mismatch.lib`) and the subcircuits (`sg13g2_moslv_mod_mismatch.lib`). Every device line draws four values. W is the total width and L the length, both in um in the table.
+
+| device parameter | spread | `sg13_lv_nmos` | `sg13_lv_pmos` |
+|---|---|---|---|
+| `delvto` | A/sqrt(W L) | 3.9 mV um | 2.2 mV um |
+| `factuo` | A/sqrt(W L), relative | 0.005 um | 0.0033 um |
+| `w` | absolute | 4 nm | 4 nm |
+| `l` | absolute | 2 nm | 2 nm |
+
+The current factor is proportional to `factuo` W/L, so σβ = sqrt((Aβ/sqrt(W L))² + (σW/W)² + (σL/L)²). The length term does not fall with width. At 8/1 um it is 0.20 % against 0.18 % for the mobility term, and at L = 0.13 um it reaches 1.5 %.
+
+### Comparison with Monte Carlo
+
+`tests/test_mismatch.py` runs the decks `tests/cases/mismatch_sky130.sp` and `tests/cases/mismatch_sg13g2.sp` through `sculpin.spice.deck` with mismatch at seeds 1 to 17, and once without mismatch for gm/ID and the nominal current. Each deck holds twelve copies of each of six devices, so every group has 204 draws. The gates and drains are held at fixed voltages (SKY130 NMOS at VGS = 0.7 V and PMOS at VSG = 1.1 V, SG13G2 NMOS at 0.45 V and PMOS at 0.55 V, every drain at 0.9 V on SKY130 and 0.6 V on SG13G2). The threshold is the device's `vth` output. The current-factor column of the measurement is the spread of what the threshold does not explain, ΔI/I + gm/ID ΔVth. The command is `python3 -m pytest -q tests/test_mismatch.py -p no:cacheprovider`, which takes about 25 s on one core.
+
+| kit | device | W/L (um), fingers | gm/ID (1/V) | σVth measured (mV) | σVth predicted (mV) | σI/I measured (%) | σI/I predicted (%) | σβ measured (%) | σβ predicted (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | n | 8/1, 2 | 13.8 | 1.363 | 1.255 | 1.87 | 1.73 | 0.018 | 0 |
+| SKY130 | n | 16/2, 4 | 12.9 | 0.568 | 0.596 | 0.73 | 0.77 | 0.004 | 0 |
+| SKY130 | p | 8/1, 2 | 12.9 | 2.206 | 2.070 | 2.86 | 2.68 | 0.045 | 0 |
+| SKY130 | p | 16/2, 4 | 13.9 | 1.066 | 1.035 | 1.49 | 1.43 | 0.019 | 0 |
+| SKY130 | n | 4/0.15, 1 | 17.0 | 6.291 | 6.890 | 10.34 | 11.69 | 0.674 | 0 |
+| SKY130 | p | 4/0.15, 1 | 4.5 | 7.484 | 7.560 | 2.79 | 3.40 | 0.581 | 0 |
+| SG13G2 | n | 8/1, 2 | 8.6 | 1.455 | 1.379 | 1.23 | 1.21 | 0.274 | 0.272 |
+| SG13G2 | n | 16/2, 4 | 8.0 | 0.658 | 0.689 | 0.54 | 0.57 | 0.130 | 0.136 |
+| SG13G2 | p | 8/1, 2 | 9.0 | 0.769 | 0.778 | 0.73 | 0.74 | 0.223 | 0.237 |
+| SG13G2 | p | 16/2, 4 | 8.8 | 0.378 | 0.389 | 0.36 | 0.36 | 0.128 | 0.118 |
+| SG13G2 | n | 4/0.13, 1 | 17.6 | 5.618 | 5.408 | 10.07 | 9.64 | 1.027 | 1.690 |
+| SG13G2 | p | 4/0.13, 1 | 11.0 | 3.295 | 3.051 | 4.02 | 3.73 | 2.861 | 1.608 |
+
+A standard deviation estimated from 204 draws is good to about 5 %. The test holds every threshold spread within 20 % of the prediction and every current spread within 25 %. The copies of one run draw apart. Their values differ in every run, and the spread inside the runs matches the prediction as the spread over all runs does.
+
+At the shortest length the current does not follow the split into threshold and current factor. On SKY130 a threshold shift also changes the BSIM4 mobility term, so in strong inversion the current moves less than gm/ID ΔVth, and `current_sigma` is 18 % high for the 4/0.15 um PMOS at gm/ID = 4.5. On SG13G2 the length draw moves the threshold as well as W/L. The measured current-factor spread is then 39 % below the prediction for the NMOS and 78 % above it for the PMOS, while the drain-current spread is within 8 %. These four cases are listed as expected failures in the test.
+
 ## Charts
 
 `sculpin plot --kit KIT --overview doc/gmid_KIT.png` draws transit frequency, intrinsic gain and current density against gm/ID for both devices at tt and 27 C, VDS at half the nominal supply and VSB = 0, for three lengths, with the spread over every corner and temperature shaded. `make plots` draws both kits. The committed charts are `doc/gmid_sky130.png` and `doc/gmid_sg13g2.png`.
