@@ -175,6 +175,7 @@ class Point:
     vsb: float
     current: float
     small: dict = dataclasses.field(default_factory=dict)
+    noise: object = None
 
     @property
     def gm_id(self):
@@ -222,6 +223,14 @@ def operating_point(model, design, combination, vout=None):
     if key not in model.points:
         model.points[key] = _operating_point(model, design, combination, vout)
     return model.points[key]
+
+
+def _noise(device, size, vgs, vds, vsb):
+    """Drain current noise density of a device at a frequency, looked up only when noise is predicted."""
+    def density(frequency):
+        found = device.values(("sth_w", "sfl_w", "ef"), size["l"], vgs, min(vds, device.axes["noise_vds"][-1]), vsb)
+        return (found["sth_w"] + found["sfl_w"] / frequency ** found["ef"]) * _width(size)
+    return density
 
 
 def _operating_point(model, design, combination, vout=None):
@@ -314,9 +323,7 @@ def _operating_point(model, design, combination, vout=None):
             raise Infeasible(f"{name} has {vds * 1e3:.0f} mV across it")
         names = ("gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "id_w")
         small = {key[:-2]: value * _width(size) for key, value in device.values(names, size["l"], vgs, vds, vsb).items()}
-        noisy = device.values(("sth_w", "sfl_w", "ef"), size["l"], vgs, min(vds, device.axes["noise_vds"][-1]), vsb)
-        small.update(sth=noisy["sth_w"] * _width(size), sfl=noisy["sfl_w"] * _width(size), ef=noisy["ef"])
-        points[name] = Point(name, group, polarity, vgs, vds, vsb, small["id"], small)
+        points[name] = Point(name, group, polarity, vgs, vds, vsb, small["id"], small, _noise(device, size, vgs, vds, vsb))
     supply = ibias + 2 * points["M3"].current + points["M10"].current + points["M11"].current \
         + points["M6A"].current + points["M6B"].current + points["M12"].current + points["M15"].current
     return nodes, points, supply
@@ -344,12 +351,12 @@ class Network:
             junction = max(s["cdd"] - s["cgd"], 0.0)
             self._admittance(self.c, drain, None, junction)
             self._admittance(self.c, source, None, junction)
-            self.noise.append((name, drain, source, s["sth"], s["sfl"], s["ef"]))
+            self.noise.append((name, drain, source, points[name].noise))
         for name, group, first, second in circuit.RESISTORS:
             size = design.res[group]
             ohms = model.resistance(combination, size["w"], size["l"])
             self._admittance(self.g, first, second, 1 / ohms)
-            self.noise.append((name, first, second, 4 * BOLTZMANN * kelvin / ohms, 0.0, 1.0))
+            self.noise.append((name, first, second, lambda frequency, ohms=ohms: 4 * BOLTZMANN * kelvin / ohms))
         for name, group, top, bottom in circuit.CAPACITORS:
             size = design.cap[group]
             self._admittance(self.c, top, bottom, model.capacitance(combination, size["w"], size["l"]))
@@ -389,6 +396,22 @@ class Network:
         voltages[:, free] = found
         voltages[:, held] = values
         return voltages
+
+    def sensitivity(self, frequency, driven, extra, plus, minus):
+        """v(plus) - v(minus) per unit current injected into each net, by one solve of the adjoint network."""
+        s = 2j * math.pi * frequency
+        y = (self.g + s * self.c).astype(complex)
+        for a, b, admittance in extra:
+            value = admittance(np.array([s]))[0]
+            for x, z, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+                if x in self.index and z in self.index:
+                    y[self.index[x], self.index[z]] += sign * value
+        free = [k for k in range(len(self.nets)) if self.nets[k] not in driven]
+        probe = np.array([(self.nets[k] == plus) - (self.nets[k] == minus) for k in free], dtype=complex)
+        found = np.linalg.solve(y[np.ix_(free, free)].T, probe)
+        weights = {net: 0.0 for net in self.nets}
+        weights.update({self.nets[k]: value for k, value in zip(free, found)})
+        return weights
 
     def v(self, voltages, net):
         return voltages[:, self.index[net]]
@@ -468,14 +491,12 @@ def input_noise(network, held, frequency=NOISE_HZ):
     """Input-referred differential noise density (V/rtHz) in the ac bench's surroundings."""
     voltages = network.solve([frequency], held, _inductors())
     gain = abs((network.v(voltages, "outp") - network.v(voltages, "outn"))[0])
-    # transfer of a unit current from a to b to the differential output, by superposition of two injections
+    # a noise current from a to b reaches the differential output with the adjoint weights of both nets
+    weights = network.sensitivity(frequency, {net: 0.0 for net in held}, _inductors(), "outp", "outn")
     total = 0.0
-    for name, a, b, thermal, flicker, exponent in network.noise:
-        density = thermal + flicker / frequency ** exponent
-        injected = {a: -1.0, b: 1.0}
-        out = network.solve([frequency], {net: 0.0 for net in held}, _inductors(), injected=injected)
-        transfer = (network.v(out, "outp") - network.v(out, "outn"))[0]
-        total += abs(transfer) ** 2 * density
+    for name, a, b, density in network.noise:
+        transfer = weights.get(b, 0.0) - weights.get(a, 0.0)
+        total += abs(transfer) ** 2 * density(frequency)
     return math.sqrt(total) / gain
 
 
@@ -518,10 +539,11 @@ def trip(model, design, combination, sigma=None):
     def current(device, group, vgs, vds, vsb=0.0):
         return device.value("id_w", mos[group]["l"], vgs, vds, vsb) * _width(mos[group])
 
-    def diode(device, group, amps):
-        vgs = 0.6
-        for _ in range(4):
-            vgs = device.gate_for(amps / _width(mos[group]), mos[group]["l"], vgs)
+    def diode(device, group, amps, vgs=0.6):
+        for _ in range(6):
+            last, vgs = vgs, device.gate_for(amps / _width(mos[group]), mos[group]["l"], vgs)
+            if abs(vgs - last) < 1e-6:
+                break
         return vgs
 
     vbias = diode(n, "bias", model.ibias)
@@ -535,16 +557,16 @@ def trip(model, design, combination, sigma=None):
             ctail = brentq(excess, 0.02, min(n.axes["vsb"][-1], vcm - 0.25), xtol=1e-6)
             i8 = current(n, "cm_pair", max(vcm - drop - ctail, 0.0), max(cmc - ctail, 0.0), ctail)
             i9 = current(n, "cm_pair", vcm - ctail, max(cmr - ctail, 0.0), ctail)
-            vsg10, vsg11 = diode(p, "cm_load", i8), diode(p, "cm_load", i9)
+            vsg10, vsg11 = diode(p, "cm_load", i8, vdd - cmc), diode(p, "cm_load", i9, vdd - cmr)
             cmc, cmr = vdd - vsg10, vdd - vsg11
         return vsg10, vsg11
 
     def fired(drop, factor=1.0):
         vsg10, vsg11 = halves(drop)
-        sm = 0.5
+        sm = 0.6
         for _ in range(4):
             i15 = current(p, "start_mirror", vsg10, vdd - sm)
-            sm = diode(n, "start_diode", i15)
+            sm = diode(n, "start_diode", i15, sm)
         return current(p, "start_sense", vsg11, vdd - su) * factor - current(n, "start_sink", sm, su)
 
     low, high = 0.0, 0.5
