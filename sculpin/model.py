@@ -151,16 +151,19 @@ class Device:
         k = self._length(length)
         bodies, wb = _weights(self.axes["vsb"], vsb, "vsb")
         near, wd = _weights(self.axes["vds"], vds, "vds")
-        column = scale * np.sinh(np.einsum("i,k,ijk->j", wb, wd, values[k, bodies, :, near]))
-        if not column[0] < current_w < column[-1]:
-            raise Infeasible(f"{current_w:.3g} A/um lies outside the table's {column[0]:.3g} to {column[-1]:.3g} A/um "
-                             f"at L = {length:g} um, vds = {vds:.3f} V")
-        j = int(np.searchsorted(column, current_w))
+        # searched in the table's asinh scale, which keeps the order, so only two points are transformed back
+        column = np.einsum("i,k,ijk->j", wb, wd, values[k, bodies, :, near])
+        target = math.asinh(current_w / scale)
+        if not column[0] < target < column[-1]:
+            raise Infeasible(f"{current_w:.3g} A/um lies outside the table's {scale * math.sinh(column[0]):.3g} to "
+                             f"{scale * math.sinh(column[-1]):.3g} A/um at L = {length:g} um, vds = {vds:.3f} V")
+        j = int(np.searchsorted(column, target))
+        below, above = scale * math.sinh(column[j - 1]), scale * math.sinh(column[j])
         low, high = self.table.vgs[j - 1], self.table.vgs[j]
-        guess = low + (high - low) * math.log(current_w / column[j - 1]) / math.log(column[j] / column[j - 1])
+        guess = low + (high - low) * math.log(current_w / below) / math.log(above / below)
         # one secant step on the quadratic interpolation, which the other quantities use
         found = self.value("id_w", length, guess, vds, vsb)
-        step = (high - low) * math.log(current_w / found) / math.log(column[j] / column[j - 1])
+        step = (high - low) * math.log(current_w / found) / math.log(above / below)
         return float(min(max(guess + step, self.table.vgs[0]), self.table.vgs[-1]))
 
 
