@@ -13,6 +13,10 @@ Run T1 built the tables of both kits on commit d8eefc5 with `/usr/bin/time tasks
 
 One SKY130 sweep of a device at one corner, with its three temperatures, takes about 10 s for the DC sweeps and 11 s for the noise analyses on one core (timed with `taskset -c 5 ngspice -b sweep.sp` in its run folder). Models load in a fraction of a second on both kits. The SG13G2 sweeps need no noise analyses, because PSP reports its noise densities at each operating point. An earlier trial with noise circuits of two lengths took 2 min 38 s for SKY130 on 2 cores. Circuits of four lengths cost about 15 % less per point, and the number of lengths to a noise circuit is four for that reason.
 
+## Sizing
+
+Run B1 timed `/usr/bin/time taskset -c 0 python3 -m sculpin size --kit sky130` on commit a3adaad from built tables, three times, with nothing else running: 10.6 to 11.7 s of wall time on one core, against the 10 s that the sizing issue asks for and the 30 s of the architecture's budget. Two runs after commit de1c0a4 took 9.3 and 10.2 s, and later runs of the same code 13 to 17 s while the machine ran slower (the page "Sizing", "Speed"). The step is one process on one core, so its time on 2 cores is the same.
+
 ## One run of each bench on the extracted netlist
 
 Each time below is the user CPU time of one ngspice run of the bench on the extracted `fdota` at ss, 125 C and 1.62 V, on one thread, timed once with `/usr/bin/time ngspice -b run.sp` in a copy of its run folder with the start-up file that `signoff` wrote, while nothing else ran on the machine. The decks are those of commit 4dd3cca (runs C1, C2, R1 and R2 of the design note).

@@ -140,7 +140,7 @@ Halving the input pair at a fixed tail current raises its gm/ID and lowers its g
 
 The tool's design went through netlist, layout and the whole `signoff run` (run C3 of the design note, commit a3adaad): every row of the specification and of the project's own configuration is met after extraction, and only the two half-width faults are open, as on the earlier design. The design note ("Margins") gives every row from the schematic, the capacitance-only extraction and the wire-resistance runs of `make rc`, with the prediction beside them. The phase margin keeps 5.7 deg and the UGBW 4.2 MHz, the thinnest margins.
 
-The first two designs of the sizing code (commits 900932e and an intermediate one) voided 1 to 5 of the 90 `ac` and `cmfb` runs: the operating point search stopped in false states where the kit's `res_xhigh_po` model is negative, far beyond the rails. Those benches now point every inner node at a fraction of the supply, step the sources instead of gmin after a failed Newton search, and repeat the search by gmin stepping where the first one ends with the sense node away from `vcm` or the start-up detector fired. With them every run of `signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0` was valid on the committed design and on a variant with 60 um sense resistors.
+The sizing code's first design (commit 900932e) and a draft before it voided 1 to 5 of the 90 `ac` and `cmfb` runs of a sign-off: the operating point search stopped in false states where the kit's `res_xhigh_po` model is negative, far beyond the rails. Those benches now point every inner node at a fraction of the supply, step the sources instead of gmin after a failed Newton search, and repeat the search by gmin stepping where the first one ends with the sense node away from `vcm` or the start-up detector fired. With them every run of `signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0` was valid on the committed design and on a variant with 60 um sense resistors.
 
 ## Speed
 
