@@ -1,4 +1,4 @@
-"""Netlists and layouts of fully differential Miller OTAs from committed sizes."""
+"""gm/ID sizing, netlists and layouts of fully differential Miller OTAs."""
 
 __version__ = "0.1.0"
 

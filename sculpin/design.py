@@ -29,15 +29,19 @@ def design_path(root, kit, cell="fdota"):
     return Path(root, "designs", kit, f"{cell}.toml")
 
 
-def load(path, kit):
+def read_toml(path, missing):
+    """The table of a TOML file; a missing or garbled file ends the command with one line."""
     path = Path(path)
     if not path.is_file():
-        raise SculpinError(f"{path}: no sizing results for kit {kit}")
+        raise SculpinError(f"{path}: {missing}")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SculpinError(f"{path}: not valid TOML ({error})") from None
-    return parse(table, kit, str(path))
+
+
+def load(path, kit):
+    return parse(read_toml(path, f"no sizing results for kit {kit}"), kit, str(path))
 
 
 def parse(table, kit, where="design"):

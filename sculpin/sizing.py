@@ -83,12 +83,7 @@ def targets_path(root, kit):
 
 def load_targets(path, kit):
     path = Path(path)
-    if not path.is_file():
-        raise SculpinError(f"{path}: no targets file for kit {kit}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SculpinError(f"{path}: not valid TOML ({error})") from None
+    table = design.read_toml(path, f"no targets file for kit {kit}")
 
     def fail(words):
         raise SculpinError(f"{path}: {words}")

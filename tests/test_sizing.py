@@ -194,21 +194,13 @@ def test_mismatch_rows_are_the_three_sampled_ones():
 
 @pytest.mark.parametrize("name", MISMATCH_ROWS)
 @pytest.mark.parametrize("order", ["forward", "reversed"])
-def test_checked_judges_mismatch_rows_at_tt_only(name, order):
+@pytest.mark.parametrize("bad_at_tt", [False, True], ids=["bad_at_ss", "bad_at_tt"])
+def test_checked_judges_mismatch_rows_at_tt_only(name, order, bad_at_tt):
     good, bad, bounds = MISMATCH_ROWS[name]
-    rows = [(good, TT), (bad, SS)]
+    rows = [(bad, TT), (good, SS)] if bad_at_tt else [(good, TT), (bad, SS)]
     found = sizing.checked(rows if order == "forward" else rows[::-1], {name: bounds}, with_margins(**{name: 2.0}))
-    assert found and all(where == TT and left > 0 for value, where, bound, left in found.values())
-
-
-@pytest.mark.parametrize("name", MISMATCH_ROWS)
-@pytest.mark.parametrize("order", ["forward", "reversed"])
-def test_checked_counts_a_bad_mismatch_figure_at_tt(name, order):
-    good, bad, bounds = MISMATCH_ROWS[name]
-    rows = [(bad, TT), (good, SS)]
-    found = sizing.checked(rows if order == "forward" else rows[::-1], {name: bounds}, with_margins(**{name: 2.0}))
-    assert all(where == TT for value, where, bound, left in found.values())
-    assert all(left < 0 for value, where, bound, left in found.values())
+    assert found and all(where == TT for value, where, bound, left in found.values())
+    assert all((left < 0) == bad_at_tt for value, where, bound, left in found.values())
 
 
 @pytest.mark.parametrize("name", ["cm_error_mismatch", "output_offset_mismatch"])
