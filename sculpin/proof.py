@@ -1,7 +1,6 @@
 """Predictions of the sizing code against ngspice on the schematic of the sized cell."""
 
 import concurrent.futures
-import math
 import os
 import statistics
 from pathlib import Path
@@ -65,7 +64,7 @@ def simulate(kit, cell, combination, folder, jobs=None):
     folder = Path(folder)
     root = Path(__file__).resolve().parents[1]
     work = {"op": (folder / "op.sp", False, 1)}
-    (folder).mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "op.sp").write_text(op_deck(kit))
     (folder / "mismatch.sp").write_text(mismatch_deck())
     for bench in BENCHES:

@@ -4,21 +4,17 @@ import dataclasses
 import functools
 import math
 import sys
-import time
 import tomllib
 from pathlib import Path
 
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import minimize_scalar
 
 from . import SculpinError, circuit, design, kits, model, tables
 
-GENERATOR = "sculpin size"
 CAP_GRID_UM = 0.1
 RES_GRID_UM = 0.1
 NULLING_WIDTH = {"sky130": 5.73}
 SENSE_WIDTH = {"sky130": 0.35}
-LAYOUT_GROUPS = ("bias", "tail", "input", "load", "second", "sink", "cm_tail", "cm_pair", "cm_load", "start_sense",
-                 "start_mirror", "start_diode", "start_sink", "start_pull")
 
 # rows of the limits file and of the project's own configuration that the prediction covers
 ROWS = {
@@ -40,7 +36,8 @@ MISMATCH = ("cm_error_mismatch", "output_offset_mismatch", "startup_trip_mismatc
 TYPICAL = "tt"
 # the input pair is widened for noise up to this gm/ID, near the top of the tables' range at its length
 NOISE_GM_ID_MAX = 26.0
-# a design rule of the sizing code, not a row of the specification: the nulling zero above the crossing
+# design rules of the sizing code, not rows of the specification: the nulling zero above the crossing, and
+# every device that must be saturated saturated
 DESIGN_RULES = {"nulling_zero": (1.0, None), "saturation": (0.0, None)}
 # rows the search sizes against; the rest are checked on the final design
 SEARCHED = ("ugbw", "phase_margin", "cmfb_phase_margin", "nulling_zero", "dc_gain", "supply_current")
@@ -266,7 +263,7 @@ def build(m, targets, choice, combinations):
     """The sizes of one candidate: every step but the search, in the order of the design note."""
     finger = targets.finger_um
     group = targets.groups
-    sizes = {name: {"w": finger, "l": 1.0, "nf": 1} for name in LAYOUT_GROUPS}
+    sizes = {name: {"w": finger, "l": 1.0, "nf": 1} for name in circuit.MOS_GROUPS}
 
     # gm/ID and length of each group
     for name, chosen in (("bias", "bias"), ("tail", "bias"), ("sink", "bias"), ("cm_tail", "bias"), ("input", "input"),
