@@ -64,7 +64,7 @@ A part (the devices, the wiring of one group, the trunks) is made with laygo2 fi
 
 ## Results
 
-The figures below come from this run on commit `50fc22e`, with 2 cores, taken from `build/signoff/ota_sky130/report.json`, the fallback report and the GDS.
+The figures below come from run C3 of the design note (the whole `signoff run` of commit a3adaad, the sizing code's design), from its `build/signoff/ota_sky130/report.json`, the fallback report and the GDS. The layout step was timed on its own on the same commit.
 
     python3 -m sculpin netlist --kit sky130
     time python3 -m sculpin layout --kit sky130
@@ -74,12 +74,12 @@ The figures below come from this run on commit `50fc22e`, with 2 cores, taken fr
 |---|---|
 | DRC, KLayout deck and Magic `drc(full)` | no violation |
 | LVS with sizes | 29 devices and 8 ports match |
-| extraction, capacitance only (`parasitics = "c"` at that commit) | 569.0 fF of wiring capacitance |
-| cell size | 82.64 um by 159.20 um (`fdota.area_um2` = 13156) |
+| extraction, capacitance only | 688.0 fF of wiring capacitance |
+| cell size | 101.04 um by 159.40 um (`fdota.area_um2` = 16106) |
 | fallback report | `none` |
-| `sculpin layout --kit sky130` | 5.2 s of wall time, the fastest of three repeats on a machine shared with other simulations |
+| `sculpin layout --kit sky130` | 6.3 s of wall time, the fastest of three repeats on a machine shared with other simulations |
 
-Earlier versions of this page gave figures of runs on commits `2c3e1d3` and `6de069a`. Both are older designs, `2c3e1d3` from before the shorter first-stage loads and `6de069a` from before the 8 um nulling resistors, so their figures are not repeated here.
+Earlier versions of this page gave figures of runs on commits `2c3e1d3`, `6de069a` and `50fc22e`, all of designs chosen before the sizing code, so their figures are not repeated here. The design of `50fc22e` measured 82.64 um by 159.20 um (13156 um2) with 569.0 fF of wiring capacitance.
 
 ![fdota on SKY130](layout_sky130.png)
 
