@@ -18,7 +18,7 @@ The cell is a stack of device groups, centred on one vertical line. The A side o
 | `resistors` | RZA, RSA, RSB, RZB | substrate taps | RSA and RSB cut into equal series segments, interleaved ABBA, a dummy at each end |
 | `capacitors` | CCA, CSA, CSB, CCB | none | A side left and B side right of the trunk band |
 
-A row holds the fingers of its devices in the order given. Fingers that share a net on facing sides share one diffusion, and the order of source and drain in each finger is chosen so that the row has as few diffusion breaks as possible. Dummies are shorted devices whose gate, source and drain are tied to the group's rail (`vss` or `vdd`), so LVS drops them. The common centroid of the input pair is exact for an even finger count. For an odd count (the `half_width_input_pair` fault gives 3) the order is ABBAAB, the closest that one row allows. A device that `circuit.py` adds and no named row takes is placed in the extra row of its polarity, so a new device is never left out of the layout. Below a gate length of 0.26 um each finger becomes a strip of its own, because Magic then alternates the gate contacts between the top and the bottom of a multi-finger device.
+A row holds the fingers of its devices in the order given. Fingers that share a net on facing sides share one diffusion, and the order of source and drain in each finger is chosen so that the row has as few diffusion breaks as possible. Dummies are shorted devices whose gate, source and drain are tied to the group's rail (`vss` or `vdd`), so LVS drops them. The common centroid of the input pair is exact for an even finger count, which the sizing code always gives it, so the `half_width_input_pair` fault (8 fingers to 4) keeps it exact. For an odd count the order is ABBAAB, the closest that one row allows. A device that `circuit.py` adds and no named row takes is placed in the extra row of its polarity, so a new device is never left out of the layout. Below a gate length of 0.26 um each finger becomes a strip of its own, because Magic then alternates the gate contacts between the top and the bottom of a multi-finger device.
 
 The sense resistors are cut into the fewest equal segments of at most 20 um whose length stays on the 5 nm grid (68 um gives four of 17 um). LVS merges the segments in series again. A length that no such count divides keeps the fewest segments, each rounded to the grid, so the total moves by at most 2.5 nm a segment, well inside the 1 % that LVS allows. For example, 68.27 um is drawn as four segments of 17.07 um, 68.28 um in all, because the quarter of 68.27 um (17.0675 um) is rounded up to the grid.
 
