@@ -142,7 +142,7 @@ Each figure below is the worst of the 45 combinations of the five corners with s
 
 The predicted column is the worst of the sizing code's prediction in `designs/sky130/fdota.toml`, with the mismatch rows at the systematic figure plus 4 standard deviations. The thinnest margins are now those of the phase margin (5.7 deg) and of the UGBW (4.2 MHz), both at 125 C, which the sizing code sized with margins of 7.5 deg and 4 MHz aimed for on the schematic; the extraction takes 1.5 deg and 1.7 MHz of them. The mismatch rows, the thinnest margins of the earlier design (5.29 mV for the CM error and 1.17 mV for the trip point with wire resistance, on commit 4dd3cca), now keep 10.9 mV and 21.0 mV, because the CM diodes and loads are 1 um long and the detector compares a quarter of the current of `M9` with three quarters of that of `M8`.
 
-The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 16106 um2 against 13156 um2 for the earlier design. The capacitance-only extraction holds 688 fF of wiring capacitance and no resistor. Wire resistance moves every row by less than 0.5 deg, 0.1 MHz and 0.2 mV at the combinations of R3, except the supply current, which it lowers by 2 uA.
+The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 16106 um2 against 13156 um2 for the earlier design. The capacitance-only extraction holds 688 fF of wiring capacitance and no resistor. At the combinations of R3, wire resistance moves the phase margins by less than 0.5 deg, the UGBW by up to 0.16 MHz, the CM error by 0.11 mV and the trip point of the detector by 1.2 mV, and lowers the supply current by 2.1 uA.
 
 The CM loop margin is set by the pole at `cmc`, the gate of the first-stage loads, which the CM diode `M10` drives. `M10` has twice the fingers of each load and carries twice its current, which keeps that pole above the crossing while the loads are 1 um long for matching.
 
