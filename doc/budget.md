@@ -46,6 +46,23 @@ The rows of `dc` share their runs, and so do those of `startup`. The totals abov
 
 ## Measured CI run
 
+`.ci/run` on a fresh clone of commit dac4a56 (the sizing code's design), alone on the 8-core machine, took 26 min 33 s of wall time and 158 min 39 s of CPU time (user and system), which is about 79 min on 2 cores. It exited 0, with `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`. That is past the CI budget of 45 min and the CI limit of 60 min on 2 cores. The machine ran slow during that run: the same sizing step took 18 s against 10 to 12 s in run B1, and the SKY130 tables 8 min 20 s of CPU time against 5 min 34 s in the clone of 71d3d4f below, so about a third of the growth is the machine's.
+
+| step | wall time on 8 cores | user CPU time |
+|---|---|---|
+| install | 16 s | |
+| `sculpin tables --kit sky130` | 1 min 57 s | 8 min 20 s |
+| `sculpin tables --kit sg13g2` | 26 s | 2 min 5 s |
+| pytest (537 passed, 17 expected failures) | 2 min 55 s | 3 min 25 s |
+| `sculpin size --kit sky130` | 18 s | 19 s |
+| netlist and layout | 6 s | 7 s |
+| `signoff run signoff/ota_sky130.toml` | 16 min 21 s | 109 min 24 s |
+| `make rc` | 4 min 13 s | 29 min 43 s |
+
+The whole sign-off of the same design in run C3 (the design note) took 14 min 5 s and 88 min of user CPU time. One run of the `dc` bench on the extracted cell, the bulk of it, took 13.4 s of CPU time at tt, 27 C and 1.8 V on the first extracted design of the sizing code (227 devices), against 7.1 s on the earlier design. The cut of the `dc` bench's cost that issue 9 asks for is not made here, so CI on 2 cores would now run past its limit.
+
+## Earlier CI runs
+
 `.ci/run` on a fresh clone of commit 71d3d4f, alone on the 8-core machine (8 cores of one thread each), took 14 min 55 s of wall time and 93 min 20 s of CPU time (user and system), which is about 47 min on 2 cores. It is within the CI limit of 60 min and past the CI budget of 45 min by about 2 min.
 
 | step | wall time on 8 cores | user CPU time | on 2 cores |
