@@ -1,9 +1,9 @@
 fdota start-up from each rail, output common-mode error, supply current and output offset
-* three copies of the cell in the TIA connection, each with its inputs biased only through
-* resistors from the opposite outputs. Copy "up" starts with every node at 0 V while vdd ramps.
-* Copy "lo" starts with its supply up, its outputs and inputs at 0 V and its first-stage
-* outputs at vdd, which holds the second stage off. Copy "hi" starts with its outputs and
-* inputs at vdd and its first-stage outputs at 0 V. After settling, a 1 uA current step into
+* three copies of the cell in the TIA connection, each with its inputs biased only through the
+* feedback resistors and capacitors from the opposite outputs. Copy "up" starts with every node at
+* 0 V while vdd ramps. Copy "lo" starts with its supply up, its outputs and inputs at 0 V and its
+* first-stage outputs at vdd, which holds the second stage off. Copy "hi" starts with its outputs
+* and inputs at vdd and its first-stage outputs at 0 V. After settling, a 1 uA current step into
 * both outputs of each copy checks that the loop holds the common mode against a load. The
 * initial conditions hold their nodes through the first operating point only (no uic), so every
 * copy starts from a state that the circuit can be in.
@@ -11,7 +11,11 @@ fdota start-up from each rail, output common-mode error, supply current and outp
 * offset, always in the order up, lo, hi.
 .param vdd=1.8
 .param rfb=1meg
-.param tstep=3u
+.param tstep=1.8u
+
+* the feedback capacitor of the tia cell; without it the TIA loop rings near 8 MHz with about
+* 10 deg of margin and that ringing, not the settling, sets the time step
+.param cfb=150f
 
 vgnd vss 0 0
 vsupup vddup 0 pwl(0 0 1u {vdd})
@@ -23,6 +27,8 @@ vrefup vcmup 0 pwl(0 0 1u {vdd/2})
 xup vddup vss inpup innup outpup outnup vcmup ibiasup fdota
 rfbpup outnup inpup {rfb}
 rfbnup outpup innup {rfb}
+cfbpup outnup inpup {cfb}
+cfbnup outpup innup {cfb}
 cloadpup outpup 0 2p
 cloadnup outnup 0 2p
 isteppup 0 outpup pwl(0 0 {tstep} 0 {tstep+100n} 1u)
@@ -33,6 +39,8 @@ vreflo vcmlo 0 {vdd/2}
 xlo vddlo vss inplo innlo outplo outnlo vcmlo ibiaslo fdota
 rfbplo outnlo inplo {rfb}
 rfbnlo outplo innlo {rfb}
+cfbplo outnlo inplo {cfb}
+cfbnlo outplo innlo {cfb}
 cloadplo outplo 0 2p
 cloadnlo outnlo 0 2p
 istepplo 0 outplo pwl(0 0 {tstep} 0 {tstep+100n} 1u)
@@ -43,6 +51,8 @@ vrefhi vcmhi 0 {vdd/2}
 xhi vddhi vss inphi innhi outphi outnhi vcmhi ibiashi fdota
 rfbphi outnhi inphi {rfb}
 rfbnhi outphi innhi {rfb}
+cfbphi outnhi inphi {cfb}
+cfbnhi outphi innhi {cfb}
 cloadphi outphi 0 2p
 cloadnhi outnhi 0 2p
 istepphi 0 outphi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
@@ -59,22 +69,22 @@ istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 .option trtol=1 klu
 
 .control
-tran 10n 5u
+tran 10n 2.6u 0 200n
 let errup = (v(outpup)+v(outnup))/2-v(vcmup)
 let errlo = (v(outplo)+v(outnlo))/2-v(vcmlo)
 let errhi = (v(outphi)+v(outnhi))/2-v(vcmhi)
-meas tran ocmup avg errup from=4.5u to=5u
-meas tran ocmlo avg errlo from=4.5u to=5u
-meas tran ocmhi avg errhi from=4.5u to=5u
-meas tran iup avg i(vsupup) from=4.5u to=5u
-meas tran ilo avg i(vsuplo) from=4.5u to=5u
-meas tran ihi avg i(vsuphi) from=4.5u to=5u
+meas tran ocmup avg errup from=2.2u to=2.6u
+meas tran ocmlo avg errlo from=2.2u to=2.6u
+meas tran ocmhi avg errhi from=2.2u to=2.6u
+meas tran iup avg i(vsupup) from=2.2u to=2.6u
+meas tran ilo avg i(vsuplo) from=2.2u to=2.6u
+meas tran ihi avg i(vsuphi) from=2.2u to=2.6u
 let vodup = v(outpup)-v(outnup)
 let vodlo = v(outplo)-v(outnlo)
 let vodhi = v(outphi)-v(outnhi)
-meas tran odup avg vodup from=4.5u to=5u
-meas tran odlo avg vodlo from=4.5u to=5u
-meas tran odhi avg vodhi from=4.5u to=5u
+meas tran odup avg vodup from=2.2u to=2.6u
+meas tran odlo avg vodlo from=2.2u to=2.6u
+meas tran odhi avg vodhi from=2.2u to=2.6u
 let vocm_err_mv = 1000*abs(ocmup)
 print vocm_err_mv
 let vocm_err_mv = 1000*abs(ocmlo)

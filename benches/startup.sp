@@ -17,13 +17,21 @@ vinp inp 0 0
 vinn inn 0 0
 vdrop vcm outp pwl(0 0 200u 0.5)
 vpair outp outn 0
+vhalf half 0 {vdd/2}
 
 * with the inputs at vcm the CM loop drove the second stage to about 5 mA against the held
 * outputs, and its drop in the supply and output wiring of the extraction with resistance moved
 * the figure by up to 23 mV; the pull-downs, once on, turn the second stage on as well, hence the
 * quarter-supply threshold. A dc sweep fell back to gmin stepping at most points and took about 17
 * times the CPU time of the slow ramp
+
+* KLU factors the extraction with wire resistance about 2.5 times faster than the default solver
+.option klu
+
+* the ramp stops once su has passed half the supply, well after the trip, because the rest of it
+* reads nothing and took five sixths of its Newton iterations
 .control
+stop when v(xdut.su) > v(half)
 tran 400n 200u
 let quarter = v(vdd)/4
 let sensed = v(vcm)-v(xdut.cms)
