@@ -2,6 +2,7 @@ fdota open-loop differential gain, unity-gain bandwidth and phase margin
 * the cross-coupled inductors close the loop at DC only, so the inputs sit at the output
 * common mode as in the TIA, while the 1 F capacitors carry the AC drive
 .param vdd=1.8
+.param celsius=27
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 ibias vdd ibias 10u
@@ -16,18 +17,32 @@ cinn inn sn 1
 vsp sp 0 0 ac 0.5
 vsn sn 0 0 ac 0.5 180
 * the start-up of the cell is shown by the dc bench; here the operating point search is
-* pointed at the balanced solution, every inner node at a fraction of the supply near its value.
+* pointed at the balanced solution. Newton converges only from within about 0.1 V of it, and a
+* node under a PMOS gate sits a source-gate voltage below the supply that grows by 1.8 mV/K as the
+* cell cools, so every inner node follows the supply and the temperature (celsius) and lies within
+* 60 mV of its value at the 45 combinations. The tails are set 20 mV low, since the search
+* tolerates less error above them than below.
 * The kit's xhigh_po model turns negative far beyond the rails and holds false states there: the
 * search stopped with the sense node at -411 V (wire resistance, earlier design) and, on the sizing
 * code's design, at 1e6 to 1e14 V on the sense or nulling node in up to 5 of 90 ac and cmfb runs
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2}
-+ v(xdut.d1)={0.53*vdd} v(xdut.d2)={0.53*vdd} v(xdut.za)={0.53*vdd} v(xdut.zb)={0.53*vdd}
-+ v(xdut.tail)={0.14*vdd} v(xdut.ctail)={0.14*vdd} v(xdut.cmc)={vdd/2} v(xdut.cmr)={vdd/2} v(xdut.su)=0
++ v(xdut.d1)={vdd-1.03+0.0018*(celsius-27)} v(xdut.d2)={vdd-1.03+0.0018*(celsius-27)}
++ v(xdut.za)={vdd-1.03+0.0018*(celsius-27)} v(xdut.zb)={vdd-1.03+0.0018*(celsius-27)}
++ v(xdut.tail)={0.42*vdd-0.51+0.00064*(celsius-27)} v(xdut.ctail)={0.42*vdd-0.53+0.0005*(celsius-27)}
++ v(xdut.cmc)={vdd-1.15+0.00135*(celsius-27)} v(xdut.cmr)={vdd-1.15+0.00135*(celsius-27)} v(xdut.su)=0.02
 * dynamic gmin stepping threw nodes of the sizing code's design beyond 1e80 V, where the
 * xhigh_po model overflows, so a failed Newton search goes on by source stepping, as a supply comes up
 .option gminsteps=0
+* the tail sets the current of the input pair at a gm/ID near 20 1/V, and the default reltol of 1e-3
+* leaves it up to 0.4 mV off, which moved the unity-gain bandwidth by up to 0.5 % with the search path
+.option reltol=1e-4
+* KLU solves the extraction with wire resistance about four times faster than the default solver
+.option klu
 
 .control
+* .temp reaches the deck only as the option temp, so the nodeset is set from it and the circuit read again
+alterparam celsius=$temp
+reset
 * a false operating point, with the sense node far from vcm or the start-up detector fired, is
 * searched again by gmin stepping from the start
 op

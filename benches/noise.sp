@@ -3,6 +3,7 @@ fdota input-referred differential noise density
 * vdiff reaches the inputs through controlled sources of gain 0.5 and -0.5, so its voltage is the
 * differential input voltage and the input-referred density is given per volt of that voltage
 .param vdd=1.8
+.param celsius=27
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 ibias vdd ibias 10u
@@ -17,15 +18,20 @@ cinn inn sn 1
 vdiff diff 0 0 ac 1
 esp sp 0 diff 0 0.5
 esn sn 0 diff 0 -0.5
-* operating point pointed at the balanced solution, as in the ac bench
+* operating point pointed at the balanced solution, as in the ac bench, which says why
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2}
-+ v(xdut.d1)={0.53*vdd} v(xdut.d2)={0.53*vdd} v(xdut.za)={0.53*vdd} v(xdut.zb)={0.53*vdd}
-+ v(xdut.tail)={0.14*vdd} v(xdut.ctail)={0.14*vdd} v(xdut.cmc)={vdd/2} v(xdut.cmr)={vdd/2} v(xdut.su)=0
++ v(xdut.d1)={vdd-1.03+0.0018*(celsius-27)} v(xdut.d2)={vdd-1.03+0.0018*(celsius-27)}
++ v(xdut.za)={vdd-1.03+0.0018*(celsius-27)} v(xdut.zb)={vdd-1.03+0.0018*(celsius-27)}
++ v(xdut.tail)={0.42*vdd-0.51+0.00064*(celsius-27)} v(xdut.ctail)={0.42*vdd-0.53+0.0005*(celsius-27)}
++ v(xdut.cmc)={vdd-1.15+0.00135*(celsius-27)} v(xdut.cmr)={vdd-1.15+0.00135*(celsius-27)} v(xdut.su)=0.02
 * dynamic gmin stepping threw nodes of the sizing code's design beyond 1e80 V, where the
 * xhigh_po model overflows, so a failed Newton search goes on by source stepping, as a supply comes up
 .option gminsteps=0
+.option reltol=1e-4
 
 .control
+alterparam celsius=$temp
+reset
 * a false operating point, with the sense node far from vcm or the start-up detector fired, is
 * searched again by gmin stepping from the start
 op

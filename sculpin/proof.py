@@ -14,22 +14,59 @@ COPIES = 10
 BENCHES = ("ac", "cmfb", "noise", "startup")
 
 
+def surroundings():
+    """The temperature parameter, nodeset and options of benches/ac.sp, which say why they are needed."""
+    lines = (Path(__file__).resolve().parents[1] / "benches" / "ac.sp").read_text().split("\n")
+    kept = []
+    for line in lines:
+        if line.startswith((".param celsius", ".nodeset", ".option")) or line.startswith("+") and kept[-1:] and \
+                kept[-1].startswith((".nodeset", "+")):
+            kept.append(line)
+    if not any(line.startswith(".nodeset") for line in kept) or not kept[0].startswith(".param celsius"):
+        raise SculpinError("benches/ac.sp holds no celsius parameter and nodeset for the operating point")
+    return kept
+
+
+INDUCTORS = ("lfbp_uv", "lfbn_uv")
+# at a DC solution each inductor is a branch equation that holds to rounding, about 1e-16 V here,
+# while ngspice's transient fallback left 40 to 230 mV across it, so 1 uV tells the two apart
+BALANCE_UV = 1.0
+
+
 def op_deck(kit):
-    """Operating point in the ac bench's surroundings, printing the gm of every transistor and the supply current."""
+    """Operating point in the ac bench's surroundings, printing the gm of every transistor, the supply current
+    and the voltage across each inductor."""
     found = kits.kit(kit)
     lines = ["fdota gm of every transistor and supply current",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "ibias vdd ibias 10u", "vref vcm 0 {vdd/2}",
              "xdut vdd vss inp inn outp outn vcm ibias fdota", "cloadp outp 0 2p", "cloadn outn 0 2p",
-             "lfbp outn inp 1e9", "lfbn outp inn 1e9",
-             ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(xdut.cms)={vdd/2} "
-             "v(xdut.d1)={vdd/2} v(xdut.d2)={vdd/2} v(xdut.za)={vdd/2} v(xdut.zb)={vdd/2}",
-             ".control", "op"]
+             "lfbp outn inp 1e9", "lfbn outp inn 1e9", *surroundings(),
+             ".control", "alterparam celsius=$temp", "reset", "op"]
     for name, group, polarity, *_ in circuit.TRANSISTORS:
         model_name = found.nmos if polarity == "n" else found.pmos
         lines.append(f"let gm_{name.lower()}_us = 1e6*@m.xdut.x{name.lower()}.m{model_name}[gm]")
         lines.append(f"print gm_{name.lower()}_us")
-    lines += ["let idd_ua = -1e6*i(vsup)", "print idd_ua", ".endc", ".end", ""]
+    lines += ["let idd_ua = -1e6*i(vsup)", "print idd_ua",
+              "let lfbp_uv = 1e6*(v(outn)-v(inp))", "let lfbn_uv = 1e6*(v(outp)-v(inn))", "print lfbp_uv lfbn_uv",
+              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def operating_point(output, log="ngspice"):
+    """The figures of an op_deck run, refused unless its inductors hold the balance of a DC solution."""
+    printed = spice.values(output, log)
+    if "Transient op" in output:
+        raise SculpinError(f"the gm and idd_ua figures come from ngspice's transient fallback, not a DC solution; see {log}")
+    for name in INDUCTORS:
+        value = _one(printed, name)
+        if not abs(value) <= BALANCE_UV:
+            raise SculpinError(f"{name} = {value:g} uV across the inductor, past {BALANCE_UV:g} uV, so the gm and "
+                               f"idd_ua figures are no DC solution; see {log}")
+    return printed
+
+
+def _operating_point(text, folder, kit):
+    return operating_point(spice.execute(text, folder, kit), Path(folder) / "run.log")
 
 
 def mismatch_deck():
@@ -73,7 +110,8 @@ def simulate(kit, cell, combination, folder, jobs=None):
         work[f"mismatch{seed}"] = (folder / "mismatch.sp", True, seed)
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-        futures = {name: pool.submit(spice.run, spice.deck(bench, [cell], kit, corner, mismatch, seed), folder / name, kit)
+        futures = {name: pool.submit(_operating_point if name == "op" else spice.run,
+                                     spice.deck(bench, [cell], kit, corner, mismatch, seed), folder / name, kit)
                    for name, (bench, mismatch, seed) in work.items()}
         printed = {name: future.result() for name, future in futures.items()}
     for name, *_ in circuit.TRANSISTORS:

@@ -89,5 +89,10 @@ print id_m14_ua gmid_m14
 print id_m13a_ua gmid_m13a
 print id_m13b_ua gmid_m13b
 print d1_v m6a_vsg_v tail_v m5_vdsat_v ctail_v m5c_vdsat_v m14_vds_v m14_vdsat_v
+* voltage across each inductor, which a DC solution holds to rounding and ngspice's transient
+* fallback leaves tens of mV off, so a figure above is read only with both near zero
+let lfbp_uv = 1e6*(v(outn)-v(inp))
+let lfbn_uv = 1e6*(v(outp)-v(inn))
+print lfbp_uv lfbn_uv
 .endc
 .end
