@@ -25,8 +25,11 @@ vhalf half 0 {vdd/2}
 * quarter-supply threshold. A dc sweep fell back to gmin stepping at most points and took about 17
 * times the CPU time of the slow ramp
 
-* KLU factors the extraction with wire resistance about 2.5 times faster than the default solver
-.option klu
+* KLU factors the extraction with wire resistance about 2.5 times faster than the default solver.
+* With it the first Newton search failed in a few runs, and dynamic gmin stepping then threw the
+* nulling node far beyond the rails, where the xhigh_po model overflows, so a failed search goes
+* on by source stepping as in the ac bench
+.option klu gminsteps=0
 
 * the ramp stops once su has passed half the supply, well after the trip, because the rest of it
 * reads nothing and took five sixths of its Newton iterations
