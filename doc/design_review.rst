@@ -2,10 +2,12 @@ Design review table
 ===================
 
 Each row is a failing case found in a review of ``fdota`` and its plan, with the fix or the reason
-for none and the test or run that covers it. R1 to R13 are the findings of "Design review of the
-architecture" (sections "Findings" and "Findings of the first review of the built SKY130
-amplifier"). Three rows come from a second reading of the plan, each checked with the shortest
-run that shows it on the SKY130 schematic, and the last row is a random draw of device faults.
+for none and the test or run that covers it. R1 to R15 are the findings of "Design review of the
+architecture" (sections "Findings", "Findings of the first review of the built SKY130 amplifier"
+and, for R14 and R15, "Findings of the review of the sizing code's SKY130 design"). Three rows
+come from a second reading of the plan, each checked with the shortest run that shows it on the
+SKY130 schematic, one row holds the random draws of device faults, and the last holds the false
+operating points of the small-signal benches.
 
 Severity is what the case would cost the readout if it were left in. It is high where the readout
 would fail or miss a binding figure, medium where a fault or a drift could pass sign-off unseen,
@@ -130,24 +132,35 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        ``tool:`` row of ``signoff/pending``.
      - A whole ``signoff run`` with ``-D parasitics=rc`` and a rerun of the changed benches with
        it (design note, "Margins"), and ``make rc`` in every CI run.
-   * - Fault draw (seed 20261221). Eight faults drawn from widths halved, lengths doubled, devices
-       opened, gate pairs swapped and passives cut, each run through every bench at every corner
-       with ``signoff sim --schematic``. Five survived: M2 alone at twice its length, M7A alone at
-       twice its length, M14 at twice its length, M16 at twice its length and M16 at half its
-       width. M4 opened, CCA at a quarter of its area and M2 at half its width were caught.
+   * - R14. The ``dc`` bench as first described held its copies with the inductors of ``ac``,
+       which keep a copy started at 0 V stuck for the whole run.
+     - high
+     - The ``dc`` copies sit in the TIA connection, with 1 MOhm and the ``tia`` cell's 150 fF
+       from each output to the opposite input, never the inductors of ``ac``. The capacitor damps
+       the 8 MHz ringing of the TIA loop that set the time step.
+     - ``tests/test_startup.py`` starts the copies with and without the pull-downs and with four
+       weakened detectors, and the fault ``reversed_cmfb_sense`` of ``signoff run`` fails
+       ``cm_error`` at every combination (design note, "Start-up" and "Margins").
+   * - R15. The budgets left out runs that CI makes, and no ``dc`` or ``startup`` run was bounded.
      - medium
-     - The ``dc`` bench prints the differential output offset of each copy (``vod_mv``), and
-       ``benches/startup.sp`` prints the trip point of the start-up detector (``trip_mv``). M14 at
-       twice its length is now caught by ``startup_trip``. The other four stay within the limits
-       (the two M16 faults move the trip point without stopping the detector, and M2 and M7A give
-       offsets within the random offset of a good design), so they stay in ``signoff/pending`` as
-       ``sculpin:draw:sky130:FAULT``. The design was not weakened to catch them.
-     - The own rows ``output_offset``, ``output_offset_mismatch``, ``startup_trip`` and
-       ``startup_trip_mismatch`` of ``signoff/ota_sky130.toml``, and ``tests/test_startup.py``
-       with the three weakened detectors at ss, -40 C and 1.62 V. The design note ("Rows of the
-       project's own configuration", "Fault draw") gives the limits, the reasons and the figures.
-       The draw was made on the design before the sizing code (commit 2c2a8de and its benches of
-       commit 4dd3cca), and was not repeated on the sizing code's design.
+     - The budget page times one run of each bench and every step of a CI clone against its
+       budget. One ``dc`` run is bounded at 2 s and one ``startup`` run at 1 s of CPU time on the
+       extracted netlist at ss, 125 C and 1.62 V.
+     - The budget page, with the CI clone that it names.
+   * - Fault draws (seeds 20261221 and 20261222). Faults drawn from widths halved, lengths
+       doubled, devices opened, gate pairs swapped and passives cut, each run through every bench
+       at every corner with ``signoff sim --schematic``. The five survivors that stood open (M2
+       alone and M7A alone at twice their length, M16 at twice its length, M16 and M12 at half
+       their width) were drawn again on the present design in run D2.
+     - medium
+     - None of the five misses a row. M2 gives a systematic offset of up to 13.6 mV, which the
+       20 mV of ``output_offset`` lets through, M7A lowers the supply current by about 20 uA, and
+       the three detector faults raise the trip point by 15 to 36 mV without stopping the start.
+       Each stays in ``signoff/pending`` as ``sculpin:draw:sky130:FAULT`` with its figures. The
+       design was not weakened to catch them.
+     - Run D2 (design note, "Fault draw"), and ``tests/test_startup.py``, which starts every
+       ``dc`` copy and moves the trip point of the ``startup`` bench within hand bounds for four
+       weakened detectors at ss, -40 C and 1.62 V.
    * - False operating points of the ``ac``, ``cmfb`` and ``noise`` benches. The kit's
        ``res_xhigh_po`` model turns negative far beyond the rails, where it behaves as a current
        source of about a milliampere, and the operating point search stopped in states with the
@@ -155,12 +168,15 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        outputs at 0 V. On the sizing code's first designs this voided 1 to 5 of the 90 ``ac`` and
        ``cmfb`` runs of a whole sign-off, and other search options (a shunt on every node, no gmin
        stepping, source stepping only, a transient operating point) only moved the failures to
-       other combinations or hung.
+       other combinations or hung. At cold combinations Newton and source stepping then failed
+       and ngspice fell back to its transient operating point, which left 39 to 226 mV across the
+       feedback inductors and, on one faulted cell, an output near each rail.
      - high
-     - The three benches point every inner node at a fraction of the supply near its value, and
-       check the operating point before the analysis. With the sense node more than 0.2 V from
-       ``vcm`` or the detector output above a quarter of the supply, the search is repeated without
-       gmin stepping, which steps the sources up as a supply does.
-     - ``signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0`` on the committed design and
-       on a variant with 60 um sense resistors, every run of both valid (the page "Sizing",
-       "Sign-off"), and every ``signoff run`` of CI.
+     - The three benches point every inner node within 60 mV of its value by a nodeset that
+       follows the supply and the temperature, so Newton converges without stepping, and check
+       the operating point before the analysis. With the sense node more than 0.2 V from ``vcm``
+       or the detector output above a quarter of the supply, the search is repeated without gmin
+       stepping, which steps the sources up as a supply does. The proof refuses an operating
+       point with more than 1 uV across either inductor or from the transient fallback.
+     - Runs C5 and S4 (design note, "Operating points of the small-signal benches"), with no
+       run stepping or falling back, ``tests/test_balance.py``, and every ``signoff run`` of CI.

@@ -17,70 +17,43 @@ One SKY130 sweep of a device at one corner, with its three temperatures, takes a
 
 Run B1 timed `/usr/bin/time taskset -c 0 python3 -m sculpin size --kit sky130` on commit a3adaad from built tables, three times, with nothing else running: 10.6 to 11.7 s of wall time on one core, against the 10 s that the sizing issue asks for and the 30 s of the architecture's budget. Two runs after commit de1c0a4 took 9.3 and 10.2 s, and later runs of the same code 13 to 17 s while the machine ran slower (the page "Sizing", "Speed"). The step is one process on one core, so its time on 2 cores is the same.
 
+## Whole CI run
+
+`.ci/run` on a fresh clone of commit 3761bf5 (run B2), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine, exited 0 in 11 min 21 s of wall time with 40 min 11 s of CPU time (2181 s user, 230 s system), which is about 20 min on 2 cores. Its sign-off ended `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`. The whole run of dac4a56 had taken 158 min 39 s of CPU time. The table gives each step as the Makefile times it (bash `time`, children included). The 2-core figure is the CPU time over two for the steps that run in parallel, and the wall time for the steps that run on one core. During part of the sign-off step another process ran `signoff sim` on the schematic on the same machine (the fault draw D2 of the design note), so its CPU time is likely somewhat high (CPU time on this machine varies by a fifth between runs of the same work, see "Earlier CI runs").
+
+| step | wall time on 8 cores | user and system CPU time | on 2 cores | budget on 2 cores |
+|---|---|---|---|---|
+| install | 7 s | | 7 s | |
+| `sculpin tables --kit sky130` | 40 s | 3 min 17 s | about 1 min 40 s (2 min 10 s in run T1) | 3 min |
+| `sculpin tables --kit sg13g2` | 12 s | 1 min 2 s | about 31 s (31 s in run T1) | 3 min |
+| pytest (560 passed, 17 expected failures) | 1 min 23 s | 1 min 52 s | about 1 min 25 s | 3 min |
+| `sculpin size --kit sky130` | 9 s | 9 s | 9 s | 30 s |
+| netlist and layout | 4 s | 4 s | 4 s | 2 min |
+| `signoff run signoff/ota_sky130.toml` | 7 min 41 s | 29 min 43 s | about 14 min 50 s | 12 min |
+| `make rc` | 1 min 5 s | 3 min 58 s | about 2 min | 3 min, with the temperature-coefficient run (not built) |
+| whole run | 11 min 21 s | 40 min 11 s | about 20 min | 45 min for both kits |
+
+Every step but the sign-off is within its budget. The sign-off is about 3 min over its 12 min, and the whole run of one kit takes about 20 of the 45 min that both kits share. Of the sign-off, `signoff` reports 13 s for DRC, 4 s for LVS and extraction, 393 s of wall time for the runs of the specification's rows and 68 s for the three faults.
+
+The sign-off step would fit its budget with about 6 min less CPU time. Most of it is in the 360 `dc` runs (45 combinations, 270 mismatch samples and 45 for `reversed_cmfb_sense`), of which each spends 1.2 to 1.4 s reading and expanding the three extracted copies before its transient starts (`rusage` of the run: 0.24 s to load the netlist, 0.9 s to expand the subcircuits, 0.34 s to parse). The extracted cell holds every finger and every dummy as a transistor of its own, 160 a copy and 480 a run, and each of them is an instance of the kit's transistor subcircuit with its parameter expressions. An extraction that merged the fingers of each device would cut that part by several times, but the extraction is made by `signoff`. The transient of three copies needs about 800 Newton iterations at a truncation tolerance of 1 (see below), and looser settings let a copy fall into the false state of the nulling resistor.
+
 ## One run of each bench on the extracted netlist
 
-Each time below is the user CPU time of one ngspice run of the bench on the extracted `fdota` at ss, 125 C and 1.62 V, on one thread, timed once with `/usr/bin/time ngspice -b run.sp` in a copy of its run folder with the start-up file that `signoff` wrote, while nothing else ran on the machine. The decks are those of commit 4dd3cca (runs C1, C2, R1 and R2 of the design note).
+Each time below is the user CPU time of one ngspice run at ss, 125 C and 1.62 V, on one thread, timed with `/usr/bin/time ngspice -b run.sp` in a copy of the run folder that `signoff` wrote in run B2, with its start-up file, one run after the other while little else ran. The machine's speed varied from run to run, so the table gives the least and the median of five runs. The decks are those of commit 4254b0f (the same as 3761bf5 but for the gmin steps of `startup`), and the earlier figures are those of this page before the cut (the decks of commit 4dd3cca on the earlier design).
 
-| bench | capacitance only | with wire resistance | what it simulates |
-|---|---|---|---|
-| `ac` | 0.59 s | 8.1 s | AC sweep from 1 Hz to 10 GHz |
-| `cmfb` | 0.62 s | 8.2 s | AC sweep from 1 Hz to 10 GHz |
-| `dc` | 5.8 s | 27.8 s | 5 us transient of three copies of the cell, steps of at most 10 ns, KLU |
-| `startup` | 1.3 s | 25.6 s | 200 us ramp of the held outputs, steps of at most 400 ns |
+| bench | capacitance only, least and median of five | earlier | bound | with wire resistance, least of three | earlier |
+|---|---|---|---|---|---|
+| `dc` | 1.83 to 1.87 s, median 1.9 to 2.6 s in two series | 5.8 s (13.4 s on the first extracted design of the sizing code) | 2 s | 14.8 s | 27.8 s |
+| `startup` | 0.51 s, median 0.56 s | 1.3 s | 1 s | 8.1 s | 25.6 s |
+| `ac` | 0.61 s, median 0.71 s (3761bf5) | 0.59 s | | 3.5 s | 8.1 s |
+| `cmfb` | 0.85 s, median 0.92 s (3761bf5) | 0.62 s | | 3.7 s | 8.2 s |
 
-The SKY130 models load in about 0.3 s, because `signoff` writes the corner's section out as plain `.include` lines. The extracted cell holds 133 transistors (the fingers of each device and 18 dummies) against 21 in the schematic. The extraction with wire resistance adds about 9800 resistors, most of them in meshes of the `vss` and `vdd` taps. KLU solves the `dc` bench with resistance about three times faster than the default sparse solver (50 s against 150 s of CPU time in a first trial on a shared machine, with the same figures), and is about 15 % slower than it on the capacitance-only netlist.
+The `dc` run meets its bound of 2 s only in the least of each series, and its median lay between 1.9 and 2.6 s, so the bound is not held with margin on this machine. Its cost fell for three reasons. The feedback capacitor of the `tia` cell (150 fF across each feedback resistor) damps the 8 MHz ringing of the TIA loop, which had set the time step. The copies then settle within about 1.5 us, so the run ends at 2.6 us instead of 5 us, with steps of up to 200 ns once they have settled. A truncation tolerance of 1 is kept, because at 3 to 7 the start of copy "hi" or "up" fell into the false state of the nulling resistor at 2 or 3 of the 45 combinations of the extracted netlist, and a tolerance of 2, which did not, saved only about a sixth of the Newton iterations. Gear integration, a charge tolerance of 1e-13, a limit of 5 Newton iterations a step and a trapezoidal rule mixed with backward Euler (xmu of 0.2 and 0.3) each fell into the false state too.
 
-## Whole sign-off run
-
-| part | runs | CPU time, capacitance only | CPU time, with wire resistance |
-|---|---|---|---|
-| `ac`, 45 combinations | 45 | 27 s | 365 s |
-| `cmfb`, 45 combinations | 45 | 28 s | 369 s |
-| `dc`, 45 combinations and 30 samples at each of the 9 combinations at tt | 315 | 1827 s | 8757 s |
-| `startup`, the same | 315 | 410 s | 8064 s |
-| faults `half_width_input_pair` and `half_width_input_pair_ugbw` (`ac`) | 90 | 53 s | 729 s |
-| fault `reversed_cmfb_sense` (`dc`) | 45 | 261 s | 1251 s |
-| total of the benches, estimated | 855 | 43 min | 5.4 h |
-
-The rows of `dc` share their runs, and so do those of `startup`. The totals above take the time of one run at ss, 125 C and 1.62 V for every run of its bench, and they fall short of the measured whole run below, so the measured figures govern.
-
-## Measured CI run
-
-`.ci/run` on a fresh clone of commit dac4a56 (the sizing code's design), alone on the 8-core machine, took 26 min 33 s of wall time and 158 min 39 s of CPU time (user and system), which is about 79 min on 2 cores. It exited 0, with `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`. That is past the CI budget of 45 min and the CI limit of 60 min on 2 cores. The machine ran slow during that run: the same sizing step took 18 s against 10 to 12 s in run B1, and the SKY130 tables 8 min 20 s of CPU time against 5 min 34 s in the clone of 71d3d4f below, so about a third of the growth is the machine's.
-
-| step | wall time on 8 cores | user CPU time |
-|---|---|---|
-| install | 16 s | |
-| `sculpin tables --kit sky130` | 1 min 57 s | 8 min 20 s |
-| `sculpin tables --kit sg13g2` | 26 s | 2 min 5 s |
-| pytest (537 passed, 17 expected failures) | 2 min 55 s | 3 min 25 s |
-| `sculpin size --kit sky130` | 18 s | 19 s |
-| netlist and layout | 6 s | 7 s |
-| `signoff run signoff/ota_sky130.toml` | 16 min 21 s | 109 min 24 s |
-| `make rc` | 4 min 13 s | 29 min 43 s |
-
-The whole sign-off of the same design in run C3 (the design note) took 14 min 5 s and 88 min of user CPU time. One run of the `dc` bench on the extracted cell, the bulk of it, took 13.4 s of CPU time at tt, 27 C and 1.8 V on the first extracted design of the sizing code (227 devices), against 7.1 s on the earlier design. The cut of the `dc` bench's cost that issue 9 asks for is not made here, so CI on 2 cores would now run past its limit.
+The `startup` run stops its ramp once `su` has passed half the supply, which cut its Newton iterations to about a sixth with the same trip point, and factors with KLU. The `ac` and `cmfb` runs now read the circuit twice, to set their nodeset from the temperature, and all four benches factor with KLU, which is 2.5 to 4 times faster with wire resistance and no slower without it.
 
 ## Earlier CI runs
 
-`.ci/run` on a fresh clone of commit 71d3d4f, alone on the 8-core machine (8 cores of one thread each), took 14 min 55 s of wall time and 93 min 20 s of CPU time (user and system), which is about 47 min on 2 cores. It is within the CI limit of 60 min and past the CI budget of 45 min by about 2 min.
+`.ci/run` on a fresh clone of commit dac4a56 (the sizing code's design, before the cut) took 26 min 33 s of wall time and 158 min 39 s of CPU time, about 79 min on 2 cores: 8 min 20 s for the SKY130 tables, 3 min 25 s for pytest, 109 min 24 s for the sign-off and 29 min 43 s for `make rc`. The whole sign-off of the same design in run C3 (the design note) took 14 min 5 s and 88 min of user CPU time. Clones of commits 71d3d4f and 3a7c89e, of the design before the sizing code, took 93 min 20 s and 111 min 27 s of CPU time for the same work, so CPU time on this shared machine varies by about a fifth from run to run.
 
-| step | wall time on 8 cores | user CPU time | on 2 cores |
-|---|---|---|---|
-| install | 7 s | | |
-| `sculpin tables --kit sky130` | 1 min 9 s | 5 min 34 s | 2 min 10 s (run T1) |
-| `sculpin tables --kit sg13g2` | 17 s | 1 min 34 s | 31 s (run T1) |
-| pytest | 50 s | 61 s | about 1 min |
-| netlist and layout | 4 s | 4 s | |
-| `signoff run signoff/ota_sky130.toml` | 10 min 44 s | 71 min 29 s | about 37 min |
-| `make rc` | 1 min 45 s | 10 min 23 s | about 5 min |
-
-Eight sweeps at once on 8 cores take more CPU time each than two on 2 cores, so the 2-core times of the tables are those measured in run T1. The earlier clone of commit acbbf3a, without tables, took 13 min 38 s and 86 min 32 s.
-
-A second clone, of commit 3a7c89e, took 18 min 30 s of wall time and 111 min 27 s of CPU time, about 56 min on 2 cores. Its sign-off step alone used 86 min 0 s of user CPU time against 71 min 29 s in the first run, for the same design and benches, and its tables and pytest steps grew by similar fractions. CPU time on this shared machine thus varies by about a fifth from run to run, and on 2 cores CI can come close to its limit of 60 min until the cost of the `dc` bench is cut.
-
-The sign-off of one kit thus takes about 37 min on 2 cores, past its budget of 15 min. Most of it is the `dc` bench. One run of it at tt, 27 C and 1.8 V on today's extracted netlist takes 7.1 s of CPU time with the default solver and 10.1 s with KLU, and the `dc` bench of commit 50fc22e takes 8.6 s on the same netlist, so the 1.75 s that the budget of commit 9da1306 gave for it does not hold here. KLU is about three times faster than the default solver with wire resistance and about 40 % slower without it at that point, and at tt, 125 C and 1.62 V with mismatch it is 10 % faster (5.5 against 6.2 s). The cost of the `dc` bench must be cut before the second kit is signed off in the same CI run.
-
-The run with wire resistance would take about 7 times the CPU time of the capacitance-only run, past the CI limit on 2 cores, so CI signs off with capacitance only and `make rc` simulates `ac`, `cmfb`, `dc` and `startup` with resistance at ss, ff and fs, 125 C, 1.62 and 1.98 V.
-
-The whole runs of the design note were made while other runs shared the machine. Run C1 took 21 min 29 s of wall time and 74 min 42 s of user CPU time on 8 cores, and run R1 took 71 min 54 s and 414 min 38 s.
+The run with wire resistance would take about 2.9 h of CPU time with the present benches (the `sculpin:rc:sky130` row of `signoff/pending`), past the CI limit on 2 cores, so CI signs off with capacitance only and `make rc` simulates `ac`, `cmfb`, `dc` and `startup` with resistance at ss, ff and fs, 125 C, 1.62 and 1.98 V.

@@ -48,18 +48,28 @@ In normal operation both halves carry about the same current, so `M14` could sin
 
 A first version of the path compared the sense current with a fixed sink mirrored from the bias (`M14` with its gate on `ibias`, the topology of commit 47bbd7c, replaced in commit 3efb62a). It failed to start in 3 of 30 mismatch samples at ss, -40 C and 1.62 V. That design and the bench of that run are no longer in the tree.
 
-The `dc` bench starts three copies of the cell in the TIA connection (inputs biased only through 1 MOhm resistors from the opposite outputs): one with every node at 0 V while `vdd` ramps, one with the supply up, the outputs and inputs at 0 V and the first-stage outputs at `vdd` (the stuck state above), and one with the outputs and inputs at `vdd`. Run C gives the figures below. `tests/test_startup.py` runs the same four cases and requires every copy to settle within the 20 mV of the `cm_error` row with the pull-downs in place, and the stuck copy to stay more than 400 mV off without them.
+The `dc` bench starts three copies of the cell in the TIA connection (inputs biased only through the 1 MOhm feedback resistors from the opposite outputs, each with 150 fF across it): one with every node at 0 V while `vdd` ramps, one with the supply up, the outputs and inputs at 0 V and the first-stage outputs at `vdd` (the stuck state above), and one with the outputs and inputs at `vdd`. The capacitor is the feedback capacitor of the `tia` cell of the architecture. Without it the copies ring near 8 MHz with about 10 deg of loop margin (see "TIA connection"), and that ringing, not the settling, set the time step of the bench. With it every copy settles within about 1.5 us, so the bench applies its CM current step at 1.8 us and reads its figures from 2.2 to 2.6 us. Run C gives the figures below, on commit ed791e1. `tests/test_startup.py` runs the same four cases and requires every copy to settle within the 20 mV of the `cm_error` row with the pull-downs in place, and the stuck copy to stay more than 400 mV off without them.
 
 | point | pull-downs | output common-mode error of the copies (up, stuck, high) |
 |---|---|---|
 | tt, 27 C, 1.8 V | in place | 0.82, 0.82, 0.82 mV |
 | tt, 27 C, 1.8 V | removed | 0.82, 899, 0.82 mV |
 | ss, -40 C, 1.62 V | in place | 1.06, 1.06, 1.06 mV |
-| ss, -40 C, 1.62 V | removed | 409, 809, 538 mV |
+| ss, -40 C, 1.62 V | removed | 417, 809, 711 mV |
 
 Each copy that stays off sits below `vcm`.
 
-The trip point of the detector is a figure of its own (`startup.trip_mv`, see "Rows of the project's own configuration"). `tests/test_startup.py` also starts the three copies at ss, -40 C and 1.62 V with the detector weakened in each of three ways (`M14` at twice its length, `M16` at twice its length, `M16` at half its width), and requires every copy to settle within the 20 mV of the `cm_error` row. Every copy of the design of commit a3adaad starts in all three cases.
+The trip point of the detector is a figure of its own (`startup.trip_mv`, see "Rows of the project's own configuration"). `tests/test_startup.py` weakens the detector in four ways (`M14` at twice its length, `M16` at twice its length, `M16` at half its width, `M12` at half its width) and, at ss, -40 C and 1.62 V, requires every `dc` copy to settle within the 20 mV of the `cm_error` row and the `startup` bench to move the trip point within bounds taken from a hand calculation of the changed detector ratio. `M14` at twice its length halves the sink, so the detector fires once `M8` carries less than two thirds of the current of `M9`, and the other three fire at a sixth. In the weak-inversion limit the pair moves by n UT ln 2 for a doubled or halved ratio, 14 to 18 mV at -40 C, and a square-law pair at an overdrive of 100 mV (gm/ID of 20 1/V) moves by 26 mV up or 42 mV down. The test allows 10 to 40 mV up and 10 to 45 mV down, to leave room for the mirror error of a device moved off the length or width of its partner. The functions of that test, called alone on commit ed791e1, gave the trip points below.
+
+| detector | trip point at ss, -40 C, 1.62 V | move |
+|---|---|---|
+| as designed | 45.8 mV | |
+| `M14` at twice its length | 31.9 mV | -13.9 mV |
+| `M16` at twice its length | 59.6 mV | +13.8 mV |
+| `M16` at half its width | 78.3 mV | +32.5 mV |
+| `M12` at half its width | 68.5 mV | +22.7 mV |
+
+Every copy of the `dc` bench starts in all four cases.
 
 ## Input common mode in the TIA
 
@@ -88,9 +98,17 @@ The figures are those of run G. At the same points the earlier design gave margi
 
 The `cmfb` bench measures the CM loop through the ports, because a testbench cannot break a net inside the flat extracted netlist. An AC source on `vcm` gives the closed-loop transfer H to the output common mode, and the loop gain is T = H/(1-H). `tests/test_cmfb_probe.py` compares this with a loop-gain probe written into a copy of the schematic at the gate of `M8`, at tt, 27 C and 1.8 V, and requires the two margins to agree within 2 deg. Run E gave 77.84 deg by the ports and 77.67 deg by the probe.
 
+## Operating points of the small-signal benches
+
+The `ac`, `cmfb` and `noise` benches hold the differential DC point with 1e9 H inductors, and the proof reads gm and the supply current from an operating point in the same surroundings. Newton converges there only from within about 0.1 V of the solution. The earlier nodeset put the first-stage outputs at 0.53 of the supply, while they sit a PMOS source-gate voltage of 0.8 to 1.3 V below it, a drop that grows by about 1.8 mV/K as the cell cools. At ss, -40 C and 1.62 V the first-stage outputs sit at 0.45 V against a nodeset of 0.86 V. Newton then failed, source stepping failed at some cold combinations, and ngspice fell back to its transient operating point. That fallback cannot settle the inductor loops and left 39 to 226 mV across the inductors. On the extracted netlist of commit a3adaad it happened in `ac` at fs, -40 C, 1.98 V, in `cmfb` at fs, -40 C, 1.62 and 1.98 V and at ss, -40 C, 1.62 V, and in `noise` at fs, -40 C, 1.62 V and ss, -40 C, 1.62 and 1.98 V.
+
+The nodeset of every inner node is now a linear function of the supply and the temperature, fitted to the committed design and within 60 mV of the solution at the 45 combinations, with the tail nodes 20 mV low because the search tolerates less error above them. ngspice passes `.temp` to the deck only as the option `temp`, so each bench sets its `celsius` parameter from it and reads the circuit again before the operating point. `reltol` is 1e-4, because at the default the tail node settles only to about 0.4 mV, which moved the UGBW by up to 0.5 % with the path of the search. In runs C5 and S4 (`signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0`, extracted and `--schematic`, commit 3761bf5) no run falls back or steps its sources. Against the earlier decks the worst figures are unchanged (section "Margins"), and at single combinations the UGBW moves by up to 0.55 % (sf, -40 C, 1.98 V) and the margins by up to 0.05 deg, the error of the earlier operating points. The fit holds for the committed sizes only. A resized design whose nodes lie further off can fall back again, and then `signoff` notes the fallback and the proof refuses the operating point.
+
+`sculpin proof` prints the voltage across each inductor of its operating point (`lfbp_uv`, `lfbn_uv`) and refuses the point when either exceeds 1 uV, or when the log shows the transient fallback. A DC solution holds the inductors to rounding, about 1e-16 V. `tests/test_balance.py` holds cases at 0.99 and 1.01 uV of either sign on either inductor, the imbalance of a fallback, and a missing, garbled or repeated figure, and runs the operating point of the committed schematic at ss, -40 C and 1.62 V.
+
 ## Schematic runs
 
-Runs A to I were made on the files of commit a3adaad, from the top of the tree. Runs A to D and G to I use `sculpin.spice` in the same way as `tests/test_startup.py`, with the deck, the cell and the corner of the table below.
+Runs A, B and D to I were made on the files of commit a3adaad, and run C on those of commit ed791e1, from the top of the tree. Runs A to D and G to I use `sculpin.spice` in the same way as `tests/test_startup.py`, with the deck, the cell and the corner of the table below.
 
     python3 -c "from sculpin import spice; print(spice.run(spice.deck(DECK, [CELL], 'sky130', CORNER), 'build/runs/NAME'))"
 
@@ -98,7 +116,7 @@ Runs A to I were made on the files of commit a3adaad, from the top of the tree. 
 |---|---|---|---|
 | A | `tests/cases/op_fdota.sp` | `cells/sky130/fdota.spice` | `spice.Corner()` |
 | B | `tests/cases/op_fdota.sp` | `cells/sky130/fdota.spice` | `spice.Corner(P, 1.62, -40)` for P in tt, sf and fs, `spice.Corner("ss", 1.62, -40, "high", "high")`, `spice.Corner("ff", 1.62, -40, "low", "low")` |
-| C | `benches/dc.sp` | `cells/sky130/fdota.spice`, then `build/fdota_no_pull_downs.spice` | `spice.Corner()`, `spice.Corner("ss", 1.62, -40, "high", "high")` |
+| C | `benches/dc.sp` (commit ed791e1) | `cells/sky130/fdota.spice`, then `build/fdota_no_pull_downs.spice` | `spice.Corner()`, `spice.Corner("ss", 1.62, -40, "high", "high")` |
 | D | `tests/cases/single_ended_input.sp` | `cells/sky130/fdota.spice` | `spice.Corner("ss", 1.62, -40, "high", "high")`, `spice.Corner("tt", 1.62, 27)` |
 | G | `tests/cases/tia_loop.sp` | `cells/sky130/fdota.spice` | `spice.Corner()`, `spice.Corner("ss", 1.62, 125, "high", "high")`, `spice.Corner("ff", 1.98, -40, "low", "low")` |
 | H | `build/op_cgg.sp` | `cells/sky130/fdota.spice` | `spice.Corner()` |
@@ -144,6 +162,8 @@ The predicted column is the worst of the sizing code's prediction in `designs/sk
 
 The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 16106 um2 against 13156 um2 for the earlier design. The capacitance-only extraction holds 688 fF of wiring capacitance and no resistor. At the combinations of R3, wire resistance moves the phase margins by less than 0.5 deg, the UGBW by up to 0.16 MHz, the CM error by 0.11 mV and the trip point of the detector by 1.2 mV, and lowers the supply current by 2.1 uA.
 
+The `dc`, `startup`, `ac`, `cmfb` and `noise` benches were changed after C3 to cut their cost and to find every operating point without ngspice's transient fallback (commits ed791e1 and 3761bf5, see "Start-up", "Rows of the project's own configuration" and "Operating points of the small-signal benches"). Run C4 (`signoff sim signoff/ota_sky130.toml dc startup` on ed791e1, with its 30 samples at each of the 9 combinations at tt) and run C5 (`signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0` on 3761bf5) give every worst figure of the table at the same combination and sample as C3, to the digits given there, except `output_offset`, whose worst figure falls from 9.9 to 1.4 uV (fs, -40 C, 1.62 V). The `reversed_cmfb_sense` fault, run with `signoff sim ... dc --samples 0` on a copy with its patch applied, reads 796 to 989 mV at every combination with the new `dc` bench. Run R4, the `make rc` of the CI clone of 3761bf5, gives every figure of the R3 column to the digits given there, except `output_offset` (5.9 against 17.5 uV).
+
 The CM loop margin is set by the pole at `cmc`, the gate of the first-stage loads, which the CM diode `M10` drives. `M10` has twice the fingers of each load and carries twice its current, which keeps that pole above the crossing while the loads are 1 um long for matching.
 
 ## Rows of the project's own configuration
@@ -155,7 +175,7 @@ The CM loop margin is set by the pole at `cmc`, the gate of the first-stage load
 | `output_offset`, `output_offset_mismatch` | `dc.vod_mv`, the differential output offset of each `dc` copy | at most 20 mV | In the TIA connection the offset reaches the output at a gain of one and reads as an input current of the offset over 100 RF (1e8 Ohm). 20 mV is the bound that the specification sets on the output common-mode error. It takes 4 % of the 0.5 V differential output at the largest test current of the readout (5 nA, section 3 of "A low noise current readout architecture"), and reads as 200 pA at the input, a static term that the readout must take off. |
 | `startup_trip`, `startup_trip_mismatch` | `startup.trip_mv`, the drop of the sense node `cms` below `vcm` at which the detector output `su` crosses a quarter of the supply | 20 to 400 mV | The pull-downs must stay off while the output common mode is within the 20 mV that the `cm_error` row allows, and the detector must fire before the output common mode has fallen half of the way to the stuck state at the lowest supply (810 mV below `vcm` at 1.62 V). |
 
-The `startup` bench holds the inputs at `vss`, as they are in the stuck state that the detector serves, so the first and the second stage are off. It holds both outputs at one voltage and ramps them down from `vcm` by 0.5 V in 200 us, and reads the drop of `cms` below `vcm` at the moment that `su` rises through a quarter of the supply, below the threshold of the pull-downs. A detector that does not fire within 0.5 V voids the run, so the row fails. The figure is read at `cms` rather than at the ports so that no drop in the output wiring enters it. The first version of the bench held the inputs at `vcm`, where the CM loop drives the second stage to about 5 mA against the held outputs, and read the trip where `su` crosses half the supply, where the pull-downs have turned the second stage on again. On the earlier design, with that version of the bench (commits 5567033 to 851d551), the slow ramp read 0.2 mV above a dc sweep of the same drop, the lag of the detector, and the dc sweep fell back to gmin stepping at most points and took about 17 times the CPU time of the ramp. Neither figure was rerun on the present design.
+The `startup` bench holds the inputs at `vss`, as they are in the stuck state that the detector serves, so the first and the second stage are off. It holds both outputs at one voltage and ramps them down from `vcm` by 0.5 V in 200 us, and reads the drop of `cms` below `vcm` at the moment that `su` rises through a quarter of the supply, below the threshold of the pull-downs. A detector that does not fire within 0.5 V voids the run, so the row fails. The ramp stops once `su` has risen through half the supply, because nothing after the trip is read. That cut the Newton iterations of a run to about a sixth and left the trip point the same to the printed digits at all 45 combinations of the extracted netlist (the deck before and after, run on the same netlists of commit ed791e1). The figure is read at `cms` rather than at the ports so that no drop in the output wiring enters it. The first version of the bench held the inputs at `vcm`, where the CM loop drives the second stage to about 5 mA against the held outputs, and read the trip where `su` crosses half the supply, where the pull-downs have turned the second stage on again. On the earlier design, with that version of the bench (commits 5567033 to 851d551), the slow ramp read 0.2 mV above a dc sweep of the same drop, the lag of the detector, and the dc sweep fell back to gmin stepping at most points and took about 17 times the CPU time of the ramp. Neither figure was rerun on the present design.
 
 ## Planted faults
 
@@ -164,23 +184,29 @@ The sizing code predicts the figure of each fault's row at its worst combination
 | fault | patch | row | predicted worst (schematic) | faulted worst, capacitance only (C3) | good design (C3) | caught |
 |---|---|---|---|---|---|---|
 | `half_width_input_pair` | input fingers 8 to 4 at 4 um | dc_gain | 68.66 dB at ff, 125 C, 1.62 V | 68.66 dB at ff, 125 C, 1.62 V | 68.51 dB | no |
-| `half_width_input_pair_ugbw` | the same | ugbw | 24.32 MHz at ss, 125 C, 1.62 V | 22.19 MHz at tt, 125 C, 1.62 V | 24.18 MHz | no |
+| `half_width_input_pair_ugbw` | the same | ugbw | 24.32 MHz at ss, 125 C, 1.62 V | 22.19 MHz at tt, 125 C, 1.62 V (22.93 MHz at ss, 125 C, 1.62 V in the CI clone of 3761bf5) | 24.18 MHz | no |
 | `reversed_cmfb_sense` | `cms` and `vcm` swapped at M8/M9 | cm_error | the CM loop gain is at least 11 at DC at every combination, so the swapped loop is regenerative and the output common mode runs to a rail | 796 to 989 mV, every combination fails | 2.09 mV | yes |
 
 Halving the input pair at a fixed tail current doubles its current density, so its gm/ID falls from 22.3 to 21.1 1/V and its gm falls by only 6 % (run I, `tests/cases/op_fdota.sp` at tt, 27 C and 1.8 V on the schematic with and without the patch, commit a3adaad). The gain, which the output resistances set, rises by 0.15 dB, because the halved pair's output conductance falls more than its gm. Both half-width faults therefore pass their rows, as the prediction said and as finding R3 of the design review expects of a design with normal margin. They stay open in `signoff/pending` with these figures, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's, and the extraction lowers it by about 1.5 MHz, as it does for the good design.
 
 ## Fault draw
 
-The fault draw belongs to the earlier design and was not rerun on the present one. Eight faults were drawn with seed 20261221 (first recorded in commit 0feac65) from a list of widths halved, lengths doubled, devices opened, gate pairs swapped and passives cut, and each was run through every bench at every corner on the schematic of the earlier design (`signoff sim --schematic`). Three were caught by the rows of the specification (`M4` opened, `CCA` at a quarter of its area and `M2` at half its width). The five survivors were run again on copies of that schematic with the benches of commit 4dd3cca, at ss, -40 C and 1.62 V with high resistors and capacitors, and at tt, 27 C and 1.8 V. The table below gives those figures as they entered this note in commit acbbf3a.
+Two draws of single-device faults have been made, each from a list of widths halved, lengths doubled, devices opened, gate pairs swapped and passives cut. The first (seed 20261221) was made on the design before the sizing code (commit 2c2a8de). Three of its eight faults were caught there, and five survived (`M2` alone and `M7A` alone at twice their length, `M14` and `M16` at twice their length, and `M16` at half its width). The second (seed 20261222) was made on the sizing code's design with every bench at every combination on the schematic (`signoff sim --schematic`, stretch rows not counted). It caught seven of eight faults (`M7B`, `MB0` and `M6B` opened, `M4` at twice its length, `M14` at half its width by `startup_trip`, the gates of `M1` and `M2` swapped by `phase_margin` and `output_offset`, and `RZA` opened). Its survivor was `M12` at half its width, which failed only the stretch row `input_noise`, as the good design does.
 
-| fault | what it does in the earlier design | figure, earlier good design | figure, fault | caught |
-|---|---|---|---|---|
-| `M2` alone at twice its length | unbalances the input pair | `vod_mv` 0.0 and 0.0 mV | 4.7 and 3.9 mV | no |
-| `M7A` alone at twice its length | halves one output sink | `vod_mv` 0.0 and 0.0 mV, `idd_ua` 241 and 246 uA | 0.3 and 0.3 mV, 213 and 218 uA | no |
-| `M14` at twice its length | halves the sink of the detector | `trip_mv` 33.1 and 38.4 mV | 12.9 and 14.5 mV | yes, by `startup_trip` |
-| `M16` at twice its length | doubles the mirror ratio into the detector sink | `trip_mv` 33.1 and 38.4 mV | 52.2 and 61.4 mV | no |
-| `M16` at half its width | the same | `trip_mv` 33.1 and 38.4 mV | 79.8 and 82.2 mV | no |
+Run D2 drew again, on the present design, the four survivors of the first draw that stood in `signoff/pending`, and the survivor of the second. Each fault changed one line of the schematic that `sculpin netlist` writes, in a copy of the tree, and was run with the benches of commit 3761bf5 by `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic --samples 0` (45 combinations) and `signoff sim signoff/ota_sky130.toml dc startup --schematic --samples 30` (30 samples at each of the 9 combinations at tt). The mismatch runs use the seeds of the good design, so a faulted sample differs from the good sample of the same seed by the fault alone. No fault misses a binding row or a row of the project's own configuration, and every `dc` copy of every fault starts at every combination and sample.
 
-Each copy changed one line of the schematic that `sculpin netlist` wrote and ran `benches/dc.sp` and `benches/startup.sp` through `sculpin.spice`. On the earlier design, `signoff sim signoff/ota_sky130.toml startup --schematic --samples 0` on the copy with `M14` at twice its length missed `startup_trip` at 35 of the 45 combinations (8.9 to 23.8 mV) and exited 1.
+| fault | what it does | good design (D2) | fault (D2) |
+|---|---|---|---|
+| `M2` alone at twice its length | unbalances the input pair; the halved W/L and the lower threshold of the longer device give offsets of opposite sign that drift apart with temperature | `vod_mv` below 1 nV at the 45 combinations, at most 4.2 mV (1.86 mV rms) over the 810 mismatch copies | -7.1 to +13.6 mV over the 45 combinations, 9.2 to 13.6 mV at every combination at 125 C, up to 15.7 mV with mismatch |
+| `M7A` alone at twice its length | the longer sink has a threshold 44 mV lower and carries 51 against 72 uA, so `M6A` is turned down and its gm falls to 77 % of that of `M6B` | `idd_ua` 201.3 to 211.0 uA, at least 193.3 uA with mismatch; `pm_deg` at least 67.2 deg | `idd_ua` 179.9 to 192.8 uA; `pm_deg` at least 63.5 deg; offset 0.33 mV |
+| `M16` at twice its length | the mirror into the detector sink gains 4.0 instead of 2.9, because the longer diode has a threshold 44 mV lower than `M14` | `trip_mv` 44.1 to 67.3 mV, 40.1 to 72.5 mV with mismatch | 58.9 to 81.6 mV, 54.9 to 86.8 mV with mismatch |
+| `M16` at half its width | the mirror gains 6.0, so the detector fires at a sixth of the current of `M9` | as above | 73.2 to 110.4 mV, 70.2 to 114.8 mV with mismatch |
+| `M12` at half its width | the sense copy carries 0.145 of the current of `M11` instead of a quarter, so the detector fires later | as above; supply current as above | 66.5 to 98.8 mV, 62.1 to 104.9 mV with mismatch; supply current 1.5 uA lower |
 
-`M2` at twice its length gave an offset of a few mV, which lay inside the random offset of the earlier design (2.7 mV rms over the 810 copies of the mismatch row of its capacitance-only sign-off at commit 851d551). No limit that such a design meets under mismatch can catch it, and it stays in `signoff/pending`. `M7A` at twice its length moved no figure of any row beyond what corners move, and stays too. Both `M16` faults made the detector of the earlier design less sensitive without stopping it. They stay in `signoff/pending` with the figures of the earlier design. The earlier design was not changed to catch any of them. On the present design, `tests/test_startup.py` starts every `dc` copy with each of the three weakened detectors of the table at ss, -40 C and 1.62 V (see "Start-up"), but the trip points of the faults are not known until the draw is run again.
+Each of the three detector faults still fires within 115 mV of `vcm`, far inside the 400 mV whose reason is the stuck state, and leaves normal operation unchanged. With the current ratios read from the runs in place of the drawn ones, the weak-inversion estimate n UT ln(I9/I8) scaled from the good design gives 69.1, 88.7 and 80.5 mV at tt, 27 C and 1.8 V against the simulated 68.4, 87.0 and 79.2 mV. An upper bound on the trip point between about 82 and 99 mV would catch the two width faults, but the start-up gives no reason for such a bound, so none is set. The longer `M16` lies about four standard deviations of the good design's spread above its worst sample, so no bound separates it with margin on both sides.
+
+`M2` at twice its length is the one fault that a printed figure separates well: a bound on `vod_mv` between the good design's 5.5 mV after extraction (C3) and the fault's 9.2 mV would catch it at every combination at 125 C. The reason of `output_offset` is the static error that the offset adds to the readout, which gives 20 mV, and a bound of 9 mV would lie close to the 7.8 mV that the sizing code predicts for the random offset at four standard deviations. The row keeps its 20 mV. `M7A` at twice its length is caught only by a lower bound on the supply current, which the specification does not have and which would also have to cover the tolerance of the external 10 uA reference, or by a bound on the phase margin within the 3.7 deg that it costs, of which extraction already takes 1.5 deg. All five stay in `signoff/pending` as `sculpin:draw:sky130:FAULT` with these figures, and the design was not changed to catch any of them.
+
+`M14` at twice its length, which the first draw caught on the earlier design, was not drawn again in D2. `tests/test_startup.py` runs it at ss, -40 C and 1.62 V, where it moves the trip point of the present design from 45.8 to 31.9 mV, inside the 20 to 400 mV of `startup_trip` (see "Start-up"), so the present design would most likely not catch it either. The run of the earlier `ac` bench on this draw also showed a false operating point that its check missed: `M7A` at twice its length read 3.39 dB and 1.09 MHz at four cold combinations, with one output near each rail and up to 1.2 V across the feedback inductors, while `cms` averaged the outputs to within 12 mV of `vcm`. The present nodeset finds the balanced point there (71.8 to 73.5 dB) without stepping.
+
+The figures of D2 are those of the final of five passes, whose benches were those of commit 3761bf5. In that pass 21 of the 2160 `startup` runs printed an error in the first operating point, because dynamic gmin stepping with KLU threw the nulling node past the rails. Each of those runs went on and printed a trip point equal, within 0.4 uV, to that of the same run without KLU, and the table above uses those values. Commit 4254b0f turned dynamic gmin stepping off in the `startup` bench, after which `signoff sim signoff/ota_sky130.toml startup`, on the schematic and extracted, with its 30 samples, voided no run and gave the same worst figures.
