@@ -19,23 +19,23 @@ Run B1 timed `/usr/bin/time taskset -c 0 python3 -m sculpin size --kit sky130` o
 
 ## Whole CI run
 
-`.ci/run` on a fresh clone of commit 3761bf5 (run B2), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine, exited 0 in 11 min 21 s of wall time with 40 min 11 s of CPU time (2181 s user, 230 s system), which is about 20 min on 2 cores. Its sign-off ended `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`. The whole run of dac4a56 had taken 158 min 39 s of CPU time. The table gives each step as the Makefile times it (bash `time`, children included). The 2-core figure is the CPU time over two for the steps that run in parallel, and the wall time for the steps that run on one core. During part of the sign-off step another process ran `signoff sim` on the schematic on the same machine (the fault draw D2 of the design note), so its CPU time is likely somewhat high (CPU time on this machine varies by a fifth between runs of the same work, see "Earlier CI runs").
+`.ci/run` on a fresh clone of commit d8c461d (run B3), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine while nothing else ran, exited 0 in 5 min 50 s of wall time with 29 min 40 s of CPU time (1582 s user, 198 s system), which is about 15 min on 2 cores. Its sign-off ended `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`. The whole run of dac4a56 had taken 158 min 39 s of CPU time. The table gives each step as the Makefile times it (bash `time`, children included). The 2-core figure is the CPU time over two for the steps that run in parallel, and the wall time for the steps that run on one core.
 
 | step | wall time on 8 cores | user and system CPU time | on 2 cores | budget on 2 cores |
 |---|---|---|---|---|
-| install | 7 s | | 7 s | |
-| `sculpin tables --kit sky130` | 40 s | 3 min 17 s | about 1 min 40 s (2 min 10 s in run T1) | 3 min |
-| `sculpin tables --kit sg13g2` | 12 s | 1 min 2 s | about 31 s (31 s in run T1) | 3 min |
-| pytest (560 passed, 17 expected failures) | 1 min 23 s | 1 min 52 s | about 1 min 25 s | 3 min |
-| `sculpin size --kit sky130` | 9 s | 9 s | 9 s | 30 s |
-| netlist and layout | 4 s | 4 s | 4 s | 2 min |
-| `signoff run signoff/ota_sky130.toml` | 7 min 41 s | 29 min 43 s | about 14 min 50 s | 12 min |
-| `make rc` | 1 min 5 s | 3 min 58 s | about 2 min | 3 min, with the temperature-coefficient run (not built) |
-| whole run | 11 min 21 s | 40 min 11 s | about 20 min | 45 min for both kits |
+| install | 6 s | | 6 s | |
+| `sculpin tables --kit sky130` | 33 s | 2 min 33 s | about 1 min 20 s (2 min 10 s in run T1) | 3 min |
+| `sculpin tables --kit sg13g2` | 10 s | 51 s | about 26 s (31 s in run T1) | 3 min |
+| pytest (560 passed, 17 expected failures) | 1 min 13 s | 1 min 43 s | about 1 min 15 s | 3 min |
+| `sculpin size --kit sky130` | 7 s | 8 s | 8 s | 30 s |
+| netlist and layout | 3 s | 4 s | 4 s | 2 min |
+| `signoff run signoff/ota_sky130.toml` | 3 min 7 s | 21 min 0 s | about 10 min 30 s | 12 min |
+| `make rc` | 30 s | 3 min 15 s | about 1 min 40 s | 3 min, with the temperature-coefficient run (not built) |
+| whole run | 5 min 50 s | 29 min 40 s | about 15 min | 45 min for both kits |
 
-Every step but the sign-off is within its budget. The sign-off is about 3 min over its 12 min, and the whole run of one kit takes about 20 of the 45 min that both kits share. Of the sign-off, `signoff` reports 13 s for DRC, 4 s for LVS and extraction, 393 s of wall time for the runs of the specification's rows and 68 s for the three faults.
+Every step is within its budget, and the whole run of one kit takes about 15 of the 45 min that both kits share. Of the sign-off, `signoff` reports 6 s for DRC, 4 s for LVS and extraction, 141 s of wall time for the runs of the specification's rows and 46 s for the three faults. The margin of the sign-off step is thin, because CPU time on this machine varies widely. The clone of the previous commit 3761bf5 (run B2, the same benches but for the gmin steps of `startup`), made while another process ran the `signoff sim` runs of the fault draw D2 of the design note, took 40 min 11 s of CPU time, 29 min 43 s of it in the sign-off, which is about 14 min 50 s on 2 cores, 3 min over the budget.
 
-The sign-off step would fit its budget with about 6 min less CPU time. Most of it is in the 360 `dc` runs (45 combinations, 270 mismatch samples and 45 for `reversed_cmfb_sense`), of which each spends 1.2 to 1.4 s reading and expanding the three extracted copies before its transient starts (`rusage` of the run: 0.24 s to load the netlist, 0.9 s to expand the subcircuits, 0.34 s to parse). The extracted cell holds every finger and every dummy as a transistor of its own, 160 a copy and 480 a run, and each of them is an instance of the kit's transistor subcircuit with its parameter expressions. An extraction that merged the fingers of each device would cut that part by several times, but the extraction is made by `signoff`. The transient of three copies needs about 800 Newton iterations at a truncation tolerance of 1 (see below), and looser settings let a copy fall into the false state of the nulling resistor.
+Most of the sign-off's CPU time is in the 360 `dc` runs (45 combinations, 270 mismatch samples and 45 for `reversed_cmfb_sense`), of which each spends 1.2 to 1.4 s reading and expanding the three extracted copies before its transient starts (`rusage` of the run: 0.24 s to load the netlist, 0.9 s to expand the subcircuits, 0.34 s to parse). The extracted cell holds every finger and every dummy as a transistor of its own, 160 a copy and 480 a run, and each of them is an instance of the kit's transistor subcircuit with its parameter expressions. An extraction that merged the fingers of each device would shorten that part (not measured here), but the extraction is made by `signoff`. The transient of three copies needs about 800 Newton iterations at a truncation tolerance of 1 (see below), and looser settings let a copy fall into the false state of the nulling resistor.
 
 ## One run of each bench on the extracted netlist
 
