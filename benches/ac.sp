@@ -2,14 +2,16 @@ fdota open-loop differential gain, unity-gain bandwidth and phase margin
 * the cross-coupled inductors close the loop at DC only, so the inputs sit at the output
 * common mode as in the TIA, while the 1 F capacitors carry the AC drive
 .param vdd=1.8
+* load on each output (the 2 pF of the specification), which the proof sets to the load of its targets
+.param cload=2p
 .param celsius=27
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 ibias vdd ibias 10u
 vref vcm 0 {vdd/2}
 xdut vdd vss inp inn outp outn vcm ibias fdota
-cloadp outp 0 2p
-cloadn outn 0 2p
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 lfbp outn inp 1e9
 lfbn outp inn 1e9
 cinp inp sp 1

@@ -5,14 +5,16 @@ fdota common-mode loop phase margin, measured through the ports
 * the sense node differ in weight by a few percent and t levels off far below the true DC loop
 * gain; near the crossover the error is a fraction of a degree, so only the margin is printed.
 .param vdd=1.8
+* load on each output (the 2 pF of the specification), which the proof sets to the load of its targets
+.param cload=2p
 .param celsius=27
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 ibias vdd ibias 10u
 vref vcm 0 dc {vdd/2} ac 1
 xdut vdd vss inp inn outp outn vcm ibias fdota
-cloadp outp 0 2p
-cloadn outn 0 2p
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 lfbp outn inp 1e9
 lfbn outp inn 1e9
 cinp inp 0 1

@@ -10,6 +10,8 @@ fdota start-up from each rail, output common-mode error, supply current and outp
 * Each copy prints its output common-mode error, its supply current and its differential output
 * offset, always in the order up, lo, hi.
 .param vdd=1.8
+* load on each output (the 2 pF of the specification), which the proof sets to the load of its targets
+.param cload=2p
 .param rfb=1meg
 .param tstep=1.8u
 
@@ -29,8 +31,8 @@ rfbpup outnup inpup {rfb}
 rfbnup outpup innup {rfb}
 cfbpup outnup inpup {cfb}
 cfbnup outpup innup {cfb}
-cloadpup outpup 0 2p
-cloadnup outnup 0 2p
+cloadpup outpup 0 {cload}
+cloadnup outnup 0 {cload}
 isteppup 0 outpup pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 istepnup 0 outnup pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 
@@ -41,8 +43,8 @@ rfbplo outnlo inplo {rfb}
 rfbnlo outplo innlo {rfb}
 cfbplo outnlo inplo {cfb}
 cfbnlo outplo innlo {cfb}
-cloadplo outplo 0 2p
-cloadnlo outnlo 0 2p
+cloadplo outplo 0 {cload}
+cloadnlo outnlo 0 {cload}
 istepplo 0 outplo pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 istepnlo 0 outnlo pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 
@@ -53,8 +55,8 @@ rfbphi outnhi inphi {rfb}
 rfbnhi outphi innhi {rfb}
 cfbphi outnhi inphi {cfb}
 cfbnhi outphi innhi {cfb}
-cloadphi outphi 0 2p
-cloadnhi outnhi 0 2p
+cloadphi outphi 0 {cload}
+cloadnhi outnhi 0 {cload}
 istepphi 0 outphi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 

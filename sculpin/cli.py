@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -33,13 +34,24 @@ def run_tables(arguments):
 
 def run_size(arguments):
     from . import sizing
-    result = sizing.size(kits.kit(arguments.kit).name, root())
-    print(sizing.write(result, root()))
+    kit = kits.kit(arguments.kit).name
+    targets = Path(arguments.targets) if arguments.targets else sizing.targets_path(root(), kit)
+    folder = Path(arguments.out) if arguments.out else Path(root(), "build", "sizing", kit)
+    # an earlier design is removed first, so that a failed run leaves none to be taken for its own
+    sizing.clear(folder)
+    # the search's progress is printed with --verbose only, so that a refusal is one line
+    with open(os.devnull, "w") as quiet:
+        result = sizing.size(kit, root(), out=sys.stderr if arguments.verbose else quiet, targets_file=targets)
+    print(sizing.write(result, root(), folder=folder))
 
 
 def run_proof(arguments):
-    from . import proof
-    print(proof.write(kits.kit(arguments.kit).name, root(), arguments.jobs))
+    from . import proof, sizing
+    kit = kits.kit(arguments.kit).name
+    targets = Path(arguments.targets) if arguments.targets else sizing.targets_path(root(), kit)
+    sized = Path(arguments.design) if arguments.design else design.design_path(root(), kit)
+    folder = Path(arguments.out) if arguments.out else Path(root(), "build", "proof", kit)
+    print(proof.write(kit, root(), targets, sized, folder, arguments.jobs))
 
 
 def run_plot(arguments):
@@ -62,11 +74,20 @@ def main(argv=None):
     command.add_argument("--corner", help="comma-separated process corners of the limits file (default: all)")
     command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     command.set_defaults(action=run_tables)
-    command = commands.add_parser("size", help="size fdota from the tables and designs/KIT/targets.toml into build/sizing/KIT")
+    command = commands.add_parser("size", help="size fdota from the tables and a targets file into fdota.toml")
     command.add_argument("--kit", required=True)
+    command.add_argument("--targets", metavar="FILE", help="targets file (default: designs/KIT/targets.toml)")
+    command.add_argument("--out", metavar="DIR",
+                         help="folder of the result, whose earlier fdota.toml is removed first (default: build/sizing/KIT)")
+    command.add_argument("--verbose", action="store_true", help="print the search's progress on stderr")
     command.set_defaults(action=run_size)
-    command = commands.add_parser("proof", help="compare the sizing code's predictions with ngspice into build/proof/KIT")
+    command = commands.add_parser("proof", help="compare the sizing code's predictions with ngspice, with the load "
+                                                "of the targets")
     command.add_argument("--kit", required=True)
+    command.add_argument("--targets", metavar="FILE",
+                         help="targets file that the design was sized for (default: designs/KIT/targets.toml)")
+    command.add_argument("--design", metavar="FILE", help="sized design file (default: designs/KIT/fdota.toml)")
+    command.add_argument("--out", metavar="DIR", help="folder of table.md and the runs (default: build/proof/KIT)")
     command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     command.set_defaults(action=run_proof)
     command = commands.add_parser("plot", help="draw gm/ID charts of a kit's tables into build/plots/KIT")

@@ -105,6 +105,14 @@ class Device:
         self.length_index = {round(float(length), 6): k for k, length in enumerate(table.lengths)}
         self.axes = {name: [float(x) for x in getattr(table, name)] for name in ("vsb", "vgs", "vds", "noise_vds")}
         self._columns = {}
+        self._near = {name: {} for name in self.axes}
+
+    def _weights(self, axis, x, label):
+        # the search asks for the same biases many times over, so the weights are kept
+        known = self._near[axis]
+        if x not in known:
+            known[x] = _weights(self.axes[axis], x, label)
+        return known[x]
 
     def _column(self, name):
         if name not in self._columns:
@@ -126,31 +134,43 @@ class Device:
 
     def value(self, name, length, vgs, vds, vsb=0.0):
         """A table quantity per um at one bias, interpolated as sculpin.lookup does."""
-        return self.values((name,), length, vgs, vds, vsb)[name]
+        values, scale = self._column(name)
+        axis = "noise_vds" if name in lookup.NOISE else "vds"
+        bodies, wb = self._weights("vsb", vsb, "vsb")
+        gates, wg = self._weights("vgs", vgs, "vgs")
+        near, wd = self._weights(axis, vds, "vds")
+        result = float(wb @ ((values[self._length(length), bodies, gates, near] @ wd) @ wg))
+        return scale * math.sinh(result) if scale else result
+
+    def _stack(self, names, k):
+        """The columns of names at one length side by side on a last axis, with their scales, for one lookup of
+        them all."""
+        if (names, k) not in self._columns:
+            columns = [self._column(name) for name in names]
+            scales = np.array([scale or 0.0 for _, scale in columns])
+            self._columns[names, k] = (np.stack([values[k] for values, _ in columns], axis=-1), scales, scales > 0)
+        return self._columns[names, k]
 
     def values(self, names, length, vgs, vds, vsb=0.0):
-        k = self._length(length)
-        bodies, wb = _weights(self.axes["vsb"], vsb, "vsb")
-        gates, wg = _weights(self.axes["vgs"], vgs, "vgs")
-        weights = {}
-        found = {}
-        for name in names:
-            values, scale = self._column(name)
-            axis = "noise_vds" if name in lookup.NOISE else "vds"
-            if axis not in weights:
-                weights[axis] = _weights(self.axes[axis], vds, "vds")
-            near, wd = weights[axis]
-            block = values[k, bodies, gates, near]
-            result = float(wb @ ((block @ wd) @ wg))
-            found[name] = scale * math.sinh(result) if scale else result
-        return found
+        names = tuple(names)
+        axes = {"noise_vds" if name in lookup.NOISE else "vds" for name in names}
+        if len(axes) != 1:
+            return {name: self.value(name, length, vgs, vds, vsb) for name in names}
+        stacked, scales, spanning = self._stack(names, self._length(length))
+        bodies, wb = self._weights("vsb", vsb, "vsb")
+        gates, wg = self._weights("vgs", vgs, "vgs")
+        near, wd = self._weights(axes.pop(), vds, "vds")
+        block = stacked[bodies, gates, near]
+        result = np.einsum("i,j,k,ijkn->n", wb, wg, wd, block)
+        result = np.where(spanning, scales * np.sinh(result), result)
+        return dict(zip(names, result.tolist()))
 
     def gate_for(self, current_w, length, vds, vsb=0.0):
         """The gate voltage at which one um carries current_w, in saturation or triode."""
         values, scale = self._column("id_w")
         k = self._length(length)
-        bodies, wb = _weights(self.axes["vsb"], vsb, "vsb")
-        near, wd = _weights(self.axes["vds"], vds, "vds")
+        bodies, wb = self._weights("vsb", vsb, "vsb")
+        near, wd = self._weights("vds", vds, "vds")
         # searched in the table's asinh scale, which keeps the order, so only two points are transformed back
         column = np.einsum("i,k,ijk->j", wb, wd, values[k, bodies, :, near])
         target = math.asinh(current_w / scale)
@@ -193,8 +213,11 @@ class Point:
 class Model:
     """Tables of one kit, the sized cell and the surroundings of the benches."""
 
-    def __init__(self, kit, root, vcm_fraction=0.5, load_f=2e-12, ibias=10e-6):
+    def __init__(self, kit, root, vcm_fraction=0.5, load_f=2e-12, ibias=10e-6, card=True):
         self.kit = kits.kit(kit).name
+        # the resistors' bodies at the card's temperature coefficients, as in silicon, or flat, as ngspice runs them
+        self.card = card
+        self._resistances = {}
         self.root = root
         self.vcm_fraction = vcm_fraction
         self.load_f = load_f
@@ -211,7 +234,11 @@ class Model:
         return self._devices[key]
 
     def resistance(self, combination, w_um, l_um):
-        return passive.resistance(self.passive, combination.res, combination.temp, w_um, l_um)
+        key = (combination.res, combination.temp, w_um, l_um)
+        if key not in self._resistances:
+            self._resistances[key] = passive.resistance(self.passive, combination.res, combination.temp, w_um, l_um,
+                                                        card=self.card)
+        return self._resistances[key]
 
     def capacitance(self, combination, w_um, l_um):
         return passive.capacitance(self.passive, combination.cap, combination.temp, w_um, l_um)
@@ -444,17 +471,52 @@ def crossing(frequencies, response):
     return 10 ** log_f, 180 - lag
 
 
-def figures(model, design, combination, sigma=None, noise=True):
-    """Every predicted figure of one combination; sigma(point) gives (sigma_vth, sigma_beta) for mismatch."""
+# the crossing is bracketed on every COARSE-th point of the grid first, and read on the points inside the bracket
+COARSE = 4
+
+
+def loop_crossing(network, driven, response):
+    """crossing() of a response on the benches' grid, solved at the points that bracket it; also the value at 1 Hz.
+
+    A dip through unity and back between two coarse points would be missed, which no response of the cell shows.
+    """
+    coarse = FREQUENCIES[::COARSE]
+    found = response(network.solve(coarse, driven, _inductors()))
+    magnitude = np.abs(found)
+    below = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if below.size == 0:
+        raise Infeasible("the loop gain does not fall through unity between 1 Hz and 10 GHz")
+    k = int(below[0]) * COARSE
+    fine = FREQUENCIES[k:k + COARSE + 1]
+    return crossing(fine, response(network.solve(fine, driven, _inductors()))), found[0]
+
+
+# the parts of a prediction: the differential loop, the CM loop, and the dc bench with the operating point's figures
+PARTS = ("ac", "cm", "dc")
+
+
+def figures(model, design, combination, sigma=None, noise=True, parts=PARTS):
+    """Every predicted figure of one combination, or those of the named parts; sigma(point) gives (sigma_vth,
+    sigma_beta) for mismatch."""
     nodes, points, supply = operating_point(model, design, combination)
     network = Network(model, design, combination, points)
     result = {"idd_ua": supply * 1e6}
-
     held = {"inp": 0.5, "inn": -0.5, "vcm": 0.0}
-    voltages = network.solve(FREQUENCIES, held, _inductors())
-    gain = network.v(voltages, "outp") - network.v(voltages, "outn")
-    result["gain_db"] = float(20 * math.log10(abs(gain[0])))
-    ugbw, pm = crossing(FREQUENCIES, gain)
+    if "ac" in parts:
+        _differential(result, model, design, combination, network, points, held)
+    if "cm" in parts:
+        _common_mode(result, network)
+    if noise:
+        result["noise_nv"] = input_noise(network, held) * 1e9
+    if "dc" in parts:
+        _direct(result, network, nodes, points, sigma)
+    return result, nodes, points
+
+
+def _differential(result, model, design, combination, network, points, held):
+    differential = lambda voltages: network.v(voltages, "outp") - network.v(voltages, "outn")
+    (ugbw, pm), at_dc = loop_crossing(network, held, differential)
+    result["gain_db"] = float(20 * math.log10(abs(at_dc)))
     result["ugbw_mhz"], result["pm_deg"] = ugbw / 1e6, pm
 
     gm6 = points["M6A"].small["gm"]
@@ -464,13 +526,15 @@ def figures(model, design, combination, sigma=None, noise=True):
     above = nulling * gm6 - 1
     result["zero_ratio"] = gm6 / (2 * math.pi * miller * above) / ugbw if above > 0 else math.inf
 
-    voltages = network.solve(FREQUENCIES, {"inp": 0.0, "inn": 0.0, "vcm": 1.0}, _inductors())
-    h = (network.v(voltages, "outp") + network.v(voltages, "outn")) / 2
-    _, result["cmfb_pm_deg"] = crossing(FREQUENCIES, h / (1 - h))
 
-    if noise:
-        result["noise_nv"] = input_noise(network, held) * 1e9
+def _common_mode(result, network):
+    def loop(voltages):
+        h = (network.v(voltages, "outp") + network.v(voltages, "outn")) / 2
+        return h / (1 - h)
+    (_, result["cmfb_pm_deg"]), _ = loop_crossing(network, {"inp": 0.0, "inn": 0.0, "vcm": 1.0}, loop)
 
+
+def _direct(result, network, nodes, points, sigma):
     # dc bench: TIA connection, then 1 uA into each output
     dc = network.solve([0.0], {"vcm": 0.0}, _feedback(), injected={"outp": STEP_A, "outn": STEP_A})
     step = float(((network.v(dc, "outp") + network.v(dc, "outn")) / 2)[0].real)
@@ -483,7 +547,6 @@ def figures(model, design, combination, sigma=None, noise=True):
         (point.saturation * 1e3, name) for name, point in points.items() if name in SATURATED)
     for name, point in points.items():
         result[f"gm_{name}_us"] = point.small["gm"] * 1e6
-    return result, nodes, points
 
 
 # devices that must be saturated; the diodes are, the detector sink and pull-downs are not

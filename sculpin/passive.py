@@ -1,7 +1,10 @@
 """Resistance per square and capacitance per area of the kit's passive devices, measured by ngspice."""
 
+import ast
+import functools
 import json
 import math
+import operator
 import re
 import time
 from pathlib import Path
@@ -21,6 +24,13 @@ UNITS = {"sky130": "", "sg13g2": "u"}
 LINEARITY = 1e-3
 QUANTITIES = ("rsq", "carea")
 SENSES = ("least", "greatest")
+# ngspice drops the model's tc1 and tc2 from a resistor whose value is an expression of node voltages, as the
+# body of res_xhigh_po is, so its table is flat over temperature and the card's coefficients are applied here
+FLAT_BODIES = {"sky130_fd_pr__res_xhigh_po": "sky130"}
+# ngspice applies the whole card of these itself (tests/test_passive.py)
+CARD_APPLIED = {"rhigh"}
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow}
 
 RESISTOR_METHOD = (
     f"operating point with {BIAS_V:g} V across each resistor and its body tied to the low end, so that "
@@ -291,8 +301,9 @@ def _check(table, where):
         fail("capacitor carea_ff_um2 and cperim_ff_um hold different corners or temperatures")
 
 
-def resistance(table, corner, temp, w_um, l_um):
-    """Resistance in ohm of a resistor of a listed width, interpolated in temperature."""
+def resistance(table, corner, temp, w_um, l_um, card=True):
+    """Resistance in ohm of a resistor of a listed width, interpolated in temperature, with its body at the
+    card's temperature coefficients, or as ngspice simulates it with card=False."""
     resistor = table["resistor"]
     index = _width_index(resistor["widths_um"], w_um)
     if not _number(l_um) or l_um <= 0:
@@ -303,7 +314,120 @@ def resistance(table, corner, temp, w_um, l_um):
     if ohms <= 0:
         raise SculpinError(f"a resistor of {w_um:g} by {l_um:g} um has {ohms:.4g} ohm in the table, which is "
                            "no resistance; it is shorter than the fit holds for")
-    return ohms
+
+    if not card:
+        return ohms
+
+    # the table's body is rsq over the squares of the effective length, and only the body is scaled
+    factor, offset = body_scale(resistor["device"], corner, temp)
+    return ohms + (factor - 1) * rsq * (l_um - offset) / w_um
+
+
+def body_scale(device, corner, temp):
+    """Factor on the body resistance of a resistor at temp, which the passive table leaves out, and the
+    length in um that the card takes off the drawn length to give the body's length."""
+    if not _number(temp):
+        raise SculpinError(f"temperature {temp!r} is not a number")
+    if device in CARD_APPLIED:
+        return 1.0, 0.0
+    if device not in FLAT_BODIES:
+        raise SculpinError(f"resistor {device!r} has no rule for its temperature coefficients; ngspice applies them "
+                           f"to {', '.join(sorted(CARD_APPLIED))} and sculpin to {', '.join(sorted(FLAT_BODIES))}")
+    found = body_card(FLAT_BODIES[device], corner)
+    dt = temp - found["tnom"]
+    return 1 + found["tc1"] * dt + found["tc2"] * dt ** 2, found["offset_um"]
+
+
+def body_card(kit, corner):
+    """tc1, tc2 and tnom of the body of the kit's resistor at a resistor corner, and the length offset_um that
+    its card takes off the drawn length, read from the model files that a run at that corner loads."""
+    if kit not in FLAT_BODIES.values():
+        raise SculpinError(f"kit {kit}: ngspice applies the temperature coefficients of its resistor")
+    return _body_card(kits.pdk_root(), kit, corner)
+
+
+@functools.lru_cache(maxsize=None)
+def _body_card(root, kit, corner):
+    device = kits.kit(kit).resistor
+    known = corners(kit, "res")
+    if corner not in known:
+        raise SculpinError(f"kit {kit} has no resistor corner {corner!r}; its model files hold {', '.join(sorted(known))}")
+    lines = spice.model_lines(kit, spice.Corner("tt", res=corner))
+
+    # parameters of the corner section and of its resistor parameter file
+    names = {}
+    for line in lines:
+        match = re.fullmatch(r"(?i)\.param\s+(\w+)\s*=\s*(.+?)\s*", line)
+        if match:
+            names[match[1].lower()] = match[2]
+    files = [Path(line.split()[1]) for line in lines if line.lower().startswith(".include ")]
+    parameters = [path for path in files if path.name.startswith("parameters_res_")]
+    cards = [path for path in files if path.name == "models_resistors.spice"]
+    if len(parameters) != 1 or len(cards) != 1:
+        raise SculpinError(f"kit {kit}, resistor corner {corner}: the model lines include {len(parameters)} resistor "
+                           f"parameter files and {len(cards)} resistor cards, not one of each")
+    for path in parameters + cards:
+        if not path.is_file():
+            raise SculpinError(f"{path}: no such model file")
+    for match in re.finditer(r"(?im)^\.param\s+(\w+)\s*=\s*(.+?)\s*$", parameters[0].read_text()):
+        names[match[1].lower()] = match[2]
+
+    # the body element of the subcircuit and its model
+    where = f"{cards[0]}, subcircuit {device}"
+    text = re.search(rf"(?ims)^\.subckt\s+{device}\s.*?^\.ends\b", cards[0].read_text())
+    if not text:
+        raise SculpinError(f"{cards[0]}: no subcircuit {device}")
+    text = re.sub(r"\n\+", " ", text[0])
+    body = re.search(r"(?im)^rbody\s+\S+\s+\S+\s+(\w+)\s+r\s*=", text)
+    if not body:
+        raise SculpinError(f"{where}: no body element rbody with a model")
+    model = re.search(rf"(?im)^\.model\s+{body[1]}\s+r\s+(.*)$", text)
+    if not model:
+        raise SculpinError(f"{where}: no model {body[1]} of the body")
+    settings = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", model[1])}
+    found = {}
+    for key in ("tc1", "tc2", "tnom"):
+        if key not in settings:
+            raise SculpinError(f"{where}: the body model {body[1]} sets no {key}")
+        found[key] = _evaluate(settings[key], names, where)
+
+    # the body runs over leff = l - offset
+    leff = re.search(r"(?i)\bleff\s*=\s*(\{[^}]*\})", text)
+    if not leff:
+        raise SculpinError(f"{where}: no effective length leff")
+    short, long = (_evaluate(leff[1], {**names, "l": length}, where) for length in (0.0, 1.0))
+    if not math.isclose(long - short, 1.0, rel_tol=1e-9):
+        raise SculpinError(f"{where}: leff = {leff[1]} is not the drawn length less an offset")
+    found["offset_um"] = -short
+    return found
+
+
+def _evaluate(text, names, where, seen=()):
+    """A SPICE parameter expression of numbers, + - * / **, names and Monte Carlo draws, which count at their mean."""
+    try:
+        tree = ast.parse(text.replace("{", "(").replace("}", ")").strip(), mode="eval")
+    except SyntaxError:
+        raise SculpinError(f"{where}: cannot read the expression {text!r}") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and _number(node.value):
+            return float(node.value)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.Name):
+            name = node.id.lower()
+            if name in seen or name not in names:
+                raise SculpinError(f"{where}: {text!r} names {node.id}, which is {'circular' if name in seen else 'not set'}")
+            found = names[name]
+            return float(found) if _number(found) else _evaluate(found, names, where, (*seen, name))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id.lower() in ("gauss", "agauss") \
+                and node.args:
+            return value(node.args[0])
+        raise SculpinError(f"{where}: cannot evaluate {text!r}")
+
+    return value(tree.body)
 
 
 def capacitance(table, corner, temp, w_um, l_um):
@@ -318,14 +442,17 @@ def capacitance(table, corner, temp, w_um, l_um):
 
 
 def extreme(table, quantity, sense, w_um=None):
-    """The least or greatest rsq (at width w_um) or carea over every corner and temperature."""
+    """The least or greatest rsq (at width w_um, with the body at the card's temperature coefficients) or carea
+    over every corner and temperature."""
     if sense not in SENSES:
         raise SculpinError(f"sense {sense!r} is neither 'least' nor 'greatest'")
     if quantity == "rsq":
         if w_um is None:
             raise SculpinError("rsq needs a resistor width")
         index = _width_index(table["resistor"]["widths_um"], w_um)
-        found = [(values[index], corner, float(temp))
+        device = table["resistor"]["device"]
+        # the slope of R against L/W at the card's coefficients is the table's times the body's factor
+        found = [(values[index] * body_scale(device, corner, float(temp))[0], corner, float(temp))
                  for corner, series in table["resistor"]["rsq_ohm"].items() for temp, values in series.items()]
     elif quantity == "carea":
         if w_um is not None:

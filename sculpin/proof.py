@@ -35,11 +35,11 @@ BALANCE_UV = 1.0
 
 def op_deck(kit):
     """Operating point in the ac bench's surroundings, printing the gm of every transistor, the supply current
-    and the voltage across each inductor."""
+    and the voltage across each inductor. The deck holds no default load, so the run must be given cload."""
     found = kits.kit(kit)
     lines = ["fdota gm of every transistor and supply current",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "ibias vdd ibias 10u", "vref vcm 0 {vdd/2}",
-             "xdut vdd vss inp inn outp outn vcm ibias fdota", "cloadp outp 0 2p", "cloadn outn 0 2p",
+             "xdut vdd vss inp inn outp outn vcm ibias fdota", "cloadp outp 0 {cload}", "cloadn outn 0 {cload}",
              "lfbp outn inp 1e9", "lfbn outp inn 1e9", *surroundings(),
              ".control", "alterparam celsius=$temp", "reset", "op"]
     for name, group, polarity, *_ in circuit.TRANSISTORS:
@@ -70,12 +70,14 @@ def _operating_point(text, folder, kit):
 
 
 def mismatch_deck():
-    """COPIES cells in the dc bench's TIA connection at DC, each with 1 uA into both outputs."""
+    """COPIES cells in the dc bench's TIA connection at DC, each with 1 uA into both outputs and cload on each
+    output as in the dc bench, although an operating point does not see it."""
     lines = ["fdota output common-mode error and offset of independent copies over mismatch",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vref vcm 0 {vdd/2}"]
     for k in range(COPIES):
         lines += [f"ibias{k} vdd ibias{k} 10u", f"x{k} vdd vss inp{k} inn{k} outp{k} outn{k} vcm ibias{k} fdota",
                   f"rfbp{k} outn{k} inp{k} 1meg", f"rfbn{k} outp{k} inn{k} 1meg",
+                  f"cloadp{k} outp{k} 0 {{cload}}", f"cloadn{k} outn{k} 0 {{cload}}",
                   f"istepp{k} 0 outp{k} 1u", f"istepn{k} 0 outn{k} 1u"]
     nodes = " ".join(f"v(outp{k})={{vdd/2}} v(outn{k})={{vdd/2}} v(inp{k})={{vdd/2}} v(inn{k})={{vdd/2}} "
                      + " ".join(f"v(x{k}.{net})={{vdd/2}}" for net in ("cms", "d1", "d2", "za", "zb"))
@@ -95,9 +97,15 @@ def _combination(combinations, corner, temp, vdd):
     raise SculpinError(f"the limits file signs off no combination {corner}, {temp} C, {vdd} V")
 
 
-def simulate(kit, cell, combination, folder, jobs=None):
-    """Every figure that the prediction states, from ngspice at one combination."""
+def load_parameter(load_pf):
+    """The cload of every deck of the proof, from the load of the targets in pF."""
+    return {"cload": f"{load_pf:.12g}p"}
+
+
+def simulate(kit, cell, combination, folder, load_pf, jobs=None):
+    """Every figure that the prediction states, from ngspice at one combination with load_pf on each output."""
     corner = spice.Corner(combination.process, combination.vdd, combination.temp, combination.res, combination.cap)
+    params = load_parameter(load_pf)
     folder = Path(folder)
     root = Path(__file__).resolve().parents[1]
     work = {"op": (folder / "op.sp", False, 1)}
@@ -111,7 +119,7 @@ def simulate(kit, cell, combination, folder, jobs=None):
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
         futures = {name: pool.submit(_operating_point if name == "op" else spice.run,
-                                     spice.deck(bench, [cell], kit, corner, mismatch, seed), folder / name, kit)
+                                     spice.deck(bench, [cell], kit, corner, mismatch, seed, params), folder / name, kit)
                    for name, (bench, mismatch, seed) in work.items()}
         printed = {name: future.result() for name, future in futures.items()}
     for name, *_ in circuit.TRANSISTORS:
@@ -153,13 +161,29 @@ def error(name, predicted, simulated):
     return (predicted - simulated) / abs(simulated)
 
 
-def compare(kit, root, folder, jobs=None, sized=None):
-    """Rows (point, figure, predicted, simulated, error) for the committed sizes at the three points."""
+def sized_for(targets_file, design_file, kit):
+    """The targets and the design, refused unless the design file records the digest of exactly these targets."""
+    table = design.read_toml(design_file, f"no sizing results for kit {kit}")
+    sized = design.parse(table, kit, str(design_file))
+    targets = sizing.load_targets(targets_file, kit)
+    record = table.get("prediction", {}).get("targets")
+    if not isinstance(record, dict) or not isinstance(record.get("digest"), str):
+        raise SculpinError(f"{design_file} records no [prediction.targets] digest, so it cannot be shown to be sized "
+                           f"for {targets_file}; size it again")
+    if record["digest"] != sizing.targets_digest(targets):
+        raise SculpinError(f"{design_file} was sized for other targets than {targets_file} "
+                           f"(it names {record.get('file', 'no file')}); size it from {targets_file} or give its own targets")
+    return targets, sized
+
+
+def compare(kit, root, folder, targets_file, design_file, jobs=None):
+    """Rows (point, figure, predicted, simulated, error) for a sized design at the three points, with the load
+    of its targets on each output."""
     root = Path(root)
-    sized = sized or design.load(design.design_path(root, kit), kit)
-    targets = sizing.load_targets(sizing.targets_path(root, kit), kit)
+    targets, sized = sized_for(targets_file, design_file, kit)
     combinations = model.combinations(kit, root)
-    m = model.Model(kit, root, targets.vcm_fraction, targets.load_pf * 1e-12, targets.ibias_ua * 1e-6)
+    # ngspice holds the bodies of res_xhigh_po flat over temperature, so the model is compared with them flat
+    m = model.Model(kit, root, targets.vcm_fraction, targets.load_pf * 1e-12, targets.ibias_ua * 1e-6, card=False)
     sigma = sizing.sigma_of(kit, sized)
     folder = Path(folder)
     cell = folder / "fdota.spice"
@@ -170,7 +194,7 @@ def compare(kit, root, folder, jobs=None, sized=None):
         combination = _combination(combinations, corner, temp, vdd)
         predicted, _, _ = model.figures(m, sized, combination, sigma)
         predicted["trip_mv"] = model.trip(m, sized, combination)[0] * 1e3
-        simulated = simulate(kit, cell, combination, folder / f"{corner}_{temp}_{vdd}", jobs)
+        simulated = simulate(kit, cell, combination, folder / f"{corner}_{temp}_{vdd}", targets.load_pf, jobs)
         names = [f"gm_{name}_us" for name, *_ in circuit.TRANSISTORS if name not in IDLE] + list(COMPARED)
         for name in names:
             rows.append((combination, name, float(predicted[name]), simulated[name],
@@ -196,10 +220,10 @@ def table(rows):
     return "\n".join(lines) + "\n"
 
 
-def write(kit, root, jobs=None):
-    """Compare the committed sizes with ngspice and write the table to build/proof/KIT/table.md."""
-    folder = Path(root, "build", "proof", kit)
-    rows = compare(kit, root, folder / "runs", jobs)
+def write(kit, root, targets_file, design_file, folder, jobs=None):
+    """Compare a sized design with ngspice and write the table to table.md in folder."""
+    folder = Path(folder)
+    rows = compare(kit, root, folder / "runs", targets_file, design_file, jobs)
     path = folder / "table.md"
-    path.write_text(f"<!-- written by 'sculpin proof --kit {kit}' from designs/{kit}/fdota.toml -->\n" + table(rows))
+    path.write_text(f"<!-- written by 'sculpin proof --kit {kit}' from {design_file} and {targets_file} -->\n" + table(rows))
     return path

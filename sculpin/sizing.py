@@ -2,6 +2,8 @@
 
 import dataclasses
 import functools
+import hashlib
+import json
 import math
 import sys
 import tomllib
@@ -39,12 +41,10 @@ NOISE_GM_ID_MAX = 26.0
 # design rules of the sizing code, not rows of the specification: the nulling zero above the crossing, and
 # every device that must be saturated saturated
 DESIGN_RULES = {"nulling_zero": (1.0, None), "saturation": (0.0, None)}
+# the nulling-zero rule has no margin of the targets; every other row has one there
+RULE_MARGINS = {"nulling_zero": 0.0}
 # rows the search sizes against; the rest are checked on the final design
 SEARCHED = ("ugbw", "phase_margin", "cmfb_phase_margin", "nulling_zero", "dc_gain", "supply_current")
-
-
-class Unreachable(SculpinError):
-    """No candidate of the search meets a row with the targets' margin."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,8 +60,8 @@ class Targets:
     cm_ratio: int
     trip_ratio: int
     zeta: float
-    kappa: float
-    bypass_ratio: float
+    kappa: tuple
+    bypass: tuple
     miller_um: tuple
     noise_nv: float
     noise_allowance: float
@@ -135,18 +135,24 @@ def load_targets(path, kit):
     objective = section("objective", ("minimise", "noise_nv", "noise_allowance"))
     if objective["minimise"] != "supply_current":
         fail(f"objective.minimise = {objective['minimise']!r}; the one objective is 'supply_current'")
-    miller = passives["miller_um"]
-    if not isinstance(miller, list) or len(miller) != 2:
-        fail("passives.miller_um must be [least, greatest] side in um")
-    low, high = (number("passives.miller_um", side, 1, 200) for side in miller)
-    if not low < high:
-        fail("passives.miller_um must be [least, greatest] with least below greatest")
+
+    def span(key, low, high, words):
+        given = passives[key]
+        if not isinstance(given, list) or len(given) != 2:
+            fail(f"passives.{key} must be [least, greatest] {words}")
+        least, greatest = (number(f"passives.{key}", value, low, high) for value in given)
+        if not least < greatest:
+            fail(f"passives.{key} must be [least, greatest] with least below greatest")
+        return least, greatest
+
+    low, high = span("miller_um", 1, 200, "side in um")
     return Targets(kit, number("load_pf", table["load_pf"], 0.01, 100), number("ibias_ua", table["ibias_ua"], 0.1, 999),
                    0.5, number("finger_um", table["finger_um"], 0.1, 100),
-                   {key: float(margins[key]) for key in MARGIN_ROWS}, number("margins.sigmas", margins["sigmas"], 0, 10),
+                   {**RULE_MARGINS, **{key: float(margins[key]) for key in MARGIN_ROWS}}, number("margins.sigmas", margins["sigmas"], 0, 10),
                    chosen, whole("ratios.cm", ratios["cm"], 1, 4), whole("ratios.trip", ratios["trip"], 2, 8),
-                   number("passives.zeta", passives["zeta"], 0.5, 10), number("passives.kappa", passives["kappa"], 1, 100),
-                   number("passives.bypass", passives["bypass"], 0.5, 50), (low, high),
+                   number("passives.zeta", passives["zeta"], 0.5, 10),
+                   span("kappa", 1, 100, "multiple of the output resistance"),
+                   span("bypass", 0.1, 50, "multiple of the sense device's gate capacitance"), (low, high),
                    number("objective.noise_nv", objective["noise_nv"], 0, 1000),
                    number("objective.noise_allowance", objective["noise_allowance"], 0, 10), str(path))
 
@@ -156,11 +162,8 @@ def limits(kit, root):
     found = {}
     rows = list(model.limits(kit, root).get("spec", []))
     own = Path(root, "signoff", f"ota_{kit}.toml")
-    if own.is_file():
-        try:
-            rows += tomllib.loads(own.read_text()).get("spec", [])
-        except tomllib.TOMLDecodeError as error:
-            raise SculpinError(f"{own}: {error}") from None
+    # the project's own rows (output offset, start-up trip) are sized against too, so a missing file is an error
+    rows += design.read_toml(own, "no sign-off configuration, whose own rows the sizing covers").get("spec", [])
     for row in rows:
         if row.get("name") in ROWS and not row.get("stretch"):
             found[row["name"]] = (row.get("min"), row.get("max"))
@@ -232,6 +235,16 @@ def nulling_length(zeta, products):
     return _grid(zeta / least, RES_GRID_UM)
 
 
+def zero_length(bounds):
+    """Longest body on the grid whose zero stays above the crossing at each of (ohm per um, gm1, gm6).
+
+    The zero 1/(2 pi Cc (Rz - 1/gm6)) lies above the crossing gm1/(2 pi Cc) while Rz < 1/gm1 + 1/gm6, and the
+    crossing in the benches falls below gm1/(2 pi Cc), so the bound holds there with room to spare.
+    """
+    least = min((1 / gm1 + 1 / gm6) / rsq for rsq, gm1, gm6 in bounds)
+    return round(math.floor(least / RES_GRID_UM + 1e-6) * RES_GRID_UM, 6)
+
+
 def sense_length(kappa, width_um, rsq, output_ohm):
     """Body length of each sense resistor at kappa times the output resistance, at its least rsq."""
     return _grid(kappa * output_ohm * width_um / rsq, RES_GRID_UM)
@@ -255,8 +268,16 @@ class Choice:
     miller_um: float
     tail: int
     sink: int
-    load_l: float = 0.0
+    # group lengths that the search has lengthened beyond the targets', as sorted (group, um) pairs
+    lengths: tuple = ()
     input_gm_id: float = 0.0
+    # sense resistance and bypass capacitance as multiples; 0 takes the greatest of the targets' range
+    kappa: float = 0.0
+    bypass: float = 0.0
+
+
+# groups that the search may lengthen, and the rows that they serve
+LENGTHENED = {"dc_gain": ("input", "load", "second"), "cm_error_mismatch": ("load",)}
 
 
 def build(m, targets, choice, combinations):
@@ -266,14 +287,12 @@ def build(m, targets, choice, combinations):
     sizes = {name: {"w": finger, "l": 1.0, "nf": 1} for name in circuit.MOS_GROUPS}
 
     # gm/ID and length of each group
+    lengths = {name: chosen["l"] for name, chosen in group.items()} | dict(choice.lengths)
     for name, chosen in (("bias", "bias"), ("tail", "bias"), ("sink", "bias"), ("cm_tail", "bias"), ("input", "input"),
                          ("load", "load"), ("cm_load", "load"), ("second", "second"), ("cm_pair", "cm_pair"),
                          ("start_sense", "load"), ("start_mirror", "load"), ("start_diode", "start"),
                          ("start_sink", "start"), ("start_pull", "start")):
-        sizes[name]["l"] = group[chosen]["l"]
-    if choice.load_l:
-        for name in ("load", "cm_load", "start_sense", "start_mirror"):
-            sizes[name]["l"] = choice.load_l
+        sizes[name]["l"] = lengths[chosen]
     sizes["bias"]["nf"] = bias_fingers(m, targets)
     unit = unit_current(targets, sizes)
 
@@ -283,17 +302,18 @@ def build(m, targets, choice, combinations):
     # an even count, so that the pair interleaves about its centre and the half-width fault halves it exactly
     input_gm_id = choice.input_gm_id or group["input"]["gm_id"]
     sizes["input"]["nf"] = 2 * max(1, round(fingers_for(m, targets, "n", "input", tail / 2, vds=0.5, vsb=0.2,
-                                                        gm_id=input_gm_id) / 2))
-    sizes["load"]["nf"] = fingers_for(m, targets, "p", "load", tail / 2, vds=0.8, length=sizes["load"]["l"])
+                                                        length=lengths["input"], gm_id=input_gm_id) / 2))
+    sizes["load"]["nf"] = fingers_for(m, targets, "p", "load", tail / 2, vds=0.8, length=lengths["load"])
 
     # second stage and sinks
     sizes["sink"]["nf"] = choice.sink
-    sizes["second"]["nf"] = fingers_for(m, targets, "p", "second", choice.sink * unit, vds=0.9)
+    sizes["second"]["nf"] = fingers_for(m, targets, "p", "second", choice.sink * unit, vds=0.9, length=lengths["second"])
 
     # CM error amplifier and start-up path
     sizes["cm_load"]["nf"] = sizes["load"]["nf"] * targets.cm_ratio
     sizes["cm_tail"]["nf"] = choice.tail * targets.cm_ratio
-    sizes["cm_pair"]["nf"] = fingers_for(m, targets, "n", "cm_pair", sizes["cm_tail"]["nf"] * unit / 2, vds=0.5, vsb=0.2)
+    sizes["cm_pair"]["nf"] = fingers_for(m, targets, "n", "cm_pair", sizes["cm_tail"]["nf"] * unit / 2, vds=0.5, vsb=0.2,
+                                         length=lengths["cm_pair"])
     sizes["start_sense"]["nf"] = sizes["start_mirror"]["nf"] = 1
     sizes["start_diode"]["nf"] = 1
     sizes["start_sink"]["nf"] = targets.trip_ratio
@@ -307,20 +327,44 @@ def build(m, targets, choice, combinations):
 
     # passives where the nulling zero is lowest: the least resistance at the hottest temperature
     products, outputs, gates = [], [], []
-    for combination in passive_worst(m, combinations):
+    for combination in passive_worst(m, tuple(combinations)):
         nodes, points, supply = model.operating_point(m, draft, combination)
         rsq = m.resistance(combination, res["nulling"]["w"], 100.0) / 100.0
         products.append((rsq, points["M6A"].small["gm"]))
         outputs.append((points["M6A"].small["gds"] + points["M7A"].small["gds"], combination))
         gates.append(points["M8"].small["cgg"])
-    res["nulling"]["l"] = nulling_length(targets.zeta, products)
-    least_rsq = min(m.resistance(c, res["sense"]["w"], 100.0) / 100.0 * res["sense"]["w"] for c in combinations)
-    res["sense"]["l"] = sense_length(targets.kappa, res["sense"]["w"], least_rsq, 1 / min(g for g, _ in outputs))
-    side = bypass_side(targets.bypass_ratio, max(gates), tt_area)
+    # and no longer than keeps the zero above the crossing where the resistance is greatest, in the cold
+    bounds = []
+    for combination in passive_cold(m, tuple(combinations)):
+        nodes, points, supply = model.operating_point(m, draft, combination)
+        rsq = m.resistance(combination, res["nulling"]["w"], 100.0) / 100.0
+        bounds.append((rsq, points["M1"].small["gm"], points["M6A"].small["gm"]))
+    res["nulling"]["l"] = min(nulling_length(targets.zeta, products), zero_length(bounds))
+    least_rsq = least_sheet(m, res["sense"]["w"], tuple(combinations))
+    res["sense"]["l"] = sense_length(choice.kappa or targets.kappa[1], res["sense"]["w"], least_rsq,
+                                     1 / min(g for g, _ in outputs))
+    side = bypass_side(choice.bypass or targets.bypass[1], max(gates), tt_area)
     cap["bypass"] = {"w": side, "l": side}
     return design.Design(targets.kit, "fdota", targets.ibias_ua, sizes, res, cap)
 
 
+@functools.lru_cache(maxsize=64)
+def least_sheet(m, width, combinations):
+    """The least resistance per square of a width over the combinations."""
+    return min(m.resistance(c, width, 100.0) / 100.0 * width for c in combinations)
+
+
+@functools.lru_cache(maxsize=64)
+def passive_cold(m, combinations):
+    """Combinations of the greatest nulling resistance at the coldest temperature, at every supply."""
+    width = NULLING_WIDTH[m.kit]
+    coldest = min(c.temp for c in combinations)
+    cold = [c for c in combinations if c.temp == coldest]
+    greatest = max(m.resistance(c, width, 100.0) for c in cold)
+    return [c for c in cold if math.isclose(m.resistance(c, width, 100.0), greatest, rel_tol=1e-9)]
+
+
+@functools.lru_cache(maxsize=64)
 def passive_worst(m, combinations):
     """Combinations of the least nulling resistance at the highest temperature, at every supply."""
     width = NULLING_WIDTH[m.kit]
@@ -342,10 +386,17 @@ def worst(rows, key, sense):
     return pick(((row[key], combination) for row, combination in rows), key=lambda item: item[0])
 
 
-def evaluate(m, sized, combinations, full=False, sigma=None):
+# the parts of the prediction that judge each searched row
+PARTS_OF = {"ugbw": ("ac",), "phase_margin": ("ac",), "nulling_zero": ("ac",), "dc_gain": ("ac",),
+            "cmfb_phase_margin": ("cm",), "supply_current": ()}
+
+
+def evaluate(m, sized, combinations, full=False, sigma=None, names=None):
+    """Figures at each combination; with names, only the parts of the prediction that judge those rows."""
+    parts = model.PARTS if names is None else tuple({part for name in names for part in PARTS_OF[name]})
     rows = []
     for combination in combinations:
-        figures, nodes, points = model.figures(m, sized, combination, sigma if full else None, noise=full)
+        figures, nodes, points = model.figures(m, sized, combination, sigma if full else None, noise=full, parts=parts)
         rows.append((figures, combination))
     return rows
 
@@ -370,7 +421,7 @@ def shortfall(rows, bounds, targets, names=SEARCHED):
         low, high = bounds[name]
         lower, upper = keys(name)
         judged = among(rows, name)
-        margin = targets.margins.get(name, 0.0)
+        margin = targets.margins[name]
         if low is not None:
             value, where = worst(judged, lower, "min")
             if value < low + margin:
@@ -382,8 +433,87 @@ def shortfall(rows, bounds, targets, names=SEARCHED):
     return missed
 
 
+# what limits each row when no candidate meets it
+LIMITED_BY = {
+    "ugbw": "the tail fingers (at most 400) over the targets' Miller capacitor range",
+    "phase_margin": "the sink fingers (at most 400), the second stage's current",
+    "cmfb_phase_margin": "the sink fingers and the bypass capacitors (the targets' passives.bypass)",
+    "nulling_zero": "the nulling resistor (passives.zeta) against the Miller capacitor",
+    "dc_gain": "the lengths of the input pair, loads and second stage, up to the tables' longest, and the sense "
+               "resistors (passives.kappa)",
+    "supply_current": "the tail and sink currents that the bandwidth and the margins need",
+    "cm_error": "the CM diodes against the loads (ratios.cm) and the CM pair's gm/ID",
+    "cm_error_mismatch": "the length of the loads and CM diodes, up to the tables' longest",
+    "output_offset_mismatch": "the areas of the input pair and the loads",
+    "startup_trip": "the detector ratio (ratios.trip)",
+    "startup_trip_mismatch": "the detector ratio (ratios.trip) and the areas of the start-up devices",
+    "saturation": "the groups' gm/ID against the supply",
+}
+# rounds of lengthening after a full check, each one grid step of one group
+ROUNDS = 6
+# bypass multiples searched, on a geometric grid over the targets' range
+BYPASS_STEPS = 25
+
+
+def least_index(fits, start, count):
+    """The least index of range(count) that fits, for a test that holds from some index up; None where none does.
+
+    The search gallops from start in steps that double, then halves the bracket.
+    """
+    known = {}
+
+    def test(k):
+        if k not in known:
+            known[k] = fits(k)
+        return known[k]
+
+    step = 1
+    if test(start):
+        high, low = start, start - step
+        while low >= 0 and test(low):
+            high, step = low, step * 2
+            low = high - step
+        low = max(low, -1)
+    else:
+        low, high = start, start + step
+        while high < count and not test(high):
+            low, step = high, step * 2
+            high = low + step
+        if high >= count:
+            if count - 1 == low or not test(count - 1):
+                return None
+            high = count - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if test(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+class Unreachable(SculpinError):
+    """No candidate of the search meets one or more rows with the targets' margin."""
+
+    def __init__(self, missed, reason="", final=False):
+        self.missed = missed
+        # no longer group can help: every length was tried
+        self.final = final
+        words = [f"{name} (best {value:.4g} at {where.name} against {aim:.4g}; limited by {LIMITED_BY[name]})"
+                 for name, (value, where, aim) in missed.items()]
+        if reason:
+            words.append(reason)
+        super().__init__("no candidate meets " + "; ".join(words) if missed else reason)
+
+
+def aim_of(bounds, targets, name):
+    """The bound of a row moved inward by the targets' margin."""
+    low, high = bounds[name]
+    return low + targets.margins[name] if low is not None else high - targets.margins[name]
+
+
 class Search:
-    """Least supply current over the Miller capacitor, with the tail and sink fingers searched for each."""
+    """Least supply current over the Miller capacitor, with the tail, sink and sense network searched for each."""
 
     def __init__(self, m, targets, bounds, combinations, out=sys.stderr):
         self.m = m
@@ -399,6 +529,12 @@ class Search:
         self.reached = {}
         self.met = set()
         self.reasons = []
+        self.lengths = ()
+        self.input_gm_id = 0.0
+        self.kappa = 0.0
+        self.flat = model.Model(m.kit, m.root, m.vcm_fraction, m.load_f, m.ibias, card=False)
+        # the fewest rows that one candidate missed, with its supply current and those rows
+        self.nearest = None
 
     def combinations(self, names):
         return list(dict.fromkeys(c for name in names for c in self.watch[name]))
@@ -407,7 +543,7 @@ class Search:
         self.evaluations += 1
         sized = build(self.m, self.targets, choice, self.all)
         try:
-            rows = evaluate(self.m, sized, self.combinations(names))
+            rows = evaluate(self.m, sized, self.combinations(names), names=names)
         except model.Infeasible as error:
             self.reasons.append(str(error))
             return False, sized, error
@@ -423,10 +559,20 @@ class Search:
                 self.met.add(name)
         return not missed, sized, rows
 
-    def least(self, choice, field, names, limit=400):
-        """The least finger count of one mirror that meets the named rows, stepping from the given count."""
+    def least(self, choice, field, names, limit=400, adjust=None):
+        """The least finger count of one mirror that meets the named rows, stepping from the given count; adjust
+        chooses the other variables of a candidate at each count."""
+        made = {}
+
+        def candidate(count):
+            if count not in made:
+                made[count] = dataclasses.replace(choice, **{field: count})
+                if adjust is not None:
+                    made[count] = adjust(made[count])
+            return made[count]
+
         count = getattr(choice, field)
-        fit = self.fits(choice, names)[0]
+        fit = self.fits(candidate(count), names)[0]
         step = max(1, count // 8)
         low, high = (None, count) if fit else (count, None)
         while high is None or low is None:
@@ -436,7 +582,7 @@ class Search:
                 break
             if count > limit:
                 return None
-            fit = self.fits(dataclasses.replace(choice, **{field: count}), names)[0]
+            fit = self.fits(candidate(count), names)[0]
             if fit:
                 high = count if high is None or count < high else high
             else:
@@ -444,11 +590,25 @@ class Search:
             step *= 2
         while high - low > 1:
             middle = (low + high) // 2
-            if self.fits(dataclasses.replace(choice, **{field: middle}), names)[0]:
+            if self.fits(candidate(middle), names)[0]:
                 high = middle
             else:
                 low = middle
-        return dataclasses.replace(choice, **{field: high})
+        return candidate(high)
+
+    def least_bypass(self, choice):
+        """The least bypass multiple on a geometric grid of the targets' range that holds the CM loop margin at the
+        present sinks, searched from the present multiple.
+
+        Each bypass capacitor loads its output differentially, so it is no larger than the CM loop needs.
+        The greatest of the range is kept where even that misses, and the sink step then makes up the margin.
+        """
+        low, high = self.targets.bypass
+        grid = [round(low * (high / low) ** (k / (BYPASS_STEPS - 1)), 4) for k in range(BYPASS_STEPS)]
+        start = min(range(BYPASS_STEPS), key=lambda k: abs(grid[k] - (choice.bypass or high)))
+        fit = least_index(lambda k: self.fits(dataclasses.replace(choice, bypass=grid[k]), ("cmfb_phase_margin",))[0],
+                          start, BYPASS_STEPS)
+        return dataclasses.replace(choice, bypass=grid[BYPASS_STEPS - 1 if fit is None else fit])
 
     def initial(self, side):
         targets, m = self.targets, self.m
@@ -456,21 +616,23 @@ class Search:
         aim = (self.bounds["ugbw"][0] + targets.margins["ugbw"]) * 1e6
         unit = targets.ibias_ua * 1e-6 / bias_fingers(m, targets)
         gm1 = input_pair_gm(aim, area * side ** 2)
-        tail = mirror_fingers(2 * gm1 / targets.groups["input"]["gm_id"], unit)
+        gm_id = self.input_gm_id or targets.groups["input"]["gm_id"]
+        tail = mirror_fingers(2 * gm1 / gm_id, unit)
         gm6 = second_stage_gm(aim, targets.load_pf * 1e-12, 2.0)
         sink = mirror_fingers(gm6 / targets.groups["second"]["gm_id"], unit)
-        return Choice(side, tail, sink)
+        return Choice(side, tail, sink, self.lengths, self.input_gm_id, self.kappa)
 
     def for_miller(self, side):
-        """Least-current choice for one Miller capacitor: tail from the bandwidth, sinks from the margins."""
+        """Least-current choice for one Miller capacitor: tail from the bandwidth, bypass from the CM loop, sinks from
+        the margins."""
         if side in self.tried:
             return self.tried[side]
-        choice = dataclasses.replace(self.initial(side), load_l=self.load_l, input_gm_id=self.input_gm_id)
+        choice = self.initial(side)
         # start from the counts found for the nearest capacitor already tried, which are nearly right
         near = [(abs(side - other), found) for other, found in self.found.items()]
         if near:
             found = min(near, key=lambda item: item[0])[1]
-            choice = dataclasses.replace(choice, tail=found.tail, sink=found.sink)
+            choice = dataclasses.replace(choice, tail=found.tail, sink=found.sink, bypass=found.bypass)
         supply = None
         seen = set()
         for _ in range(4):
@@ -480,33 +642,45 @@ class Search:
             choice = self.least(choice, "tail", ("ugbw",))
             if choice is None:
                 break
-            choice = self.least(choice, "sink", ("phase_margin", "cmfb_phase_margin", "nulling_zero"))
+            # the bypass capacitors are sized to the CM loop at each sink count, since each trades against the other
+            choice = self.least(choice, "sink", ("phase_margin", "cmfb_phase_margin", "nulling_zero"),
+                                adjust=self.least_bypass)
             if choice is None:
                 break
             fit, sized, rows = self.fits(choice, SEARCHED)
-            if fit:
+            if isinstance(rows, SculpinError):
+                continue
+            # a candidate that meets every row but the supply current still prices its capacitor, so that the
+            # minimisation can move towards less current where every candidate draws too much
+            missed = shortfall(rows, self.bounds, self.targets)
+            self.nearest = min(self.nearest, (len(missed), worst(rows, "idd_ua", "max")[0], missed), key=lambda x: x[:2]) \
+                if self.nearest else (len(missed), worst(rows, "idd_ua", "max")[0], missed)
+            if set(missed) <= {"supply_current"}:
                 self.found[side] = choice
                 supply = worst(rows, "idd_ua", "max")[0]
-                if self.best is None or supply < self.best[0]:
+                if fit and (self.best is None or supply < self.best[0]):
                     self.best = (supply, choice, sized)
                 break
         self.tried[side] = supply
         print(f"sculpin size: Miller capacitor {side:g} um: "
-              + ("no fit" if supply is None else f"tail {choice.tail}, sinks {choice.sink}, {supply:.1f} uA"),
-              file=self.out)
+              + ("no fit" if supply is None else f"tail {choice.tail}, sinks {choice.sink}, bypass {choice.bypass:g}, "
+                                                 f"{supply:.1f} uA" + ("" if fit else " (too much)")), file=self.out)
         return supply
 
-    def run(self, input_gm_id=0.0, load_l=None):
+    def run(self, input_gm_id=0.0, lengths=None):
+        """The least-current choice at the given lengths, or at lengths that the gain and matching steps choose."""
         low, high = self.targets.miller_um
         self.input_gm_id = input_gm_id
         self.best, self.tried, self.found = None, {}, {}
         # rows are first watched where a closed-form start is worst, and again wherever a full check misses one
-        start = dataclasses.replace(self.initial((low + high) / 2), input_gm_id=input_gm_id)
-        self.load_l = self.matching(start) if load_l is None else load_l
-        start = dataclasses.replace(start, load_l=self.load_l)
-        self.watch_worst(build(self.m, self.targets, start, self.all))
+        if lengths is None:
+            self.lengths = ()
+            self.lengths = self.matching(self.initial((low + high) / 2))
+        else:
+            self.lengths = lengths
+        self.watch_worst(build(self.m, self.targets, self.initial((low + high) / 2), self.all))
         for _ in range(2):
-            self.best, self.tried = None, {}
+            self.best, self.tried, self.nearest = None, {}, None
 
             def cost(side):
                 found = self.for_miller(_grid(side, CAP_GRID_UM))
@@ -516,11 +690,109 @@ class Search:
             if self.best is None:
                 raise self.unreachable()
             if not self.watch_worst(self.best[2]):
-                return self.best
+                break
             # a row was missed where it was not watched: search again near the last best
             side = self.best[1].miller_um
             low, high = max(low, side - 3.0), min(high, side + 3.0)
-        return self.best
+        return self.sense(self.best)
+
+    def sense(self, best):
+        """The sense resistance over the targets' range at the best Miller capacitor: least current, then least length.
+
+        A longer sense resistor loads the outputs less, so the gain and both margins gain by it, and the bypass
+        step sizes its capacitor to the CM loop; of equal currents the longest resistor is kept.
+        """
+        least, greatest = self.targets.kappa
+        side = best[1].miller_um
+        kappas = [least]
+        while kappas[-1] * 2 < greatest:
+            kappas.append(kappas[-1] * 2)
+        found = [(best[0], best[1].kappa or greatest, best)]
+        for kappa in kappas:
+            self.kappa = kappa
+            self.tried.pop(side, None)
+            previous, self.best = self.best, None
+            supply = self.for_miller(side)
+            if supply is not None:
+                found.append((supply, kappa, self.best))
+            self.best = previous
+        self.kappa = 0.0
+        # whole fingers make equal currents common; the longer resistor wins a tie, for its gain and noise
+        return min(found, key=lambda item: (round(item[0], 6), -item[1]))[2]
+
+    def longer(self, group, lengths):
+        """The next grid length of a group above its present one, or None at the tables' longest."""
+        present = dict(lengths).get(group, self.targets.groups[group]["l"])
+        polarity = "p" if group in ("load", "second") else "n"
+        grid = [float(x) for x in self.m.device(polarity, "tt", 27).table.lengths]
+        above = [x for x in grid if x > present + 1e-9]
+        return above[0] if above else None
+
+    def matching(self, start):
+        """Least grid length of the first-stage loads and CM diodes that holds the CM error under mismatch.
+
+        The CM error under mismatch is mostly the mismatch of the CM diode M10 against the loads it
+        drives, referred to the error amplifier's input, so the loads are lengthened at their gm/ID.
+        """
+        if "cm_error_mismatch" not in self.bounds:
+            return self.lengths
+        present = dict(self.lengths).get("load", self.targets.groups["load"]["l"])
+        lengths = [float(x) for x in self.m.device("p", "tt", 27).table.lengths if x >= present - 1e-9]
+        typical = [c for c in self.all if c.corner == TYPICAL]
+        watched = typical
+        bound = self.bounds["cm_error_mismatch"][1] - self.targets.margins["cm_error_mismatch"]
+        best = None
+        for length in lengths:
+            chosen = tuple(sorted((dict(self.lengths) | {"load": length}).items()))
+            sized = build(self.m, self.targets, dataclasses.replace(start, lengths=chosen), self.all)
+            try:
+                rows = [(cm_spread(self.m, sized, c, self.targets), c) for c in watched]
+            except model.Infeasible as error:
+                self.reasons.append(str(error))
+                continue
+            value, where = max(rows, key=lambda row: row[0])
+            best = (value, where) if best is None or value < best[0] else best
+            watched = [where]
+            print(f"sculpin size: loads at L = {length:g} um: CM error under mismatch {value:.2f} mV at {where.name}",
+                  file=self.out)
+            if value <= bound:
+                # the worst combination may move with the length, so the chosen one is checked at every combination
+                value, where = max(((cm_spread(self.m, sized, c, self.targets), c) for c in typical), key=lambda r: r[0])
+                if value <= bound:
+                    return chosen
+                watched = [where]
+        if best is None:
+            raise Unreachable({}, f"no load length holds its operating point: {self.reasons[-1]}", final=True)
+        raise Unreachable({"cm_error_mismatch": (*best, bound)}, final=True)
+
+    def unreachable(self):
+        missed = {}
+        for name in SEARCHED:
+            if name not in self.met and name in self.reached:
+                value, where = self.reached[name]
+                missed[name] = (value, where, aim_of(self.bounds, self.targets, name))
+        if missed:
+            return Unreachable(missed)
+        if self.nearest:
+            # every row was met by some candidate, so the rows of the nearest one are named
+            return Unreachable({name: (value, where, aim) for name, (value, where, aim) in self.nearest[2].items()},
+                               "each of these was met by another candidate, never all at once")
+        if self.reasons:
+            return Unreachable({}, f"no candidate holds its operating point: {self.reasons[-1]}")
+        return Unreachable({}, "no candidate meets every searched row at once")
+
+    def watch_worst(self, sized):
+        """Watch the worst combination of each searched row; True when one was new."""
+        rows = evaluate(self.m, sized, self.all)
+        added = False
+        for name in SEARCHED:
+            lower, upper = keys(name)
+            low = self.bounds[name][0]
+            where = worst(rows, lower if low is not None else upper, "min" if low is not None else "max")[1]
+            if where not in self.watch[name]:
+                self.watch[name].append(where)
+                added = True
+        return added
 
     def quiet(self, choice, stretch, aim):
         """The least input-pair gm/ID, in steps of one from the targets', whose input noise meets aim at every corner.
@@ -544,62 +816,6 @@ class Search:
                 return gm_id, noise
             gm_id += 1.0
         return None, least[0]
-
-    def matching(self, start):
-        """Least grid length of the first-stage loads and CM diodes that holds the CM error under mismatch.
-
-        The CM error under mismatch is mostly the mismatch of the CM diode M10 against the loads it
-        drives, referred to the error amplifier's input, so the loads are lengthened at their gm/ID.
-        """
-        if "cm_error_mismatch" not in self.bounds:
-            return self.targets.groups["load"]["l"]
-        lengths = [float(x) for x in self.m.device("p", "tt", 27).table.lengths if x >= self.targets.groups["load"]["l"] - 1e-9]
-        typical = [c for c in self.all if c.corner == TYPICAL]
-        watched = typical
-        for length in lengths:
-            sized = build(self.m, self.targets, dataclasses.replace(start, load_l=length), self.all)
-            try:
-                rows = [(cm_spread(self.m, sized, c, self.targets), c) for c in watched]
-            except model.Infeasible as error:
-                self.reasons.append(str(error))
-                continue
-            value, where = max(rows, key=lambda row: row[0])
-            watched = [where]
-            bound = self.bounds["cm_error_mismatch"][1] - self.targets.margins["cm_error_mismatch"]
-            print(f"sculpin size: loads at L = {length:g} um: CM error under mismatch {value:.2f} mV at {where.name}",
-                  file=self.out)
-            if value <= bound:
-                # the worst combination may move with the length, so the chosen one is checked at every combination
-                value, where = max(((cm_spread(self.m, sized, c, self.targets), c) for c in typical), key=lambda r: r[0])
-                if value <= bound:
-                    return length
-                watched = [where]
-        raise Unreachable(f"no load length meets cm_error_mismatch; the longest gives {value:.4g} mV at {where.name}")
-
-    def unreachable(self):
-        for name in SEARCHED:
-            if name not in self.met and name in self.reached:
-                value, where = self.reached[name]
-                low, high = self.bounds[name]
-                aim = low + self.targets.margins.get(name, 0.0) if low is not None else high - self.targets.margins.get(name, 0.0)
-                return Unreachable(f"no candidate meets {name}: the best reached is {value:.4g} at {where.name}, "
-                                   f"against {aim:.4g} with the targets' margin")
-        if self.reasons:
-            return Unreachable(f"no candidate holds its operating point: {self.reasons[-1]}")
-        return Unreachable("no candidate meets every searched row at once")
-
-    def watch_worst(self, sized):
-        """Watch the worst combination of each searched row; True when one was new."""
-        rows = evaluate(self.m, sized, self.all)
-        added = False
-        for name in SEARCHED:
-            lower, upper = keys(name)
-            low = self.bounds[name][0]
-            where = worst(rows, lower if low is not None else upper, "min" if low is not None else "max")[1]
-            if where not in self.watch[name]:
-                self.watch[name].append(where)
-                added = True
-        return added
 
 
 def cm_spread(m, sized, combination, targets):
@@ -652,7 +868,7 @@ def checked(rows, bounds, targets):
     """Worst of every row with its combination and the margin left after the targets' margin."""
     found = {}
     for name, (low, high) in bounds.items():
-        margin = targets.margins.get(name, 0.0)
+        margin = targets.margins[name]
         lower, upper = keys(name)
         judged = among(rows, name)
         if low is not None:
@@ -664,16 +880,119 @@ def checked(rows, bounds, targets):
     return found
 
 
-def size(kit, root, out=sys.stderr):
+def targets_digest(targets):
+    """sha256 of the parsed targets, so that a comment or the file's place does not change it."""
+    fields = {key: value for key, value in dataclasses.asdict(targets).items() if key != "path"}
+    return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()
+
+
+# rows that the resistors' temperature coefficients move, judged again as ngspice simulates the resistors
+FLAT_ROWS = ("dc_gain", "ugbw", "phase_margin", "cmfb_phase_margin")
+
+
+def flat_bounds(bounds):
+    return {name: bounds[name] for name in FLAT_ROWS if name in bounds}
+
+
+def flat_rows(flat, sized, combinations):
+    """The figures of the loops at every combination with the resistors as ngspice simulates them."""
+    return evaluate(flat, sized, combinations, names=FLAT_ROWS)
+
+
+def final_check(rows, bounds, targets, words=""):
+    """The worst of every row; a row missed with the targets' margin ends the sizing, with every other one missed."""
+    results = checked(rows, bounds, targets)
+    missed = {}
+    for key, (value, where, bound, left) in results.items():
+        if left < 0:
+            name = key.split("/")[0]
+            missed[name] = (value, where, bound - targets.margins[name] if key.endswith("/max")
+                            else bound + targets.margins[name])
+    if missed:
+        raise Unreachable(missed, words)
+    return results
+
+
+def settle(search, input_gm_id=0.0, lengths=None):
+    """Search and predict every row at every combination; where a missed row needs a longer group, search again
+    with each group that serves it one grid step longer and keep the least current."""
+    missed = {}
+    for _ in range(ROUNDS):
+        try:
+            return attempt(search, input_gm_id, lengths)
+        except Unreachable as error:
+            if error.final:
+                raise
+            missed = error.missed
+            options = lengthen(search, missed, lengths if lengths is not None else search.lengths)
+            if not options:
+                raise
+        if len(options) == 1:
+            lengths = options[0]
+            continue
+        found, closest = [], []
+        for option in options:
+            trial = Search(search.m, search.targets, search.bounds, search.all, search.out)
+            trial.watch = {name: list(where) for name, where in search.watch.items()}
+            trial.kappa = search.kappa
+            try:
+                found.append(attempt(trial, input_gm_id, option))
+            except Unreachable as error:
+                if "dc_gain" in error.missed:
+                    closest.append((error.missed["dc_gain"][0], option))
+            search.evaluations += trial.evaluations
+        if found:
+            return min(found, key=lambda result: result[0])
+        if not closest:
+            raise Unreachable(missed, "no longer group meets the gain without missing another row")
+        lengths = max(closest, key=lambda item: item[0])[1]
+    raise Unreachable(missed, f"still missed after {ROUNDS} rounds of lengthening")
+
+
+def attempt(search, input_gm_id, lengths):
+    """One search at the given lengths, or at the matching step's, with every row predicted and checked."""
+    m, targets = search.m, search.targets
+    supply, choice, sized = search.run(input_gm_id, lengths)
+    print(f"sculpin size: {search.evaluations} candidates; predicting {len(search.all)} combinations", file=search.out)
+    rows = predict(m, sized, search.all, targets, sigma_of(m.kit, sized))
+    final_check(rows, search.bounds, targets)
+    # the sign-off simulates the kit as ngspice runs it, with the resistors' bodies flat over temperature
+    final_check(flat_rows(search.flat, sized, search.all), flat_bounds(search.bounds), targets,
+                "with the resistors' bodies flat over temperature, as ngspice simulates them")
+    return supply, choice, sized, rows
+
+
+def lengthen(search, missed, lengths):
+    """The lengths to try next for the missed rows that a longer group serves, each one group one grid step longer:
+    the loads for the CM error under mismatch, else each group that the gain depends on; empty where none serves."""
+    lengths = dict(lengths)
+    if "cm_error_mismatch" in missed:
+        longer = search.longer("load", lengths)
+        if longer is not None:
+            print(f"sculpin size: cm_error_mismatch missed; loads lengthened to {longer:g} um", file=search.out)
+            return [tuple(sorted((lengths | {"load": longer}).items()))]
+    if "dc_gain" in missed:
+        options = [tuple(sorted((lengths | {group: longer}).items())) for group in LENGTHENED["dc_gain"]
+                   if (longer := search.longer(group, lengths)) is not None]
+        print(f"sculpin size: dc_gain missed; trying lengths {[dict(option) for option in options]}", file=search.out)
+        return options
+    return []
+
+
+def size(kit, root, out=sys.stderr, targets_file=None):
     """Size fdota for one kit from its tables and targets; returns the design and its predictions."""
     kits.kit(kit)
-    targets = load_targets(targets_path(root, kit), kit)
+    path = Path(targets_file or targets_path(root, kit))
+    targets = load_targets(path, kit)
+    # the design file names its targets file from the project's root where it lies inside it
+    shown = path.resolve().relative_to(Path(root).resolve()) if path.resolve().is_relative_to(Path(root).resolve()) else path
+    targets = dataclasses.replace(targets, path=str(shown))
     bounds = limits(kit, root)
     combinations = model.combinations(kit, root)
     stretch = model.corner_combinations(kit, root)
     m = model.Model(kit, root, targets.vcm_fraction, targets.load_pf * 1e-12, targets.ibias_ua * 1e-6)
     search = Search(m, targets, bounds, combinations, out)
-    supply, choice, sized = search.run()
+    supply, choice, sized, rows = settle(search)
     noise = max(model.figures(m, sized, c, None)[0]["noise_nv"] for c in stretch)
     record = {"least_supply_ua": supply, "least_supply_noise_nv": noise, "aim_nv": targets.noise_nv}
     if noise > targets.noise_nv:
@@ -685,30 +1004,25 @@ def size(kit, root, out=sys.stderr):
             # first the base capacitor with the base counts as the start, which prices the quiet pair
             quiet = Search(m, targets, bounds, combinations, out)
             quiet.watch = {name: list(found) for name, found in search.watch.items()}
-            quiet.input_gm_id, quiet.load_l = gm_id, search.load_l
+            quiet.input_gm_id, quiet.lengths, quiet.kappa = gm_id, choice.lengths, choice.kappa
             quiet.found = {choice.miller_um: choice}
             quiet_supply = quiet.for_miller(choice.miller_um)
             if quiet_supply is not None and quiet_supply <= supply * (1 + targets.noise_allowance):
                 try:
-                    quiet_supply, quiet_choice, quiet_sized = quiet.run(gm_id)
+                    quiet_supply, quiet_choice, quiet_sized, quiet_rows = settle(quiet, gm_id, choice.lengths)
                 except Unreachable as error:
                     record["quiet"] = f"not reached: {error}"
                 else:
                     record["quiet_noise_nv"] = max(model.figures(m, quiet_sized, c, None)[0]["noise_nv"] for c in stretch)
-                    supply, choice, sized = quiet_supply, quiet_choice, quiet_sized
+                    supply, choice, sized, rows = quiet_supply, quiet_choice, quiet_sized, quiet_rows
             record["quiet_supply_ua"] = math.nan if quiet_supply is None else quiet_supply
             record["allowed_supply_ua"] = record["least_supply_ua"] * (1 + targets.noise_allowance)
     record["chosen"] = "quiet" if choice.input_gm_id else "least supply"
-    print(f"sculpin size: {search.evaluations} candidates; predicting {len(combinations)} combinations", file=out)
-    sigma = sigma_of(kit, sized)
-    rows = predict(m, sized, combinations, targets, sigma)
-    results = checked(rows, bounds, targets)
-    for name, (value, where, bound, left) in results.items():
-        if left < 0:
-            raise Unreachable(f"{name.split('/')[0]} is missed with the targets' margin: {value:.4g} at {where.name} "
-                              f"against {bound:g} and a margin of {targets.margins.get(name.split('/')[0], 0):g}")
-    faults = predict_faults(m, sized, combinations, targets)
-    return Result(kit, targets, sized, choice, rows, results, faults, search.evaluations, record)
+    results = final_check(rows, bounds, targets)
+    flat = checked(flat_rows(search.flat, sized, combinations), flat_bounds(bounds), targets)
+    # the fault runs of the sign-off simulate the resistors flat, so their predictions do too
+    faults = predict_faults(search.flat, sized, combinations, targets)
+    return Result(kit, targets, sized, choice, rows, results, faults, search.evaluations, record, flat)
 
 
 @dataclasses.dataclass
@@ -722,6 +1036,7 @@ class Result:
     faults: dict
     evaluations: int
     noise: dict
+    flat: dict = dataclasses.field(default_factory=dict)
 
 
 def predict_faults(m, sized, combinations, targets):
@@ -775,8 +1090,8 @@ def _number(value):
 def text(result):
     """The sizing result in the format of designs/KIT/fdota.toml, with every prediction after the sizes."""
     sized, kit = result.design, result.kit
-    lines = [f"# generated by 'sculpin size --kit {kit}' from designs/{kit}/targets.toml and the gm/ID tables;",
-             "# edit the targets, not this file. The prediction tables below are read by no other step.",
+    lines = [f"# generated by 'sculpin size --kit {kit}' from {result.targets.path} and the gm/ID tables;",
+             "# edit the targets, not this file. Of the prediction tables below, the proof reads [prediction.targets].",
              f'kit = "{kit}"', 'cell = "fdota"', f"ibias_ua = {_length(sized.ibias_ua)}", ""]
     for section, groups in (("mos", circuit.MOS_GROUPS), ("res", circuit.RESISTOR_GROUPS), ("cap", circuit.CAPACITOR_GROUPS)):
         for group in groups:
@@ -789,12 +1104,17 @@ def text(result):
     lines += ["[prediction]", f"candidates = {result.evaluations}",
               f'fom_nominal = {_number(nominal[0]["fom"])}  # MHz pF/mA at {nominal[1].name}',
               f'fom_worst = {_number(worst(result.rows, "fom", "min")[0])}  # at {worst(result.rows, "fom", "min")[1].name}', ""]
+    lines += ["[prediction.targets]", f'file = "{result.targets.path}"', f'digest = "{targets_digest(result.targets)}"',
+              f"load_pf = {_number(result.targets.load_pf)}", ""]
     lines.append("[prediction.noise]")
     lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {_number(value) if value is not None else 'nan'}"
               for key, value in result.noise.items()]
     lines.append("")
     for name, (value, where, bound, left) in result.results.items():
         lines += [f'[prediction.worst."{name}"]', f"value = {_number(value)}", f'at = "{where.name}"', f"bound = {bound:g}",
+                  f"margin_left = {_number(left)}", ""]
+    for name, (value, where, bound, left) in result.flat.items():
+        lines += [f'[prediction.ngspice."{name}"]', f"value = {_number(value)}", f'at = "{where.name}"', f"bound = {bound:g}",
                   f"margin_left = {_number(left)}", ""]
     for name, found in result.faults.items():
         lines.append(f"[prediction.fault.{name}]")
@@ -815,8 +1135,17 @@ def text(result):
     return "\n".join(lines)
 
 
-def write(result, root):
-    path = Path(root, "build", "sizing", result.kit, "fdota.toml")
+def output_folder(root, kit, folder=None):
+    return Path(folder) if folder else Path(root, "build", "sizing", kit)
+
+
+def clear(folder):
+    """Remove an earlier result, so that a failed run leaves none to be taken for its own."""
+    Path(folder, "fdota.toml").unlink(missing_ok=True)
+
+
+def write(result, root, folder=None):
+    path = output_folder(root, result.kit, folder) / "fdota.toml"
     body = text(result)
     design.parse(tomllib.loads(body), result.kit, str(path))
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -92,13 +92,17 @@ def _section(path, name):
             yield line
 
 
-def deck(bench, cells, kit, corner, mismatch=False, seed=1):
-    """The bench with its title first, then models, temperature, cells and supply."""
+def deck(bench, cells, kit, corner, mismatch=False, seed=1, params=None):
+    """The bench with its title first, then models, temperature, cells, supply and the given parameters.
+
+    The supply and the parameters follow the body, since a later .param replaces an earlier one.
+    """
     lines = Path(bench).read_text().split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     head = [lines[0], *model_lines(kit, corner, mismatch), f".option seed={seed}", f".temp {corner.temp}"]
     head += [f".include {Path(cell).resolve()}" for cell in cells]
-    return "\n".join(head + body + [f".param vdd={corner.vdd}", ".end", ""])
+    tail = [f".param vdd={corner.vdd}", *(f".param {name}={value}" for name, value in (params or {}).items())]
+    return "\n".join(head + body + tail + [".end", ""])
 
 
 def execute(text, folder, kit="sky130"):

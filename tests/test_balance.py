@@ -70,7 +70,7 @@ def test_op_deck_converges_at_the_cold_slow_corner(tmp_path):
     deck = tmp_path / "op.sp"
     deck.write_text(proof.op_deck("sky130"))
     corner = spice.Corner("ss", 1.62, -40, "high", "high")
-    text = spice.deck(deck, [ROOT / "cells/sky130/fdota.spice"], "sky130", corner)
+    text = spice.deck(deck, [ROOT / "cells/sky130/fdota.spice"], "sky130", corner, params=proof.load_parameter(2.0))
 
     output = spice.execute(text, tmp_path / "run")
     found = proof.operating_point(output, tmp_path / "run" / "run.log")

@@ -1,19 +1,20 @@
 import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, sculpin
-from sculpin import SculpinError, design, netlist
+from sculpin import SculpinError, cli, design, netlist, proof, sizing
 
 COMMITTED = design.design_path(ROOT, "sky130").read_text()
 
 # sizes read from designs/sky130/fdota.toml and nets from circuit.py, with W as w times nf
 EXPECTED_LINES = {
-    "nmos": "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8 m=1",
-    "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=52 nf=13 m=1",
-    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=34.4 mult=1",
-    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8 m=1",
+    "nmos": "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 m=1",
+    "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=60 nf=15 m=1",
+    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=75.6 mult=1",
+    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 m=1",
 }
 
 
@@ -27,7 +28,7 @@ def set_key(text, section, key, value):
 
 def set_top_key(text, key, value):
     edited, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
-    assert count == 1 and edited.index(f"{key} =") < edited.index("["), f"no top-level {key}"
+    assert count == 1 and edited.index(f"{key} =") < re.search(r"(?m)^\[", edited).start(), f"no top-level {key}"
     return edited
 
 
@@ -94,7 +95,7 @@ def test_netlist_writes_one_line_of_each_device_kind(tmp_path):
 def test_capacitor_line_gives_width_before_length():
     sized = design.parse(tomllib.loads(set_key(COMMITTED, "cap.bypass", "l", "6.0")), "sky130")
 
-    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=17.4 L=6 m=1" in netlist.text(sized).split("\n")
+    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=7.1 L=6 m=1" in netlist.text(sized).split("\n")
 
 
 def test_unknown_kit_fails_with_one_line(tmp_path):
@@ -139,3 +140,114 @@ def test_committed_netlist_names_its_generator_first():
     first = (ROOT / "cells/sky130/fdota.spice").read_text().split("\n")[0]
 
     assert first.startswith("*") and "sculpin netlist --kit sky130" in first
+
+
+def calls_of_size(monkeypatch):
+    calls = []
+    monkeypatch.setattr(sizing, "clear", lambda folder: calls.append(("clear", Path(folder))))
+    monkeypatch.setattr(sizing, "size", lambda kit, root, **options: calls.append(
+        ("size", kit, Path(root), Path(options["targets_file"]))) or "result")
+    monkeypatch.setattr(sizing, "write", lambda result, root, folder=None: calls.append(
+        ("write", result, Path(folder))) or Path(folder, "fdota.toml"))
+    return calls
+
+
+def test_size_reads_and_writes_the_given_files(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    calls = calls_of_size(monkeypatch)
+
+    assert cli.main(["size", "--kit", "sky130", "--targets", "light.toml", "--out", "light"]) == 0
+    assert calls == [("clear", Path("light")), ("size", "sky130", tmp_path, Path("light.toml")),
+                     ("write", "result", Path("light"))]
+
+
+def test_size_defaults_to_the_committed_targets_and_build_sizing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    calls = calls_of_size(monkeypatch)
+
+    assert cli.main(["size", "--kit", "sky130"]) == 0
+    assert calls == [("clear", tmp_path / "build/sizing/sky130"),
+                     ("size", "sky130", tmp_path, tmp_path / "designs/sky130/targets.toml"),
+                     ("write", "result", tmp_path / "build/sizing/sky130")]
+
+
+def calls_of_proof(monkeypatch):
+    calls = []
+    monkeypatch.setattr(proof, "write", lambda kit, root, targets, sized, folder, jobs=None: calls.append(
+        (kit, Path(root), Path(targets), Path(sized), Path(folder), jobs)) or Path(folder, "table.md"))
+    return calls
+
+
+def test_proof_reads_and_writes_the_given_files(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    calls = calls_of_proof(monkeypatch)
+
+    arguments = ["proof", "--kit", "sky130", "--targets", "light.toml", "--design", "light/fdota.toml", "--out", "proof"]
+    assert cli.main(arguments + ["--jobs", "2"]) == 0
+    assert calls == [("sky130", tmp_path, Path("light.toml"), Path("light/fdota.toml"), Path("proof"), 2)]
+
+
+def test_proof_defaults_to_the_committed_files_and_build_proof(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    calls = calls_of_proof(monkeypatch)
+
+    assert cli.main(["proof", "--kit", "sky130"]) == 0
+    assert calls == [("sky130", tmp_path, tmp_path / "designs/sky130/targets.toml",
+                      tmp_path / "designs/sky130/fdota.toml", tmp_path / "build/proof/sky130", None)]
+
+
+def one_line_failure(done, command):
+    lines = done.stderr.strip().split("\n")
+    assert done.returncode == 1, done.stderr
+    assert len(lines) == 1 and lines[0].startswith(f"sculpin {command}: "), done.stderr
+    assert done.stdout == ""
+    return lines[0]
+
+
+def test_failed_sizing_leaves_no_earlier_design(tmp_path):
+    earlier = tmp_path / "light" / "fdota.toml"
+    earlier.parent.mkdir()
+    earlier.write_text(COMMITTED)
+    (tmp_path / "light" / "notes.txt").write_text("kept")
+    garbled = tmp_path / "light.toml"
+    garbled.write_text(sizing.targets_path(ROOT, "sky130").read_text().replace("[margins]", "[margins", 1))
+
+    line = one_line_failure(sculpin(tmp_path, "size", "--kit", "sky130", "--targets", str(garbled), "--out", "light"), "size")
+
+    assert "not valid TOML" in line and str(garbled) in line
+    assert not earlier.exists()
+    assert (tmp_path / "light" / "notes.txt").read_text() == "kept"
+
+
+def test_proof_of_a_design_without_its_targets_fails_with_one_line(tmp_path):
+    sized = tmp_path / "fdota.toml"
+    sized.write_text(re.sub(r"(?m)^\[prediction\.targets\]\n(?:(?!\[).*\n)*", "", COMMITTED))
+    targets = sizing.targets_path(ROOT, "sky130")
+
+    done = sculpin(tmp_path, "proof", "--kit", "sky130", "--targets", str(targets), "--design", str(sized), "--out", "proof")
+    line = one_line_failure(done, "proof")
+
+    assert str(targets) in line and str(sized) in line
+    assert not (tmp_path / "proof").exists()
+
+
+def test_size_and_proof_of_a_targets_file_elsewhere(tmp_path):
+    targets = tmp_path / "variant.toml"
+    committed = sizing.targets_path(ROOT, "sky130")
+    targets.write_text("# the committed targets under another name\n" + committed.read_text())
+    kept = ROOT / "build/sizing/sky130/fdota.toml"
+    before = kept.stat().st_mtime_ns if kept.exists() else None
+
+    done = sculpin(ROOT, "size", "--kit", "sky130", "--targets", str(targets), "--out", str(tmp_path / "sized"))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == str(tmp_path / "sized/fdota.toml")
+    record = tomllib.loads((tmp_path / "sized/fdota.toml").read_text())["prediction"]["targets"]
+    assert record["file"] == str(targets) and record["load_pf"] == 2.0
+    assert record["digest"] == sizing.targets_digest(sizing.load_targets(committed, "sky130"))
+    assert (kept.stat().st_mtime_ns if kept.exists() else None) == before
+
+    done = sculpin(ROOT, "proof", "--kit", "sky130", "--targets", str(targets), "--design", str(tmp_path / "sized/fdota.toml"),
+                   "--out", str(tmp_path / "proof"))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == str(tmp_path / "proof/table.md")
+    assert (tmp_path / "proof/runs/tt_27_1.8/ac/deck.sp").is_file()

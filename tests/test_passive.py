@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sculpin import SculpinError, passive, spice
+from sculpin import SculpinError, model, passive, spice
 
 PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
 SKY130 = PDK / "sky130A/libs.tech/combined"
@@ -185,6 +185,15 @@ def test_sheet_resistance_follows_the_temperature_coefficients(tables, kit, temp
         assert resistor["rsq_ohm"]["typ"][str(temp)][index] == pytest.approx(rsq, rel=0.02), f"W = {width} um"
 
 
+@pytest.mark.parametrize("kit,temp", [(kit, temp) for kit in CORNERS for temp in (-40, 125)])
+def test_resistance_follows_the_card_over_temperature(tables, kit, temp):
+    for width in tables[kit]["resistor"]["widths_um"]:
+        rsq, heads = resistor_by_hand(kit, "typ", width, temp)
+        for length in (10.0, 68.0):
+            got = passive.resistance(tables[kit], "typ", temp, width, length)
+            assert got == pytest.approx(rsq * length / width + heads, rel=0.02), f"W = {width} um, L = {length} um"
+
+
 @pytest.mark.parametrize("temp", TEMPS)
 @pytest.mark.parametrize("kit,corner", [(kit, corner) for kit in CORNERS for corner in CORNERS[kit]])
 def test_capacitance_matches_the_model_files(tables, kit, corner, temp):
@@ -308,7 +317,7 @@ def test_unknown_corner_fails_before_any_run(kit, res, cap, words, tmp_path, mon
 def made_up():
     return {
         "resistor": {
-            "device": "sky130_fd_pr__res_xhigh_po", "widths_um": [0.35, 5.73], "lengths_um": [4.0, 16.0, 64.0],
+            "device": "rhigh", "widths_um": [0.35, 5.73], "lengths_um": [4.0, 16.0, 64.0],
             "bias_v": 0.1,
             "rsq_ohm": {"typ": {"-40": [2600.0, 2100.0], "27": [2580.0, 2000.0], "125": [2400.0, 1900.0]},
                         "high": {"-40": [3000.0, 2400.0], "27": [2900.0, 2300.0], "125": [2800.0, 2200.0]}},
@@ -430,3 +439,146 @@ def test_garbled_table_fails(text, tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SculpinError, match="no passive table"):
         passive.load(tmp_path / "passive.json")
+
+
+# the card's temperature coefficients of the res_xhigh_po body
+
+def test_card_coefficients_of_the_sky130_body():
+    # read off models_resistors.spice: tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6, tnom = 25, leff = l - 0.0592,
+    # with rs 2000 ohm at typ and 2000 +- 300 at high and low (corner_factor is 1)
+    for corner, tc1 in (("typ", -2.47e-3), ("high", -2.62e-3), ("low", -2.32e-3)):
+        card = passive.body_card("sky130", corner)
+        assert card["tc1"] == pytest.approx(tc1, rel=1e-9), corner
+        assert card["tc2"] == pytest.approx(2.7e-6, rel=1e-9)
+        assert card["tnom"] == 25
+        assert card["offset_um"] == pytest.approx(0.0592, rel=1e-9)
+
+
+def flat_sky130():
+    table = made_up()
+    table["resistor"]["device"] = "sky130_fd_pr__res_xhigh_po"
+    table["resistor"]["rsq_ohm"] = {"typ": {temp: [2600.0, 2000.0] for temp in ("-40", "27", "125")},
+                                    "high": {temp: [3000.0, 2300.0] for temp in ("-40", "27", "125")}}
+    table["resistor"]["rhead_ohm"] = {"typ": {temp: [-100.0, 16.0] for temp in ("-40", "27", "125")},
+                                      "high": {temp: [-120.0, 18.0] for temp in ("-40", "27", "125")}}
+    return table
+
+
+def test_resistance_at_the_card_coefficients_by_hand():
+    table = flat_sky130()
+    # typ, 125 C: factor 1 - 2.47e-3*100 + 2.7e-6*100**2 = 0.78; the body 2000*(57.3 - 0.0592)/5.73 = 19979.34 ohm
+    # loses 22 % of itself from the flat 2000*10 + 2*16 = 20032 ohm
+    assert passive.resistance(table, "typ", 125, 5.73, 57.3) == pytest.approx(15636.546, rel=1e-6)
+    assert passive.resistance(table, "typ", 125, 5.73, 57.3, card=False) == pytest.approx(20032.0, rel=1e-9)
+    # high, -40 C: factor 1 + 2.62e-3*65 + 2.7e-6*65**2 = 1.1817075 on the body 2300*57.2408/5.73 = 22976.24 ohm,
+    # added to the flat 2300*10 + 2*18 = 23036 ohm
+    assert passive.resistance(table, "high", -40, 5.73, 57.3) == pytest.approx(27210.955, rel=1e-6)
+    # at tnom the card and the flat table agree
+    assert passive.resistance(table, "typ", 25, 5.73, 57.3) == pytest.approx(20032.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["rising_at_typ", "rising_at_high"])
+def test_extreme_takes_the_card_coefficients(order):
+    # one corner flat at 2300 ohm and one at 2000 ohm that the table lifts to 2500 ohm at 125 C, so the table
+    # alone would put the greatest at 125 C and the least at -40 C
+    table = flat_sky130()
+    rising, flat = ("typ", "high") if order == "rising_at_typ" else ("high", "typ")
+    table["resistor"]["rsq_ohm"][rising] = {"-40": [2600.0, 2000.0], "27": [2600.0, 2000.0], "125": [2600.0, 2500.0]}
+    table["resistor"]["rsq_ohm"][flat] = {temp: [3000.0, 2300.0] for temp in ("-40", "27", "125")}
+
+    # factors at -40 and 125 C: 1.1719575 and 0.78 at typ, 1.1817075 and 1 - 0.262 + 0.027 = 0.765 at high; the
+    # rising corner reaches 2000*1.18 = 2363 ohm at most and 2500*0.765 = 1912.5 ohm at least
+    greatest = 2300 * (1.1817075 if flat == "high" else 1.1719575)
+    least = 2300 * (0.765 if flat == "high" else 0.78)
+    found = passive.extreme(table, "rsq", "greatest", 5.73)
+    assert found[0] == pytest.approx(greatest, rel=1e-9) and found[1:] == (flat, -40.0)
+    found = passive.extreme(table, "rsq", "least", 5.73)
+    assert found[0] == pytest.approx(least, rel=1e-9) and found[1:] == (flat, 125.0)
+
+
+@pytest.mark.parametrize("combination,ohms", [
+    # low, 125 C: body 1700*(13 - 0.0592)/5.674 = 3877.22 ohm times 1 - 2.32e-3*100 + 0.027 = 0.795, and heads of
+    # 2*188.2*0.875/(5.674 + 1.41) = 46.49 ohm times 1 - 4.3e-4*100 - 1.3e-5*100**2 = 0.827
+    (model.Combination("ff", "ff", 1.98, 125, "low", "low"), 3120.84),
+    # high, -40 C: body 2300*12.9408/5.674 = 5245.65 ohm times 1.1817075, heads 2*188.2*1.125/7.084 = 59.78 ohm
+    # times 1 + 4.3e-4*65 - 1.3e-5*65**2 = 0.973025
+    (model.Combination("ss", "ss", 1.62, -40, "high", "high"), 6256.99),
+], ids=["low_hot", "high_cold"])
+def test_sizing_model_takes_the_card_coefficients(combination, ohms):
+    found = model.Model("sky130", Path(__file__).resolve().parents[1]).resistance(combination, 5.73, 13.0)
+    assert found == pytest.approx(ohms, rel=2e-3)
+
+
+def test_resistor_without_a_rule_fails():
+    table = made_up()
+    table["resistor"]["device"] = "sky130_fd_pr__res_high_po"
+    with pytest.raises(SculpinError, match="no rule for its temperature coefficients"):
+        passive.resistance(table, "typ", 27, 5.73, 10.0)
+
+
+def test_unknown_corner_of_the_card_fails():
+    with pytest.raises(SculpinError, match="no resistor corner 'slow'"):
+        passive.body_card("sky130", "slow")
+
+
+CARD = """.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
++ w=1 l=1
+.param  leff = {l-0.1}
++ rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/w}
+rend1 r0 t1 reshead r = {10}
+rend2 t2 r1 reshead r = {10}
+rbody t1 t2 resbody r = {rbody0*(1+v(t1,t2)*0)}
+.model resbody r tc1 = {-1e-3-1e-6*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 3e-6 tnom = 30
+.model reshead r tc1 = 0 tc2 = 0 tnom = 25
+.ends sky130_fd_pr__res_xhigh_po
+"""
+
+
+def fake_kit(root, card=CARD, parameters=".param sw_sky130_fd_pr__res_xhigh_po_rs = {1000.0+corner_factor*0.0}\n"):
+    folder = root / "sky130A/libs.tech/combined"
+    (folder / "continuous").mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(
+        ".lib tt\n.param corner_factor=1\n.include continuous/parameters_res_nom.spice\n"
+        ".include continuous/models_resistors.spice\n.endl tt\n")
+    if parameters is not None:
+        (folder / "continuous/parameters_res_nom.spice").write_text(parameters)
+    if card is not None:
+        (folder / "continuous/models_resistors.spice").write_text(card)
+
+
+def test_card_is_read_not_assumed(tmp_path, monkeypatch):
+    fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    # tc1 = -1e-3 - 1e-6*1000
+    assert passive.body_card("sky130", "typ") == pytest.approx(
+        {"tc1": -2e-3, "tc2": 3e-6, "tnom": 30.0, "offset_um": 0.1})
+
+
+BROKEN_CARDS = {
+    "no_tc1": (CARD.replace("tc1 = {-1e-3-1e-6*sw_sky130_fd_pr__res_xhigh_po_rs} ", ""), "sets no tc1"),
+    "no_tnom": (CARD.replace(" tnom = 30", ""), "sets no tnom"),
+    "unset_name": (CARD.replace("1e-6*sw_sky130", "1e-6*sw_nothing_sky130"), "not set"),
+    "garbled_tc1": (CARD.replace("{-1e-3-1e-6*", "{-1e-3-*"), "cannot read"),
+    "unit_suffix": (CARD.replace("tc2 = 3e-6", "tc2 = 3u"), "cannot read"),
+    "scaled_leff": (CARD.replace("{l-0.1}", "{l*0.9}"), "not the drawn length less an offset"),
+    "no_leff": (CARD.replace(".param  leff = {l-0.1}", ".param  lbody = {l-0.1}"), "no effective length"),
+    "no_body_model": (CARD.replace(".model resbody", ".model resother"), "no model resbody"),
+    "no_body": (CARD.replace("rbody t1", "rmain t1"), "no body element"),
+    "no_subcircuit": (CARD.replace("xhigh_po r0", "xhigh_pox r0"), "no subcircuit"),
+}
+
+
+@pytest.mark.parametrize("card,words", BROKEN_CARDS.values(), ids=BROKEN_CARDS)
+def test_garbled_card_fails(card, words, tmp_path, monkeypatch):
+    fake_kit(tmp_path, card)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SculpinError, match=words):
+        passive.body_card("sky130", "typ")
+
+
+@pytest.mark.parametrize("missing", ["card", "parameters"])
+def test_missing_model_file_fails(missing, tmp_path, monkeypatch):
+    fake_kit(tmp_path, **{missing: None})
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SculpinError):
+        passive.body_card("sky130", "typ")

@@ -244,7 +244,7 @@ def test_committed_targets_load():
     targets = committed_targets()
     assert targets.kit == "sky130" and targets.vcm_fraction == 0.5
     assert targets.load_pf == table["load_pf"] and targets.finger_um == table["finger_um"]
-    assert targets.margins == {name: float(table["margins"][name]) for name in sizing.MARGIN_ROWS}
+    assert targets.margins == {name: float(table["margins"][name]) for name in sizing.MARGIN_ROWS} | {"nulling_zero": 0.0}
     assert targets.groups == {name: {"l": float(group["l"]), "gm_id": float(group["gm_id"])}
                               for name, group in table["groups"].items()}
     assert targets.miller_um == tuple(table["passives"]["miller_um"])
@@ -461,17 +461,16 @@ def test_cli_unreachable_ugbw_of_2_ghz_names_the_best_figure(unreachable_2ghz):
     assert done.stdout == ""
     assert not (folder / "build" / "sizing").exists()
     last = done.stderr.splitlines()[-1]
-    found = re.fullmatch(r"sculpin size: no candidate meets ugbw: the best reached is (\S+) at (tt|ss|ff|sf|fs), "
-                         r"-?\d+ C, [\d.]+ V, against 2000 with the targets' margin", last)
+    found = re.fullmatch(r"sculpin size: no candidate meets ugbw \(best (\S+) at (tt|ss|ff|sf|fs), -?\d+ C, [\d.]+ V "
+                         r"against 2000; limited by the tail fingers \(at most 400\) over the targets' Miller capacitor "
+                         r"range\)", last)
     assert found, done.stderr
     assert 0 < float(found[1]) < 2000
 
 
-@pytest.mark.xfail(strict=True, reason="the search prints its progress to stderr before the error line, so stderr "
-                                       "holds more than one line")
 def test_cli_unreachable_ugbw_of_2_ghz_fails_in_one_line(unreachable_2ghz):
     folder, done = unreachable_2ghz
-    assert_fails_in_one_line(done, folder, ["ugbw", "the best reached is"])
+    assert_fails_in_one_line(done, folder, ["ugbw (best", "limited by the tail fingers"])
 
 
 # written file
@@ -506,3 +505,168 @@ def test_written_file_holds_table_lengths_and_4um_fingers(sized):
     on_grid = [size["l"] for size in found.res.values()] + [size[key] for size in found.cap.values() for key in ("w", "l")]
     assert all(abs(value * 10 - round(value * 10)) < 1e-6 for value in on_grid), on_grid
     assert found.cap["miller"]["w"] == found.cap["miller"]["l"] and found.cap["bypass"]["w"] == found.cap["bypass"]["l"]
+
+
+# refusals and the lengths and sense network of the search
+
+def test_committed_targets_give_the_sense_network_ranges():
+    table = tomllib.loads(COMMITTED)
+    targets = committed_targets()
+    assert list(targets.kappa) == table["passives"]["kappa"] and list(targets.bypass) == table["passives"]["bypass"]
+    assert targets.kappa[0] < targets.kappa[1] and targets.bypass[0] < targets.bypass[1]
+
+
+RANGES_REFUSED = {
+    "kappa_reversed": ("kappa = [8.0, 2.0]\n", "passives.kappa"),
+    "kappa_equal": ("kappa = [4.0, 4.0]\n", "passives.kappa"),
+    "kappa_single": ("kappa = 4.0\n", "passives.kappa must be [least, greatest]"),
+    "bypass_reversed": ("bypass = [3.0, 0.2]\n", "passives.bypass"),
+    "bypass_below_range": ("bypass = [0.099, 3.0]\n", "passives.bypass"),
+}
+
+
+@pytest.mark.parametrize("case", RANGES_REFUSED)
+def test_load_targets_refuses_a_bad_range(case, tmp_path):
+    line, words = RANGES_REFUSED[case]
+    key = line.split(" = ")[0]
+    path = tmp_path / "targets.toml"
+    path.write_text(COMMITTED.replace(line_of(COMMITTED, key), line))
+    with pytest.raises(SculpinError) as error:
+        sizing.load_targets(path, "sky130")
+    assert words in str(error.value) and "\n" not in str(error.value), str(error.value)
+
+
+@pytest.mark.parametrize("key", ["dc_gain", "cm_error", "saturation", "sigmas"])
+def test_load_targets_refuses_a_margin_left_out(key, tmp_path):
+    path = tmp_path / "targets.toml"
+    path.write_text(COMMITTED.replace(line_of(COMMITTED, key), ""))
+    with pytest.raises(SculpinError) as error:
+        sizing.load_targets(path, "sky130")
+    assert f"margins.{key} is missing" in str(error.value), str(error.value)
+
+
+def test_the_nulling_rule_alone_has_no_margin_of_the_targets():
+    assert set(committed_targets().margins) == set(sizing.MARGIN_ROWS) | {"nulling_zero"}
+    assert committed_targets().margins["nulling_zero"] == 0.0
+
+
+FINAL_BOUNDS = {"dc_gain": (60.0, None), "supply_current": (None, 400.0)}
+
+
+def final_rows(gain, idd, order):
+    rows = [({"gain_db": gain, "idd_ua": 100.0}, SS), ({"gain_db": 80.0, "idd_ua": idd}, FF)]
+    return rows if order == "forward" else rows[::-1]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_final_check_passes_rows_exactly_at_their_margin(order):
+    targets = with_margins(dc_gain=3.0, supply_current=50.0)
+    results = sizing.final_check(final_rows(63.0, 350.0, order), FINAL_BOUNDS, targets)
+    assert results["dc_gain/min"][:2] == (63.0, SS) and results["supply_current/max"][:2] == (350.0, FF)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_final_check_names_every_row_just_past_its_margin(order):
+    targets = with_margins(dc_gain=3.0, supply_current=50.0)
+    with pytest.raises(sizing.Unreachable) as error:
+        sizing.final_check(final_rows(62.99, 350.01, order), FINAL_BOUNDS, targets)
+    assert error.value.missed == {"dc_gain": (62.99, SS, 63.0), "supply_current": (350.01, FF, 350.0)}
+    message = str(error.value)
+    assert "dc_gain (best 62.99 at ss, 125 C, 1.62 V against 63; limited by the lengths" in message, message
+    assert "supply_current (best 350 at ff, -40 C, 1.98 V against 350; limited by the tail and sink" in message, message
+
+
+def test_every_row_of_the_prediction_has_a_limit_named():
+    assert set(sizing.ROWS) <= set(sizing.LIMITED_BY)
+
+
+@pytest.fixture(scope="module")
+def search():
+    targets = committed_targets()
+    found = sizing.Search(model.Model("sky130", ROOT, 0.5, targets.load_pf * 1e-12, targets.ibias_ua * 1e-6), targets,
+                          sizing.limits("sky130", ROOT), model.combinations("sky130", ROOT), out=open("/dev/null", "w"))
+    return found
+
+
+@pytest.mark.parametrize("group, present, expected", [("input", 0.5, 0.75), ("load", 1.0, 2.0), ("second", 2.0, 4.0),
+                                                      ("second", 4.0, None)])
+def test_longer_steps_to_the_next_grid_length(search, group, present, expected):
+    assert search.longer(group, ((group, present),)) == expected
+
+
+def test_longer_starts_from_the_targets_length(search):
+    assert search.targets.groups["input"]["l"] == 0.5 and search.longer("input", ()) == 0.75
+
+
+def test_matching_refuses_a_bound_no_length_meets_and_names_the_best(search):
+    # a 19.9 mV margin leaves 0.1 mV for the CM error under mismatch, far below any length's
+    tight = dataclasses.replace(search.targets, margins=search.targets.margins | {"cm_error_mismatch": 19.9})
+    trial = sizing.Search(search.m, tight, search.bounds, search.all, out=search.out)
+    with pytest.raises(sizing.Unreachable) as error:
+        trial.matching(trial.initial(16.0))
+    value, where, aim = error.value.missed["cm_error_mismatch"]
+    assert error.value.final and aim == pytest.approx(0.1) and 5 < value < 30 and where.corner == "tt"
+    assert "cm_error_mismatch (best" in str(error.value) and "length of the loads" in str(error.value)
+
+
+def test_least_bypass_holds_the_cm_loop_margin_and_a_tenth_less_does_not(search):
+    start = search.initial(16.5)
+    search.watch_worst(sizing.build(search.m, search.targets, start, search.all))
+    chosen = search.least_bypass(dataclasses.replace(start, tail=4, sink=17))
+    low, high = search.targets.bypass
+    assert low < chosen.bypass < high
+    assert search.fits(chosen, ("cmfb_phase_margin",))[0]
+    assert not search.fits(dataclasses.replace(chosen, bypass=chosen.bypass / 1.1), ("cmfb_phase_margin",))[0]
+
+
+def test_cli_without_the_signoff_configuration_fails_in_one_line(tmp_path):
+    folder = size_folder(tmp_path)
+    (folder / "signoff" / "ota_sky130.toml").unlink()
+    assert_fails_in_one_line(sculpin(folder, "size", "--kit", "sky130"), folder,
+                             ["signoff/ota_sky130.toml", "no sign-off configuration"])
+
+
+def test_cli_with_a_margin_left_out_fails_in_one_line(tmp_path):
+    folder = size_folder(tmp_path, COMMITTED.replace(line_of(COMMITTED, "cm_error_mismatch"), ""))
+    assert_fails_in_one_line(sculpin(folder, "size", "--kit", "sky130"), folder, ["margins.cm_error_mismatch is missing"])
+
+
+def test_cli_final_check_refuses_a_row_that_the_search_does_not_size(tmp_path):
+    # output_offset_mismatch is judged only once the search is done: a 19.9 mV margin leaves 0.1 mV of its 20
+    folder = size_folder(tmp_path, COMMITTED.replace(line_of(COMMITTED, "output_offset_mismatch"),
+                                                     "output_offset_mismatch = 19.9\n"))
+    done = sculpin(folder, "size", "--kit", "sky130")
+    assert_fails_in_one_line(done, folder, ["no candidate meets output_offset_mismatch (best ", " against 0.1; limited by "
+                                            "the areas of the input pair and the loads)"])
+    assert "supply_current" not in done.stderr and "ugbw" not in done.stderr
+
+
+def test_lengthen_takes_the_loads_one_step_for_the_cm_error_under_mismatch(search):
+    missed = {"cm_error_mismatch": (19.0, TT, 18.0), "dc_gain": (62.0, SS, 63.0)}
+    assert sizing.lengthen(search, missed, (("input", 0.75), ("load", 1.0))) == [(("input", 0.75), ("load", 2.0))]
+
+
+def test_lengthen_for_the_gain_offers_each_group_one_step_longer(search):
+    options = sizing.lengthen(search, {"dc_gain": (62.0, SS, 63.0)}, (("load", 1.0),))
+    assert options == [(("input", 0.75), ("load", 1.0)), (("load", 2.0),), (("load", 1.0), ("second", 0.5))]
+
+
+def test_lengthen_for_the_gain_leaves_out_a_group_at_the_longest(search):
+    options = sizing.lengthen(search, {"dc_gain": (62.0, SS, 63.0)}, (("load", 4.0), ("second", 0.5)))
+    assert options == [(("input", 0.75), ("load", 4.0), ("second", 0.5)), (("load", 4.0), ("second", 0.75))]
+
+
+def test_lengthen_has_nothing_for_a_row_that_no_length_serves(search):
+    assert sizing.lengthen(search, {"ugbw": (19.0, SS, 24.0)}, ()) == []
+    assert sizing.lengthen(search, {"cm_error_mismatch": (19.0, TT, 18.0)}, (("load", 4.0),)) == []
+
+
+def test_a_gain_past_the_targets_lengths_is_reached_by_longer_groups():
+    # 70 dB: the least-current design at the targets' lengths gives about 69.4 dB at its worst combination
+    path = CASES / "targets" / "high_gain.toml"
+    result = sizing.size("sky130", ROOT, out=open("/dev/null", "w"), targets_file=path)
+    value, where, bound, left = result.results["dc_gain/min"]
+    assert value >= 70.0 and left >= 0
+    targets = sizing.load_targets(path, "sky130")
+    lengthened = {group for group, length in result.choice.lengths if length > targets.groups[group]["l"]}
+    assert lengthened - {"load"}, result.choice.lengths

@@ -1,0 +1,45 @@
+# target case of the sizing code: the SKY130 targets with a 1 pF load, 68 dB and at most 300 uA at the worst combination
+kit = "sky130"
+cell = "fdota"
+load_pf = 1.0
+ibias_ua = 10.0
+vcm = "vdd/2"
+finger_um = 4.0
+
+# aimed-for margins beyond each bound, at the worst combination
+[margins]
+dc_gain = 8.0
+ugbw = 4.0
+phase_margin = 7.5
+cmfb_phase_margin = 9.0
+cm_error = 5.0
+cm_error_mismatch = 2.0
+supply_current = 100.0
+output_offset_mismatch = 5.0
+startup_trip = 5.0
+startup_trip_mismatch = 2.0
+saturation = 0.0
+sigmas = 4.0
+
+[groups]
+bias = {l = 1.0, gm_id = 17.0}
+input = {l = 0.5, gm_id = 22.0}
+load = {l = 0.5, gm_id = 11.0}
+second = {l = 0.35, gm_id = 13.0}
+cm_pair = {l = 1.0, gm_id = 20.0}
+start = {l = 1.0, gm_id = 12.0}
+
+[ratios]
+cm = 2
+trip = 3
+
+[passives]
+zeta = 2.5
+kappa = [2.0, 8.0]
+bypass = [0.2, 3.0]
+miller_um = [8.0, 30.0]
+
+[objective]
+minimise = "supply_current"
+noise_nv = 30.0
+noise_allowance = 0.25

@@ -73,7 +73,23 @@ Between grid points the value is interpolated linearly in log L and quadraticall
 
 The resistance per square is the slope of resistance against L/W over lengths of 4, 16 and 64 um at each resistor width that the design may use, with 0.1 V across the resistor, and the head resistance is half the intercept. The MIM capacitance per area and per perimeter come from the AC current of squares of 7, 14 and 28 um at 1 MHz. `tests/test_passive.py` compares both with the sheet resistance and capacitance density that the kits' model files state, at every corner, and `tests/test_table_proof.py` does so for the built `passive.json` at the typical corner.
 
-ngspice does not apply the temperature coefficients of the `res_xhigh_po` model card to its body, because the body resistance is an expression of node voltages, so the SKY130 table holds the same resistance per square at -40, 27 and 125 C, where the card states a tc1 of about -2.5e-3 /K. Sign-off simulates the same flat resistor. The silicon would drift, which matters to the nulling zero at the fast, hot corner (design review, finding R6). Two cases of `tests/test_passive.py` that expect the card's temperature coefficient stay in as expected failures.
+ngspice does not apply the temperature coefficients of the `res_xhigh_po` model card to its body, because the body resistance is an expression of node voltages, so the SKY130 table holds the same resistance per square at -40, 27 and 125 C. The heads are constant resistors, and ngspice applies their own coefficients to them. The table keeps what ngspice simulates, and `passive.resistance` (and with it `Model.resistance` of the sizing code) scales the body to the card. The body is the table's resistance per square over the squares of the effective length, l - 0.0592 um, and it is multiplied by 1 + tc1 dT + tc2 dT² about tnom. The coefficients are read from the card of the resistor corner when the process first asks for them.
+
+| resistor corner | rs (ohm) | tc1 = -1.47e-3 - 5e-7 rs (1/K) | tc2 (1/K²) | tnom (C) | body at -40 C | body at 27 C | body at 125 C |
+|---|---|---|---|---|---|---|---|
+| low | 1700 | -2.32e-3 | 2.7e-6 | 25 | 1.1622 | 0.9954 | 0.7950 |
+| typ | 2000 | -2.47e-3 | 2.7e-6 | 25 | 1.1720 | 0.9951 | 0.7800 |
+| high | 2300 | -2.62e-3 | 2.7e-6 | 25 | 1.1817 | 0.9948 | 0.7650 |
+
+The sizing code therefore designs for the resistor that silicon has, while the sign-off simulates the flat resistor that ngspice gives. The slope that `passive.extreme` reports for rsq is scaled in the same way. `passive.resistance(..., card=False)` gives the flat resistance, for a comparison with ngspice. The SG13G2 `rhigh` needs no such step, because its r3_cmc model applies tc1 = -2.3e-3 and tc2 = 2.1e-6 about 27 C to the body and to the contacts in ngspice. A 0.5 by 10 um and a 2 by 40 um `rhigh`, swept from -40 to 125 C at 0.1 V, followed 1 + tc1 dT + tc2 dT² to 5 digits (1.16353 at -40 C and 0.79477 at 125 C).
+
+`tests/test_passive.py` holds the coefficients read off the card, a resistance by hand at each end of the temperature range, and the lookup of a swept table against the card at -40 and 125 C for both kits. The two cases that expect the swept SKY130 table itself to follow the card stay in as expected failures.
+
+### Temperature run
+
+`make tc` runs the `ac`, `cmfb` and `dc` benches through `signoff sim` at the hottest and coldest temperature of the limits file (125 and -40 C), at every corner and supply, with the bodies scaled to the card and again flat, on the schematic and on the extracted layout. The bodies are scaled through the instance length, which is set to 0.0592 + f (l - 0.0592) um for the body factor f of the corner's resistor corner, because signoff matches the given extracted netlist with the schematic by size and the subcircuit offers no other handle on the body. The poly capacitance of the ends follows the length, by less than 1 fF on the present design. Each resistor corner and temperature is one run, so 24 runs in all, which take about 2.5 min on 4 cores.
+
+`signoff/ota_sky130.toml` takes the schematic and the extracted netlist from the variables `schematic` and `extracted`, whose defaults are the built schematic and Magic's own extraction, so the run sets both with `-D`. The run extracts the layout with `signoff extract`, writes the netlists and runs to `build/tc/KIT/`, and gives every figure, flat and scaled, in `build/tc/KIT/report.md`. It is a report. It prints each missed figure as `sculpin:tc:KIT:ROW` with its value, limit and combination, and exits 0. It fails where a run cannot be judged: a missing netlist, a failed extraction, a signoff error, a row without a verdict, a value that is missing or cannot be read, or a verdict of signoff that its own values or exit code contradict. `tests/test_tc.py` covers these with a stand-in for signoff.
 
 ## Proof
 
