@@ -64,9 +64,9 @@ rc: setup cell
 	time $(SIGNOFF) sim signoff/ota_$(KIT).toml ac cmfb dc startup -D parasitics=rc --corner $(RC_CORNERS) \
 		--at temp=125 --at vdd=1.62,1.98 --samples 0 --out build/signoff/ota_$(KIT).rc
 
-# a report: ac, cmfb and dc at the hottest and coldest combinations with every res_xhigh_po body at the
-# card's temperature coefficients, beside the flat bodies that ngspice simulates; it lists each missed
-# figure and exits 0, and fails only where a run cannot be judged
+# ac, cmfb and dc at the hottest and coldest combinations with every res_xhigh_po body at the card's
+# temperature coefficients, beside the flat bodies that ngspice simulates; build/tc/KIT/report.md holds
+# every figure, and a missed row fails the target as it fails signoff sim
 tc: setup cell
 	time $(PYTHON) -m sculpin.tc --kit $(KIT) --jobs 4 --signoff $(SIGNOFF)
 
@@ -79,4 +79,4 @@ cases: setup build/tables/$(KIT)/index.json
 pytest: setup tables
 	time $(PYTHON) -m pytest -q tests
 
-test: pytest signoff rc
+test: pytest signoff rc tc

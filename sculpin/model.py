@@ -105,6 +105,7 @@ class Device:
         self.length_index = {round(float(length), 6): k for k, length in enumerate(table.lengths)}
         self.axes = {name: [float(x) for x in getattr(table, name)] for name in ("vsb", "vgs", "vds", "noise_vds")}
         self._columns = {}
+        self._scales = {}
         self._near = {name: {} for name in self.axes}
 
     def _weights(self, axis, x, label):
@@ -114,16 +115,19 @@ class Device:
             known[x] = _weights(self.axes[axis], x, label)
         return known[x]
 
-    def _column(self, name):
-        if name not in self._columns:
+    def _column(self, name, k):
+        """One quantity at the length of index k, in the asinh scale of the whole table where it spans decades; the
+        scale is taken over every length, and only the lengths in use are transformed."""
+        if (name, k) not in self._columns:
             values = self.table.arrays[name]
             if name in lookup.SPANNING:
-                scale = max(float(np.max(np.abs(values))), 1e-300) * 1e-12
-                values = np.arcsinh(values / scale)
+                if name not in self._scales:
+                    self._scales[name] = max(float(np.max(np.abs(values))), 1e-300) * 1e-12
+                scale = self._scales[name]
+                self._columns[name, k] = (np.arcsinh(values[k] / scale), scale)
             else:
-                scale = None
-            self._columns[name] = (values, scale)
-        return self._columns[name]
+                self._columns[name, k] = (values[k], None)
+        return self._columns[name, k]
 
     def _length(self, length):
         k = self.length_index.get(round(float(length), 6))
@@ -134,21 +138,21 @@ class Device:
 
     def value(self, name, length, vgs, vds, vsb=0.0):
         """A table quantity per um at one bias, interpolated as sculpin.lookup does."""
-        values, scale = self._column(name)
+        values, scale = self._column(name, self._length(length))
         axis = "noise_vds" if name in lookup.NOISE else "vds"
         bodies, wb = self._weights("vsb", vsb, "vsb")
         gates, wg = self._weights("vgs", vgs, "vgs")
         near, wd = self._weights(axis, vds, "vds")
-        result = float(wb @ ((values[self._length(length), bodies, gates, near] @ wd) @ wg))
+        result = float(wb @ ((values[bodies, gates, near] @ wd) @ wg))
         return scale * math.sinh(result) if scale else result
 
     def _stack(self, names, k):
         """The columns of names at one length side by side on a last axis, with their scales, for one lookup of
         them all."""
         if (names, k) not in self._columns:
-            columns = [self._column(name) for name in names]
+            columns = [self._column(name, k) for name in names]
             scales = np.array([scale or 0.0 for _, scale in columns])
-            self._columns[names, k] = (np.stack([values[k] for values, _ in columns], axis=-1), scales, scales > 0)
+            self._columns[names, k] = (np.stack([values for values, _ in columns], axis=-1), scales, scales > 0)
         return self._columns[names, k]
 
     def values(self, names, length, vgs, vds, vsb=0.0):
@@ -167,12 +171,11 @@ class Device:
 
     def gate_for(self, current_w, length, vds, vsb=0.0):
         """The gate voltage at which one um carries current_w, in saturation or triode."""
-        values, scale = self._column("id_w")
-        k = self._length(length)
+        values, scale = self._column("id_w", self._length(length))
         bodies, wb = self._weights("vsb", vsb, "vsb")
         near, wd = self._weights("vds", vds, "vds")
         # searched in the table's asinh scale, which keeps the order, so only two points are transformed back
-        column = np.einsum("i,k,ijk->j", wb, wd, values[k, bodies, :, near])
+        column = np.einsum("i,k,ijk->j", wb, wd, values[bodies, :, near])
         target = math.asinh(current_w / scale)
         if not column[0] < target < column[-1]:
             raise Infeasible(f"{current_w:.3g} A/um lies outside the table's {scale * math.sinh(column[0]):.3g} to "

@@ -697,7 +697,7 @@ class Search:
         return self.sense(self.best)
 
     def sense(self, best):
-        """The sense resistance over the targets' range at the best Miller capacitor: least current, then least length.
+        """The sense resistance over the targets' range at the best Miller capacitor: least current, then the longest.
 
         A longer sense resistor loads the outputs less, so the gain and both margins gain by it, and the bypass
         step sizes its capacitor to the CM loop; of equal currents the longest resistor is kept.
@@ -713,7 +713,8 @@ class Search:
             self.tried.pop(side, None)
             previous, self.best = self.best, None
             supply = self.for_miller(side)
-            if supply is not None:
+            # a choice that draws more current than the row allows prices its capacitor but is no design
+            if supply is not None and self.best is not None:
                 found.append((supply, kappa, self.best))
             self.best = previous
         self.kappa = 0.0

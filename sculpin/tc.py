@@ -283,7 +283,8 @@ def main(argv=None):
     for miss in missed:
         print(miss_line(arguments.kit, rows, miss))
     print(f"{len(missed)} figures missed; every figure is in {folder / 'report.md'}")
-    return 0
+    # a missed row fails the run, as it fails signoff sim, once the report is written
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

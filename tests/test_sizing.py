@@ -670,3 +670,42 @@ def test_a_gain_past_the_targets_lengths_is_reached_by_longer_groups():
     targets = sizing.load_targets(path, "sky130")
     lengthened = {group for group, length in result.choice.lengths if length > targets.groups[group]["l"]}
     assert lengthened - {"load"}, result.choice.lengths
+
+
+def sense_with(search, supplies, monkeypatch):
+    """Search.sense with each multiple of the sense resistor priced by supplies[kappa] in place of a search."""
+    trial = sizing.Search(search.m, search.targets, search.bounds, search.all, out=search.out)
+
+    def priced(side):
+        supply = supplies[trial.kappa]
+        trial.best = (supply, dataclasses.replace(trial.initial(side), kappa=trial.kappa), f"design at {trial.kappa:g}")
+        return supply
+    monkeypatch.setattr(trial, "for_miller", priced)
+    greatest = trial.targets.kappa[1]
+    best = (supplies[greatest], dataclasses.replace(trial.initial(16.0), kappa=0.0), f"design at {greatest:g}")
+    trial.best = best
+    return trial.sense(best)
+
+
+def test_sense_keeps_the_longest_resistor_of_equal_currents(search, monkeypatch):
+    assert search.targets.kappa == (2.0, 8.0)
+    assert sense_with(search, {2.0: 200.0, 4.0: 200.0, 8.0: 200.0}, monkeypatch)[2] == "design at 8"
+
+
+@pytest.mark.parametrize("order", ["shorter_less", "longer_less"])
+def test_sense_keeps_the_least_current(search, monkeypatch, order):
+    supplies = {2.0: 199.0, 4.0: 200.0, 8.0: 200.5} if order == "shorter_less" else {2.0: 200.5, 4.0: 200.0, 8.0: 199.0}
+    expected = "design at 2" if order == "shorter_less" else "design at 8"
+    assert sense_with(search, supplies, monkeypatch)[2] == expected
+
+
+def test_sense_passes_over_a_choice_that_draws_too_much(search, monkeypatch):
+    trial = sizing.Search(search.m, search.targets, search.bounds, search.all, out=search.out)
+
+    def too_much(side):
+        trial.best = None
+        return 150.0 if trial.kappa == 2.0 else None
+    monkeypatch.setattr(trial, "for_miller", too_much)
+    best = (200.0, dataclasses.replace(trial.initial(16.0), kappa=0.0), "design at 8")
+    trial.best = best
+    assert trial.sense(best) is best

@@ -288,8 +288,8 @@ def test_run_with_every_row_met(project, monkeypatch, capsys):
     assert "XRZA d1 za vss sky130_fd_pr__res_xhigh_po_5p73 L=9.117412 mult=1" in netlist.read_text()
 
 
-def test_missed_row_is_listed_and_the_report_passes(project, monkeypatch, capsys):
-    assert run(project, monkeypatch, miss=["phase_margin", "ff", "1.62", 59.99]) == 0
+def test_missed_row_is_listed_and_fails_the_run(project, monkeypatch, capsys):
+    assert run(project, monkeypatch, miss=["phase_margin", "ff", "1.62", 59.99]) == 1
     printed = capsys.readouterr().out
     misses = [line for line in printed.split("\n") if line.startswith("sculpin:tc:sky130:")]
     assert len(misses) == 4

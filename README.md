@@ -10,8 +10,11 @@ What is built today is the SKY130 `fdota`, sized by the sizing code from the gm/
     make tables   # sweeps the gm/ID and passive tables of both kits into build/tables
     make sizing   # sizes fdota from the tables and designs/KIT/targets.toml into build/sizing
     make plots    # charts the tables into doc/gmid_KIT.png
-    make test     # sweeps the tables, runs the tests, signs off as above, then runs make rc
+    make test     # sweeps the tables, runs the tests, signs off as above, then runs make rc and make tc
     make rc       # simulates the worst combinations with wire resistance extracted
+    make tc       # simulates the hottest and coldest combinations with the resistors' temperature coefficients
+    make cases    # sizes every target case of tests/cases/targets, proves it and simulates it at every combination
+    make speed    # times the sizing on one core beside a fixed Python loop
 
 The sign-off of `make` extracts wiring capacitance only. `signoff run signoff/ota_sky130.toml -D parasitics=rc` extracts wire resistance as well, and takes about 7 times the CPU time, hours on 2 cores, past the CI limit, so CI runs it only at the combinations of `make rc`. That item stays open in `signoff/pending`.
 
@@ -51,8 +54,10 @@ Every package that the architecture names is served by PyPI here, so no stand-in
 |---|---|
 | `python -m sculpin tables --kit KIT` | `build/tables/KIT/`: MOS tables of each device, corner and temperature, `passive.json` and `index.json` |
 | `python -m sculpin plot --kit KIT [--overview PATH]` | `build/plots/KIT/overview.png`, and a copy at PATH |
-| `python -m sculpin size --kit KIT` | `build/sizing/KIT/fdota.toml`: the sizes and every predicted figure at each combination |
-| `python -m sculpin proof --kit KIT [--jobs N]` | `build/proof/KIT/table.md`: the predictions for the committed sizes against ngspice |
+| `python -m sculpin size --kit KIT [--targets FILE] [--out DIR] [--verbose]` | `fdota.toml` in DIR (default `build/sizing/KIT`), sized from FILE (default `designs/KIT/targets.toml`): the sizes and every predicted figure at each combination |
+| `python -m sculpin proof --kit KIT [--targets FILE] [--design FILE] [--out DIR] [--jobs N]` | `table.md` in DIR (default `build/proof/KIT`): the predictions for a design (default the committed one) against ngspice with the load of its targets |
+| `python -m sculpin.tc --kit KIT` | `build/tc/KIT/report.md`: the `ac`, `cmfb` and `dc` rows with the resistors' bodies at the card's temperature coefficients |
+| `python -m sculpin.cases --kit KIT` | `build/cases/table.md`: every target case sized, proved and simulated |
 | `python -m sculpin netlist --kit KIT` | `build/cells/KIT/fdota.spice` |
 | `python -m sculpin layout --kit KIT` | `build/gds/KIT/fdota.gds` and `fdota.fallback.txt` |
 

@@ -1,6 +1,6 @@
 # fdota on SKY130
 
-`fdota` is a fully differential two-stage Miller OTA with resistive-sense common-mode feedback. It is the amplifier of the fully differential TIA that follows the inverted-current-mirror preamplifier of "A low noise current readout architecture with 160 dB transimpedance gain and 1.3 MHz bandwidth" (sections 2.1 and 2.5). The sizes below are the committed sizes in `designs/sky130/fdota.toml`, which `python3 -m sculpin size --kit sky130` writes from the gm/ID tables and the targets in `designs/sky130/targets.toml`, and from which `sculpin netlist --kit sky130` writes the schematic. The page "Sizing" describes how the sizing code reaches them. The present sizes were written in commit a3adaad, after the target gm/ID of the CM pair was lowered from 22 to 20 1/V. The first design of the sizing code, in commit 900932e, replaced an earlier design that had been chosen from short ngspice sweeps of the whole cell and was last changed in commit 2c2a8de. Figures of an earlier design are marked as such, with their commit.
+`fdota` is a fully differential two-stage Miller OTA with resistive-sense common-mode feedback. It is the amplifier of the fully differential TIA that follows the inverted-current-mirror preamplifier of "A low noise current readout architecture with 160 dB transimpedance gain and 1.3 MHz bandwidth" (sections 2.1 and 2.5). The sizes below are the committed sizes in `designs/sky130/fdota.toml`, which `python3 -m sculpin size --kit sky130` writes from the gm/ID tables and the targets in `designs/sky130/targets.toml`, and from which `sculpin netlist --kit sky130` writes the schematic. The page "Sizing" describes how the sizing code reaches them. The present sizes were written in commit 7fc5670 by the sizing code that searches the sense network, takes the card's temperature coefficients of `res_xhigh_po` and lengthens groups where a row needs it. The design before it was written in commit a3adaad. The first design of the sizing code, in commit 900932e, replaced an earlier design that had been chosen from short ngspice sweeps of the whole cell and was last changed in commit 2c2a8de. Figures of an earlier design are marked as such, with their commit.
 
 ## Circuit
 
@@ -9,57 +9,59 @@ An NMOS input pair with PMOS loads drives a PMOS common-source stage on each sid
 | device | role | nets (d g s) | W/L (um), fingers | current | gm/ID (1/V) |
 |---|---|---|---|---|---|
 | MB0 | bias diode | ibias ibias vss | 12/1, 3 | 10.0 uA | 17.5 |
-| M5 | input tail | tail ibias vss | 20/1, 5 | 15.7 uA | 17.6 |
-| M1, M2 | input pair | d1/d2 inp/inn tail | 32/0.5, 8 | 7.9 uA | 22.3 |
-| M3, M4 | first-stage loads | d1/d2 cmc vdd | 8/1, 2 | 7.9 uA | 10.7 |
-| M6A, M6B | second stage | outp/outn d1/d2 vdd | 52/0.35, 13 | 72.0 uA | 12.9 |
-| M7A, M7B | output sinks | outp/outn ibias vss | 84/1, 21 | 71.9 uA | 17.4 |
-| M5C | CM error amplifier tail | ctail ibias vss | 40/1, 10 | 31.3 uA | 17.6 |
-| M8 | CM error amplifier, sense side | cmc cms ctail | 40/1, 10 | 15.8 uA | 20.3 |
-| M9 | CM error amplifier, `vcm` side | cmr vcm ctail | 40/1, 10 | 15.5 uA | 20.3 |
-| M10 | CM error amplifier diode, sense side | cmc cmc vdd | 16/1, 4 | 15.8 uA | 10.7 |
-| M11 | CM error amplifier diode, `vcm` side | cmr cmr vdd | 16/1, 4 | 15.5 uA | 10.7 |
-| M12 | start-up sense | su cmr vdd | 4/1, 1 | 3.9 uA | 10.7 |
-| M15 | start-up mirror | sm cmc vdd | 4/1, 1 | 3.9 uA | 10.7 |
-| M16 | start-up diode | sm sm vss | 4/1, 1 | 3.9 uA | 16.9 |
-| M14 | start-up sink | su sm vss | 12/1, 3 | 3.9 uA (triode) | |
-| M13A, M13B | start-up pull-downs | d1/d2 su vss | 4/1, 1 | off (0.41 pA) | |
+| M5 | input tail | tail ibias vss | 16/1, 4 | 12.6 uA | 17.6 |
+| M1, M2 | input pair | d1/d2 inp/inn tail | 24/0.5, 6 | 6.3 uA | 22.2 |
+| M3, M4 | first-stage loads | d1/d2 cmc vdd | 8/1, 2 | 6.3 uA | 11.5 |
+| M6A, M6B | second stage | outp/outn d1/d2 vdd | 60/0.35, 15 | 82.2 uA | 13.0 |
+| M7A, M7B | output sinks | outp/outn ibias vss | 96/1, 24 | 82.2 uA | 17.4 |
+| M5C | CM error amplifier tail | ctail ibias vss | 32/1, 8 | 25.1 uA | 17.6 |
+| M8 | CM error amplifier, sense side | cmc cms ctail | 32/1, 8 | 12.6 uA | 20.3 |
+| M9 | CM error amplifier, `vcm` side | cmr vcm ctail | 32/1, 8 | 12.4 uA | 20.3 |
+| M10 | CM error amplifier diode, sense side | cmc cmc vdd | 16/1, 4 | 12.6 uA | 11.5 |
+| M11 | CM error amplifier diode, `vcm` side | cmr cmr vdd | 16/1, 4 | 12.4 uA | 11.6 |
+| M12 | start-up sense | su cmr vdd | 4/1, 1 | 3.15 uA | 11.6 |
+| M15 | start-up mirror | sm cmc vdd | 4/1, 1 | 3.16 uA | 11.5 |
+| M16 | start-up diode | sm sm vss | 4/1, 1 | 3.16 uA | 17.7 |
+| M14 | start-up sink | su sm vss | 12/1, 3 | 3.15 uA (triode) | |
+| M13A, M13B | start-up pull-downs | d1/d2 su vss | 4/1, 1 | off | |
 
 | device | role | size |
 |---|---|---|
-| RZA, RZB | nulling resistors, `res_xhigh_po_5p73` | W = 5.73 um, L = 13.0 um |
-| CCA, CCB | Miller capacitors, `cap_mim_m3_1`, top plate on the resistor side | 18.8 x 18.8 um |
-| RSA, RSB | CM sense resistors, `res_xhigh_po_0p35` | W = 0.35 um, L = 34.4 um |
-| CSA, CSB | sense bypass capacitors, `cap_mim_m3_1`, top plate on `cms` | 17.4 x 17.4 um |
+| RZA, RZB | nulling resistors, `res_xhigh_po_5p73` | W = 5.73 um, L = 11.9 um |
+| CCA, CCB | Miller capacitors, `cap_mim_m3_1`, top plate on the resistor side | 17.2 x 17.2 um |
+| RSA, RSB | CM sense resistors, `res_xhigh_po_0p35` | W = 0.35 um, L = 75.6 um |
+| CSA, CSB | sense bypass capacitors, `cap_mim_m3_1`, top plate on `cms` | 7.1 x 7.1 um |
 
-The currents and gm/ID above are those of run A (see "Schematic runs" below), the operating point of the schematic at tt, 27 C and 1.8 V in the surroundings of `benches/ac.sp`. `M14` runs in triode there, with 22 mV across it against a saturation voltage of 92 mV.
+The sense resistors are eight times the output resistance where that is highest, and the bypass capacitors about half the gate capacitance of `M8`, against four times and three times on the design of commit a3adaad. Each bypass capacitor loads its output differentially, and on that design the two took 5 to 7 deg of the phase margin, so the sizing code now sizes them to the CM loop margin alone (the page "Sizing").
 
-Run B takes the same operating point at 1.62 V and -40 C at all five corners, where the prediction in the design file puts the least saturation margin. The source-gate voltage of the second stage is largest at sf, where it reaches 1.20 V and the first-stage outputs sit at 0.42 V. Both tails come closest to their saturation voltage at fs. There the common source of the CM error amplifier sits at 108 mV against a saturation voltage of 69 mV for `M5C`, and the input tail node at 118 mV against 69 mV for `M5`. `M14` stays in triode at all five corners, with 18 mV across it.
+The currents and gm/ID above are those of run A2 (see "Schematic runs" below), the operating point of the schematic at tt, 27 C and 1.8 V in the surroundings of `benches/ac.sp`. `M14` runs in triode there, with 21 mV across it against a saturation voltage of 85 mV. The first-stage outputs sit at 0.77 V, the input tail node at 259 mV and the CM tail node at 240 mV, each against a saturation voltage of 87 mV.
+
+Run B, on the design of commit a3adaad and not repeated on the present one, took the same operating point at 1.62 V and -40 C at all five corners, where the prediction in the design file puts the least saturation margin. The source-gate voltage of the second stage is largest at sf, where it reaches 1.20 V and the first-stage outputs sit at 0.42 V. Both tails come closest to their saturation voltage at fs. There the common source of the CM error amplifier sits at 108 mV against a saturation voltage of 69 mV for `M5C`, and the input tail node at 118 mV against 69 mV for `M5`. `M14` stays in triode at all five corners, with 18 mV across it. The sizing code predicts the least saturation margin of the present design at 7.2 mV, at fs, -40 C and 1.62 V.
 
 The first-stage loads, the CM diodes and the start-up copies `M12` and `M15` are 1 um long. The sizing code lengthens them from the 0.5 um of the targets to the least length of the tables at which the CM error under mismatch holds with the targets' margin (18 mV against the bound of 20 mV), because that error is set mostly by the mismatch of `M10` against the loads that it drives. Its matching step predicts 25.3 mV at 0.5 um, 20.1 mV at 0.75 um and 17.4 mV at 1 um, each at tt, 125 C and 1.62 V (see "Schematic runs").
 
-The nulling resistors are 5.73 um wide and 13.0 um long. The kit's `res_xhigh_po` model has a negative quadratic voltage coefficient, so the resistance of its body turns negative once the voltage across it exceeds about 9.09/(1.304 Efac), where Efac is close to 1/L. That is 87.1 V for the 13.0 um body, against 16.3 V for a 2 um body, 56.2 V for the 8 um body of the earlier design and 71.8 V for the 10.5 um body of commit 900932e (`turning_volts` in `tests/test_nulling_resistor.py`, see "Schematic runs"). The test requires the committed body to turn above 40 V and a body 1.41 um wide and 2 um long to turn between 15 and 18 V, and checks the formula against the model at 10 V on the 2 um and 8 um bodies. The 2 um body was used in the designs before commit 2c2a8de. There a Newton iterate of a fast transient reached that voltage in the `dc` bench at steps of 4 ns and more, at some corners, and the simulator then held a false state in which `za` ran hundreds of volts below ground and the outputs sat below ground. With the 8 um body of the earlier design, the `dc` bench of commit 2c2a8de (10 ns steps at the default truncation tolerance) still threw the node past it in 2 of 270 mismatch runs on the extracted netlist. Commit 21a0499 replaced that bench with the present one, which holds a tight truncation tolerance (`trtol=1`). Neither the 2 um design nor the earlier bench is in the tree.
+The nulling resistors are 5.73 um wide and 11.9 um long. The kit's `res_xhigh_po` model has a negative quadratic voltage coefficient, so the resistance of its body turns negative once the voltage across it exceeds about 9.09/(1.304 Efac), where Efac is close to 1/L. That is 80.4 V for the 11.9 um body, against 16.3 V for a 2 um body, 56.2 V for the 8 um body of the earlier design, 71.8 V for the 10.5 um body of commit 900932e and 87.1 V for the 13.0 um body of commit a3adaad (`turning_volts` in `tests/test_nulling_resistor.py`, see "Schematic runs"). The test requires the committed body to turn above 40 V and a body 1.41 um wide and 2 um long to turn between 15 and 18 V, and checks the formula against the model at 10 V on the 2 um and 8 um bodies. The 2 um body was used in the designs before commit 2c2a8de. There a Newton iterate of a fast transient reached that voltage in the `dc` bench at steps of 4 ns and more, at some corners, and the simulator then held a false state in which `za` ran hundreds of volts below ground and the outputs sat below ground. With the 8 um body of the earlier design, the `dc` bench of commit 2c2a8de (10 ns steps at the default truncation tolerance) still threw the node past it in 2 of 270 mismatch runs on the extracted netlist. Commit 21a0499 replaced that bench with the present one, which holds a tight truncation tolerance (`trtol=1`). Neither the 2 um design nor the earlier bench is in the tree.
 
 ## Start-up
 
 In the TIA the feedback resistors tie each input to the opposite output, so a cell that powers up with its outputs at 0 V also has its inputs at 0 V and its input pair off. If the first-stage outputs then sit high, the second stage is off and the sinks hold the outputs at 0 V. That state is stable without help. The start-up path detects it by comparing the currents of the two halves of the CM error amplifier. `M12` copies a quarter of the current of the `vcm`-side diode `M11`, which carries the current of `M9`, into node `su` (one finger against four at the same length). `M15` copies a quarter of the current of the sense-side diode `M10`, which carries the current of `M8`, into the diode `M16`. `M14` has three fingers against the one of `M16`, so it can sink three quarters of the current of `M8` from `su`. The detector fires once three quarters of the sense-side current fall below a quarter of the `vcm`-side current, that is once `M8` carries less than a third of the current of `M9`, or a quarter of the tail current. The earlier design had `M14` at twice the size of `M16` and fired once the sense side fell below half of the `vcm` side.
 
-In normal operation both halves carry about the same current, so `M14` could sink about three times what `M12` feeds (11.8 against 3.9 uA in run A, from three times the 3.9 uA of `M16`). `su` is then pulled low and `M13A`/`M13B` are off. With the outputs near 0 V, `M8` is off, nothing sinks from `su`, and the pull-downs drag the first-stage outputs down until the second stage lifts the outputs. The threshold is a ratio of two currents of the same tail, so it holds where the tail is starved at low supply and -40 C.
+In normal operation both halves carry about the same current, so `M14` could sink about three times what `M12` feeds (about 9.5 against 3.15 uA in run A2, from three times the 3.16 uA of `M16`). `su` is then pulled low and `M13A`/`M13B` are off. With the outputs near 0 V, `M8` is off, nothing sinks from `su`, and the pull-downs drag the first-stage outputs down until the second stage lifts the outputs. The threshold is a ratio of two currents of the same tail, so it holds where the tail is starved at low supply and -40 C.
 
 A first version of the path compared the sense current with a fixed sink mirrored from the bias (`M14` with its gate on `ibias`, the topology of commit 47bbd7c, replaced in commit 3efb62a). It failed to start in 3 of 30 mismatch samples at ss, -40 C and 1.62 V. That design and the bench of that run are no longer in the tree.
 
-The `dc` bench starts three copies of the cell in the TIA connection (inputs biased only through the 1 MOhm feedback resistors from the opposite outputs, each with 150 fF across it): one with every node at 0 V while `vdd` ramps, one with the supply up, the outputs and inputs at 0 V and the first-stage outputs at `vdd` (the stuck state above), and one with the outputs and inputs at `vdd`. The capacitor is the feedback capacitor of the `tia` cell of the architecture. Without it the copies ring near 8 MHz with about 10 deg of loop margin (see "TIA connection"), and that ringing, not the settling, set the time step of the bench. With it every copy settles within about 1.5 us, so the bench applies its CM current step at 1.8 us and reads its figures from 2.2 to 2.6 us. Run C gives the figures below, on commit ed791e1. `tests/test_startup.py` runs the same four cases and requires every copy to settle within the 20 mV of the `cm_error` row with the pull-downs in place, and the stuck copy to stay more than 400 mV off without them.
+The `dc` bench starts three copies of the cell in the TIA connection (inputs biased only through the 1 MOhm feedback resistors from the opposite outputs, each with 150 fF across it): one with every node at 0 V while `vdd` ramps, one with the supply up, the outputs and inputs at 0 V and the first-stage outputs at `vdd` (the stuck state above), and one with the outputs and inputs at `vdd`. The capacitor is the feedback capacitor of the `tia` cell of the architecture. Without it the copies ring near 8 MHz with about 10 deg of loop margin (see "TIA connection"), and that ringing, not the settling, set the time step of the bench. With it every copy settles within about 1.5 us, so the bench applies its CM current step at 1.8 us and reads its figures from 2.2 to 2.6 us. Run C2 gives the figures below, on the design of commit 7fc5670. `tests/test_startup.py` runs the same four cases and requires every copy to settle within the 20 mV of the `cm_error` row with the pull-downs in place, and the stuck copy to stay more than 400 mV off without them.
 
 | point | pull-downs | output common-mode error of the copies (up, stuck, high) |
 |---|---|---|
-| tt, 27 C, 1.8 V | in place | 0.82, 0.82, 0.82 mV |
-| tt, 27 C, 1.8 V | removed | 0.82, 899, 0.82 mV |
-| ss, -40 C, 1.62 V | in place | 1.06, 1.06, 1.06 mV |
-| ss, -40 C, 1.62 V | removed | 417, 809, 711 mV |
+| tt, 27 C, 1.8 V | in place | 0.72, 0.72, 0.72 mV |
+| tt, 27 C, 1.8 V | removed | 0.72, 899, 702 mV |
+| ss, -40 C, 1.62 V | in place | 0.83, 0.83, 0.83 mV |
+| ss, -40 C, 1.62 V | removed | 447, 809, 804 mV |
 
-Each copy that stays off sits below `vcm`.
+Each copy that stays off sits below `vcm`. On the design of commit a3adaad the copy started high had come up without the pull-downs at tt, 27 C and 1.8 V (0.82 mV); on the present one it stays off there too.
 
-The trip point of the detector is a figure of its own (`startup.trip_mv`, see "Rows of the project's own configuration"). `tests/test_startup.py` weakens the detector in four ways (`M14` at twice its length, `M16` at twice its length, `M16` at half its width, `M12` at half its width) and, at ss, -40 C and 1.62 V, requires every `dc` copy to settle within the 20 mV of the `cm_error` row and the `startup` bench to move the trip point within bounds taken from a hand calculation of the changed detector ratio. `M14` at twice its length halves the sink, so the detector fires once `M8` carries less than two thirds of the current of `M9`, and the other three fire at a sixth. In the weak-inversion limit the pair moves by n UT ln 2 for a doubled or halved ratio, 14 to 18 mV at -40 C, and a square-law pair at an overdrive of 100 mV (gm/ID of 20 1/V) moves by 26 mV up or 42 mV down. The test allows 10 to 40 mV up and 10 to 45 mV down, to leave room for the mirror error of a device moved off the length or width of its partner. The functions of that test, called alone on commit ed791e1, gave the trip points below.
+The trip point of the detector is a figure of its own (`startup.trip_mv`, see "Rows of the project's own configuration"). `tests/test_startup.py` weakens the detector in four ways (`M14` at twice its length, `M16` at twice its length, `M16` at half its width, `M12` at half its width) and, at ss, -40 C and 1.62 V, requires every `dc` copy to settle within the 20 mV of the `cm_error` row and the `startup` bench to move the trip point within bounds taken from a hand calculation of the changed detector ratio. `M14` at twice its length halves the sink, so the detector fires once `M8` carries less than two thirds of the current of `M9`, and the other three fire at a sixth. In the weak-inversion limit the pair moves by n UT ln 2 for a doubled or halved ratio, 14 to 18 mV at -40 C, and a square-law pair at an overdrive of 100 mV (gm/ID of 20 1/V) moves by 26 mV up or 42 mV down. The test allows 10 to 40 mV up and 10 to 45 mV down, to leave room for the mirror error of a device moved off the length or width of its partner. The functions of that test, called alone on commit ed791e1 with the design of commit a3adaad, gave the trip points below. Run D3 (section "Fault draw") moved the trip point of the present design at ss, -40 C and 1.62 V from 45.8 to 31.9 mV with `M14` at twice its length.
 
 | detector | trip point at ss, -40 C, 1.62 V | move |
 |---|---|---|
@@ -84,15 +86,15 @@ The input common mode should be 0.81 V at 1.62 V. With the tail collapsed, the f
 
 ## TIA connection
 
-In the readout each output drives the opposite input through the 1 MOhm feedback resistor, and the preamplifier feeds the inputs as a current source. The pole of that resistor with the input capacitance of the pair (Cgg of `M1` is 67 fF at tt, 27 C and 1.8 V in run H, a pole near 2.4 MHz) lies far inside the crossover of the amplifier, so the TIA loop has much less margin than the `ac` bench shows at unity feedback. `tests/cases/tia_loop.sp` holds `fdota` in that connection with 2 pF on each output and no feedback capacitor, measures the differential loop gain by voltage injection in both feedback paths, and steps the input current by 0.5 uA differentially, which gives 0.5 V at the outputs. `tests/test_tia_loop.py` checks the deck against a hand calculation on a behavioural two-pole cell with an input capacitance.
+In the readout each output drives the opposite input through the 1 MOhm feedback resistor, and the preamplifier feeds the inputs as a current source. The pole of that resistor with the input capacitance of the pair (Cgg of `M1` is 50.7 fF at tt, 27 C and 1.8 V in run H2, a pole near 3.1 MHz) lies far inside the crossover of the amplifier, so the TIA loop has much less margin than the `ac` bench shows at unity feedback. `tests/cases/tia_loop.sp` holds `fdota` in that connection with 2 pF on each output and no feedback capacitor, measures the differential loop gain by voltage injection in both feedback paths, and steps the input current by 0.5 uA differentially, which gives 0.5 V at the outputs. `tests/test_tia_loop.py` checks the deck against a hand calculation on a behavioural two-pole cell with an input capacitance.
 
 | point | crossing | phase margin | overshoot of the 0.5 V step |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 8.0 MHz | 10.5 deg | 72 % |
-| ss, 125 C, 1.62 V, high resistors and capacitors | 6.9 MHz | 13.1 deg | 67 % |
-| ff, -40 C, 1.98 V, low resistors and capacitors | 9.0 MHz | 8.3 deg | 77 % |
+| tt, 27 C, 1.8 V | 9.1 MHz | 13.2 deg | 65 % |
+| ss, 125 C, 1.62 V, high resistors and capacitors | 7.8 MHz | 16.6 deg | 59 % |
+| ff, -40 C, 1.98 V, low resistors and capacitors | 10.2 MHz | 10.5 deg | 70 % |
 
-The figures are those of run G. At the same points the earlier design gave margins of 9.0 to 14.1 deg (commit 50fc22e), and the design of commit 900932e 7.8 to 12.0 deg. This is an open case of the design review. The amplifier is not changed for it, because the cure is the feedback capacitor of the `tia` cell, sized with the output capacitance of the preamplifier at the inputs, and the `tia` bench will print the loop margin at every corner.
+The figures are those of run G2 on the design of commit 7fc5670. At the same points the design of commit a3adaad gave 8.3 to 13.1 deg, the earlier design 9.0 to 14.1 deg (commit 50fc22e), and the design of commit 900932e 7.8 to 12.0 deg. This is an open case of the design review. The amplifier is not changed for it, because the cure is the feedback capacitor of the `tia` cell, sized with the output capacitance of the preamplifier at the inputs, and the `tia` bench will print the loop margin at every corner.
 
 ## Common-mode loop measurement
 
@@ -102,7 +104,7 @@ The `cmfb` bench measures the CM loop through the ports, because a testbench can
 
 The `ac`, `cmfb` and `noise` benches hold the differential DC point with 1e9 H inductors, and the proof reads gm and the supply current from an operating point in the same surroundings. Newton converges there only from within about 0.1 V of the solution. The earlier nodeset put the first-stage outputs at 0.53 of the supply, while they sit a PMOS source-gate voltage of 0.8 to 1.3 V below it, a drop that grows by about 1.8 mV/K as the cell cools. At ss, -40 C and 1.62 V the first-stage outputs sit at 0.45 V against a nodeset of 0.86 V. Newton then failed, source stepping failed at some cold combinations, and ngspice fell back to its transient operating point. That fallback cannot settle the inductor loops and left 39 to 226 mV across the inductors. On the extracted netlist of commit a3adaad it happened in `ac` at fs, -40 C, 1.98 V, in `cmfb` at fs, -40 C, 1.62 and 1.98 V and at ss, -40 C, 1.62 V, and in `noise` at fs, -40 C, 1.62 V and ss, -40 C, 1.62 and 1.98 V.
 
-The nodeset of every inner node is now a linear function of the supply and the temperature, fitted to the committed design and within 60 mV of the solution at the 45 combinations, with the tail nodes 20 mV low because the search tolerates less error above them. ngspice passes `.temp` to the deck only as the option `temp`, so each bench sets its `celsius` parameter from it and reads the circuit again before the operating point. `reltol` is 1e-4, because at the default the tail node settles only to about 0.4 mV, which moved the UGBW by up to 0.5 % with the path of the search. In runs C5 and S4 (`signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0`, extracted and `--schematic`, commit 3761bf5) no run falls back or steps its sources. Against the earlier decks the worst figures are unchanged (section "Margins"), and at single combinations the UGBW moves by up to 0.55 % (sf, -40 C, 1.98 V) and the margins by up to 0.05 deg, the error of the earlier operating points. The fit holds for the committed sizes only. A resized design whose nodes lie further off can fall back again, and then `signoff` notes the fallback and the proof refuses the operating point.
+The nodeset of every inner node is now a linear function of the supply and the temperature, fitted to the committed design and within 60 mV of the solution at the 45 combinations, with the tail nodes 20 mV low because the search tolerates less error above them. ngspice passes `.temp` to the deck only as the option `temp`, so each bench sets its `celsius` parameter from it and reads the circuit again before the operating point. `reltol` is 1e-4, because at the default the tail node settles only to about 0.4 mV, which moved the UGBW by up to 0.5 % with the path of the search. In runs C5 and S4 (`signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0`, extracted and `--schematic`, commit 3761bf5) no run falls back or steps its sources. Against the earlier decks the worst figures are unchanged (section "Margins"), and at single combinations the UGBW moves by up to 0.55 % (sf, -40 C, 1.98 V) and the margins by up to 0.05 deg, the error of the earlier operating points. The fit was made for the design of commit a3adaad. The present design's inner nodes lie close to those of that design, and no `ac`, `cmfb` or `noise` run of C6 stepped its sources or fell back. A resized design whose nodes lie further off can fall back again, and then `signoff` notes the fallback and the proof refuses the operating point.
 
 `sculpin proof` prints the voltage across each inductor of its operating point (`lfbp_uv`, `lfbn_uv`) and refuses the point when either exceeds 1 uV, or when the log shows the transient fallback. A DC solution holds the inductors to rounding, about 1e-16 V. `tests/test_balance.py` holds cases at 0.99 and 1.01 uV of either sign on either inductor, the imbalance of a fallback, and a missing, garbled or repeated figure, and runs the operating point of the committed schematic at ss, -40 C and 1.62 V.
 
@@ -122,6 +124,8 @@ Runs A, B and D to I were made on the files of commit a3adaad, and run C on thos
 | H | `build/op_cgg.sp` | `cells/sky130/fdota.spice` | `spice.Corner()` |
 | I | `tests/cases/op_fdota.sp` | `cells/sky130/fdota.spice`, then the netlist that `sculpin netlist` writes with the input fingers halved as `tests/faults/half_width_input_pair.patch` halves them | `spice.Corner()` |
 
+Runs A2, C2, G2 and H2 repeat A, C, G and H on the files of commit 7fc5670, with the same decks and corners (C2 with the `dc` bench of that commit), and write to `build/runs/NAME`.
+
 The cell without the pull-downs of run C is written by `grep -v '^XM13' cells/sky130/fdota.spice > build/fdota_no_pull_downs.spice`, which drops the same two lines as `tests/test_startup.py`. The deck of run H is `tests/cases/op_fdota.sp` with the lines `let cgg_m1_ff = 1e15*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgg]` and `print cgg_m1_ff` added before `.endc`. Run E is `python3 -m pytest -q -s tests/test_cmfb_probe.py`, which prints both margins. The turning voltages of the nulling resistor body are `turning_volts(5.73, 13.0)`, `turning_volts(5.73, 10.5)`, `turning_volts(5.73, 8.0)` and `turning_volts(1.41, 2.0)` of `tests/test_nulling_resistor.py`, evaluated with `tests` on the Python path. The predictions of the load lengths are the lines that the `matching` method of `sculpin.sizing.Search` prints for the start candidate of `Search.run` (`initial` at the middle of the targets' Miller range), called alone on the same commit, so that no design file is written.
 
 Every run loads the corner's model section of the kit's combined library as plain `.include` lines, as `signoff` writes it into its own decks. Run F timed `ngspice -b` on one thread in a folder with the `.spiceinit` of `sculpin.spice`, five times for each deck, with the user CPU time of each child process read from `getrusage`. The machine was shared with other simulations at the time (a load average of about 9 on its 8 cores), so the table gives the fastest of the five, and the spread of the five was up to 1.7 times. A deck of model lines alone ends in one source, one resistor and `.op`, because ngspice stops with "incomplete or empty netlist" on the model lines of the kit without an analysis. The plan's figure of about 8 s for each load of the models was for a `.lib` line, which the sign-off path does not use.
@@ -135,36 +139,50 @@ Every run loads the corner's model section of the kit's combined library as plai
 
 ## Margins
 
-Each figure below is the worst of the 45 combinations of the five corners with supplies of 1.62, 1.8 and 1.98 V and temperatures of -40, 27 and 125 C. A mismatch row takes 30 samples at each of the 9 combinations at tt, and each `dc` sample holds three copies of the cell with draws of their own. Every run below is of commit a3adaad, with its design and benches. The run with wire resistance covers the combinations of `make rc` (ss, ff and fs at 125 C and 1.62 and 1.98 V, without mismatch), so it has no figure for the mismatch rows.
+Each figure below is the worst of the 45 combinations of the five corners with supplies of 1.62, 1.8 and 1.98 V and temperatures of -40, 27 and 125 C. A mismatch row takes 30 samples at each of the 9 combinations at tt, and each `dc` sample holds three copies of the cell with draws of their own. Every run below is of the files of commit 7fc5670. The run with wire resistance covers the combinations of `make rc` (ss, ff and fs at 125 C and 1.62 and 1.98 V, without mismatch), so it has no figure for the mismatch rows.
 
 | run | command | verdict |
 |---|---|---|
-| S3 | `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic` | every binding row met, `input_noise` missed (stretch) |
-| C3 | `signoff run signoff/ota_sky130.toml`, the sign-off of CI | SIGNOFF OPEN, with only the two half-width faults open |
-| R3 | `make rc`, that is `signoff sim ... ac cmfb dc startup -D parasitics=rc --corner ss,ff,fs --at temp=125 --at vdd=1.62,1.98 --samples 0` | every row met |
+| S5 | `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic -j 4` | every binding row met, `input_noise` missed (stretch) |
+| C6 | `signoff run signoff/ota_sky130.toml`, as CI runs it | SIGNOFF OPEN, with only the two half-width faults open |
+| R5 | `make rc` | every row met |
+| T2 | `make tc` (section "Temperature coefficients of the resistors") | every row met, flat and with the card's coefficients |
 
-| row | limit | predicted (schematic) | schematic (S3) | capacitance only (C3) | where (C3) | margin (C3) | with wire resistance (R3) |
-|---|---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 68.53 dB | 68.51 dB | 68.51 dB | ff, 125 C, 1.62 V | 8.51 dB | 68.47 dB |
-| ugbw | at least 20 MHz | 25.75 MHz | 25.86 MHz | 24.18 MHz | ss, 125 C, 1.62 V | 4.18 MHz | 24.08 MHz |
-| phase_margin | at least 60 deg | 69.23 deg | 67.18 deg | 65.69 deg | ff, 125 C, 1.8 V | 5.69 deg | 65.34 deg |
-| cmfb_phase_margin | at least 50 deg | 71.87 deg | 70.44 deg | 67.13 deg | ff, 125 C, 1.98 V | 17.13 deg | 66.69 deg |
-| cm_error | at most 20 mV | 2.07 mV | 2.63 mV | 2.09 mV | fs, 125 C, 1.62 V | 17.91 mV | 2.20 mV |
-| cm_error_mismatch | at most 20 mV | 13.74 mV (4 sigma) | 9.83 mV | 9.07 mV | tt, 125 C, 1.62 V, sample 22 | 10.93 mV | |
-| supply_current | at most 400 uA | 212.9 uA | 211.0 uA | 210.9 uA | sf, 125 C, 1.98 V | 189.1 uA | 208.5 uA |
-| output_offset (own) | at most 20 mV | 0 | below 1 nV | 9.9 uV | ff, 125 C, 1.98 V | 19.99 mV | 17.5 uV |
-| output_offset_mismatch (own) | at most 20 mV | 7.81 mV (4 sigma) | 4.24 mV | 5.50 mV | tt, 125 C, 1.62 V, sample 20 | 14.50 mV | |
-| startup_trip (own) | 20 to 400 mV | 45.06 mV | 44.09 mV | 44.85 mV | fs, -40 C, 1.62 V | 24.85 mV | 63.98 mV |
-| startup_trip_mismatch (own) | 20 to 400 mV | 33.26 mV (4 sigma) | 40.14 mV | 41.02 mV | tt, -40 C, 1.62 V, sample 21 | 21.02 mV | |
-| input_noise (stretch) | at most 30 nV/rtHz | 56.62 nV/rtHz | 56.62 nV/rtHz | 56.64 nV/rtHz | ss | missed by 26.6 nV/rtHz | |
+| row | limit | predicted (card, flat) | schematic (S5) | capacitance only (C6) | where (C6) | margin (C6) | card's coefficients, extracted (T2) | with wire resistance (R5) |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 69.43, 69.62 dB | 69.62 dB | 69.61 dB | ff, 125 C, 1.62 V | 9.61 dB | 69.43 dB | 69.59 dB |
+| ugbw | at least 20 MHz | 24.19, 25.19 MHz | 25.29 MHz | 23.61 MHz | ss, 125 C, 1.62 V | 3.61 MHz | 22.66 MHz | 23.51 MHz |
+| phase_margin | at least 60 deg | 69.35, 72.89 deg | 70.99 deg | 69.81 deg | ff, 125 C, 1.98 V | 9.81 deg | 66.54 deg | 69.36 deg |
+| cmfb_phase_margin | at least 50 deg | 59.38, 61.49 deg | 59.95 deg | 54.01 deg | ff, 125 C, 1.98 V | 4.01 deg | 52.20 deg | 53.63 deg |
+| cm_error | at most 20 mV | 1.85 mV | 2.60 mV | 1.87 mV | fs, 125 C, 1.62 V | 18.13 mV | 1.87 mV | 1.92 mV |
+| cm_error_mismatch | at most 20 mV | 14.64 mV (4 sigma) | 10.49 mV | 10.00 mV | tt, 125 C, 1.62 V, sample 20 | 10.00 mV | | |
+| supply_current | at most 400 uA | 222.2 uA | 220.5 uA | 220.3 uA | sf, 125 C, 1.98 V | 179.7 uA | 220.3 uA | 217.3 uA |
+| output_offset (own) | at most 20 mV | 0 | below 1 nV | 0.52 uV | fs, -40 C, 1.62 V | 20.00 mV | 0.46 uV | 4.2 uV |
+| output_offset_mismatch (own) | at most 20 mV | 8.75 mV (4 sigma) | 4.76 mV | 6.02 mV | tt, 125 C, 1.62 V, sample 3 | 13.98 mV | | |
+| startup_trip (own) | 20 to 400 mV | 44.96 mV | 43.88 mV | 44.80 mV | fs, -40 C, 1.62 V | 24.80 mV | | 63.98 mV |
+| startup_trip_mismatch (own) | 20 to 400 mV | 32.15 mV (4 sigma) | 39.61 mV | 40.03 mV | tt, -40 C, 1.62 V, sample 16 | 20.03 mV | | |
+| input_noise (stretch) | at most 30 nV/rtHz | 64.76 nV/rtHz | 64.77 nV/rtHz | 64.79 nV/rtHz | ss | missed by 34.8 nV/rtHz | | |
 
-The predicted column is the worst of the sizing code's prediction in `designs/sky130/fdota.toml`, with the mismatch rows at the systematic figure plus 4 standard deviations. The thinnest margins are now those of the phase margin (5.7 deg) and of the UGBW (4.2 MHz), both at 125 C, which the sizing code sized with margins of 7.5 deg and 4 MHz aimed for on the schematic; the extraction takes 1.5 deg and 1.7 MHz of them. The mismatch rows, the thinnest margins of the earlier design (5.29 mV for the CM error and 1.17 mV for the trip point with wire resistance, on commit 4dd3cca), now keep 10.9 mV and 21.0 mV, because the CM diodes and loads are 1 um long and the detector compares a quarter of the current of `M9` with three quarters of that of `M8`.
+The predicted column is the worst of the sizing code's prediction in `designs/sky130/fdota.toml`, with the resistors' bodies at the card's temperature coefficients and, for the loop rows, flat as ngspice simulates them; the mismatch rows are the systematic figure plus 4 standard deviations. The T2 column is the worst of the 30 combinations at -40 and 125 C on the extracted netlist with every body scaled to the card, which is what silicon would do. The thinnest margins are those of the CM loop margin (4.0 deg, 2.2 deg with the card's coefficients) and of the UGBW (3.6 MHz, 2.7 MHz), both at 125 C. The extraction takes 5.9 deg of the CM loop margin against 3.3 deg on the design of commit a3adaad, because the bypass capacitors are a third of their earlier size, so the wiring and the body capacitance of the 75.6 um sense resistors weigh more against them; the targets aim 9 deg beyond the CM loop bound for that reason (the page "Sizing", "Targets"). The phase margin gained 4.1 deg after extraction against that design, for 9.3 uA more supply current.
 
-The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 16106 um2 against 13156 um2 for the earlier design. The capacitance-only extraction holds 688 fF of wiring capacitance and no resistor. At the combinations of R3, wire resistance moves the phase margins by less than 0.5 deg, the UGBW by up to 0.16 MHz, the CM error by 0.11 mV and the trip point of the detector by 1.2 mV, and lowers the supply current by 2.1 uA.
+The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 14907 um2 against 16106 um2 for the design of commit a3adaad. The capacitance-only extraction of C6 holds 612 fF of wiring capacitance. At the combinations of R5, wire resistance moves the phase margins by less than 0.5 deg, the UGBW by up to 0.1 MHz and the CM error by up to 0.05 mV.
 
-The `dc`, `startup`, `ac`, `cmfb` and `noise` benches were changed after C3 to cut their cost and to find every operating point without ngspice's transient fallback (commits ed791e1 and 3761bf5, see "Start-up", "Rows of the project's own configuration" and "Operating points of the small-signal benches"). Run C4 (`signoff sim signoff/ota_sky130.toml dc startup` on ed791e1, with its 30 samples at each of the 9 combinations at tt) and run C5 (`signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0` on 3761bf5) give every worst figure of the table at the same combination and sample as C3, to the digits given there, except `output_offset`, whose worst figure falls from 9.9 to 1.4 uV (fs, -40 C, 1.62 V). The `reversed_cmfb_sense` fault, run with `signoff sim ... dc --samples 0` on a copy with its patch applied, reads 796 to 989 mV at every combination with the new `dc` bench. Run R4, the `make rc` of the CI clone of 3761bf5, gives every figure of the R3 column to the digits given there, except `output_offset` (5.9 against 17.5 uV).
+The CM loop margin is set by the pole at `cmc`, the gate of the first-stage loads, which the CM diode `M10` drives, and by the sense network. `M10` has twice the fingers of each load and carries twice its current, which keeps that pole above the crossing while the loads are 1 um long for matching.
 
-The CM loop margin is set by the pole at `cmc`, the gate of the first-stage loads, which the CM diode `M10` drives. `M10` has twice the fingers of each load and carries twice its current, which keeps that pole above the crossing while the loads are 1 um long for matching.
+## Temperature coefficients of the resistors
+
+ngspice holds the body of `res_xhigh_po` flat over temperature, while the card moves it by 1 + tc1 dT + tc2 dT^2 about 25 C (tc1 = -2.32e-3 to -2.62e-3 /K over the resistor corners, tc2 = 2.7e-6 /K^2), a factor of 0.765 to 0.795 at 125 C and 1.162 to 1.182 at -40 C (the tables reference). The sizing code designs with the card's resistance. Run T2, `make tc` on the files of commit 7fc5670, ran `ac`, `cmfb` and `dc` at every corner and supply at 125 and -40 C, with every body scaled to the card through its length and again flat, on the schematic and the extracted layout. It took 2 min 7 s of wall time and 5 min 27 s of CPU time with 4 cores, and no figure was missed.
+
+| row | 125 C, extracted, flat | 125 C, extracted, card | -40 C, extracted, flat | -40 C, extracted, card |
+|---|---|---|---|---|
+| dc_gain | 69.62 dB (ff, 1.62 V) | 69.43 dB (ff, 1.62 V) | 70.01 dB (sf, 1.62 V) | 70.09 dB (sf, 1.62 V) |
+| ugbw | 23.61 MHz (ss, 1.62 V) | 22.66 MHz (ss, 1.62 V) | 35.92 MHz (ss, 1.62 V) | 39.10 MHz (fs, 1.62 V) |
+| phase_margin | 69.81 deg (ff, 1.98 V) | 66.54 deg (ff, 1.98 V) | 75.72 deg (ff, 1.8 V) | 78.69 deg (ff, 1.62 V) |
+| cmfb_phase_margin | 54.01 deg (ff, 1.98 V) | 52.20 deg (ff, 1.98 V) | 56.58 deg (ff, 1.8 V) | 58.16 deg (ff, 1.8 V) |
+| cm_error | 1.87 mV (fs, 1.62 V) | 1.87 mV (fs, 1.62 V) | 1.01 mV (fs, 1.62 V) | 1.01 mV (fs, 1.62 V) |
+| supply_current | 220.3 uA (sf, 1.98 V) | 220.3 uA (sf, 1.98 V) | 218.9 uA (sf, 1.98 V) | 218.9 uA (sf, 1.98 V) |
+
+On the schematic the card's coefficients move the worst phase margin from 70.99 to 67.53 deg at 125 C, where the nulling resistor is 22 % lower, and raise it from 77.12 to 80.34 deg at -40 C. On the design of commit a3adaad, which the sizing code had sized with flat resistors, the same run gave 67.18 and 62.97 deg at 125 C on the schematic and 61.72 deg after extraction, and at -40 C moved the nulling zero below the crossing. The gain, CM error, supply current and offset move by less than 0.2 dB, 0.01 mV, 0.01 uA and 0.1 uV. The SG13G2 `rhigh` needs no such run: ngspice applies its tc1 of -2.3e-3 /K and tc2 of 2.1e-6 /K^2, and a swept resistor followed the card to five digits (1.16353 at -40 C, 0.79477 at 125 C).
 
 ## Rows of the project's own configuration
 
@@ -179,34 +197,32 @@ The `startup` bench holds the inputs at `vss`, as they are in the stuck state th
 
 ## Planted faults
 
-The sizing code predicts the figure of each fault's row at its worst combination before the fault run (`[prediction.fault.*]` of `designs/sky130/fdota.toml`, the page "Sizing"). The runs are the fault runs of C3.
+The sizing code predicts the figure of each fault's row at its worst combination before the fault run, with the resistors flat as the sign-off simulates them (`[prediction.fault.*]` of `designs/sky130/fdota.toml`, the page "Sizing"). The runs are the fault runs of C6.
 
-| fault | patch | row | predicted worst (schematic) | faulted worst, capacitance only (C3) | good design (C3) | caught |
+| fault | patch | row | predicted worst (schematic) | faulted worst, capacitance only (C6) | good design (C6) | caught |
 |---|---|---|---|---|---|---|
-| `half_width_input_pair` | input fingers 8 to 4 at 4 um | dc_gain | 68.66 dB at ff, 125 C, 1.62 V | 68.66 dB at ff, 125 C, 1.62 V | 68.51 dB | no |
-| `half_width_input_pair_ugbw` | the same | ugbw | 24.32 MHz at ss, 125 C, 1.62 V | 22.19 MHz at tt, 125 C, 1.62 V (22.93 MHz at ss, 125 C, 1.62 V in the CI clone of 3761bf5) | 24.18 MHz | no |
-| `reversed_cmfb_sense` | `cms` and `vcm` swapped at M8/M9 | cm_error | the CM loop gain is at least 11 at DC at every combination, so the swapped loop is regenerative and the output common mode runs to a rail | 796 to 989 mV, every combination fails | 2.09 mV | yes |
+| `half_width_input_pair` | input fingers 6 to 3 at 4 um | dc_gain | 69.75 dB at ff, 125 C, 1.62 V | 69.76 dB at ff, 125 C, 1.62 V | 69.61 dB | no |
+| `half_width_input_pair_ugbw` | the same | ugbw | 23.66 MHz at ss, 125 C, 1.62 V | 22.25 MHz at ss, 125 C, 1.62 V | 23.61 MHz | no |
+| `reversed_cmfb_sense` | `cms` and `vcm` swapped at M8/M9 | cm_error | the CM loop gain is at least 11 at DC at every combination, so the swapped loop is regenerative and the output common mode runs to a rail | 796 to 989 mV, every combination fails | 1.87 mV | yes |
 
-Halving the input pair at a fixed tail current doubles its current density, so its gm/ID falls from 22.3 to 21.1 1/V and its gm falls by only 6 % (run I, `tests/cases/op_fdota.sp` at tt, 27 C and 1.8 V on the schematic with and without the patch, commit a3adaad). The gain, which the output resistances set, rises by 0.15 dB, because the halved pair's output conductance falls more than its gm. Both half-width faults therefore pass their rows, as the prediction said and as finding R3 of the design review expects of a design with normal margin. They stay open in `signoff/pending` with these figures, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's, and the extraction lowers it by about 1.5 MHz, as it does for the good design.
+Halving the input pair at a fixed tail current doubles its current density, so its gm/ID and gm fall by only a few per cent, and its output conductance falls with them, so the gain rises by 0.15 dB. On the design of commit a3adaad run I measured the fall of gm at 6 % (`tests/cases/op_fdota.sp` at tt, 27 C and 1.8 V). Both half-width faults therefore pass their rows, as the prediction said and as finding R3 of the design review expects of a design with normal margin. They stay open in `signoff/pending` with these figures, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's, and the extraction lowers it by about 1.4 MHz, as it does for the good design. With three fingers a side the layout orders the halved pair ABBAAB, which still matches in LVS.
 
 ## Fault draw
 
 Two draws of single-device faults have been made, each from a list of widths halved, lengths doubled, devices opened, gate pairs swapped and passives cut. The first (seed 20261221) was made on the design before the sizing code (commit 2c2a8de). Three of its eight faults were caught there, and five survived (`M2` alone and `M7A` alone at twice their length, `M14` and `M16` at twice their length, and `M16` at half its width). The second (seed 20261222) was made on the sizing code's design with every bench at every combination on the schematic (`signoff sim --schematic`, stretch rows not counted). It caught seven of eight faults (`M7B`, `MB0` and `M6B` opened, `M4` at twice its length, `M14` at half its width by `startup_trip`, the gates of `M1` and `M2` swapped by `phase_margin` and `output_offset`, and `RZA` opened). Its survivor was `M12` at half its width, which failed only the stretch row `input_noise`, as the good design does.
 
-Run D2 drew again, on the present design, the four survivors of the first draw that stood in `signoff/pending`, and the survivor of the second. Each fault changed one line of the schematic that `sculpin netlist` writes, in a copy of the tree, and was run with the benches of commit 3761bf5 by `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic --samples 0` (45 combinations) and `signoff sim signoff/ota_sky130.toml dc startup --schematic --samples 30` (30 samples at each of the 9 combinations at tt). The mismatch runs use the seeds of the good design, so a faulted sample differs from the good sample of the same seed by the fault alone. No fault misses a binding row or a row of the project's own configuration, and every `dc` copy of every fault starts at every combination and sample.
+Run D2 drew the four survivors of the first draw that stood in `signoff/pending`, and the survivor of the second, again on the design of commit a3adaad. Run D3 drew the same five on the present design (commit 7fc5670), each changing one line of the schematic that `sculpin netlist` writes, with a width halved at the same finger count. Each fault was run by `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic --samples 0` (45 combinations) and `signoff sim signoff/ota_sky130.toml dc startup --schematic --samples 30` (30 samples at each of the 9 combinations at tt), with the faulted netlist given by `-D schematic=`. The mismatch runs use the seeds of the good design, so a faulted sample differs from the good sample of the same seed by the fault alone. No fault misses a binding row or a row of the project's own configuration, every `dc` copy of every fault starts at every combination and sample, and no run was voided. The 15 runs took about 25 min of CPU time with 4 cores.
 
-| fault | what it does | good design (D2) | fault (D2) |
+| fault | what it does | good design (D3) | fault (D3) |
 |---|---|---|---|
-| `M2` alone at twice its length | unbalances the input pair; the halved W/L and the lower threshold of the longer device give offsets of opposite sign that drift apart with temperature | `vod_mv` below 1 nV at the 45 combinations, at most 4.2 mV (1.86 mV rms) over the 810 mismatch copies | -7.1 to +13.6 mV over the 45 combinations, 9.2 to 13.6 mV at every combination at 125 C, up to 15.7 mV with mismatch |
-| `M7A` alone at twice its length | the longer sink has a threshold 44 mV lower and carries 51 against 72 uA, so `M6A` is turned down and its gm falls to 77 % of that of `M6B` | `idd_ua` 201.3 to 211.0 uA, at least 193.3 uA with mismatch; `pm_deg` at least 67.2 deg | `idd_ua` 179.9 to 192.8 uA; `pm_deg` at least 63.5 deg; offset 0.33 mV |
-| `M16` at twice its length | the mirror into the detector sink gains 4.0 instead of 2.9, because the longer diode has a threshold 44 mV lower than `M14` | `trip_mv` 44.1 to 67.3 mV, 40.1 to 72.5 mV with mismatch | 58.9 to 81.6 mV, 54.9 to 86.8 mV with mismatch |
-| `M16` at half its width | the mirror gains 6.0, so the detector fires at a sixth of the current of `M9` | as above | 73.2 to 110.4 mV, 70.2 to 114.8 mV with mismatch |
-| `M12` at half its width | the sense copy carries 0.145 of the current of `M11` instead of a quarter, so the detector fires later | as above; supply current as above | 66.5 to 98.8 mV, 62.1 to 104.9 mV with mismatch; supply current 1.5 uA lower |
+| `M2` alone at twice its length | unbalances the input pair; the halved W/L and the lower threshold of the longer device give offsets of opposite sign that drift apart with temperature | `vod_mv` below 1 nV at the 45 combinations, at most 4.76 mV (2.09 mV rms) over the 810 mismatch copies | -7.1 to +13.7 mV over the 45 combinations, 9.2 to 13.7 mV at every combination at 125 C, up to 16.2 mV with mismatch |
+| `M7A` alone at twice its length | the longer sink has a lower threshold and carries less, so `M6A` is turned down | `idd_ua` 211.0 to 220.5 uA, at least 202.8 uA with mismatch; `pm_deg` at least 71.0 deg | `idd_ua` 186.5 to 199.6 uA; `pm_deg` at least 67.5 deg; offset 0.20 to 0.33 mV |
+| `M16` at twice its length | the longer diode has a lower threshold than `M14`, so the mirror into the detector sink gains more | `trip_mv` 43.9 to 67.4 mV, 39.6 to 72.9 mV with mismatch | 58.8 to 80.8 mV, 54.4 to 86.3 mV with mismatch |
+| `M16` at half its width | the mirror gains about twice as much, so the detector fires at a sixth of the current of `M9` | as above | 72.7 to 110.6 mV, 69.8 to 115.1 mV with mismatch |
+| `M12` at half its width | the sense copy carries less of the current of `M11`, so the detector fires later | as above | 65.4 to 98.0 mV, 60.6 to 104.5 mV with mismatch; supply current 1.1 to 1.3 uA lower |
 
-Each of the three detector faults still fires within 115 mV of `vcm`, far inside the 400 mV whose reason is the stuck state, and leaves normal operation unchanged. With the current ratios read from the runs in place of the drawn ones, the weak-inversion estimate n UT ln(I9/I8) scaled from the good design gives 69.1, 88.7 and 80.5 mV at tt, 27 C and 1.8 V against the simulated 68.4, 87.0 and 79.2 mV. An upper bound on the trip point between about 82 and 99 mV would catch the two width faults, but the start-up gives no reason for such a bound, so none is set. The longer `M16` lies about four standard deviations of the good design's spread above its worst sample, so no bound separates it with margin on both sides.
+The moves that D3 measures lie close to those that D2 measured on the design of commit a3adaad (the trip-point moves within 2 mV, the fall of the supply current 20 to 25 uA against 18 to 21 uA), so the reasons below hold for both. Each of the three detector faults still fires within 116 mV of `vcm`, far inside the 400 mV whose reason is the stuck state, and leaves normal operation unchanged. An upper bound on the trip point between the 78.5 mV that the sizing code predicts for the good design at four standard deviations and 98 mV would catch the two width faults, but the start-up gives no reason for such a bound, so none is set. The longer `M16` lies about four standard deviations of the good design's spread (3.6 mV) above it, so no bound separates it with margin on both sides.
 
-`M2` at twice its length is the one fault that a printed figure separates well: a bound on `vod_mv` between the good design's 5.5 mV after extraction (C3) and the fault's 9.2 mV would catch it at every combination at 125 C. The reason of `output_offset` is the static error that the offset adds to the readout, which gives 20 mV, and a bound of 9 mV would lie close to the 7.8 mV that the sizing code predicts for the random offset at four standard deviations. The row keeps its 20 mV. `M7A` at twice its length is caught only by a lower bound on the supply current, which the specification does not have and which would also have to cover the tolerance of the external 10 uA reference, or by a bound on the phase margin within the 3.7 deg that it costs, of which extraction already takes 1.5 deg. All five stay in `signoff/pending` as `sculpin:draw:sky130:FAULT` with these figures, and the design was not changed to catch any of them.
+`M2` at twice its length is the one fault that a printed figure separates well: a bound on `vod_mv` between the good design's 6.0 mV after extraction (C6) and the fault's 9.2 mV would catch it at every combination at 125 C. The reason of `output_offset` is the static error that the offset adds to the readout, which gives 20 mV, and a bound of 9 mV would lie close to the 8.7 mV that the sizing code predicts for the random offset at four standard deviations. The row keeps its 20 mV. `M7A` at twice its length is caught only by a lower bound on the supply current, which the specification does not have and which would also have to cover the tolerance of the external 10 uA reference, or by a bound on the phase margin within the 3.4 deg that it costs. All five stay in `signoff/pending` as `sculpin:draw:sky130:FAULT` with these figures, and the design was not changed to catch any of them.
 
-`M14` at twice its length, which the first draw caught on the earlier design, was not drawn again in D2. `tests/test_startup.py` runs it at ss, -40 C and 1.62 V, where it moves the trip point of the present design from 45.8 to 31.9 mV, inside the 20 to 400 mV of `startup_trip` (see "Start-up"), so the present design would most likely not catch it either. The run of the earlier `ac` bench on this draw also showed a false operating point that its check missed: `M7A` at twice its length read 3.39 dB and 1.09 MHz at four cold combinations, with one output near each rail and up to 1.2 V across the feedback inductors, while `cms` averaged the outputs to within 12 mV of `vcm`. The present nodeset finds the balanced point there (71.8 to 73.5 dB) without stepping.
-
-The figures of D2 are those of the final of five passes, whose benches were those of commit 3761bf5. In that pass 21 of the 2160 `startup` runs printed an error in the first operating point, because dynamic gmin stepping with KLU threw the nulling node past the rails. Each of those runs went on and printed a trip point equal, within 0.4 uV, to that of the same run without KLU, and the table above uses those values. Commit 4254b0f turned dynamic gmin stepping off in the `startup` bench, after which `signoff sim signoff/ota_sky130.toml startup`, on the schematic and extracted, with its 30 samples, voided no run and gave the same worst figures.
+`M14` at twice its length, which the first draw caught on the earlier design, was run in D3 with the `startup` bench alone at the 45 combinations: it moves the trip point by -13.6 to -15.8 mV, to 29.2 to 53.2 mV, inside the 20 to 400 mV of `startup_trip` by 9.2 mV at sf, -40 C and 1.62 V, so the present design does not catch it either. Its mismatch runs and its other benches were not run. In D3 the first operating point of 19 of the 45 nominal `startup` runs, of the good design as of the faults, printed singular-matrix warnings while stepping its sources, and three `dc` runs of `M12` at half its width (sample 1, tt, 125 C) printed them during dynamic gmin stepping; every one of those runs went on and printed figures within 0.3 mV of the good sample.

@@ -89,7 +89,7 @@ The sizing code therefore designs for the resistor that silicon has, while the s
 
 `make tc` runs the `ac`, `cmfb` and `dc` benches through `signoff sim` at the hottest and coldest temperature of the limits file (125 and -40 C), at every corner and supply, with the bodies scaled to the card and again flat, on the schematic and on the extracted layout. The bodies are scaled through the instance length, which is set to 0.0592 + f (l - 0.0592) um for the body factor f of the corner's resistor corner, because signoff matches the given extracted netlist with the schematic by size and the subcircuit offers no other handle on the body. The poly capacitance of the ends follows the length, by less than 1 fF on the present design. Each resistor corner and temperature is one run, so 24 runs in all, which take about 2.5 min on 4 cores.
 
-`signoff/ota_sky130.toml` takes the schematic and the extracted netlist from the variables `schematic` and `extracted`, whose defaults are the built schematic and Magic's own extraction, so the run sets both with `-D`. The run extracts the layout with `signoff extract`, writes the netlists and runs to `build/tc/KIT/`, and gives every figure, flat and scaled, in `build/tc/KIT/report.md`. It is a report. It prints each missed figure as `sculpin:tc:KIT:ROW` with its value, limit and combination, and exits 0. It fails where a run cannot be judged: a missing netlist, a failed extraction, a signoff error, a row without a verdict, a value that is missing or cannot be read, or a verdict of signoff that its own values or exit code contradict. `tests/test_tc.py` covers these with a stand-in for signoff.
+`signoff/ota_sky130.toml` takes the schematic and the extracted netlist from the variables `schematic` and `extracted`, whose defaults are the built schematic and Magic's own extraction, so the run sets both with `-D`. The run extracts the layout with `signoff extract`, writes the netlists and runs to `build/tc/KIT/`, and gives every figure, flat and scaled, in `build/tc/KIT/report.md`. It prints each missed figure as `sculpin:tc:KIT:ROW` with its value, limit and combination, and exits 1 once the report is written, as `signoff sim` does for a missed row, so `make test` and CI fail on it. It also fails where a run cannot be judged: a missing netlist, a failed extraction, a signoff error, a row without a verdict, a value that is missing or cannot be read, or a verdict of signoff that its own values or exit code contradict. `tests/test_tc.py` covers these with a stand-in for signoff.
 
 ## Proof
 
