@@ -354,24 +354,23 @@ def least_sheet(m, width, combinations):
     return min(m.resistance(c, width, 100.0) / 100.0 * width for c in combinations)
 
 
-@functools.lru_cache(maxsize=64)
 def passive_cold(m, combinations):
     """Combinations of the greatest nulling resistance at the coldest temperature, at every supply."""
-    width = NULLING_WIDTH[m.kit]
-    coldest = min(c.temp for c in combinations)
-    cold = [c for c in combinations if c.temp == coldest]
-    greatest = max(m.resistance(c, width, 100.0) for c in cold)
-    return [c for c in cold if math.isclose(m.resistance(c, width, 100.0), greatest, rel_tol=1e-9)]
+    return _passive_extreme(m, combinations, min, max)
+
+
+def passive_worst(m, combinations):
+    """Combinations of the least nulling resistance at the highest temperature, at every supply."""
+    return _passive_extreme(m, combinations, max, min)
 
 
 @functools.lru_cache(maxsize=64)
-def passive_worst(m, combinations):
-    """Combinations of the least nulling resistance at the highest temperature, at every supply."""
+def _passive_extreme(m, combinations, temperature, resistance):
     width = NULLING_WIDTH[m.kit]
-    hottest = max(c.temp for c in combinations)
-    hot = [c for c in combinations if c.temp == hottest]
-    least = min(m.resistance(c, width, 100.0) for c in hot)
-    return [c for c in hot if math.isclose(m.resistance(c, width, 100.0), least, rel_tol=1e-9)]
+    extreme = temperature(c.temp for c in combinations)
+    chosen = [c for c in combinations if c.temp == extreme]
+    found = resistance(m.resistance(c, width, 100.0) for c in chosen)
+    return [c for c in chosen if math.isclose(m.resistance(c, width, 100.0), found, rel_tol=1e-9)]
 
 
 # search

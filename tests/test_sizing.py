@@ -709,3 +709,41 @@ def test_sense_passes_over_a_choice_that_draws_too_much(search, monkeypatch):
     best = (200.0, dataclasses.replace(trial.initial(16.0), kappa=0.0), "design at 8")
     trial.best = best
     assert trial.sense(best) is best
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_zero_length_keeps_the_zero_above_the_crossing_where_it_is_lowest(order):
+    # (1/gm1 + 1/gm6)/rsq: (1/100u + 1/400u)/1000 = 12.5 um and (1/200u + 1/400u)/500 = 15 um
+    bounds = [(1000.0, 100e-6, 400e-6), (500.0, 200e-6, 400e-6)]
+    assert sizing.zero_length(bounds if order == "forward" else bounds[::-1]) == 12.5
+
+
+def test_zero_length_rounds_down_to_its_grid():
+    # (1/100u + 1/300u)/1000 = 13.333 um, so 13.3 um on the 0.1 um grid
+    assert sizing.zero_length([(1000.0, 100e-6, 300e-6)]) == 13.3
+
+
+class Sheet:
+    """A model whose nulling resistance is given at each combination."""
+    kit = "sky130"
+
+    def __init__(self, ohms):
+        self.ohms = ohms
+
+    def resistance(self, combination, w_um, l_um):
+        return self.ohms[combination]
+
+
+HOT_LOW = model.Combination("ff", "ff", 1.62, 125, "low", "low")
+HOT_HIGH = model.Combination("ss", "ss", 1.62, 125, "high", "high")
+COLD_LOW = model.Combination("ff", "ff", 1.62, -40, "low", "low")
+COLD_HIGH = model.Combination("ss", "ss", 1.62, -40, "high", "high")
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_passive_combinations_take_the_extreme_resistance_at_the_extreme_temperature(order):
+    ohms = {HOT_LOW: 3000.0, HOT_HIGH: 3600.0, COLD_LOW: 4100.0, COLD_HIGH: 5700.0}
+    combinations = tuple(ohms) if order == "forward" else tuple(ohms)[::-1]
+    m = Sheet(ohms)
+    assert sizing.passive_worst(m, combinations) == [HOT_LOW]
+    assert sizing.passive_cold(m, combinations) == [COLD_HIGH]

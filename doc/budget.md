@@ -15,7 +15,7 @@ One SKY130 sweep of a device at one corner, with its three temperatures, takes a
 
 ## Sizing
 
-Run B1 timed `/usr/bin/time taskset -c 0 python3 -m sculpin size --kit sky130` on commit a3adaad from built tables, three times, with nothing else running: 10.6 to 11.7 s of wall time on one core, against the 10 s that the sizing issue asks for and the 30 s of the architecture's budget. Two runs after commit de1c0a4 took 9.3 and 10.2 s, and later runs of the same code 13 to 17 s while the machine ran slower (the page "Sizing", "Speed"). The step is one process on one core, so its time on 2 cores is the same.
+Run B5 timed `make speed` on commit 0a79aaf from built tables with nothing else running: `python3 -m sculpin size --kit sky130` on one core took 7.76, 9.29 and 8.17 s of wall time, beside a fixed Python loop of 1.16, 0.66 and 0.76 s on the same core (the page "Sizing", "Speed"), against the 10 s that the sizing issue asks for and the 30 s of the architecture's budget. The step is one process on one core, so its time on 2 cores is the same. Run B1 of commit a3adaad had taken 10.6 to 11.7 s.
 
 ## Whole CI run
 
