@@ -252,9 +252,13 @@ VALUES = {"dc_gain": 70, "ugbw": 25, "phase_margin": 65, "cmfb_phase_margin": 70
 def project(tmp_path):
     """A copy of the files that a tc run reads, and a stand-in for signoff."""
     for name in ("signoff/ota_sky130.toml", "signoff/ota_sky130.limits.toml", "designs/sky130/fdota.toml",
-                 "build/cells/sky130/fdota.spice", "build/tables/sky130/passive.json"):
+                 "build/tables/sky130/passive.json"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
+    # the committed schematic stands for the built one, which the sign-off holds equal to it and which CI writes
+    # only after the tests
+    (tmp_path / "build/cells/sky130").mkdir(parents=True)
+    shutil.copy(ROOT / "cells/sky130/fdota.spice", tmp_path / "build/cells/sky130/fdota.spice")
     # an extraction of an earlier layout, which the run must not take for its own
     (tmp_path / "build/extracted").mkdir()
     (tmp_path / "build/extracted/fdota.spice").write_text(".subckt fdota\n.ends fdota\n")
