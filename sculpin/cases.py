@@ -5,7 +5,6 @@ import argparse
 import csv
 import dataclasses
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -14,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 from . import SculpinError, cli, design, netlist, proof, sizing
+from .tc import ROW_LINE
 
 CELL = "fdota"
 # the start-up bench holds both outputs with sources and takes no cload, and signoff refuses a condition that a deck
@@ -21,7 +21,6 @@ CELL = "fdota"
 LOADED = ("ac", "cmfb", "dc")
 UNLOADED = ("startup",)
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-ROW_LINE = re.compile(r"row (\S+), (met|missed|not measured|measured)( on the schematic)?: (.*)")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -144,7 +144,7 @@ Each figure below is the worst of the 45 combinations of the five corners with s
 | run | command | verdict |
 |---|---|---|
 | S5 | `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic -j 4` | every binding row met, `input_noise` missed (stretch) |
-| C6 | `signoff run signoff/ota_sky130.toml`, as CI runs it | SIGNOFF OPEN, with only the two half-width faults open |
+| C6 | `signoff run signoff/ota_sky130.toml`, as CI runs it; the sign-off of the CI clone of commit 513e4fc (run B7 of the budget page) gave every worst figure and place of this column again | SIGNOFF OPEN, with only the two half-width faults open |
 | R5 | `make rc` | every row met |
 | T2 | `make tc` (section "Temperature coefficients of the resistors") | every row met, flat and with the card's coefficients |
 

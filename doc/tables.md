@@ -83,7 +83,7 @@ ngspice does not apply the temperature coefficients of the `res_xhigh_po` model 
 
 The sizing code therefore designs for the resistor that silicon has, while the sign-off simulates the flat resistor that ngspice gives. The slope that `passive.extreme` reports for rsq is scaled in the same way. `passive.resistance(..., card=False)` gives the flat resistance, for a comparison with ngspice. The SG13G2 `rhigh` needs no such step, because its r3_cmc model applies tc1 = -2.3e-3 and tc2 = 2.1e-6 about 27 C to the body and to the contacts in ngspice. A 0.5 by 10 um and a 2 by 40 um `rhigh`, swept from -40 to 125 C at 0.1 V, followed 1 + tc1 dT + tc2 dT² to 5 digits (1.16353 at -40 C and 0.79477 at 125 C).
 
-`tests/test_passive.py` holds the coefficients read off the card, a resistance worked out from them at each end of the temperature range, and the lookup of a swept table against the card at -40 and 125 C for both kits. The two cases that expect the swept SKY130 table itself to follow the card stay in as expected failures.
+`tests/test_passive.py` holds the coefficients read off the card, a resistance by hand at each end of the temperature range, and the lookup of a swept table against the card at -40 and 125 C for both kits. The two cases that expect the swept SKY130 table itself to follow the card stay in as expected failures.
 
 ### Temperature run
 
