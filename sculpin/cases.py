@@ -9,11 +9,9 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from . import SculpinError, cli, design, netlist, proof, sizing
-from .tc import ROW_LINE
+from . import SculpinError, cli, design, netlist, proof, sizing, tc
 
 CELL = "fdota"
 # the start-up bench holds both outputs with sources and takes no cload, and signoff refuses a condition that a deck
@@ -63,16 +61,6 @@ class Case:
 
 # the specification
 
-def read_table(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise SculpinError(f"{path}: no {what}")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SculpinError(f"{path}: not valid TOML ({error})") from None
-
-
 def listed(value):
     return tuple(float(item) for item in (value if isinstance(value, list) else [value]))
 
@@ -80,10 +68,10 @@ def listed(value):
 def spec_rows(root, config):
     """The binding rows of a signoff configuration and the limits file it includes that the benches measure, and the
     typical corner as (name, temp, vdd)."""
-    tables = [read_table(Path(root, config), "signoff configuration")]
+    tables = [design.read_toml(Path(root, config), "no signoff configuration")]
     if "include" in tables[0]:
         # signoff reads the include from the project's root
-        tables.append(read_table(Path(root, tables[0]["include"]), "limits file, which the configuration includes"))
+        tables.append(design.read_toml(Path(root, tables[0]["include"]), "no limits file, which the configuration includes"))
     corners = [corner for table in tables for corner in table.get("corner", [])]
     typical = [corner for corner in corners if corner.get("process") == "tt"
                and all(corner.get(part, "typ") == "typ" for part in ("res", "cap", "hbt"))]
@@ -118,7 +106,7 @@ def spec_rows(root, config):
 def read_targets(path, rows):
     """The load on each output in pF, and the aim of every row: {row: (low, high, margin)}. A row that the targets
     give no margin is aimed at its bound, except those that the sizing code takes a margin for."""
-    table = read_table(path, "targets file")
+    table = design.read_toml(path, "no targets file")
     load = table.get("load_pf")
     if not isinstance(load, (int, float)) or isinstance(load, bool) or not 0 < load < 1e3:
         raise SculpinError(f"{path}: load_pf = {load!r} is no load in pF")
@@ -219,17 +207,7 @@ def judge(rows, aims, values):
 def check_output(output, returncode, rows, judged):
     """Refuse a signoff sim run whose verdicts cannot be taken: a row left unmeasured, a verdict that the values
     contradict, or an exit status that neither 0 nor 1 explains."""
-    statuses = {}
-    for line in output.split("\n"):
-        match = ROW_LINE.fullmatch(line.strip())
-        if match and match[1] in rows:
-            if match[1] in statuses:
-                raise SculpinError(f"signoff printed row {match[1]} twice")
-            if match[2] not in ("met", "missed") or not match[3]:
-                raise SculpinError(f"row {match[1]} was {match[2]}{match[3] or ''}: {match[4]}")
-            statuses[match[1]] = match[2]
-    if missing := sorted(set(rows) - set(statuses)):
-        raise SculpinError(f"signoff printed no verdict on row {', '.join(missing)}")
+    statuses = tc.verdicts(output, rows, "schematic")
     for name, status in statuses.items():
         if (status == "met") != judged[name].met:
             raise SculpinError(f"signoff says row {name} was {status}, and its values say "

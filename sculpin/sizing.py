@@ -514,7 +514,7 @@ def aim_of(bounds, targets, name):
 class Search:
     """Least supply current over the Miller capacitor, with the tail, sink and sense network searched for each."""
 
-    def __init__(self, m, targets, bounds, combinations, out=sys.stderr):
+    def __init__(self, m, targets, bounds, combinations, out=sys.stderr, flat=None):
         self.m = m
         self.targets = targets
         self.bounds = bounds
@@ -531,7 +531,8 @@ class Search:
         self.lengths = ()
         self.input_gm_id = 0.0
         self.kappa = 0.0
-        self.flat = model.Model(m.kit, m.root, m.vcm_fraction, m.load_f, m.ibias, card=False)
+        # the same tables with the resistors as ngspice simulates them, shared by the searches of one sizing
+        self.flat = flat or model.Model(m.kit, m.root, m.vcm_fraction, m.load_f, m.ibias, card=False)
         # the fewest rows that one candidate missed, with its supply current and those rows
         self.nearest = None
 
@@ -932,7 +933,7 @@ def settle(search, input_gm_id=0.0, lengths=None):
             continue
         found, closest = [], []
         for option in options:
-            trial = Search(search.m, search.targets, search.bounds, search.all, search.out)
+            trial = Search(search.m, search.targets, search.bounds, search.all, search.out, search.flat)
             trial.watch = {name: list(where) for name, where in search.watch.items()}
             trial.kappa = search.kappa
             try:
@@ -1002,7 +1003,7 @@ def size(kit, root, out=sys.stderr, targets_file=None):
             record["least_noise_nv"] = found
         else:
             # first the base capacitor with the base counts as the start, which prices the quiet pair
-            quiet = Search(m, targets, bounds, combinations, out)
+            quiet = Search(m, targets, bounds, combinations, out, search.flat)
             quiet.watch = {name: list(found) for name, found in search.watch.items()}
             quiet.input_gm_id, quiet.lengths, quiet.kappa = gm_id, choice.lengths, choice.kappa
             quiet.found = {choice.miller_um: choice}

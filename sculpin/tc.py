@@ -94,10 +94,9 @@ def worst(row, values):
     return values[margins.index(min(margins))]
 
 
-def judge(output, values_csv, rows, corners, temp, supplies, kind):
-    """The worst figure of each row at each combination of one signoff sim run, checked against what signoff
-    printed: {(row, corner, vdd): value}."""
-    netlist = NETLISTS[kind]
+def verdicts(output, rows, kind):
+    """The verdict, met or missed, that a signoff sim run printed on each of rows; refused where it printed a row
+    twice or not at all, left it unmeasured, or judged it on another netlist than kind."""
     statuses = {}
     for line in output.split("\n"):
         match = ROW_LINE.fullmatch(line.strip())
@@ -111,6 +110,14 @@ def judge(output, values_csv, rows, corners, temp, supplies, kind):
             statuses[match[1]] = match[2]
     if missing := sorted(set(rows) - set(statuses)):
         raise SculpinError(f"signoff printed no verdict on row {', '.join(missing)}")
+    return statuses
+
+
+def judge(output, values_csv, rows, corners, temp, supplies, kind):
+    """The worst figure of each row at each combination of one signoff sim run, checked against what signoff
+    printed: {(row, corner, vdd): value}."""
+    netlist = NETLISTS[kind]
+    statuses = verdicts(output, rows, kind)
 
     values_csv = Path(values_csv)
     if not values_csv.is_file():

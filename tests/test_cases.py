@@ -205,7 +205,7 @@ def test_verdicts_that_agree_pass(rows, tmp_path):
 
 @pytest.mark.parametrize("statuses,returncode,where,words", [
     ({"dc_gain": "not measured"}, 1, " on the schematic", "row dc_gain was not measured"),
-    ({}, 0, "", "was met: 1"),
+    ({}, 0, "", "row dc_gain was judged on another netlist than the schematic"),
     ({"ugbw": None}, 0, " on the schematic", "no verdict on row ugbw"),
     ({"dc_gain": "missed"}, 1, " on the schematic", "signoff says row dc_gain was missed, and its values say met"),
     ({}, 1, " on the schematic", "exited with 1 with no row missed"),
