@@ -246,6 +246,9 @@ class Model:
     def capacitance(self, combination, w_um, l_um):
         return passive.capacitance(self.passive, combination.cap, combination.temp, w_um, l_um)
 
+    def parasitic(self, combination, w_um, l_um):
+        return passive.parasitic(self.passive, combination.res, combination.temp, w_um, l_um)
+
 
 def _width(size):
     return size["w"] * size["nf"]
@@ -354,12 +357,16 @@ def _operating_point(model, design, combination, vout=None):
         size = mos[group]
         if vds < 0:
             raise Infeasible(f"{name} has {vds * 1e3:.0f} mV across it")
-        names = ("gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "id_w")
+        names = ("gm_w", "gds_w", "gmb_w", *CHARGES, "id_w")
         small = {key[:-2]: value * _width(size) for key, value in device.values(names, size["l"], vgs, vds, vsb).items()}
         points[name] = Point(name, group, polarity, vgs, vds, vsb, small["id"], small, _noise(device, size, vgs, vds, vsb))
     supply = ibias + 2 * points["M3"].current + points["M10"].current + points["M11"].current \
         + points["M6A"].current + points["M6B"].current + points["M12"].current + points["M15"].current
     return nodes, points, supply
+
+
+# charge derivatives of the tables among gate, drain and source
+CHARGES = ("cgg_w", "cgs_w", "cgd_w", "cdg_w", "cdd_w", "cds_w", "csg_w", "csd_w", "css_w")
 
 
 class Network:
@@ -378,17 +385,16 @@ class Network:
             self._transconductance(drain, source, gate, source, s["gm"])
             self._transconductance(drain, source, source, None, -s["gmb"])
             self._admittance(self.g, drain, source, s["gds"])
-            self._admittance(self.c, gate, source, s["cgs"])
-            self._admittance(self.c, gate, drain, s["cgd"])
-            self._admittance(self.c, gate, None, max(s["cgg"] - s["cgs"] - s["cgd"], 0.0))
-            junction = max(s["cdd"] - s["cgd"], 0.0)
-            self._admittance(self.c, drain, None, junction)
-            self._admittance(self.c, source, None, junction)
+            self._charges(gate, drain, source, s)
             self.noise.append((name, drain, source, points[name].noise))
         for name, group, first, second in circuit.RESISTORS:
             size = design.res[group]
             ohms = model.resistance(combination, size["w"], size["l"])
             self._admittance(self.g, first, second, 1 / ohms)
+            # the model file splits the capacitance to the body equally between the two ends
+            body = model.parasitic(combination, size["w"], size["l"]) / 2
+            self._admittance(self.c, first, None, body)
+            self._admittance(self.c, second, None, body)
             self.noise.append((name, first, second, lambda frequency, ohms=ohms: 4 * BOLTZMANN * kelvin / ohms))
         for name, group, top, bottom in circuit.CAPACITORS:
             size = design.cap[group]
@@ -400,6 +406,19 @@ class Network:
         for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
             if x in self.index and y in self.index:
                 matrix[self.index[x], self.index[y]] += sign * value
+
+    def _charges(self, gate, drain, source, small):
+        """The charge derivatives among gate, drain and source with the body at a rail; cij of the tables is
+        -dQi/dVj, so it enters row i and column j with a minus sign."""
+        terminals = {"g": gate, "d": drain, "s": source}
+        for row, net in terminals.items():
+            if net not in self.index:
+                continue
+            for column, other in terminals.items():
+                if other not in self.index:
+                    continue
+                value = small[f"c{row}{column}"]
+                self.c[self.index[net], self.index[other]] += value if row == column else -value
 
     def _transconductance(self, out_from, out_to, control_plus, control_minus, value):
         # current value*(v(control_plus)-v(control_minus)) flows from out_from through the device to out_to

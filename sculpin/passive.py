@@ -36,6 +36,10 @@ RESISTOR_METHOD = (
     f"operating point with {BIAS_V:g} V across each resistor and its body tied to the low end, so that "
     "self-heating and the voltage coefficients do not matter; rsq_ohm is the slope of R against L/W over "
     "lengths_um at each width and rhead_ohm is half of the intercept, so R = rsq*L/W + 2*rhead")
+PARASITIC_METHOD = (
+    f"imaginary part of the current under a 1 V ac source at {FREQUENCY_HZ:g} Hz into both ends of each resistor "
+    "with its body at ground; cpar_ff_um is the slope of that capacitance against L over lengths_um at each width "
+    "and cpar0_ff its intercept, and the model file splits it equally between the two ends")
 CAPACITOR_METHOD = (
     f"imaginary part of the current under a 1 V ac source at {FREQUENCY_HZ:g} Hz across square capacitors "
     "of side sizes_um, fitted as C = carea*W*L + cperim*2*(W + L)")
@@ -80,7 +84,8 @@ def sweep(kit, res_corners, cap_corners, temps, folder, progress=None):
 
     table = {
         "resistor": {"device": parts.resistor, "widths_um": list(res_widths), "lengths_um": list(RES_LENGTHS_UM),
-                     "bias_v": BIAS_V, "method": RESISTOR_METHOD, "rsq_ohm": {}, "rhead_ohm": {}},
+                     "bias_v": BIAS_V, "method": RESISTOR_METHOD, "rsq_ohm": {}, "rhead_ohm": {},
+                     "parasitic_method": PARASITIC_METHOD, "cpar_ff_um": {}, "cpar0_ff": {}},
         "capacitor": {"device": parts.capacitor, "sizes_um": list(CAP_SIDES_UM), "method": CAPACITOR_METHOD,
                       "carea_ff_um2": {}, "cperim_ff_um": {}},
     }
@@ -90,6 +95,8 @@ def sweep(kit, res_corners, cap_corners, temps, folder, progress=None):
         measured = _measure(kit, res, cap, res_widths, temps, where)
         table["resistor"]["rsq_ohm"][res] = measured["rsq"]
         table["resistor"]["rhead_ohm"][res] = measured["rhead"]
+        table["resistor"]["cpar_ff_um"][res] = measured["cpar"]
+        table["resistor"]["cpar0_ff"][res] = measured["cpar0"]
         table["capacitor"]["carea_ff_um2"][cap] = measured["carea"]
         table["capacitor"]["cperim_ff_um"][cap] = measured["cperim"]
         if progress:
@@ -147,7 +154,9 @@ def _deck(kit, res, cap, res_widths, temps):
     for i, width in enumerate(res_widths):
         for j, length in enumerate(RES_LENGTHS_UM):
             lines += [f"vr{i}_{j} r{i}_{j} 0 {BIAS_V:g}",
-                      f"xr{i}_{j} r{i}_{j} 0 0 {parts.resistor} w={width:g}{unit} l={length:g}{unit}"]
+                      f"xr{i}_{j} r{i}_{j} 0 0 {parts.resistor} w={width:g}{unit} l={length:g}{unit}",
+                      f"vp{i}_{j} p{i}_{j} 0 dc 0 ac 1",
+                      f"xp{i}_{j} p{i}_{j} p{i}_{j} 0 {parts.resistor} w={width:g}{unit} l={length:g}{unit}"]
 
     # capacitors
     for k, side in enumerate(CAP_SIDES_UM):
@@ -163,7 +172,10 @@ def _deck(kit, res, cap, res_widths, temps):
               for i in range(len(res_widths)) for j in range(len(RES_LENGTHS_UM))]
     lines += [f"print temp_c {' '.join(resistors)}", f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}"]
     lines += [f"let cap_{k} = imag(-i(vc{k}))/(2*pi*{FREQUENCY_HZ:g})" for k in range(len(CAP_SIDES_UM))]
-    lines += [f"print {' '.join(capacitors)}", "end", ".endc", ".end", ""]
+    parasitics = [f"par_{i}_{j}" for i in range(len(res_widths)) for j in range(len(RES_LENGTHS_UM))]
+    lines += [f"let par_{i}_{j} = imag(-i(vp{i}_{j}))/(2*pi*{FREQUENCY_HZ:g})"
+              for i in range(len(res_widths)) for j in range(len(RES_LENGTHS_UM))]
+    lines += [f"print {' '.join(capacitors)}", f"print {' '.join(parasitics)}", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -191,9 +203,10 @@ def _measure(kit, res, cap, res_widths, temps, folder):
 
     if not all(_same(a, b) for a, b in zip(series("temp_c"), temps)):
         fail(f"temperatures printed as {printed['temp_c']}, not {temps}")
-    measured = {"rsq": {}, "rhead": {}, "carea": {}, "cperim": {}}
+    measured = {"rsq": {}, "rhead": {}, "cpar": {}, "cpar0": {}, "carea": {}, "cperim": {}}
     ohms = {(i, j): series(f"res_{i}_{j}") for i in range(len(res_widths)) for j in range(len(RES_LENGTHS_UM))}
     farads = [series(f"cap_{k}") for k in range(len(CAP_SIDES_UM))]
+    parasitic = {(i, j): series(f"par_{i}_{j}") for i in range(len(res_widths)) for j in range(len(RES_LENGTHS_UM))}
     for index, temp in enumerate(temps):
         key = _key(temp)
 
@@ -212,6 +225,20 @@ def _measure(kit, res, cap, res_widths, temps, folder):
                 fail(f"resistance per square {slope} ohm at width {width:g} um and {key} C is not positive")
             measured["rsq"][key].append(float(slope))
             measured["rhead"][key].append(float(intercept / 2))
+
+        # parasitic capacitance to the body against length at each width
+        measured["cpar"][key], measured["cpar0"][key] = [], []
+        for i, width in enumerate(res_widths):
+            values = [parasitic[i, j][index] * 1e15 for j in range(len(RES_LENGTHS_UM))]
+            if min(values) <= 0:
+                fail(f"parasitic capacitance {min(values)} fF of the resistor at width {width:g} um and {key} C "
+                     "is not positive")
+            (slope, intercept), worst = _fit(np.column_stack([RES_LENGTHS_UM, np.ones(len(RES_LENGTHS_UM))]), values)
+            if worst > LINEARITY or slope <= 0:
+                fail(f"parasitic capacitance of the resistor at width {width:g} um and {key} C does not grow "
+                     f"linearly with length (slope {slope:.4g} fF/um, a point {worst:.2%} off the line)")
+            measured["cpar"][key].append(float(slope))
+            measured["cpar0"][key].append(float(intercept))
 
         # capacitance against area and perimeter
         values = [farads[k][index] * 1e15 for k in range(len(CAP_SIDES_UM))]
@@ -288,12 +315,14 @@ def _check(table, where):
                         fail(f"{name} {key} {corner} at {temp} C holds {number!r}")
         return {corner: sorted(series) for corner, series in corners_found.items()}
 
-    resistor = section("resistor", ("device", "widths_um", "lengths_um", "bias_v", "rsq_ohm", "rhead_ohm"))
+    resistor = section("resistor", ("device", "widths_um", "lengths_um", "bias_v", "rsq_ohm", "rhead_ohm",
+                                    "cpar_ff_um", "cpar0_ff"))
     count = len(sizes(resistor, "resistor", "widths_um"))
     sizes(resistor, "resistor", "lengths_um")
-    if by_corner(resistor, "resistor", "rsq_ohm", count, True) != by_corner(resistor, "resistor", "rhead_ohm",
-                                                                            count, False):
-        fail("resistor rsq_ohm and rhead_ohm hold different corners or temperatures")
+    held = by_corner(resistor, "resistor", "rsq_ohm", count, True)
+    for key, positive in (("rhead_ohm", False), ("cpar_ff_um", True), ("cpar0_ff", False)):
+        if by_corner(resistor, "resistor", key, count, positive) != held:
+            fail(f"resistor rsq_ohm and {key} hold different corners or temperatures")
     capacitor = section("capacitor", ("device", "sizes_um", "carea_ff_um2", "cperim_ff_um"))
     sizes(capacitor, "capacitor", "sizes_um")
     if by_corner(capacitor, "capacitor", "carea_ff_um2", 0, True) != by_corner(capacitor, "capacitor",
@@ -428,6 +457,22 @@ def _evaluate(text, names, where, seen=()):
         raise SculpinError(f"{where}: cannot evaluate {text!r}")
 
     return value(tree.body)
+
+
+def parasitic(table, corner, temp, w_um, l_um):
+    """Capacitance in farad from a resistor of a listed width to its body, both ends together, interpolated in
+    temperature."""
+    resistor = table["resistor"]
+    index = _width_index(resistor["widths_um"], w_um)
+    if not _number(l_um) or l_um <= 0:
+        raise SculpinError(f"resistor length {l_um!r} um is not a positive number")
+    slope = _interpolate(_series(resistor["cpar_ff_um"], corner, "resistor"), temp, index)
+    intercept = _interpolate(_series(resistor["cpar0_ff"], corner, "resistor"), temp, index)
+    farads = (slope * l_um + intercept) * 1e-15
+    if farads <= 0:
+        raise SculpinError(f"a resistor of {w_um:g} by {l_um:g} um has {farads:.4g} F to its body in the table, "
+                           "which is no capacitance; it is shorter than the fit holds for")
+    return farads
 
 
 def capacitance(table, corner, temp, w_um, l_um):

@@ -19,10 +19,12 @@ from . import SculpinError, kits, spice
 
 TEMPS = (-40, 27, 125)
 NOISE_FREQUENCIES = (1e3, 1e5)
-COLUMNS = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vth")
+COLUMNS = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "cdg_w", "cds_w", "csg_w", "csd_w",
+           "css_w", "vth")
 NOISE_COLUMNS = ("sth_w", "sfl_w", "ef")
 UNITS = {"id_w": "A/um", "gm_w": "S/um", "gds_w": "S/um", "gmb_w": "S/um", "cgg_w": "F/um", "cgs_w": "F/um",
-         "cgd_w": "F/um", "cdd_w": "F/um", "vth": "V", "sth_w": "A^2/Hz/um", "sfl_w": "A^2/Hz/um at 1 Hz", "ef": "1"}
+         "cgd_w": "F/um", "cdd_w": "F/um", "cdg_w": "F/um", "cds_w": "F/um", "csg_w": "F/um", "csd_w": "F/um",
+         "css_w": "F/um", "vth": "V", "sth_w": "A^2/Hz/um", "sfl_w": "A^2/Hz/um at 1 Hz", "ef": "1"}
 # kits whose MOS model gives no noise density at its operating point, so a noise analysis is run
 NOISE_RUNS = {"sky130"}
 GENERATOR = "made by `sculpin tables`; a build product, not to be edited"
@@ -104,27 +106,36 @@ def instance_path(kit, device, name):
 
 
 SAVED = {
-    "sky130": ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd"),
-    "sg13g2": ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "sid", "sfl",
-               "lp_ef"),
+    "sky130": ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "csg", "csd", "css", "cgso",
+               "cgdo", "cgbo", "capbd", "capbs"),
+    "sg13g2": ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "csg", "csd", "css", "cgsol",
+               "cgdol", "cjd", "cjs", "sid", "sfl", "lp_ef"),
 }
 
 
 def columns(kit, saved):
     """Table columns of the whole instance from its saved device outputs; _w columns are divided by width later.
 
-    Both models give the intrinsic capacitances apart from the overlap (and junction) capacitances,
-    so the gate capacitance that sizing needs is their sum. BSIM4 in ngspice gives cgs and cgd as the
-    derivatives of the gate charge (negative), PSP gives them as capacitances (positive).
+    The capacitance columns are the charge derivatives among gate, drain and source with the body held:
+    cgg, cdd and css are dQ/dV of a terminal's own charge, and cij (i not j) is -dQi/dVj, each with the
+    overlap and junction capacitances that belong to it. In saturation the channel's drain charge follows
+    the gate while the gate's charge barely follows the drain, so cdg differs from cgd by tens of percent
+    of cgs, and a network that took the two as one capacitance would miss a feedforward path through each
+    transistor. BSIM4 in ngspice gives the intrinsic derivatives as dQi/dVj, so those of i not j are negated;
+    PSP gives them as -dQi/dVj already. Neither includes the overlaps or junctions.
     """
     s = saved
     if kit == "sky130":
         return {"id_w": np.abs(s["id"]), "gm_w": s["gm"], "gds_w": s["gds"], "gmb_w": s["gmbs"], "vth": np.abs(s["vth"]),
                 "cgg_w": s["cgg"] + s["cgso"] + s["cgdo"] + s["cgbo"], "cgs_w": s["cgso"] - s["cgs"],
-                "cgd_w": s["cgdo"] - s["cgd"], "cdd_w": s["cdd"] + s["cgdo"] + s["capbd"]}
+                "cgd_w": s["cgdo"] - s["cgd"], "cdd_w": s["cdd"] + s["cgdo"] + s["capbd"],
+                "cdg_w": s["cgdo"] - s["cdg"], "cds_w": -s["cds"], "csg_w": s["cgso"] - s["csg"], "csd_w": -s["csd"],
+                "css_w": s["css"] + s["cgso"] + s["capbs"]}
     return {"id_w": np.abs(s["ids"]), "gm_w": s["gm"], "gds_w": s["gds"], "gmb_w": s["gmb"], "vth": np.abs(s["vth"]),
             "cgg_w": s["cgg"] + s["cgsol"] + s["cgdol"], "cgs_w": s["cgs"] + s["cgsol"], "cgd_w": s["cgd"] + s["cgdol"],
-            "cdd_w": s["cdd"] + s["cgdol"] + s["cjd"], "sth_w": s["sid"], "sfl_w": s["sfl"], "ef": s["lp_ef"]}
+            "cdd_w": s["cdd"] + s["cgdol"] + s["cjd"], "cdg_w": s["cdg"] + s["cgdol"], "cds_w": s["cds"],
+            "csg_w": s["csg"] + s["cgsol"], "csd_w": s["csd"], "css_w": s["css"] + s["cgsol"] + s["cjs"],
+            "sth_w": s["sid"], "sfl_w": s["sfl"], "ef": s["lp_ef"]}
 
 
 def _number(value):

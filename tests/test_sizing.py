@@ -507,6 +507,52 @@ def test_written_file_holds_table_lengths_and_4um_fingers(sized):
     assert found.cap["miller"]["w"] == found.cap["miller"]["l"] and found.cap["bypass"]["w"] == found.cap["bypass"]["l"]
 
 
+@pytest.fixture(scope="module")
+def sized_at_tt(sized):
+    found = design.load(sized, "sky130")
+    m = model.Model("sky130", ROOT, 0.5, 2e-12, 10e-6)
+    figures, _, points = model.figures(m, found, TT, noise=False)
+    return found, m, figures, points
+
+
+@pytest.mark.parametrize("group, device", [("bias", "MB0"), ("input", "M1"), ("load", "M3"), ("second", "M6A"),
+                                           ("cm_pair", "M8")])
+def test_sized_groups_sit_at_their_gm_id_at_tt(sized_at_tt, group, device):
+    # whole fingers and the bias point of the design step (0.5 V across, 0.2 V under the body) keep each group
+    # within a few per cent of the gm/ID of its target; a pair of twice the width would sit near 27 /V
+    _, _, _, points = sized_at_tt
+    target = committed_targets().groups[group]["gm_id"]
+
+    assert points[device].gm_id == pytest.approx(target, rel=0.06)
+
+
+def test_sized_supply_current_is_the_sum_of_the_mirrors(sized_at_tt):
+    found, _, figures, _ = sized_at_tt
+    mos = found.mos
+    unit = 10.0 / mos["bias"]["nf"]
+    # ibias, the tail, both sinks and the CM tail, and the start-up copies M12 and M15 of the CM loads, each of
+    # which carries half the CM tail; on the committed sizes 10 + 10/3 (4 + 48 + 8) + 2 (40/3) / 4 = 216.7 uA
+    expected = 10.0 + unit * (mos["tail"]["nf"] + 2 * mos["sink"]["nf"] + mos["cm_tail"]["nf"]) \
+        + 2 * unit * mos["cm_tail"]["nf"] / 2 * mos["start_sense"]["nf"] / mos["cm_load"]["nf"]
+
+    # the mirrors' drains sit above the diode's, so each copies about 1 % more than its ratio
+    assert figures["idd_ua"] == pytest.approx(expected, rel=0.02)
+    assert figures["idd_ua"] > expected
+
+
+def test_sized_miller_capacitor_gives_the_bandwidth_at_the_slow_corner(sized):
+    # gm1/(2 pi Cc) at ss, 125 C must reach the ugbw bound plus its margin (20 + 4 MHz), and the crossing of the
+    # bench lies below it, so the search stops within a few steps of the tail above it; on the committed
+    # sizes gm1 = 111.8 uS and Cc = 16.9 um squared at the high corner give about 27 MHz
+    found = design.load(sized, "sky130")
+    m = model.Model("sky130", ROOT, 0.5, 2e-12, 10e-6)
+    _, _, points = model.figures(m, found, SS, noise=False, parts=())
+    miller = m.capacitance(SS, found.cap["miller"]["w"], found.cap["miller"]["l"])
+    crossing_mhz = points["M1"].small["gm"] / (2 * math.pi * miller) / 1e6
+
+    assert 24.0 <= crossing_mhz <= 24.0 * 1.25
+
+
 # refusals and the lengths and sense network of the search
 
 def test_committed_targets_give_the_sense_network_ranges():

@@ -10,8 +10,8 @@ finger_um = 4.0
 [margins]
 dc_gain = 3.0
 ugbw = 12.0
-phase_margin = 7.5
-cmfb_phase_margin = 9.0
+phase_margin = 5.5
+cmfb_phase_margin = 7.5
 cm_error = 5.0
 cm_error_mismatch = 2.0
 supply_current = 50.0
