@@ -55,6 +55,7 @@ class Case:
     errors: list = dataclasses.field(default_factory=list)
     judged: dict = dataclasses.field(default_factory=dict)
     proof: tuple = ()
+    proved: list = dataclasses.field(default_factory=list)
     merit: tuple = ()
     seconds: dict = dataclasses.field(default_factory=dict)
 
@@ -303,11 +304,12 @@ def run_case(kit, root, targets, folder, jobs=4, signoff="signoff"):
         (folder / "proof").mkdir(exist_ok=True)
         (folder / "proof" / "table.md").write_text(
             f"<!-- written by sculpin.cases from {sized} and {targets} -->\n" + proof.table(found))
-        point, name, _, _, relative = max(found, key=lambda found: abs(found[4]))
-        return relative, name, point.name
+        return found
 
     try:
-        case.proof = timed(case, "proof", prove)
+        case.proved = timed(case, "proof", prove)
+        worst = proof.largest(case.proved)
+        case.proof = (worst.error, worst.name, worst.point.name)
     except SculpinError as error:
         case.errors.append(f"proof: {error}")
 
@@ -384,8 +386,9 @@ def table(cases, rows, typical):
     """build/cases/table.md: one line a case, then every row of each simulated case."""
     corner, temp, vdd = typical
     lines = ["# Target cases of the sizing code", "",
-             "Each case is sized, proved against ngspice at three points and simulated on its schematic with its own "
-             "load at every combination of the specification, with every mismatch sample at the typical corner. "
+             "Each case is sized, proved against ngspice at every corner of the limits file (build/cases/proof.md) and "
+             "simulated on its schematic with its own load at every combination of the specification, with every "
+             "mismatch sample at the typical corner. "
              "A row's aim is its bound moved inward by the case's margin. A miss of an aim is listed only where the "
              "bound is met. The figure of merit is UGBW x CL / Idd, with Idd the greatest of the three copies of the "
              "dc bench (bias included).", "",
@@ -418,6 +421,20 @@ def table(cases, rows, typical):
     return "\n".join(lines) + "\n"
 
 
+def proof_text(cases):
+    """build/cases/proof.md: the error of every figure of each proved case at every corner."""
+    lines = ["# Proof of the target cases", "",
+             "The predictions for each sized case are compared with ngspice on its schematic at every corner of the limits "
+             f"file, at the corner's own supply and temperature and with the case's load. The figures over mismatch come from "
+             f"{proof.SAMPLES} samples at {sizing.TYPICAL}, with the error against the first {proof.FEW} in parentheses. "
+             "The gain is compared as a voltage ratio. Each case's own table in NAME/proof/table.md gives the predicted "
+             "and simulated figures."]
+    for case in cases:
+        if case.proved:
+            lines += ["", f"## {case.name}", "", proof.table(case.proved, errors_only=True).rstrip("\n")]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sculpin.cases", description=__doc__)
     parser.add_argument("--kit", default="sky130")
@@ -447,8 +464,10 @@ def main(argv=None):
     path = Path(arguments.out, "table.md")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(table(cases, rows, typical))
+    Path(arguments.out, "proof.md").write_text(proof_text(cases))
     unjudged = [case.name for case in cases if case.errors]
-    print(f"{len(cases)} cases, {len(unjudged)} not judged; every figure is in {path}")
+    print(f"{len(cases)} cases, {len(unjudged)} not judged; every figure is in {path}, every proof error in "
+          f"{Path(arguments.out, 'proof.md')}")
     if unjudged:
         print(f"sculpin cases: {', '.join(unjudged)} could not be judged", file=sys.stderr)
         return 1

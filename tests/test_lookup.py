@@ -9,11 +9,19 @@ from sculpin import SculpinError, lookup, tables
 NMOS = "sky130_fd_pr__nfet_01v8"
 GRID = tables.Grid(4.0, (0.25, 0.5, 1.0, 2.0), (0.0, 0.3, 0.6), 1.0, step=0.05, noise_step=0.25)
 SLOPE = 0.1
+BEND = 5.0
+
+
+def threshold(vsb, vds):
+    # body effect and DIBL
+    return 0.4 + 0.1 * vsb - 0.05 * vds
 
 
 def current(length, vsb, vgs, vds):
-    """A current that is exponential in every axis, so asinh-log interpolation reproduces it."""
-    return 1e-6 * np.exp((vgs - 0.5 * vsb) / SLOPE + 0.3 * vds) / length
+    """A current whose logarithm is quadratic in every voltage, which the asinh-log interpolation reproduces, and
+    whose gm/ID falls linearly with the overdrive."""
+    overdrive = vgs - threshold(vsb, vds)
+    return 1e-6 * np.exp(overdrive / SLOPE - BEND * overdrive ** 2 + 0.3 * vds) / length
 
 
 def columns(scale=1.0):
@@ -21,9 +29,12 @@ def columns(scale=1.0):
     noise_vds = np.meshgrid(GRID.lengths_um, GRID.vsb_v, GRID.voltages(), GRID.noise_voltages(), indexing="ij")[3]
     noise_shape = noise_vds.shape
     drain = scale * current(lengths, vsb, vgs, vds)
-    return {"id_w": drain, "gm_w": drain / SLOPE, "gds_w": 0.01 * drain, "gmb_w": 0.2 * drain / SLOPE,
+    gm = drain * (1 / SLOPE - 2 * BEND * (vgs - threshold(vsb, vds)))
+    return {"id_w": drain, "gm_w": gm, "gds_w": 0.01 * drain, "gmb_w": 0.2 * gm,
             "cgg_w": 1e-15 * (1 + vgs), "cgs_w": 0.7e-15 * (1 + vgs), "cgd_w": 0.2e-15 + 0 * vgs,
-            "cdd_w": 0.4e-15 + 0.1e-15 * vds, "vth": 0.4 + 0.1 * vsb + 0 * vgs,
+            "cdd_w": 0.4e-15 + 0.1e-15 * vds, "cdg_w": 0.3e-15 + 0.1e-15 * vgs, "cds_w": -0.1e-15 * (1 + vds),
+            "csg_w": 0.6e-15 * (1 + vgs), "csd_w": -0.05e-15 * vds, "css_w": 0.9e-15 + 0.5e-15 * vgs - 0.1e-15 * vsb,
+            "vth": threshold(vsb, vds) + 0 * vgs,
             "sth_w": np.full(noise_shape, 4e-24), "sfl_w": np.full(noise_shape, 1e-17), "ef": np.full(noise_shape, 0.9)}
 
 
@@ -46,15 +57,32 @@ def built(tmp_path):
 
 def test_interpolation_reproduces_an_exponential_between_grid_points(built):
     point = dict(L=0.7, vgs=0.537, vds=0.61, vsb=0.17)
-    expected = current(0.7, 0.17, 0.537, 0.61)
+    # threshold 0.4 + 0.017 - 0.0305 = 0.3865 V and overdrive 0.1505 V, so gm/ID = 10 - 10*0.1505 = 8.495 /V
+    overdrive = 0.1505
+    expected = 1e-6 * math.exp(overdrive / SLOPE - BEND * overdrive ** 2 + 0.3 * 0.61) / 0.7
 
     assert lookup.look("sky130", NMOS, "id_w", root=built, **point) == pytest.approx(expected, rel=1e-4, abs=0)
-    assert lookup.look("sky130", NMOS, "gm_id", root=built, **point) == pytest.approx(1 / SLOPE, rel=1e-4, abs=0)
-    assert lookup.look("sky130", NMOS, "gm_gds", root=built, **point) == pytest.approx(1 / (0.01 * SLOPE), rel=1e-4, abs=0)
+    assert lookup.look("sky130", NMOS, "gm_id", root=built, **point) == pytest.approx(8.495, rel=1e-4, abs=0)
+    assert lookup.look("sky130", NMOS, "gm_gds", root=built, **point) == pytest.approx(849.5, rel=1e-4, abs=0)
+    assert lookup.look("sky130", NMOS, "vth", root=built, **point) == pytest.approx(0.3865, rel=1e-6, abs=0)
     assert lookup.look("sky130", NMOS, "cgg_w", root=built, **point) == pytest.approx(1.537e-15, rel=1e-4, abs=0)
+    assert lookup.look("sky130", NMOS, "css_w", root=built, **point) == pytest.approx(1.1515e-15, rel=1e-4, abs=0)
     # gm/Cgg is not exponential in vgs, so its interpolation is near but not exact
     assert lookup.look("sky130", NMOS, "ft", root=built, **point) == pytest.approx(
-        expected / SLOPE / (2 * math.pi * 1.537e-15), rel=1e-3, abs=0)
+        expected * 8.495 / (2 * math.pi * 1.537e-15), rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("vds, vsb, vgs", [(0.5, 0.0, 0.575), (0.5, 0.45, 0.62), (0.9, 0.45, 0.6), (0.9, 0.17, 0.572)])
+def test_gm_id_gives_the_gate_voltage_of_each_body_and_drain_voltage(built, vds, vsb, vgs):
+    # gm/ID = 8 at an overdrive of 0.2 V above 0.4 + 0.1*vsb - 0.05*vds, where ID = 1e-6/L*exp(2 - 0.2 + 0.3*vds)
+    found = lookup.table("sky130", NMOS, root=built)
+    drain = 1e-6 * math.exp(1.8 + 0.3 * vds) / 0.7
+
+    assert found.vgs_for(8.0, 0.7, vds, vsb) == pytest.approx(vgs, rel=0, abs=1e-6)
+    assert lookup.look("sky130", NMOS, "vgs", L=0.7, gm_id=8.0, vds=vds, vsb=vsb, root=built) == pytest.approx(
+        vgs, rel=0, abs=1e-6)
+    assert lookup.look("sky130", NMOS, "id_w", L=0.7, gm_id=8.0, vds=vds, vsb=vsb, root=built) == pytest.approx(
+        drain, rel=1e-4, abs=0)
 
 
 def test_noise_adds_flicker_at_its_exponent(built):

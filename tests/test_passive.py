@@ -124,6 +124,48 @@ def sg13g2_capacitance(corner, w_um, l_um, temp):
     return ca * factor, cjsw * factor, (ca * w_um * l_um + cjsw * 2 * (w_um + l_um)) * factor
 
 
+def sky130_parasitic(corner, w_um, l_um):
+    """Capacitance in fF of res_xhigh_po to its body, from the parasitic capacitor that its card places at each end.
+
+    The scale sw_fox_poly_cap comes from the capacitor corner's parameter file, and the sweep runs each resistor
+    corner with the capacitor corner of the same name.
+    """
+    card = re.search(r"(?s)\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.ends",
+                     (SKY130 / "continuous/models_resistors.spice").read_text())[0]
+    dw = grab(r"weff = \{w-([\d.]+)\+2\*sw_polycd\}", card)
+    ends = re.findall(r"(?m)^xc\d \S+ sub sky130_fd_pr__model__parasitic__cap_p2ps w = \{weff\} "
+                      rf"l = \{{l\+({NUMBER})\}} m = ({NUMBER})\s*$", card)
+    assert len(ends) == 2, ends
+    cap = re.search(r"(?s)\.subckt\s+sky130_fd_pr__model__parasitic__cap_p2ps\s.*?\.ends",
+                    (SKY130 / "continuous/models_capacitors.spice").read_text())[0]
+    crpf = grab(rf"crpf_precision = ({NUMBER})", cap)
+    assert re.search(r"c = \{l\*w\*crpf_precision\*1e-12\*sw_fox_poly_cap\}", cap)
+    fox = sky130_param(sky130_corner_file("cap", corner), "sw_fox_poly_cap")
+    polycd = sky130_param(SKY130 / "continuous/parameters_fet_tt.spice", "sw_polycd")
+    weff = w_um - dw + 2 * polycd
+
+    # crpf is in F/m2 and the lengths in um
+    return sum(float(m) * crpf * 1e3 * fox * weff * (l_um + float(extension)) for extension, m in ends)
+
+
+def sg13g2_parasitic(w_um, l_um):
+    """Capacitance in fF of rhigh to its body: ca on the area and cp on the perimeter that its card gives each end."""
+    subckt = re.search(r"(?s)\.subckt rhigh .*?\.ends rhigh", (SG13G2 / "ngspice/models/resistors_mod.lib").read_text())[0]
+    head = grab(r"\+lhead=(\S+)", subckt) * 1e6
+    assert re.search(r"\+a0=0\.5\*\(leff\+lhead\)\*w-", subckt) and re.search(r"\+p0=leff\+lhead\+w-", subckt)
+    assert re.search(r"\+ca=cax\s", subckt) and re.search(r"\+cp=cpx\s", subckt)
+    assert not re.search(r"\+cj[ap]=", subckt)
+    # r3_cmc reads ca in F/um2 and cp in F/um
+    ca, cp = grab(r"\+cax=(\S+)", subckt) * 1e15, grab(r"\+cpx=(\S+)", subckt) * 1e15
+    # with no bends (b = 0) leff is the drawn length
+    area, perimeter = 0.5 * (l_um + head) * w_um, l_um + head + w_um
+    return 2 * (ca * area + cp * perimeter)
+
+
+def parasitic_by_hand(kit, corner, w_um, l_um):
+    return sky130_parasitic(corner, w_um, l_um) if kit == "sky130" else sg13g2_parasitic(w_um, l_um)
+
+
 def resistor_by_hand(kit, corner, width, temp):
     return sky130_resistor(corner, width, temp) if kit == "sky130" else sg13g2_resistor(corner, width, temp)
 
@@ -149,6 +191,10 @@ def test_hand_calculation_of_one_case():
     assert sky130_resistor("typ", 1.41, 27)[0] == pytest.approx(2072.4, abs=0.1)
     # sg13g2 typ, W = 0.5 um, 27 C: rsh = 1360 ohm over 0.5 - 0.04 - 0.04 = 0.42 um, so 1619.0 ohm
     assert sg13g2_resistor("typ", 0.5, 27)[0] == pytest.approx(1619.05, abs=0.01)
+    # sky130 typ, W = 1.41 um, L = 10 um: two ends of 0.5*1.06e-4 F/m2 over 1.354 by 12.08 um, so 1.7338 fF
+    assert sky130_parasitic("typ", 1.41, 10) == pytest.approx(1.7338, abs=1e-4)
+    # sg13g2, W = 0.5 um, L = 10 um: 0.09 fF/um2 on 10.86*0.5 um2 and 0.025 fF/um on 2*(10.86 + 0.5) um
+    assert sg13g2_parasitic(0.5, 10) == pytest.approx(0.4887 + 0.568, abs=1e-4)
 
 
 @pytest.mark.parametrize("kit,corner", [(kit, corner) for kit in CORNERS for corner in CORNERS[kit]])
@@ -194,6 +240,15 @@ def test_resistance_follows_the_card_over_temperature(tables, kit, temp):
             assert got == pytest.approx(rsq * length / width + heads, rel=0.02), f"W = {width} um, L = {length} um"
 
 
+@pytest.mark.parametrize("kit,corner", [(kit, corner) for kit in CORNERS for corner in CORNERS[kit]])
+def test_parasitic_capacitance_matches_the_model_files(tables, kit, corner):
+    for width in tables[kit]["resistor"]["widths_um"]:
+        for length in (1.0, 10.0, 68.0):
+            got = passive.parasitic(tables[kit], corner, 27, width, length) * 1e15
+            assert got == pytest.approx(parasitic_by_hand(kit, corner, width, length), rel=0.02), \
+                f"W = {width} um, L = {length} um"
+
+
 @pytest.mark.parametrize("temp", TEMPS)
 @pytest.mark.parametrize("kit,corner", [(kit, corner) for kit in CORNERS for corner in CORNERS[kit]])
 def test_capacitance_matches_the_model_files(tables, kit, corner, temp):
@@ -230,7 +285,7 @@ def test_table_survives_json_and_load(tables, tmp_path):
 
 # sweep failures, with ngspice replaced by a line of known slope
 
-def fake_run(rsq=1000.0, head=50.0, carea=2.0, cperim=0.1, change=None):
+def fake_run(rsq=1000.0, head=50.0, carea=2.0, cperim=0.1, cpar=0.2, cpar0=0.4, change=None):
     """A stand-in for spice.run that answers the sweep deck from straight lines."""
     def run(text, folder, kit):
         folder = Path(folder)
@@ -238,6 +293,8 @@ def fake_run(rsq=1000.0, head=50.0, carea=2.0, cperim=0.1, change=None):
         temps = re.search(r"(?m)^foreach t (.*)$", text)[1].split()
         resistors = re.findall(r"(?m)^xr(\d+_\d+) .* w=([\d.]+)u? l=([\d.]+)u?$", text)
         capacitors = re.findall(r"(?m)^xc(\d+) .* w=([\d.]+)u? l=([\d.]+)u?$", text)
+        parasitics = re.findall(r"(?m)^xp(\d+_\d+) .* w=([\d.]+)u? l=([\d.]+)u?$", text)
+        assert len(parasitics) == len(resistors)
         log, printed = [], []
         for temp in temps:
             log += [f"Doing analysis at TEMP = {float(temp):f} and TNOM = 27.000000"] * 2
@@ -247,6 +304,8 @@ def fake_run(rsq=1000.0, head=50.0, carea=2.0, cperim=0.1, change=None):
             for name, width, length in capacitors:
                 area, perimeter = float(width) * float(length), 2 * (float(width) + float(length))
                 printed.append(f"cap_{name} = {(carea * area + cperim * perimeter) * 1e-15:e}")
+            for name, width, length in parasitics:
+                printed.append(f"par_{name} = {(cpar * float(length) + cpar0) * 1e-15:e}")
         output = "\n".join(log + printed) + "\n"
         if change:
             output = change(output)
@@ -256,12 +315,14 @@ def fake_run(rsq=1000.0, head=50.0, carea=2.0, cperim=0.1, change=None):
 
 
 def test_fit_recovers_straight_lines(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", fake_run(rsq=1000.0, head=50.0, carea=2.0, cperim=0.1))
+    monkeypatch.setattr(spice, "run", fake_run(rsq=1000.0, head=50.0, carea=2.0, cperim=0.1, cpar=0.2, cpar0=0.4))
     table = passive.sweep("sg13g2", ["typ"], ["typ"], [27, 125], tmp_path)
 
     for temp in ("27", "125"):
         assert table["resistor"]["rsq_ohm"]["typ"][temp] == pytest.approx([1000.0] * 3, rel=1e-6)
         assert table["resistor"]["rhead_ohm"]["typ"][temp] == pytest.approx([50.0] * 3, rel=1e-4)
+        assert table["resistor"]["cpar_ff_um"]["typ"][temp] == pytest.approx([0.2] * 3, rel=1e-6)
+        assert table["resistor"]["cpar0_ff"]["typ"][temp] == pytest.approx([0.4] * 3, rel=1e-4)
         assert table["capacitor"]["carea_ff_um2"]["typ"][temp] == pytest.approx(2.0, rel=1e-6)
         assert table["capacitor"]["cperim_ff_um"]["typ"][temp] == pytest.approx(0.1, rel=1e-4)
     assert table["resistor"]["bias_v"] == 0.1 and "0.1 V" in table["resistor"]["method"]
@@ -278,6 +339,9 @@ CHANGES = {
     "wrong_temperature": (first(r"TEMP = 125", "TEMP = 27"), "analysis temperatures"),
     "ngspice_error": (lambda output: output + "Error: no such vector res_0_0\n", "ngspice failed"),
     "negative_capacitance": (first(r"^cap_0 = ", "cap_0 = -"), "not positive"),
+    "bent_parasitic": (first(r"^par_2_1 = (\S+)", lambda m: f"par_2_1 = {float(m[1]) * 1.01:e}"),
+                       "does not grow linearly"),
+    "negative_parasitic": (first(r"^par_0_2 = ", "par_0_2 = -"), "not positive"),
 }
 
 
@@ -323,6 +387,10 @@ def made_up():
                         "high": {"-40": [3000.0, 2400.0], "27": [2900.0, 2300.0], "125": [2800.0, 2200.0]}},
             "rhead_ohm": {"typ": {"-40": [-100.0, 20.0], "27": [-110.0, 16.0], "125": [-120.0, 12.0]},
                           "high": {"-40": [-120.0, 22.0], "27": [-125.0, 18.0], "125": [-140.0, 14.0]}},
+            "cpar_ff_um": {"typ": {"-40": [0.03, 0.6], "27": [0.03, 0.6], "125": [0.05, 0.7]},
+                           "high": {"-40": [0.04, 0.7], "27": [0.04, 0.7], "125": [0.04, 0.7]}},
+            "cpar0_ff": {"typ": {"-40": [0.06, 1.2], "27": [0.06, 1.2], "125": [0.08, 1.4]},
+                         "high": {"-40": [-0.5, 1.4], "27": [-0.5, 1.4], "125": [-0.5, 1.4]}},
         },
         "capacitor": {
             "device": "sky130_fd_pr__cap_mim_m3_1", "sizes_um": [7.0, 14.0, 28.0],
@@ -340,6 +408,9 @@ def test_lookup_interpolates_in_temperature_by_hand():
     assert passive.capacitance(table, "typ", -23.25, 10.0, 20.0) * 1e15 == pytest.approx(2.025 * 200 + 0.15 * 60)
     assert passive.resistance(table, "high", -40, 0.35, 3.5) == pytest.approx(3000.0 * 10 - 240.0)
     assert passive.capacitance(table, "high", 125, 1.0, 1.0) * 1e15 == pytest.approx(2.4 + 0.3 * 4)
+    # midway between 27 and 125 C: 0.65 fF/um and 1.3 fF at 5.73 um, so 0.65*20 + 1.3
+    assert passive.parasitic(table, "typ", 76, 5.73, 20.0) * 1e15 == pytest.approx(14.3)
+    assert passive.parasitic(table, "high", -40, 0.35, 20.0) * 1e15 == pytest.approx(0.04 * 20 - 0.5)
 
 
 @pytest.mark.parametrize("temp", [-40.01, 125.01])
@@ -366,6 +437,16 @@ def test_unlisted_width_fails(width):
 def test_resistor_shorter_than_its_heads_fails():
     with pytest.raises(SculpinError, match="no resistance"):
         passive.resistance(made_up(), "typ", 27, 0.35, 0.01)
+
+
+@pytest.mark.parametrize("width,length,words", [
+    (1.41, 10.0, "none of the table widths"), ("5.73", 10.0, "none of the table widths"),
+    (5.73, 0.0, "not a positive number"), (5.73, -10.0, "not a positive number"),
+    (5.73, "10", "not a positive number"), (0.35, 12.0, "no capacitance")])
+def test_parasitic_refuses_what_the_table_does_not_hold(width, length, words):
+    # the made-up high corner has an intercept of -0.5 fF at 0.35 um, so 12 um gives -0.02 fF
+    with pytest.raises(SculpinError, match=words):
+        passive.parasitic(made_up(), "high", 27, width, length)
 
 
 @pytest.mark.parametrize("order", ["typ_lower", "high_lower"])
@@ -433,6 +514,29 @@ def test_garbled_table_fails(text, tmp_path):
     path.write_text(text)
 
     with pytest.raises(SculpinError, match=re.escape(str(path))):
+        passive.load(path)
+
+
+PARASITIC_DAMAGE = {
+    "made_before_the_columns": (lambda resistor: [resistor.pop(key) for key in ("cpar_ff_um", "cpar0_ff")],
+                                "resistor has no cpar_ff_um"),
+    "corner_missing": (lambda resistor: resistor["cpar_ff_um"].pop("high"),
+                       "rsq_ohm and cpar_ff_um hold different corners"),
+    "corner_extra": (lambda resistor: resistor["cpar0_ff"].__setitem__("low", resistor["cpar0_ff"]["typ"]),
+                     "rsq_ohm and cpar0_ff hold different corners"),
+    "temperature_missing": (lambda resistor: resistor["cpar0_ff"]["typ"].pop("125"),
+                            "rsq_ohm and cpar0_ff hold different corners or temperatures"),
+    "zero_slope": (lambda resistor: resistor["cpar_ff_um"]["typ"]["27"].__setitem__(1, 0.0),
+                   "cpar_ff_um typ at 27 C holds 0.0"),
+}
+
+
+@pytest.mark.parametrize("edit,words", PARASITIC_DAMAGE.values(), ids=PARASITIC_DAMAGE)
+def test_parasitic_columns_that_do_not_match_the_resistance_fail(edit, words, tmp_path):
+    path = tmp_path / "passive.json"
+    path.write_text(broken(lambda table: edit(table["resistor"])))
+
+    with pytest.raises(SculpinError, match=re.escape(words)):
         passive.load(path)
 
 

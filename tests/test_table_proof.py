@@ -1,11 +1,12 @@
+import functools
 import json
-import math
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
-from sculpin import SculpinError, lookup, passive, spice, tables
-from test_passive import capacitor_by_hand, resistor_by_hand
+from sculpin import lookup, passive, spice, tables
+from test_passive import capacitor_by_hand, parasitic_by_hand, resistor_by_hand
 
 # one bias point of each device, in saturation and off the grid in gate, drain and body voltage;
 # the transistor has twice the fingers of the table's, each as wide, as the design's netlists draw them
@@ -17,6 +18,9 @@ POINTS = {
 }
 FINGERS = 4
 FREQUENCIES = (1e3, 1e5, 1e7)
+TERMINALS = ("g", "d", "s")
+# output of the body transconductance in each kit's model
+BODY = {"sky130": "gmbs", "sg13g2": "gmb"}
 
 
 def built(kit):
@@ -24,30 +28,34 @@ def built(kit):
         pytest.fail(f"build/tables/{kit} is not built; `make tables` builds it")
 
 
-def direct(kit, device, point, tmp_path, drain_ac=0, gate_ac=0, fingers=FINGERS):
-    """One transistor biased at the point, with its drain current read through a CCVS of 1 ohm."""
+def direct(kit, device, point, tmp_path, fingers=FINGERS, temp=27):
+    """One transistor biased at the point, with its drain current read through a CCVS of 1 ohm, under an ac drive
+    of gate, drain and source in turn."""
     width = tables.GRIDS[kit].width_um * fingers
     unit = "u" if kit == "sg13g2" else ""
     fingers = f"ng={fingers}" if kit == "sg13g2" else f"nf={fingers}"
     n = tables.devices(kit)[device] == "n"
-    lines = [f"* direct check of {device}",
-             f"vg {'g 0' if n else '0 g'} dc {point['vgs']} ac {gate_ac}",
-             f"vd {'dd 0' if n else '0 dd'} dc {point['vds']} ac {drain_ac}",
+    path = tables.instance_path(kit, device, "x1")
+    lines = [f"* direct check of {device}", f".temp {temp}",
+             f"vg {'g 0' if n else '0 g'} dc {point['vgs']} ac 0",
+             f"vd {'dd 0' if n else '0 dd'} dc {point['vds']} ac 0",
+             f"vs {'s 0' if n else '0 s'} dc 0 ac 0",
              f"vb {'0 b' if n else 'b 0'} {point['vsb']}",
              "vsense dd d 0",
-             f"x1 d g 0 b {device} w={width:g}{unit} l={point['L']:g}{unit} {fingers}",
+             f"x1 d g s b {device} w={width:g}{unit} l={point['L']:g}{unit} {fingers}",
              "h1 out 0 vsense 1",
              "vin in 0 dc 0 ac 1", "rin in 0 1k noisy=0",
              ".control", "op",
              "let drain_current = i(vsense)",
-             f"let gm = @{tables.instance_path(kit, device, 'x1')}[gm]",
-             f"let gds = @{tables.instance_path(kit, device, 'x1')}[gds]",
-             "print drain_current gm gds",
-             "ac lin 1 1e6 1e6",
-             "let gate = imag(i(vg)) / (2 * pi * 1e6)", "let drain = imag(i(vd)) / (2 * pi * 1e6)",
-             "print gate drain"]
+             f"let gm = @{path}[gm]", f"let gds = @{path}[gds]", f"let gmb = @{path}[{BODY[kit]}]",
+             f"let vth = @{path}[vth]",
+             "print drain_current gm gds gmb vth"]
+    for drive in TERMINALS:
+        lines += [f"alter @v{drive}[acmag] = 1", "ac lin 1 1e6 1e6"]
+        lines += [f"let {sense}_by_{drive} = imag(i(v{sense})) / (2 * pi * 1e6)" for sense in TERMINALS]
+        lines += [f"print {' '.join(f'{sense}_by_{drive}' for sense in TERMINALS)}", f"alter @v{drive}[acmag] = 0"]
     # one decade a point from 1 kHz to 10 MHz, so FREQUENCIES are points 0, 2 and 4
-    lines += ["noise v(out) vin dec 1 1e3 1e7", "setplot noise1"]
+    lines += ["noise v(out) vin dec 1 1e3 1e7", "setplot previous"]
     for k in range(len(FREQUENCIES)):
         lines += [f"let frequency{k} = real(frequency[{2 * k}])", f"let density{k} = onoise_spectrum[{2 * k}]",
                   f"print frequency{k} density{k}"]
@@ -58,53 +66,154 @@ def direct(kit, device, point, tmp_path, drain_ac=0, gate_ac=0, fingers=FINGERS)
     return {name: values[0] for name, values in printed.items()}, width
 
 
-@pytest.mark.parametrize("kit, device", list(POINTS))
-def test_lookup_agrees_with_a_direct_operating_point_and_noise(kit, device, tmp_path):
-    built(kit)
-    point = POINTS[(kit, device)]
-    printed, width = direct(kit, device, point, tmp_path)
-    look = lambda quantity, **extra: width * lookup.look(kit, device, quantity, root=ROOT, **point, **extra)
+def capacitance(printed, sense, drive):
+    """Column c{sense}{drive} of the tables from the current into one terminal under a drive on another."""
+    # an NMOS terminal draws -i(v) under +1 V; a PMOS terminal sits at -1 V and draws i(v), so in both the
+    # current that direct prints is -dQ/dV, which is cij itself and minus a self capacitance
+    value = printed[f"{sense}_by_{drive}"]
+    return -value if sense == drive else value
 
-    assert look("id_w") == pytest.approx(abs(printed["drain_current"]), rel=0.02, abs=0)
-    assert look("gm_w") == pytest.approx(printed["gm"], rel=0.02, abs=0)
-    assert look("gds_w") == pytest.approx(printed["gds"], rel=0.02, abs=0)
+
+@pytest.fixture(scope="module")
+def biased(tmp_path_factory):
+    """The direct run of a device at its point, or at another drain voltage, finger count or temperature, run
+    once for all the tests that read it."""
+    @functools.cache
+    def run(kit, device, vds, fingers, temp):
+        point = dict(POINTS[(kit, device)], vds=vds or POINTS[(kit, device)]["vds"])
+        printed, width = direct(kit, device, point, tmp_path_factory.mktemp("direct"), fingers=fingers, temp=temp)
+        return point, printed, width
+    return run
+
+
+@pytest.mark.parametrize("temp", tables.TEMPS)
+@pytest.mark.parametrize("kit, device", list(POINTS))
+def test_lookup_agrees_with_a_direct_operating_point(kit, device, temp, biased):
+    built(kit)
+    point, printed, width = biased(kit, device, None, FINGERS, temp)
+    look = lambda quantity: lookup.look(kit, device, quantity, temp=temp, root=ROOT, **point)
+
+    assert width * look("id_w") == pytest.approx(abs(printed["drain_current"]), rel=0.02, abs=0)
+    assert width * look("gm_w") == pytest.approx(printed["gm"], rel=0.02, abs=0)
+    assert width * look("gds_w") == pytest.approx(printed["gds"], rel=0.02, abs=0)
+    assert width * look("gmb_w") == pytest.approx(printed["gmb"], rel=0.02, abs=0)
+    assert look("vth") == pytest.approx(abs(printed["vth"]), rel=0.02, abs=0)
+
+
+# vsb 0.1 V lies between the body voltages of the grid, 0 and 0.3 V; on the grid the noise agrees to 0.04 %
+BODY_NOISE = pytest.mark.xfail(strict=True, reason="sky130 pfet noise at -40 C and vsb 0.1 V is 2.19 % high at "
+                                                   "100 kHz and 10 MHz")
+
+
+@pytest.mark.parametrize("temp", tables.TEMPS)
+@pytest.mark.parametrize("kit, device", list(POINTS))
+def test_noise_agrees_with_a_direct_noise_analysis(kit, device, temp, biased, request):
+    built(kit)
+    if (device, temp) == ("sky130_fd_pr__pfet_01v8", -40):
+        request.applymarker(BODY_NOISE)
+    point, printed, width = biased(kit, device, None, FINGERS, temp)
+
     for k, frequency in enumerate(FREQUENCIES):
         assert printed[f"frequency{k}"] == pytest.approx(frequency)
         # the output is the drain current through 1 ohm, in V/sqrt(Hz)
-        assert look("noise_w", frequency=frequency) == pytest.approx(printed[f"density{k}"] ** 2, rel=0.02, abs=0), frequency
+        table = width * lookup.look(kit, device, "noise_w", temp=temp, root=ROOT, frequency=frequency, **point)
+        assert table == pytest.approx(printed[f"density{k}"] ** 2, rel=0.02, abs=0), frequency
 
 
-@pytest.mark.parametrize("kit, device", list(POINTS))
-def test_gate_capacitance_agrees_with_the_gate_current(kit, device, tmp_path):
-    built(kit)
-    point = POINTS[(kit, device)]
-    printed, width = direct(kit, device, point, tmp_path, gate_ac=1)
-
-    # an NMOS gate draws -i(vg); a PMOS gate sits at -vg and draws i(vg), so both read -Cgg
-    assert width * lookup.look(kit, device, "cgg_w", root=ROOT, **point) == pytest.approx(-printed["gate"], rel=0.05, abs=0)
-
-
-# in saturation PSP gives less gate-drain and drain capacitance per um at four fingers than at two
-FINGER_COUNT = pytest.mark.xfail(strict=True, reason="sg13g2 Cgd and Cdd per um in saturation fall by about 10 and "
-                                                    "7 % from two fingers (the table's) to four")
+# measured in a run of this module; PSP gives less capacitance per um at four fingers than at two (the table's)
+FINGER_COUNT = {
+    ("sg13_lv_nmos", None, "cgd"): "+10.9 %", ("sg13_lv_nmos", None, "cdd"): "+7.7 %",
+    ("sg13_lv_nmos", None, "css"): "+5.5 %", ("sg13_lv_nmos", 0.06, "css"): "+5.6 %",
+    ("sg13_lv_pmos", None, "cgd"): "+6.2 %",
+}
+# off the grid in drain and body voltage near the edge of triode csd bends more than the interpolation follows;
+# on the grid it agrees to 0.03 %
+TRIODE_CSD = pytest.mark.xfail(strict=True, reason="sky130 pfet csd at vds 0.06 V is 7.7 % high at two and four "
+                                                   "fingers (-0.578 against -0.537 fF at two)")
 
 
+@pytest.mark.parametrize("sense, drive", [(sense, drive) for sense in TERMINALS for drive in TERMINALS],
+                         ids=[f"c{sense}{drive}" for sense in TERMINALS for drive in TERMINALS])
 @pytest.mark.parametrize("fingers", [tables.GRIDS["sky130"].fingers, FINGERS])
 @pytest.mark.parametrize("vds", [None, 0.06])
 @pytest.mark.parametrize("kit, device", list(POINTS))
-def test_drain_capacitances_agree_with_the_ac_currents(kit, device, vds, fingers, tmp_path, request):
+def test_capacitances_agree_with_the_ac_currents(kit, device, vds, fingers, sense, drive, biased, request):
     built(kit)
-    if kit == "sg13g2" and fingers != tables.GRIDS[kit].fingers and vds is None:
-        request.applymarker(FINGER_COUNT)
-    point = dict(POINTS[(kit, device)])
-    # in triode the intrinsic part of Cgd is large, so a wrong sign of it shows there
-    point["vds"] = vds or point["vds"]
-    printed, width = direct(kit, device, point, tmp_path, drain_ac=1, fingers=fingers)
-    look = lambda quantity: width * lookup.look(kit, device, quantity, root=ROOT, **point)
+    name = f"c{sense}{drive}"
+    if fingers != tables.GRIDS[kit].fingers and (device, vds, name) in FINGER_COUNT:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"the sg13g2 table's {name} is "
+                                                                  f"{FINGER_COUNT[device, vds, name]} off at four fingers"))
+    if (device, vds, name) == ("sky130_fd_pr__pfet_01v8", 0.06, "csd"):
+        request.applymarker(TRIODE_CSD)
+    # in triode the intrinsic parts of cgd, csd and cds are large, so a wrong sign of one shows there
+    point, printed, width = biased(kit, device, vds, fingers, 27)
+    residual = 0.0
+    if name == "csd" and vds is None:
+        # in saturation the source charge hardly follows the drain: csd is near 0.1 % of Css, held to 1 % of it
+        residual = 0.01 * capacitance(printed, "s", "s")
 
-    # the gate current is -jw Cgd times the drain voltage, and the drain current jw Cdd times it
-    assert look("cgd_w") == pytest.approx(printed["gate"], rel=0.05, abs=0)
-    assert look("cdd_w") == pytest.approx(-printed["drain"], rel=0.05, abs=0)
+    table = width * lookup.look(kit, device, f"{name}_w", root=ROOT, **point)
+    assert table == pytest.approx(capacitance(printed, sense, drive), rel=0.05, abs=residual)
+
+
+SELF = ("cgg_w", "cdd_w", "css_w")
+SATURATED = ("cgs_w", "cgd_w", "cdg_w", "csg_w")
+# the channel transcapacitances cds and csd change sign with the bias, so they are only checked to be finite
+SIGNED = ("cds_w", "csd_w")
+# four kT/q at 125 C, so that past vgs - vth plus this the drain end of the channel is pinched off in weak
+# inversion as well
+PINCH_OFF_V = 0.15
+# the least values of the built tables, each confirmed by the ac currents of direct at that point (two fingers)
+SIGN_EXCEPTIONS = {
+    ("sky130_fd_pr__nfet_01v8", "css_w"): "BSIM4 gives a negative Css near vds = 0 V, down to -3.8e-16 F/um (sf, "
+                                          "125 C, L 4 um, vsb 0.6, vgs 0.075 V); a source drive reads -3.0 fF there "
+                                          "and -1.9 fF at vds = 1 mV",
+    ("sky130_fd_pr__pfet_01v8", "css_w"): "BSIM4 gives a negative Css near vds = 0 V, down to -6.0e-16 F/um (fs, "
+                                          "125 C, L 4 um, vsb 0, vgs 0.375 V); a source drive reads -4.8 fF there "
+                                          "and -2.9 fF at vds = 1 mV",
+    ("sky130_fd_pr__pfet_01v8", "cgd_w"): "at L = 0.15 um and a high drain voltage BSIM4 gives a negative Cgd, "
+                                          "down to -3.1 % of Cgg (ff, 27 C, vsb 0.6, vgs 1.4, vds 2.0 V); a drain "
+                                          "drive reads -0.22 fF there against 9.2 fF of Cgg",
+}
+
+
+@functools.cache
+def least(kit, device):
+    """The least value of each capacitance column over every table of the device, with where it falls, and
+    whether the column is finite; for SATURATED over the saturated points only."""
+    found = {column: (np.inf, "", True) for column in SELF + SATURATED + SIGNED}
+    for path in sorted((ROOT / "build/tables" / kit).glob(f"{device}.*.npz")):
+        with np.load(path) as data:
+            meta = json.loads(str(data["meta"]))
+            columns = {column: np.asarray(data[column], dtype=float) for column in (*found, "vth")}
+        vgs = np.array(meta["vgs_v"])[None, None, :, None]
+        vds = np.array(meta["vds_v"])[None, None, None, :]
+        saturated = vds > np.maximum(vgs - columns["vth"], 0) + PINCH_OFF_V
+        for column, (value, where, finite) in found.items():
+            values = np.where(saturated, columns[column], np.inf) if column in SATURATED else columns[column]
+            k = np.unravel_index(np.argmin(values), values.shape)
+            if values[k] < value:
+                axes = ", ".join(f"{axis} {meta[key][i]:g}" for axis, key, i in
+                                 zip(("L", "vsb", "vgs", "vds"), ("lengths_um", "vsb_v", "vgs_v", "vds_v"), k))
+                value, where = values[k], f"{path.name} at {axes}"
+            found[column] = (value, where, finite and bool(np.all(np.isfinite(columns[column]))))
+    return found
+
+
+@pytest.mark.parametrize("column", SELF + SATURATED + SIGNED)
+@pytest.mark.parametrize("kit, device", list(POINTS))
+def test_capacitance_columns_have_their_sign(kit, device, column, request):
+    built(kit)
+    if (device, column) in SIGN_EXCEPTIONS:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=SIGN_EXCEPTIONS[device, column]))
+    value, where, finite = least(kit, device)[column]
+
+    assert where, f"no table of {device} in build/tables/{kit}"
+    assert finite, f"{column} holds values that are not finite"
+    if column in SELF:
+        assert value > 0, f"{column} = {value:.3g} F/um in {where}"
+    elif column in SATURATED:
+        assert value >= 0, f"{column} = {value:.3g} F/um in saturation in {where}"
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
@@ -114,9 +223,11 @@ def test_passive_table_agrees_with_the_model_files(kit):
     width = stored["resistor"]["widths_um"][0]
     rsq = stored["resistor"]["rsq_ohm"]["typ"]["27"][0]
     carea = stored["capacitor"]["carea_ff_um2"]["typ"]["27"]
+    parasitic = passive.parasitic(stored, "typ", 27, width, 20.0) * 1e15
 
     assert rsq == pytest.approx(resistor_by_hand(kit, "typ", width, 27)[0], rel=0.02, abs=0)
     assert carea == pytest.approx(capacitor_by_hand(kit, "typ", 1, 1, 27)[0], rel=0.02, abs=0)
+    assert parasitic == pytest.approx(parasitic_by_hand(kit, "typ", width, 20.0), rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
