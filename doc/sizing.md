@@ -18,7 +18,7 @@ The limits and corners are read from `signoff/ota_KIT.limits.toml` and the proje
 | `ibias_ua` | 10.0 | bias current fed into `ibias` |
 | `vcm` | `vdd/2` | output and input common mode of the benches |
 | `finger_um` | 4.0 | width of every finger, the width that the tables were swept at (inside one SKY130 bin) |
-| `margins.ROW` | 3 dB, 4 MHz, 7.5 deg, 9 deg, 5 mV, 2 mV, 50 uA, ... | margin aimed for beyond each bound at its worst combination; every row needs one |
+| `margins.ROW` | 3 dB, 4 MHz, 5.5 deg, 7.5 deg, 5 mV, 2 mV, 50 uA, ... | margin aimed for beyond each bound at its worst combination; every row needs one |
 | `margins.sigmas` | 4 | a mismatch row is met when the systematic figure plus 4 standard deviations is |
 | `groups.G` | `l` and `gm_id` | starting length and gm/ID of each group (bias mirrors, input pair, loads, second stage, CM pair, start-up) |
 | `ratios.cm` | 2 | CM diodes and CM tail at this multiple of the first-stage loads and tail |
@@ -29,7 +29,7 @@ The limits and corners are read from `signoff/ota_KIT.limits.toml` and the proje
 | `passives.miller_um` | 8 to 30 | range of the side of the square Miller capacitor searched |
 | `objective` | least supply current, 30 nV/rtHz, 0.25 | objective, noise aimed for at 100 kHz, and the fraction of current that the noise may cost |
 
-The CM loop margin aims 9 deg beyond its bound. On the first design with the smaller bypass capacitors the extraction took 6.2 deg of the CM loop margin (56.5 deg on the schematic, 50.4 deg after extraction, at ff, 125 C and 1.8 V), against about 3 deg with the larger ones before, and the prediction lies 2 to 3 % above ngspice. The sense network's wiring and the capacitance of the long sense resistors are not in the prediction, which is an item of the next sizing issue.
+The CM loop margin aims 7.5 deg beyond its bound, which covers the extraction. On the first design with the smaller bypass capacitors the extraction took 6.2 deg of the CM loop margin (56.5 deg on the schematic, 50.4 deg after extraction, at ff, 125 C and 1.8 V), against about 3 deg with the larger ones before. The phase margin aims 5.5 deg beyond its bound, for the extraction and the card's coefficients at 125 C. Both margins were 2 and 1.5 deg larger (7.5 and 9 deg) while the prediction lay 2 to 3 % above ngspice. That bias came from the network model (section "Prediction"), and with it gone the margins were lowered by what it had cost, so the committed design keeps its transistors and moved only its Miller and bypass capacitors (section "The SKY130 design").
 
 ## Prediction
 
@@ -37,7 +37,7 @@ The prediction evaluates the cell as a circuit rather than by the textbook two-p
 
 The operating point takes every current as a ratio of `ibias`. The bias diode `MB0` is solved first, and each mirror carries its table current at its own drain voltage. The second stage carries the sink current, which sets the first-stage outputs. The tail sets the input pair, whose gate-source voltage sets the tail node, and the loads carry half the tail, which sets `cmc`. The CM diode `M10` at that gate voltage fixes the current of `M8`, `M9` takes the rest of the CM tail, and the error amplifier's input settles where the two currents flow. The difference between that input and `vcm` is the systematic CM error. The start-up detector is solved last, and a candidate whose `M14` cannot sink `M12` at the balanced point is refused. Every value comes from `sculpin.model.Device`, which reads the tables at grid lengths with the interpolation of `sculpin.lookup` and refuses any bias outside the grid.
 
-The small-signal network stamps gm, gds, gmb, Cgs, Cgd, the rest of Cgg and the junction part of Cdd of every transistor, the resistors and capacitors at their passive corner and temperature from the passive tables, the targets' load and the benches' surroundings. The source junction is taken equal to the drain junction. The crossing and phase margin are read as the `ac` and `cmfb` benches read them, on 20 points a decade. The network is solved at every fourth of those points first, and again at the points between the two that bracket the first fall through unity. A dip through unity and back between two coarse points would be missed, which no response of the cell shows, and the predictions of the committed design were the same to every printed digit with the whole grid.
+The small-signal network stamps gm, gds and gmb of every transistor and the charge derivatives among its gate, drain and source with the body at its rail (the tables reference, "Columns"): Cgg, Cdd and Css on the diagonal and Cgs, Cgd, Cdg, Cds, Csg and Csd off it, each with its overlap and junction parts. In saturation the drain charge follows the gate (Cdg is about 0.37 of the intrinsic Cgs on SKY130) while the gate charge barely follows the drain, so the two are not one capacitance. Each resistor has its capacitance to its body split between its ends, as the kit's model places it, and each capacitor its value at its corner and temperature from the passive tables. The targets' load and the benches' surroundings close the network. The crossing and phase margin are read as the `ac` and `cmfb` benches read them, on 20 points a decade. The network is solved at every fourth of those points first, and again at the points between the two that bracket the first fall through unity. A dip through unity and back between two coarse points would be missed, which no response of the cell shows, and the predictions of the committed design were the same to every printed digit with the whole grid.
 
 | figure | surroundings, as in the bench |
 |---|---|
@@ -74,7 +74,7 @@ At the best Miller capacitor the sense resistance is searched over the targets' 
 
 Matching comes before the search. The CM error under mismatch is mostly the mismatch of the diode `M10` against the loads that it drives, referred to the error amplifier's input, so the loads, CM diodes and detector mirrors are given the least grid length, from the targets' length up, at which the systematic CM error plus 4 standard deviations is within the bound less its margin at every typical combination. On SKY130 that is 1 um (25.3, 20.1 and 17.4 mV predicted at 0.5, 0.75 and 1 um).
 
-After the search every row is predicted at every combination (`settle`). Where the CM error under mismatch is missed there, because the final candidate differs from the one that the matching step judged, the loads are lengthened one grid step and the search runs again. Where the gain is missed, by the search or the final check, the search runs once with each of the input pair, the loads and the second stage one grid step longer, and the least current of those that meet every row is kept. Where none does, the one that came nearest the gain is lengthened further, for up to six rounds. The `high_gain` target case (70 dB at the worst combination, where the committed targets reach 69.4 dB) is met this way with the input pair at 0.75 um at the same supply current (`tests/test_sizing.py`).
+After the search every row is predicted at every combination (`settle`). Where the CM error under mismatch is missed there, because the final candidate differs from the one that the matching step judged, the loads are lengthened one grid step and the search runs again. Where the gain is missed, by the search or the final check, the search runs once with each of the input pair, the loads and the second stage one grid step longer, and the least current of those that meet every row is kept. Where none does, the one that came nearest the gain is lengthened further, for up to six rounds. The `high_gain` target case (70 dB at the worst combination, where the committed targets reach 69.4 dB) is met this way with the input pair at 0.75 um (`tests/test_sizing.py`), at 345.9 uA against the 222.2 uA of the committed targets (run K2; section "Target cases").
 
 ### Refusals
 
@@ -90,14 +90,14 @@ The input noise of the least-current design is predicted at every corner of the 
 
 ## The SKY130 design
 
-The committed design is the output of run Z4, `python3 -m sculpin size --kit sky130` on commit 7fc5670. It is given with its operating points in the design note. The predicted worst figures, with the resistors at the card's coefficients, are:
+The committed design is the output of run Z5, `python3 -m sculpin size --kit sky130` on commit e1e4df3. It is given with its operating points in the design note. The predicted worst figures, with the resistors at the card's coefficients, are:
 
 | row | bound | predicted worst | where | margin aimed for | left beyond it | with flat resistors, as ngspice |
 |---|---|---|---|---|---|---|
 | dc_gain | at least 60 dB | 69.43 dB | ff, 125 C, 1.62 V | 3 | 6.43 | 69.62 dB |
-| ugbw | at least 20 MHz | 24.19 MHz | ss, 125 C, 1.62 V | 4 | 0.19 | 25.19 MHz |
-| phase_margin | at least 60 deg | 69.35 deg | ff, 125 C, 1.98 V | 7.5 | 1.85 | 72.89 deg |
-| cmfb_phase_margin | at least 50 deg | 59.38 deg | ff, 125 C, 1.98 V | 9 | 0.38 | 61.49 deg (1.8 V) |
+| ugbw | at least 20 MHz | 24.92 MHz | ss, 125 C, 1.62 V | 4 | 0.92 | 25.96 MHz |
+| phase_margin | at least 60 deg | 66.52 deg | ff, 125 C, 1.98 V | 5.5 | 1.02 | 69.97 deg |
+| cmfb_phase_margin | at least 50 deg | 58.61 deg | ff, 125 C, 1.98 V | 7.5 | 1.11 | 60.64 deg (1.8 V) |
 | cm_error | at most 20 mV | 1.853 mV | fs, 125 C, 1.62 V | 5 | 13.2 | |
 | cm_error_mismatch (4 sigma) | at most 20 mV | 14.64 mV | tt, 125 C, 1.62 V | 2 | 3.36 | |
 | supply_current | at most 400 uA | 222.2 uA | sf, 125 C, 1.98 V | 50 | 128 | |
@@ -106,96 +106,255 @@ The committed design is the output of run Z4, `python3 -m sculpin size --kit sky
 | startup_trip | at most 400 mV | 65.77 mV | sf, 125 C, 1.98 V | 5 | 329 | |
 | startup_trip_mismatch (4 sigma) | at least 20 mV | 32.15 mV | tt, -40 C, 1.62 V | 2 | 10.2 | |
 | startup_trip_mismatch (4 sigma) | at most 400 mV | 78.52 mV | tt, 125 C, 1.98 V | 2 | 320 | |
-| nulling zero over the crossing (rule) | at least 1 | 1.030 | ss, -40 C, 1.98 V | 0 | 0.030 | |
+| nulling zero over the crossing (rule) | at least 1 | 1.032 | ss, -40 C, 1.98 V | 0 | 0.032 | |
 | least saturation margin (rule) | at least 0 mV | 7.228 mV | fs, -40 C, 1.62 V | 0 | 7.23 | |
 
-Against the design of commit a3adaad, the bypass capacitors shrank from 17.4 to 7.1 um a side (about 0.5 of the gate capacitance of `M8`, against 3), the sense resistors grew from 34.4 to 75.6 um (8 output resistances against 4), the sinks from 21 to 24 fingers, the tail from 5 to 4, and the nulling resistor from 13.0 to 11.9 um. The search took 518 candidates.
+With the network of this page and the margins of commit 7fc5670 (7.5 and 9 deg), the search drew 282.2 uA at its worst combination (19 sinks of the second stage against 15, and 31 sinks against 24), because the new network puts the earlier design's CM loop margin 1.4 deg lower (57.95 against 59.38 deg at ff, 125 C, 1.98 V), below the 59 deg then aimed for, and its phase margin 1.7 deg lower (67.62 against 69.35 deg). Lowered by the bias that they had covered, the margins give the transistors of commit 7fc5670 again, with a Miller capacitor of 16.9 against 17.2 um and bypass capacitors of 7.5 against 7.1 um a side, about 0.6 of the gate capacitance of `M8`. The search took 413 candidates.
 
 ### Figure of merit
 
-The figure of merit UGBW x CL / Idd, in the `ac` bench and the `dc` bench's supply current at tt, 27 C and 1.8 V, is 321.7 MHz pF/mA predicted, 326.8 on the schematic in ngspice (35.36 MHz, 216.4 uA) and 303.8 after extraction (run C6 of the design note). At its worst combination (ss, 125 C, 1.62 V) it is 223.2 predicted and 219.8 after extraction. The design of the tree before the sizing code gave about 372 at tt, the previous sizing code's design 345, and the best public SKY130 fully differential OTA measured in the same bench about 420. The aim of passing 420 is missed.
+The figure of merit UGBW x CL / Idd, in the `ac` bench and the `dc` bench's supply current at tt, 27 C and 1.8 V, is 331.2 MHz pF/mA predicted, 335.4 on the schematic in ngspice (36.29 MHz, 216.4 uA, run S6 of the design note) and 311.2 after extraction (33.67 MHz and 216.4 uA, run C7). At its worst combination (ss, 125 C, 1.62 V) it is 229.8 predicted and 225.7 after extraction (24.24 MHz, 214.8 uA). The design of the tree before the sizing code gave about 372 at tt, the previous sizing code's design 345, and the best public SKY130 fully differential OTA measured in the same bench about 420. The aim of passing 420 is missed.
 
 The sense network was the first cause. In a run of the code of this page before the card's coefficients were added and with a CM loop margin of 5 deg (in the working tree, not committed, and not simulated), the searched bypass capacitors and sense resistors gave a design of 173.7 uA at its worst combination and a predicted 430 at tt. Taking the card's temperature coefficients of `res_xhigh_po` then cost that back: the nulling resistor at -40 C is about 1.5 times its value at 125 C, and the nulling zero must stay above the crossing at -40 C while it gives its lead at 125 C. That needs gm6 of about 3.5 times gm1 wherever the zero is lowest, so 24 sinks against 17 and 222 against 174 uA. `zeta` of 2.5 was chosen from runs of 2.0, 2.5, 3.0 and 3.5 of the same code with the CM loop margin of 5 deg, which gave 227, 222, 264 and 230 uA at the worst combination. A nulling resistor that tracks gm6, such as a transistor in triode, or a resistor with a smaller temperature coefficient would remove most of that cost, and neither is in the topology.
 
 ## Input noise
 
-The stretch row asks for at most 30 nV/rtHz at 100 kHz. The least-current design predicts 58.1 nV/rtHz at tt and 64.8 at ss, 125 C and 1.62 V (run Z4, and 64.79 after extraction in run C6), mostly flicker noise of the input pair and the loads. Against the earlier design the pair has 6 fingers against 8. The noise step raised the input pair's gm/ID from 22 to 25 (64.8, 50.8, 39.4 and 32.2 nV/rtHz at the worst corner for 22 to 25); at 26 the pair leaves the tables' range at the tail's current, so no quiet design was found and the least-current design is kept. The row stays open in `signoff/pending`.
+The stretch row asks for at most 30 nV/rtHz at 100 kHz. The least-current design predicts 58.1 nV/rtHz at tt and 64.8 at ss, 125 C and 1.62 V (run Z5, and 64.79 after extraction in run C7), mostly flicker noise of the input pair and the loads. Against the earlier design the pair has 6 fingers against 8. The noise step raised the input pair's gm/ID from 22 to 25 (64.8, 50.8, 39.4 and 32.2 nV/rtHz at the worst corner for 22 to 25); at 26 the pair leaves the tables' range at the tail's current, so no quiet design was found and the least-current design is kept. The row stays open in `signoff/pending`.
 
 ## Proof
 
-`sculpin proof --kit KIT` compares the predictions for a design with ngspice on its schematic at tt, 27 C and 1.8 V and at the two extreme corners of the limits file, with the load of its targets. Its options are `--targets FILE` and `--design FILE` (by default the committed pair) and `--out DIR` (by default `build/proof/KIT`). The design file records the digest of the parsed targets it was sized for, and the proof refuses, in one line naming both files, a design whose targets differ from those it is given, or one without that record. Every bench takes the load as the parameter `cload` (2 pF by default, which the sign-off keeps, as the specification states its rows with 2 pF), and the proof sets it to the targets' load in every deck it runs. The predictions are made with the resistors flat, as ngspice simulates them.
+`sculpin proof --kit KIT` compares the predictions for a design with ngspice on its schematic at every corner of the limits file, each at its own supply and temperature (tt, ss, ff, sf and fs on SKY130), with the load of its targets. Its options are `--targets FILE` and `--design FILE` (by default the committed pair), `--out DIR` (by default `build/proof/KIT`) and `--jobs N`. The design file records the digest of the parsed targets it was sized for, and the proof refuses, in one line naming both files, a design whose targets differ from those it is given, or one without that record. Every bench takes the load as the parameter `cload` (2 pF by default, which the sign-off keeps, as the specification states its rows with 2 pF), and the proof sets it to the targets' load in every deck it runs. The predictions are made with the resistors flat, as ngspice simulates them.
 
-Run P4, `python3 -m sculpin proof --kit sky130 --jobs 4` on the files of commit 7fc5670, compares the committed design. gm and the supply current come from `.op` in the `ac` bench's surroundings, gain, UGBW and phase margin from `benches/ac.sp`, the CM loop margin from `benches/cmfb.sp`, the noise from `benches/noise.sp` and the trip point from `benches/startup.sp`. The spreads come from 30 mismatch samples, ten copies of the cell in each of three runs of an operating point in the `dc` bench's surroundings with seeds 1 to 3. The gain is compared as a voltage ratio. The pull-downs `M13A` and `M13B` are off, so their gm is not compared.
+| figure | ngspice run |
+|---|---|
+| gm of every transistor, supply current, saturation margin and its device | `.op` in the `ac` bench's surroundings, with gm, drain current and drain voltage of each device; the margin is formed as the prediction forms it, the drain voltage above the larger of 2 ID/gm and 0.1 V, over the devices that must be saturated |
+| gain, UGBW, phase margin | `benches/ac.sp` |
+| CM loop margin | `benches/cmfb.sp` |
+| input noise | `benches/noise.sp` |
+| trip point | `benches/startup.sp` |
+| systematic CM error | one cell in the `dc` bench's surroundings at DC, without mismatch |
+| CM error and offset spreads | 250 samples at tt: 10 runs of 25 cells in the `dc` bench's surroundings, seeds 1 to 10 |
+| trip-point spread | 250 samples at tt: 25 runs of 10 cells on the `startup` bench's ramp, each with its own held outputs, seeds 11 to 35 |
+| worst-case spreads | the CM error, offset and trip point formed from the samples' mean and standard deviation with `margins.sigmas`, as the sizing code forms them |
 
-| figure | tt, 27 C, 1.8 V: predicted, ngspice, error | ss, 125 C, 1.62 V: predicted, ngspice, error | ff, -40 C, 1.98 V: predicted, ngspice, error |
-|---|---|---|---|
-| gm_MB0_us | 175.2, 175.2, -0.0 % | 145.3, 145.3, -0.0 % | 202.2, 202.2, -0.0 % |
-| gm_M5_us | 222.1, 222.1, -0.0 % | 182.8, 183, -0.1 % | 257.3, 256.9, +0.2 % |
-| gm_M1_us | 139.4, 139.9, -0.4 % | 111.8, 112, -0.2 % | 161.8, 162, -0.1 % |
-| gm_M2_us | 139.4, 139.9, -0.4 % | 111.8, 112, -0.2 % | 161.8, 162, -0.1 % |
-| gm_M3_us | 72.45, 72.47, -0.0 % | 60.08, 60.14, -0.1 % | 86.02, 85.94, +0.1 % |
-| gm_M4_us | 72.45, 72.47, -0.0 % | 60.08, 60.14, -0.1 % | 86.02, 85.94, +0.1 % |
-| gm_M6A_us | 1065, 1065, -0.0 % | 870.6, 874.1, -0.4 % | 1289, 1283, +0.5 % |
-| gm_M6B_us | 1065, 1065, -0.0 % | 870.6, 874.1, -0.4 % | 1289, 1283, +0.5 % |
-| gm_M7A_us | 1432, 1432, -0.0 % | 1180, 1185, -0.4 % | 1666, 1657, +0.5 % |
-| gm_M7B_us | 1432, 1432, -0.0 % | 1180, 1185, -0.4 % | 1666, 1657, +0.5 % |
-| gm_M5C_us | 442, 442, -0.0 % | 360.8, 361.9, -0.3 % | 513.4, 511.4, +0.4 % |
-| gm_M8_us | 255.1, 255.8, -0.3 % | 208.5, 209.7, -0.6 % | 294.8, 293.8, +0.3 % |
-| gm_M9_us | 252.3, 252.7, -0.2 % | 203.7, 205, -0.6 % | 292.8, 291, +0.6 % |
-| gm_M10_us | 145.3, 145.3, -0.0 % | 120.6, 120.9, -0.2 % | 172.4, 172, +0.2 % |
-| gm_M11_us | 143.9, 143.9, -0.0 % | 118.4, 118.7, -0.3 % | 171.3, 170.7, +0.4 % |
-| gm_M12_us | 36.41, 36.42, -0.0 % | 29.95, 29.94, +0.0 % | 43.41, 43.44, -0.1 % |
-| gm_M15_us | 36.34, 36.35, -0.0 % | 30.15, 30.12, +0.1 % | 43.19, 43.27, -0.2 % |
-| gm_M16_us | 55.96, 55.97, -0.0 % | 46.35, 46.29, +0.1 % | 64.65, 64.78, -0.2 % |
-| gm_M14_us | 41.86, 42.1, -0.6 % | 33.86, 33.73, +0.4 % | 49.52, 50.12, -1.2 % |
-| idd_ua | 218.4, 218.4, +0.0 % | 216.8, 217.8, -0.4 % | 220.5, 219.2, +0.6 % |
-| gain_db | 72.46, 72.46, -0.0 % | 71.21, 71.21, +0.0 % | 72.77, 72.75, +0.2 % |
-| ugbw_mhz | 35.18, 35.36, -0.5 % | 25.19, 25.29, -0.4 % | 45.39, 45.49, -0.2 % |
-| pm_deg | 82.82, 80.89, +2.4 % | 85, 83.49, +1.8 % | 79.64, 77.24, +3.1 % |
-| cmfb_pm_deg | 68.23, 66.56, +2.5 % | 72.11, 70.53, +2.2 % | 64.4, 62.65, +2.8 % |
-| noise_nv | 58.08, 58.06, +0.0 % | 64.76, 64.77, -0.0 % | 55.83, 55.9, -0.1 % |
-| trip_mv | 53.1, 53.15, -0.1 % | 65.33, 66.05, -1.1 % | 45.97, 45.37, +1.3 % |
-| cm_sigma_mv | 3.193, 4.212, -24.2 % | 3.249, 4.313, -24.7 % | 3.233, 4.275, -24.4 % |
-| offset_sigma_mv | 2.137, 2.013, +6.2 % | 2.174, 2.049, +6.1 % | 2.163, 2.033, +6.4 % |
+Every operating-point deck holds the nodeset and options of the `ac` bench, and a run that falls back to ngspice's transient operating point, or a cell that settles more than 200 mV from `vcm`, is refused. A standard deviation of 250 samples is known to about 4.5 % (1/sqrt(2 x 249)). The gain is compared as a voltage ratio. The pull-downs `M13A` and `M13B` are off, so their gm is not compared.
 
-Every figure is within 4 % of ngspice except the two spreads. The spread of the CM error is 24 to 25 % below ngspice at every point, past the 20 % of the specification, as on the earlier design (run P3 took 200 samples of that design and gave a figure 4 % off, so most of the gap was the estimate from 30 samples). The miss stays in `signoff/pending` (`sculpin:proof:prediction`). The phase margins are predicted 1.8 to 3.1 % high and the CM loop margins 2.2 to 2.8 % high, which the margins aimed for cover and which the next sizing issue takes up.
+Run P5, `python3 -m sculpin proof --kit sky130 --jobs 4 --out build/proof/P5` on commit a970072, compares the committed design (the 30-sample figures, the first three runs' worth, are in parentheses):
 
-`tests/test_sizing_proof.py` holds each figure to 20 % (the CM error spread as an expected failure), checks that a factor of 2 and a gain 6 dB high fail the bound, and checks the refusal of a design sized for other targets (another load, another margin, another ratio, a changed digest, a missing record) and the load in every deck of a 0.5 pF proof.
+| figure | tt, 27 C, 1.8 V: predicted, ngspice, error | ss, 125 C, 1.62 V: predicted, ngspice, error | ff, -40 C, 1.98 V: predicted, ngspice, error | sf, 27 C, 1.8 V: predicted, ngspice, error | fs, 27 C, 1.8 V: predicted, ngspice, error |
+|---|---|---|---|---|---|
+| gm_MB0_us | 175.2, 175.2, -0.0 % | 145.3, 145.3, -0.0 % | 202.2, 202.2, -0.0 % | 175.3, 175.3, -0.0 % | 175.2, 175.2, -0.0 % |
+| gm_M5_us | 222.1, 222.1, -0.0 % | 182.8, 183, -0.1 % | 257.3, 256.9, +0.2 % | 223.9, 223.4, +0.2 % | 220, 220.5, -0.2 % |
+| gm_M1_us | 139.4, 139.9, -0.4 % | 111.8, 112, -0.2 % | 161.8, 162, -0.1 % | 141.1, 140.9, +0.2 % | 137.7, 138.9, -0.9 % |
+| gm_M2_us | 139.4, 139.9, -0.4 % | 111.8, 112, -0.2 % | 161.8, 162, -0.1 % | 141.1, 140.9, +0.2 % | 137.7, 138.9, -0.9 % |
+| gm_M3_us | 72.45, 72.47, -0.0 % | 60.08, 60.14, -0.1 % | 86.02, 85.94, +0.1 % | 72.74, 72.59, +0.2 % | 72.11, 72.29, -0.2 % |
+| gm_M4_us | 72.45, 72.47, -0.0 % | 60.08, 60.14, -0.1 % | 86.02, 85.94, +0.1 % | 72.74, 72.59, +0.2 % | 72.11, 72.29, -0.2 % |
+| gm_M6A_us | 1065, 1065, -0.0 % | 870.6, 874.1, -0.4 % | 1289, 1283, +0.5 % | 1067, 1059, +0.8 % | 1063, 1071, -0.8 % |
+| gm_M6B_us | 1065, 1065, -0.0 % | 870.6, 874.1, -0.4 % | 1289, 1283, +0.5 % | 1067, 1059, +0.8 % | 1063, 1071, -0.8 % |
+| gm_M7A_us | 1432, 1432, -0.0 % | 1180, 1185, -0.4 % | 1666, 1657, +0.5 % | 1436, 1424, +0.8 % | 1428, 1440, -0.8 % |
+| gm_M7B_us | 1432, 1432, -0.0 % | 1180, 1185, -0.4 % | 1666, 1657, +0.5 % | 1436, 1424, +0.8 % | 1428, 1440, -0.8 % |
+| gm_M5C_us | 442, 442, -0.0 % | 360.8, 361.9, -0.3 % | 513.4, 511.4, +0.4 % | 445.7, 443.1, +0.6 % | 437.6, 440.4, -0.6 % |
+| gm_M8_us | 255.1, 255.8, -0.3 % | 208.5, 209.7, -0.6 % | 294.8, 293.8, +0.3 % | 257.5, 258.8, -0.5 % | 252.4, 252.6, -0.1 % |
+| gm_M9_us | 252.3, 252.7, -0.2 % | 203.7, 205, -0.6 % | 292.8, 291, +0.6 % | 254.8, 250.7, +1.6 % | 249.5, 254.3, -1.9 % |
+| gm_M10_us | 145.3, 145.3, -0.0 % | 120.6, 120.9, -0.2 % | 172.4, 172, +0.2 % | 145.8, 146.2, -0.3 % | 144.6, 144.3, +0.2 % |
+| gm_M11_us | 143.9, 143.9, -0.0 % | 118.4, 118.7, -0.3 % | 171.3, 170.7, +0.4 % | 144.5, 142.6, +1.3 % | 143.2, 145.1, -1.3 % |
+| gm_M12_us | 36.41, 36.42, -0.0 % | 29.95, 29.94, +0.0 % | 43.41, 43.44, -0.1 % | 36.53, 35.54, +2.8 % | 36.26, 37.26, -2.7 % |
+| gm_M15_us | 36.34, 36.35, -0.0 % | 30.15, 30.12, +0.1 % | 43.19, 43.27, -0.2 % | 36.45, 36.04, +1.1 % | 36.19, 36.62, -1.2 % |
+| gm_M16_us | 55.96, 55.97, -0.0 % | 46.35, 46.29, +0.1 % | 64.65, 64.78, -0.2 % | 56.32, 55.59, +1.3 % | 55.57, 56.32, -1.3 % |
+| gm_M14_us | 41.86, 42.1, -0.6 % | 33.86, 33.73, +0.4 % | 49.52, 50.12, -1.2 % | 42.05, 41.14, +2.2 % | 41.64, 43.02, -3.2 % |
+| idd_ua | 218.4, 218.4, +0.0 % | 216.8, 217.8, -0.4 % | 220.5, 219.2, +0.6 % | 219.3, 217.1, +1.0 % | 217.5, 219.7, -1.0 % |
+| gain_db | 72.46, 72.46, -0.0 % | 71.21, 71.21, +0.0 % | 72.77, 72.75, +0.2 % | 71.89, 71.9, -0.1 % | 72.86, 72.86, -0.0 % |
+| ugbw_mhz | 36.21, 36.29, -0.2 % | 25.96, 25.99, -0.1 % | 46.71, 46.62, +0.2 % | 36.65, 36.46, +0.5 % | 35.74, 36.08, -0.9 % |
+| pm_deg | 79.78, 79.62, +0.2 % | 82.36, 82.36, +0.0 % | 76.23, 75.92, +0.4 % | 79.8, 79.46, +0.4 % | 79.76, 79.78, -0.0 % |
+| cmfb_pm_deg | 67.13, 67.07, +0.1 % | 71.05, 71.03, +0.0 % | 63.33, 63.22, +0.2 % | 67.1, 67.08, +0.0 % | 67.18, 67.07, +0.2 % |
+| noise_nv | 58.08, 58.06, +0.0 % | 64.76, 64.77, -0.0 % | 55.83, 55.9, -0.1 % | 57.88, 57.93, -0.1 % | 58.27, 58.18, +0.2 % |
+| trip_mv | 53.1, 53.15, -0.1 % | 65.33, 66.05, -1.1 % | 45.97, 45.37, +1.3 % | 53.34, 51.66, +3.3 % | 52.92, 54.68, -3.2 % |
+| cm_error_mv | 0.6484, 0.7157, -9.4 % | 1.639, 1.579, +3.8 % | 0.345, 0.4885, -29.4 % | 0.6321, 1.852, -65.9 % | 0.6795, -0.3988, +270.4 % |
+| saturation_mv | 126.6, 126.7, -0.1 % | 62.39, 62.52, -0.2 % | 191.2, 191.1, +0.1 % | 149.4, 149.8, -0.3 % | 103.7, 103.5, +0.2 % |
+| cm_sigma_mv | 3.193, 3.103, +2.9 % (30 samples: 4.255, -25.0 %) |  |  |  |  |
+| offset_sigma_mv | 2.137, 2.269, -5.8 % (30 samples: 1.869, +14.4 %) |  |  |  |  |
+| trip_sigma_mv | 3.209, 3.383, -5.1 % (30 samples: 2.879, +11.4 %) |  |  |  |  |
+| cm_error_spread_mv | 13.42, 13.32, +0.8 % (30 samples: 18.34, -26.8 %) |  |  |  |  |
+| offset_spread_mv | 8.55, 9.076, -5.8 % (30 samples: 7.475, +14.4 %) |  |  |  |  |
+| trip_spread_low_mv | 40.27, 39.71, +1.4 % (30 samples: 40.38, -0.3 %) |  |  |  |  |
+| trip_spread_high_mv | 65.94, 66.77, -1.2 % (30 samples: 63.41, +4.0 %) |  |  |  |  |
+| saturation_device | M5C, M5C, same device | M5C, M5C, same device | M5C, M5C, same device | M5C, M5C, same device | M5C, M5C, same device |
+
+Every figure is within 20 % of ngspice except the systematic CM error at ff, sf and fs, and within the 2 % aim except the CM error, the spreads (2.9 to 5.8 %, against the 4.5 % that 250 samples resolve), and `gm` of `M12` and `M14` and the trip point at sf and fs (2.2 to 3.3 %). The phase margin lies within 0.4 % and the CM loop margin within 0.2 % at every corner.
+
+The systematic CM error is about a millivolt, the difference of the gate voltages of `M8` and `M9`, so a mirror ratio 1 % off moves it by half a millivolt. At tt the prediction lies within 0.07 mV of ngspice. At sf and fs it is 1.2 and 1.1 mV off with opposite signs, and the gm of the start-up copies is 2 to 3 % off the same way, because the kit's corner models shift the threshold by an amount that depends on the total width of the device (the `delvto` of the SKY130 transistor subcircuits is scaled by 0.035 x 7/W + 0.965), while the tables are swept at 8 um. A single transistor at sf carries 1.0 % more current per um at one finger of 4 um and 0.8 % less at 24 fingers than the table says (ngspice against the lookup at 0.75 V, 1 um long), and the PMOS the opposite by about twice that. At tt the shift is zero and the tables agree to the digit. The tables do not yet take the width into account, so `sculpin:proof:prediction` stays open in `signoff/pending` with these figures.
+
+Run P4, the proof of commit 7fc5670 at tt, ss and ff with 30 samples, put the spread of the CM error 24 % below ngspice. With 250 samples the prediction lies within 2.9 % (3.19 against 3.10 mV), while the first 30 of the same samples read 4.26 mV, 25 % above it, so the miss of P4 was the estimate's own error.
+
+The phase-margin bias of run P4 (1.8 to 3.1 % high, and the CM loop margin 2.2 to 2.8 %) came from the network. It took the drain charge's derivative against the gate voltage to be Cgd, while in saturation Cdg is about 0.37 of the intrinsic Cgs, so the feedforward through each transistor, and through `M6A` and `M6B` most of all, was missing. Run X1, a script (not committed) that predicted the design of commit 7fc5670 on the tables and passive table of commit e1e4df3 with each part of the network switched in turn, gave the predictions of P4 to the printed digit with the earlier network, and with the full network margins within 0.4 % of the ngspice figures of P4. The charge derivatives alone take 1.5 to 2.4 % off the predicted phase margin and 1.4 to 1.9 % off the CM loop margin at the three points of P4, and the body capacitance of the resistors (2.4 fF for each sense resistor and 8.4 fF for each nulling resistor, half at each end) a further 0.3 and 0.7 %.
+
+`tests/test_sizing_proof.py` runs the proof at the five corners in about 57 s of CPU time (21 s of wall time on 3 cores). It holds every figure at every corner to the 20 % of the specification and, in a second test, to the 2 % aim, each figure past either a strict expected failure that names its error. Each spread must lie within twice the standard error of its own estimate in either direction, and the device of the least saturation margin must be the predicted one. Each of these plausible bugs, planted on a copy, failed at least one test: twice the load in the model, the body-effect term of `M8` and `M9` with the wrong sign, twice the gm of the CM pair, `ibias` left out of the supply current, the detector read at half the supply, the CM spread predicted 25 % high or 75 % low, the least saturation margin taken as the greatest, the PMOS table read at the reversed skewed corner, the CM error with the sense node and `vcm` swapped, the saturation voltage taken as ID/gm, the trip spread without `M12` and `M14`, the upper trip spread without `margins.sigmas`, and the CM error spread formed with the offset's standard deviation. A trip spread that took the threshold mismatch of `M8` alone moved the spread by 1.8 % and passed, below what 250 samples resolve. The test also checks the refusal of a design sized for other targets (another load, another margin, another ratio, a changed digest, a missing record) and the load in every deck of a 0.5 pF proof.
+
+### Target cases
+
+Run K2, `make cases` on commit a970072, proved each sized target case at the five corners with its own load. The phase margin lies within 0.4 % and the CM loop margin within 0.1 % of ngspice on each of them at every corner. Every figure's error:
+
+#### gain_light_power
+
+| figure | tt, 27 C, 1.8 V: error | ss, 125 C, 1.62 V: error | ff, -40 C, 1.98 V: error | sf, 27 C, 1.8 V: error | fs, 27 C, 1.8 V: error |
+|---|---|---|---|---|---|
+| gm_MB0_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M5_us | -0.0 % | -0.1 % | +0.2 % | +0.2 % | -0.2 % |
+| gm_M1_us | -0.4 % | -0.2 % | -0.1 % | +0.2 % | -0.9 % |
+| gm_M2_us | -0.4 % | -0.2 % | -0.1 % | +0.2 % | -0.9 % |
+| gm_M3_us | -0.0 % | -0.1 % | +0.1 % | +0.2 % | -0.2 % |
+| gm_M4_us | -0.0 % | -0.1 % | +0.1 % | +0.2 % | -0.2 % |
+| gm_M6A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M6B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M7A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M7B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M5C_us | -0.0 % | -0.3 % | +0.4 % | +0.6 % | -0.6 % |
+| gm_M8_us | -0.3 % | -0.6 % | +0.3 % | -0.5 % | -0.1 % |
+| gm_M9_us | -0.2 % | -0.6 % | +0.6 % | +1.6 % | -1.9 % |
+| gm_M10_us | -0.0 % | -0.2 % | +0.2 % | -0.3 % | +0.2 % |
+| gm_M11_us | -0.0 % | -0.3 % | +0.4 % | +1.3 % | -1.3 % |
+| gm_M12_us | -0.0 % | +0.0 % | -0.1 % | +2.8 % | -2.7 % |
+| gm_M15_us | -0.0 % | +0.1 % | -0.2 % | +1.1 % | -1.2 % |
+| gm_M16_us | -0.0 % | +0.1 % | -0.2 % | +1.3 % | -1.3 % |
+| gm_M14_us | -0.6 % | +0.4 % | -1.2 % | +2.2 % | -3.2 % |
+| idd_ua | +0.0 % | -0.4 % | +0.6 % | +1.0 % | -1.0 % |
+| gain_db | -0.0 % | +0.0 % | +0.2 % | -0.1 % | -0.0 % |
+| ugbw_mhz | -0.3 % | -0.1 % | +0.1 % | +0.4 % | -1.0 % |
+| pm_deg | +0.1 % | +0.0 % | +0.3 % | +0.3 % | -0.1 % |
+| cmfb_pm_deg | +0.0 % | +0.0 % | +0.1 % | -0.0 % | +0.1 % |
+| noise_nv | +0.0 % | -0.0 % | -0.1 % | -0.1 % | +0.2 % |
+| trip_mv | -0.1 % | -1.1 % | +1.3 % | +3.3 % | -3.2 % |
+| cm_error_mv | -9.5 % | +3.8 % | -29.5 % | -66.0 % | +267.8 % |
+| saturation_mv | -0.1 % | -0.2 % | +0.1 % | -0.3 % | +0.2 % |
+| cm_sigma_mv | +2.9 % (30 samples: -25.0 %) |  |  |  |  |
+| offset_sigma_mv | -5.8 % (30 samples: +14.4 %) |  |  |  |  |
+| trip_sigma_mv | -5.1 % (30 samples: +11.4 %) |  |  |  |  |
+| cm_error_spread_mv | +0.8 % (30 samples: -26.8 %) |  |  |  |  |
+| offset_spread_mv | -5.8 % (30 samples: +14.4 %) |  |  |  |  |
+| trip_spread_low_mv | +1.4 % (30 samples: -0.3 %) |  |  |  |  |
+| trip_spread_high_mv | -1.2 % (30 samples: +4.0 %) |  |  |  |  |
+| saturation_device | same device | same device | same device | same device | same device |
+
+#### high_gain
+
+| figure | tt, 27 C, 1.8 V: error | ss, 125 C, 1.62 V: error | ff, -40 C, 1.98 V: error | sf, 27 C, 1.8 V: error | fs, 27 C, 1.8 V: error |
+|---|---|---|---|---|---|
+| gm_MB0_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M5_us | -0.0 % | -0.3 % | +0.3 % | +0.5 % | -0.5 % |
+| gm_M1_us | -0.3 % | -0.2 % | +0.1 % | +0.6 % | -1.1 % |
+| gm_M2_us | -0.3 % | -0.2 % | +0.1 % | +0.6 % | -1.1 % |
+| gm_M3_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
+| gm_M4_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
+| gm_M6A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M6B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M7A_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
+| gm_M7B_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
+| gm_M5C_us | -0.0 % | -0.4 % | +0.5 % | +0.7 % | -0.7 % |
+| gm_M8_us | -0.3 % | -0.6 % | +0.4 % | -0.0 % | -0.5 % |
+| gm_M9_us | -0.2 % | -0.7 % | +0.7 % | +1.4 % | -1.7 % |
+| gm_M10_us | -0.0 % | -0.3 % | +0.3 % | +0.1 % | -0.1 % |
+| gm_M11_us | -0.0 % | -0.3 % | +0.4 % | +1.2 % | -1.2 % |
+| gm_M12_us | -0.0 % | +0.0 % | -0.1 % | +2.8 % | -2.7 % |
+| gm_M15_us | -0.0 % | +0.1 % | -0.2 % | +1.7 % | -1.7 % |
+| gm_M16_us | -0.0 % | +0.1 % | -0.2 % | +2.0 % | -1.9 % |
+| gm_M14_us | -0.6 % | +0.4 % | -1.2 % | +1.9 % | -2.9 % |
+| idd_ua | +0.0 % | -0.5 % | +0.7 % | +1.1 % | -1.1 % |
+| gain_db | -0.1 % | -0.0 % | +0.3 % | -0.1 % | -0.1 % |
+| ugbw_mhz | -0.2 % | -0.2 % | +0.4 % | +0.9 % | -1.3 % |
+| pm_deg | +0.1 % | -0.0 % | +0.3 % | +0.4 % | -0.1 % |
+| cmfb_pm_deg | +0.1 % | +0.0 % | +0.1 % | +0.1 % | +0.0 % |
+| noise_nv | +0.0 % | +0.0 % | -0.1 % | -0.1 % | +0.2 % |
+| trip_mv | -0.1 % | -1.1 % | +1.3 % | +3.4 % | -3.3 % |
+| cm_error_mv | -6.6 % | +2.1 % | -17.9 % | -49.5 % | +231.9 % |
+| saturation_mv | -0.1 % | -0.2 % | +0.1 % | -0.2 % | +0.1 % |
+| cm_sigma_mv | +2.9 % (30 samples: -24.9 %) |  |  |  |  |
+| offset_sigma_mv | -5.1 % (30 samples: +15.4 %) |  |  |  |  |
+| trip_sigma_mv | -5.5 % (30 samples: +11.8 %) |  |  |  |  |
+| cm_error_spread_mv | +0.7 % (30 samples: -26.2 %) |  |  |  |  |
+| offset_spread_mv | -5.1 % (30 samples: +15.4 %) |  |  |  |  |
+| trip_spread_low_mv | +1.5 % (30 samples: -0.3 %) |  |  |  |  |
+| trip_spread_high_mv | -1.3 % (30 samples: +4.0 %) |  |  |  |  |
+| saturation_device | same device | same device | same device | same device | same device |
+
+#### light_load
+
+| figure | tt, 27 C, 1.8 V: error | ss, 125 C, 1.62 V: error | ff, -40 C, 1.98 V: error | sf, 27 C, 1.8 V: error | fs, 27 C, 1.8 V: error |
+|---|---|---|---|---|---|
+| gm_MB0_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M5_us | -0.0 % | -0.3 % | +0.3 % | +0.5 % | -0.5 % |
+| gm_M1_us | -0.4 % | -0.3 % | -0.0 % | +0.4 % | -1.3 % |
+| gm_M2_us | -0.4 % | -0.3 % | -0.0 % | +0.4 % | -1.3 % |
+| gm_M3_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
+| gm_M4_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
+| gm_M6A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M6B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
+| gm_M7A_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
+| gm_M7B_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
+| gm_M5C_us | -0.0 % | -0.4 % | +0.5 % | +0.7 % | -0.7 % |
+| gm_M8_us | -0.3 % | -0.6 % | +0.4 % | -0.0 % | -0.5 % |
+| gm_M9_us | -0.2 % | -0.7 % | +0.7 % | +1.4 % | -1.7 % |
+| gm_M10_us | -0.0 % | -0.3 % | +0.3 % | +0.1 % | -0.1 % |
+| gm_M11_us | -0.0 % | -0.3 % | +0.4 % | +1.2 % | -1.2 % |
+| gm_M12_us | -0.0 % | +0.0 % | -0.1 % | +2.8 % | -2.7 % |
+| gm_M15_us | -0.0 % | +0.1 % | -0.2 % | +1.7 % | -1.7 % |
+| gm_M16_us | -0.0 % | +0.1 % | -0.2 % | +2.0 % | -1.9 % |
+| gm_M14_us | -0.6 % | +0.4 % | -1.2 % | +1.9 % | -2.9 % |
+| idd_ua | +0.0 % | -0.5 % | +0.7 % | +1.1 % | -1.1 % |
+| gain_db | -0.1 % | -0.0 % | +0.2 % | -0.2 % | -0.1 % |
+| ugbw_mhz | -0.4 % | -0.4 % | +0.2 % | +0.6 % | -1.5 % |
+| pm_deg | +0.0 % | -0.0 % | +0.2 % | +0.3 % | -0.2 % |
+| cmfb_pm_deg | +0.0 % | -0.0 % | +0.1 % | +0.0 % | +0.0 % |
+| noise_nv | +0.1 % | +0.0 % | -0.1 % | -0.1 % | +0.2 % |
+| trip_mv | -0.1 % | -1.1 % | +1.3 % | +3.4 % | -3.3 % |
+| cm_error_mv | -11.3 % | +2.4 % | -30.9 % | -60.5 % | +538.5 % |
+| saturation_mv | -0.1 % | -0.2 % | +0.1 % | -0.2 % | +0.1 % |
+| cm_sigma_mv | +2.9 % (30 samples: -25.0 %) |  |  |  |  |
+| offset_sigma_mv | -5.8 % (30 samples: +14.2 %) |  |  |  |  |
+| trip_sigma_mv | -5.5 % (30 samples: +11.8 %) |  |  |  |  |
+| cm_error_spread_mv | +0.6 % (30 samples: -26.8 %) |  |  |  |  |
+| offset_spread_mv | -5.8 % (30 samples: +14.2 %) |  |  |  |  |
+| trip_spread_low_mv | +1.5 % (30 samples: -0.3 %) |  |  |  |  |
+| trip_spread_high_mv | -1.3 % (30 samples: +4.0 %) |  |  |  |  |
+| saturation_device | same device | same device | same device | same device | same device |
 
 ## Target cases
 
 `tests/cases/targets/` holds ten targets files that differ from the committed one in load (0.5 to 5 pF), UGBW, gain and supply current, each described in its first line. `unreachable` asks for 200 MHz into 5 pF and must be refused. `make cases` sizes each into `build/cases/NAME`, records a refusal with its line, and otherwise writes its schematic, runs the proof with its load, and simulates the schematic by `signoff sim` at every combination of the specification with its load (`--at cload`), with the 30 mismatch samples at tt. The `startup` bench holds its outputs with sources, takes no load and runs apart. A case is judged from signoff's `values.csv`: the worst figure of each row over every combination and sample against its bound and against its aim, the bound moved inward by the case's margin. Every combination and sample must be present and agree with the verdicts that signoff prints, and a case that cannot be judged fails the command; a missed row or a refusal is a result. The table is written to `build/cases/table.md`.
 
-Run K1, `make cases` on the files of commit 7fc5670 with the case files as they are committed beside this page (each with the CM loop margin of 9 deg of the committed targets), took 8 min of wall time and 24 min of CPU time with 4 cores for each `signoff sim`.
+Run K2, `make cases` on commit a970072 with the case files as they are committed beside this page (each with the margins of the committed targets, 5.5 and 7.5 deg on the two loop margins), took 5 min 35 s of wall time and 16 min 30 s of CPU time with 4 cores for each `signoff sim`. The proof of each sized case is in section "Proof", "Target cases".
 
-| case | load | aims beyond the committed targets | sizing | ngspice at every combination | figure of merit at tt (schematic) |
-|---|---|---|---|---|---|
-| `light_load` | 0.5 pF | | sized | every bound and aim met | 58.4 |
-| `gain_light_power` | 1 pF | 68 dB, at most 300 uA | sized | every bound and aim met | 177.3 |
-| `high_gain` | 2 pF | 70 dB | sized, input pair at 0.75 um | every bound and aim met | 338.7 |
-| `fast` | 2 pF | 32 MHz | sized | every bound and aim met | 315.3 |
-| `fast_full_supply` | 2 pF | 28 MHz, at most 400 uA | sized | every bound and aim met | 264.1 |
-| `low_power` | 1 pF | at most 160 uA | refused: supply current at least 236.1 uA | missed | |
-| `mid_load` | 3.5 pF | | refused: supply current at least 434.8 uA against 350 | missed | |
-| `heavy_load` | 5 pF | 20.5 MHz, at most 390 uA | refused: supply current at least 518 uA | missed | |
-| `light_fast_gain` | 0.5 pF | 60 MHz, 68 dB | refused: UGBW at most 44.67 MHz at ss, 125 C, 1.62 V | missed | |
-| `unreachable` | 5 pF | 200 MHz | refused: UGBW at most 135 MHz, as it must be | | |
+| case | load | aims beyond the committed targets | sizing | ngspice at every combination | figure of merit at tt (schematic) | run K1 (commit 7fc5670) |
+|---|---|---|---|---|---|---|
+| `light_load` | 0.5 pF | | sized, 345.8 uA | every bound and aim met | 58.4 | sized, 58.4 |
+| `gain_light_power` | 1 pF | 68 dB, at most 300 uA | sized, 236.1 uA | every bound and aim met | 177.2 | sized, 177.3 |
+| `high_gain` | 2 pF | 70 dB | sized, 345.9 uA, input pair at 0.75 um | every bound and aim met | 227.4 | sized, 338.7 |
+| `fast` | 2 pF | 32 MHz | refused: supply current at least 507.8 uA against 350 | missed | | sized, 315.3 |
+| `fast_full_supply` | 2 pF | 28 MHz, at most 400 uA | refused: supply current at least 405.3 uA | missed | | sized, 264.1 |
+| `low_power` | 1 pF | at most 160 uA | refused: supply current at least 236.1 uA | missed | | refused, 236.1 uA |
+| `mid_load` | 3.5 pF | | refused: supply current at least 434.8 uA against 350 | missed | | refused, 434.8 uA |
+| `heavy_load` | 5 pF | 20.5 MHz, at most 390 uA | refused: UGBW at most 20.2 MHz at ss, 125 C, 1.62 V | missed | | refused, 518 uA |
+| `light_fast_gain` | 0.5 pF | 60 MHz, 68 dB | refused: UGBW at most 44.66 MHz at ss, 125 C, 1.62 V | missed | | refused, 44.67 MHz |
+| `unreachable` | 5 pF | 200 MHz | refused: UGBW at most 136.1 MHz, as it must be | | | refused |
 
-Every sized case meets every bound and aim in ngspice on its schematic at every combination, and the largest error of each proof is the CM error spread (about -25 %), as for the committed design. Four cases are refused and stand in `signoff/pending` as `sculpin:sizing:CASE` with their figures. The two heavier loads are refused on current: a 3.5 or 5 pF load needs the non-dominant pole and the CM loop at the fast corner, where the crossing is nearly twice that at ss and 125 C, so the sinks grow with the load and the CM loop margin of 9 deg costs more again. `low_power` shows that a lighter load saves little, because the nulling-zero rule (gm6 about 3.5 times gm1, step 4) and the CM error amplifier, not the load, set the second stage's current at 1 pF, and the light-load figure of merit is low for the same reason. `light_fast_gain` asks for more bandwidth than the input tail can give at the targets' gm/ID before the phase margin runs out. The search is no global optimum: `fast_full_supply` asks for less bandwidth than `fast` and yet draws 331.9 against 318.1 uA at its worst combination, because the minimisation over the Miller capacitor settled in another local least of the whole-finger currents.
+Every sized case meets every bound and aim in ngspice on its schematic at every combination. The largest error of each proof is the systematic CM error at fs, as for the committed design. Six cases are refused and stand in `signoff/pending` as `sculpin:sizing:CASE` with their figures.
+
+The network of this page costs the faster cases. The design that K1 gave for `fast` (318.1 uA) meets the phase margin and the CM loop margin in the new network, but its nulling zero lies 0.8 % below the crossing at ss, -40 C and 1.98 V, where the long nulling resistor lifts the loop gain and the crossing lies up to 15 % above gm1/(2 pi Cc). `zero_length` bounds the resistor by gm1/(2 pi Cc), so near such a design the zero rule is met only once the sinks have grown until the zeta bound of the resistor is the shorter, and the search ends at 507.8 uA. A bound on the resistor from the crossing that the network gives at the cold combinations was tried in the working tree (not committed): it sized `fast_full_supply` at 329 uA but left `fast` refused at 410.7 uA, and it moved the committed design to 280.5 uA, because the minimisation over the Miller capacitor then settled elsewhere. `high_gain` is met at 345.9 uA against 222 uA in K1 for the same reason of a different local least. The search over the Miller capacitor is the weak step.
+
+The two heavier loads are refused: a 3.5 or 5 pF load needs the non-dominant pole and the CM loop at the fast corner, where the crossing is nearly twice that at ss and 125 C, so the sinks grow with the load. `low_power` shows that a lighter load saves little, because the nulling-zero rule (gm6 about 3.5 times gm1, step 4) and the CM error amplifier, not the load, set the second stage's current at 1 pF, and the light-load figure of merit is low for the same reason. `light_fast_gain` asks for more bandwidth than the input tail can give at the targets' gm/ID before the phase margin runs out.
 
 ## Planted faults
 
-| fault | row | predicted worst, before the fault run (flat resistors, schematic) | fault run of C6, after extraction | good design (C6) | caught |
+| fault | row | predicted worst, before the fault run (flat resistors, schematic) | fault run of C7, after extraction | good design (C7) | caught |
 |---|---|---|---|---|---|
 | `half_width_input_pair` | dc_gain | 69.75 dB at ff, 125 C, 1.62 V | 69.76 dB at ff, 125 C, 1.62 V | 69.61 dB | no |
-| `half_width_input_pair_ugbw` | ugbw | 23.66 MHz at ss, 125 C, 1.62 V | 22.25 MHz at ss, 125 C, 1.62 V | 23.61 MHz | no |
+| `half_width_input_pair_ugbw` | ugbw | 24.39 MHz at ss, 125 C, 1.62 V | 22.87 MHz at ss, 125 C, 1.62 V | 24.24 MHz | no |
 | `reversed_cmfb_sense` | cm_error | CM loop gain of at least 11 at DC (fs, -40 C, 1.62 V), so the swapped loop is regenerative everywhere | 796 to 989 mV at every combination | 1.87 mV | yes |
 
 The patch of the half-width faults now halves 6 fingers to 3 a side, which the layout orders ABBAAB. Halving the input pair at a fixed tail current raises its gm/ID and lowers its gm by only a few per cent, and its output conductance falls with it, so the gain barely moves. The prediction says that neither half-width fault can fail its row without a design of less margin, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's; the extraction lowers it by about 1.5 MHz, as it does for the good design.
 
 ## Sign-off
 
-The committed design went through netlist, layout and the whole `signoff run` (run C6 of the design note, on commit 7fc5670): every row of the specification and of the project's own configuration is met after extraction, and only the two half-width faults are open. The design note ("Margins") gives every row from the schematic and the extraction with the prediction beside them, and the figures of `make tc` with the card's resistor coefficients. The CM loop margin keeps 4.0 deg after extraction (2.2 deg with the card's coefficients) and the UGBW 3.6 MHz (2.7 MHz), the thinnest margins.
+The committed design went through netlist, layout and the whole `signoff run` (run C7 of the design note, on commit e1e4df3): every row of the specification and of the project's own configuration is met after extraction, and only the two half-width faults are open. The design note ("Margins") gives every row from the schematic and the extraction with the prediction beside them, and the figures of `make tc` with the card's resistor coefficients. The CM loop margin keeps 4.75 deg after extraction (2.97 deg with the card's coefficients) and the UGBW 4.24 MHz (3.28 MHz), the thinnest margins.
 
 ## Speed
 

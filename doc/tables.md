@@ -38,12 +38,15 @@ The DC sweep cannot carry the noise, because the BSIM4 model of ngspice lists no
 | `cgg_w` | F/um | gate capacitance: intrinsic `cgg` plus the gate-source, gate-drain and gate-body overlaps |
 | `cgs_w`, `cgd_w` | F/um | gate-source and gate-drain capacitance, intrinsic plus overlap, as capacitances (positive) |
 | `cdd_w` | F/um | drain capacitance: intrinsic, gate-drain overlap and drain junction |
+| `css_w` | F/um | source capacitance: intrinsic, gate-source overlap and source junction |
+| `cdg_w`, `csg_w` | F/um | minus the derivative of the drain (source) charge against the gate voltage, intrinsic plus overlap |
+| `cds_w`, `csd_w` | F/um | minus the derivative of the drain charge against the source voltage, and of the source charge against the drain voltage, intrinsic only; negative in saturation |
 | `vth` | V | threshold voltage, as a magnitude |
 | `sth_w` | A^2/Hz/um | thermal noise density of the drain current |
 | `sfl_w` | A^2/Hz/um | flicker noise density of the drain current at 1 Hz |
 | `ef` | | flicker exponent, so the flicker density at f is `sfl_w / f**ef` |
 
-Both models report their intrinsic capacitances apart from the overlap capacitances, so a table that stored `cgg` alone would be about 20 % short of the gate capacitance that the Miller and input poles see. BSIM4 in ngspice gives `cgs` and `cgd` as derivatives of the gate charge (negative), while PSP gives them as capacitances. The table forms every capacitance as a capacitance, and `tests/test_table_proof.py` compares them with the currents of an AC run.
+The capacitance columns are the charge derivatives among gate, drain and source with the body held: the diagonal ones as dQ/dV of a terminal's own charge, the others as -dQi/dVj. Both models report their intrinsic capacitances apart from the overlap and junction capacitances, so a table that stored `cgg` alone would be about 20 % short of the gate capacitance that the Miller and input poles see. BSIM4 in ngspice gives the intrinsic derivatives as dQi/dVj (so `cgs` and `cgd` are negative), while PSP gives -dQi/dVj. The charge model is not reciprocal: in saturation the drain charge follows the gate, with Cdg about 0.37 of the intrinsic Cgs on SKY130, while Cgd holds little more than the overlap. A network that took Cdg as Cgd, as the sizing code's did before these columns, misses a feedforward path through each transistor, which read the phase margins of `fdota` 2 to 3 % high. `tests/test_table_proof.py` compares the columns with the currents of an AC run.
 
 The SKY130 noise analyses keep each generator apart. The drain current of every transistor flows through its own sense source and is copied into a 1 ohm output, so the contribution of the channel thermal generator (`id`) and of the flicker generator (`1overf`) reads directly as a current density. They are taken at 1 kHz and 100 kHz, and the flicker exponent follows from the two. On SG13G2 the columns are PSP's `sid`, `sfl` and its flicker exponent.
 
@@ -71,7 +74,7 @@ Between grid points the value is interpolated linearly in log L and quadraticall
 
 ## Passive tables
 
-The resistance per square is the slope of resistance against L/W over lengths of 4, 16 and 64 um at each resistor width that the design may use, with 0.1 V across the resistor, and the head resistance is half the intercept. The MIM capacitance per area and per perimeter come from the AC current of squares of 7, 14 and 28 um at 1 MHz. `tests/test_passive.py` compares both with the sheet resistance and capacitance density that the kits' model files state, at every corner, and `tests/test_table_proof.py` does so for the built `passive.json` at the typical corner.
+The resistance per square is the slope of resistance against L/W over lengths of 4, 16 and 64 um at each resistor width that the design may use, with 0.1 V across the resistor, and the head resistance is half the intercept. The capacitance from the resistor to its body comes from the AC current into both ends at once at 1 MHz, as the slope against length (`cpar_ff_um`) and the intercept (`cpar0_ff`) at each width. The kits' models place half of it at each end, which the sizing code's network does too. On SKY130 it is the poly-to-substrate capacitance of the combined library, 0.106 fF/um² over the effective width and the length plus 2.08 um, so 2.4 fF for each 75.6 um sense resistor and 8.4 fF for each nulling resistor. The MIM capacitance per area and per perimeter come from the AC current of squares of 7, 14 and 28 um at 1 MHz. `tests/test_passive.py` compares both with the sheet resistance and capacitance density that the kits' model files state, at every corner, and `tests/test_table_proof.py` does so for the built `passive.json` at the typical corner.
 
 ngspice does not apply the temperature coefficients of the `res_xhigh_po` model card to its body, because the body resistance is an expression of node voltages, so the SKY130 table holds the same resistance per square at -40, 27 and 125 C. The heads are constant resistors, and ngspice applies their own coefficients to them. The table keeps what ngspice simulates, and `passive.resistance` (and with it `Model.resistance` of the sizing code) scales the body to the card. The body is the table's resistance per square over the squares of the effective length, l - 0.0592 um, and it is multiplied by 1 + tc1 dT + tc2 dT² about tnom. The coefficients are read from the card of the resistor corner when the process first asks for them.
 
