@@ -553,6 +553,35 @@ def test_sized_miller_capacitor_gives_the_bandwidth_at_the_slow_corner(sized):
     assert 24.0 <= crossing_mhz <= 24.0 * 1.25
 
 
+
+def test_sized_tail_and_sinks_follow_the_bandwidth_and_the_nulling_zero(sized):
+    found = design.load(sized, "sky130")
+    m = model.Model("sky130", ROOT, 0.5, 2e-12, 10e-6)
+    combinations = tuple(model.combinations("sky130", ROOT))
+    unit = 10e-6 / found.mos["bias"]["nf"]
+    half_tail = found.mos["tail"]["nf"] * unit / 2
+
+    def points(combination):
+        return model.operating_point(m, found, combination)[1]
+
+    # tail: gm1 = 2 pi (20 + 4 MHz) Cc at ss, 125 C, where the pair sits at its own gm/ID; on the committed
+    # sizes 2 pi 24 MHz 0.655 pF = 98.8 uS at 17.7 /V is 5.6 uA a side, 3.3 fingers, so 4
+    slow = points(SS)
+    miller = m.capacitance(SS, found.cap["miller"]["w"], found.cap["miller"]["l"])
+    needed = 2 * 2 * math.pi * 24e6 * miller / slow["M1"].gm_id / unit
+    assert math.ceil(needed) <= found.mos["tail"]["nf"] <= math.ceil(needed) + 1
+
+    # sinks: Rz gm6 = zeta where the resistance is least and hot, and the zero above the crossing where it is
+    # greatest and cold, Rz < 1/gm1 + 1/gm6, give I6 > I1 (gm/ID)1c (zeta rho/(gm/ID)6h - 1/(gm/ID)6c) with rho the
+    # ratio of the two resistances; on the committed sizes 6.67 uA 25.7 (2.5 2.01/10.8 - 1/15.2) = 68 uA, 20.4
+    # fingers, and the phase margin at ff, 125 C asks for a few more
+    hot, cold = sizing.passive_worst(m, combinations)[-1], sizing.passive_cold(m, combinations)[-1]
+    rho = m.resistance(cold, 5.73, 100.0) / m.resistance(hot, 5.73, 100.0)
+    warm, chill = points(hot), points(cold)
+    current = half_tail * chill["M1"].gm_id * (2.5 * rho / warm["M6A"].gm_id - 1 / chill["M6A"].gm_id)
+    assert current / unit <= found.mos["sink"]["nf"] <= 1.25 * current / unit
+
+
 # refusals and the lengths and sense network of the search
 
 def test_committed_targets_give_the_sense_network_ranges():
