@@ -333,12 +333,7 @@ def _check(table, where):
 def resistance(table, corner, temp, w_um, l_um, card=True):
     """Resistance in ohm of a resistor of a listed width, interpolated in temperature, with its body at the
     card's temperature coefficients, or as ngspice simulates it with card=False."""
-    resistor = table["resistor"]
-    index = _width_index(resistor["widths_um"], w_um)
-    if not _number(l_um) or l_um <= 0:
-        raise SculpinError(f"resistor length {l_um!r} um is not a positive number")
-    rsq = _interpolate(_series(resistor["rsq_ohm"], corner, "resistor"), temp, index)
-    head = _interpolate(_series(resistor["rhead_ohm"], corner, "resistor"), temp, index)
+    rsq, head = _resistor_line(table, "rsq_ohm", "rhead_ohm", corner, temp, w_um, l_um)
     ohms = rsq * l_um / w_um + 2 * head
     if ohms <= 0:
         raise SculpinError(f"a resistor of {w_um:g} by {l_um:g} um has {ohms:.4g} ohm in the table, which is "
@@ -348,7 +343,7 @@ def resistance(table, corner, temp, w_um, l_um, card=True):
         return ohms
 
     # the table's body is rsq over the squares of the effective length, and only the body is scaled
-    factor, offset = body_scale(resistor["device"], corner, temp)
+    factor, offset = body_scale(table["resistor"]["device"], corner, temp)
     return ohms + (factor - 1) * rsq * (l_um - offset) / w_um
 
 
@@ -459,15 +454,19 @@ def _evaluate(text, names, where, seen=()):
     return value(tree.body)
 
 
-def parasitic(table, corner, temp, w_um, l_um):
-    """Capacitance in farad from a resistor of a listed width to its body, both ends together, interpolated in
-    temperature."""
+def _resistor_line(table, slope, intercept, corner, temp, w_um, l_um):
+    """A slope and intercept of the resistor table at a listed width, interpolated in temperature."""
     resistor = table["resistor"]
     index = _width_index(resistor["widths_um"], w_um)
     if not _number(l_um) or l_um <= 0:
         raise SculpinError(f"resistor length {l_um!r} um is not a positive number")
-    slope = _interpolate(_series(resistor["cpar_ff_um"], corner, "resistor"), temp, index)
-    intercept = _interpolate(_series(resistor["cpar0_ff"], corner, "resistor"), temp, index)
+    return tuple(_interpolate(_series(resistor[key], corner, "resistor"), temp, index) for key in (slope, intercept))
+
+
+def parasitic(table, corner, temp, w_um, l_um):
+    """Capacitance in farad from a resistor of a listed width to its body, both ends together, interpolated in
+    temperature."""
+    slope, intercept = _resistor_line(table, "cpar_ff_um", "cpar0_ff", corner, temp, w_um, l_um)
     farads = (slope * l_um + intercept) * 1e-15
     if farads <= 0:
         raise SculpinError(f"a resistor of {w_um:g} by {l_um:g} um has {farads:.4g} F to its body in the table, "
