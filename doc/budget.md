@@ -19,22 +19,24 @@ Run B5 timed `make speed` on commit 0a79aaf from built tables with nothing else 
 
 ## Whole CI run
 
-`.ci/run` on a fresh clone of commit 513e4fc (run B7), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine while nothing else ran, exited 0 in 9 min 26 s of wall time with 39 min 3 s of CPU time (2098 s user, 245 s system), which is about 19 min 30 s on 2 cores. Its sign-off ended `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`, and `make tc` missed no figure. The table gives each step as the Makefile times it (bash `time`, children included). The 2-core figure is the CPU time over two for the steps that run in parallel, and the wall time for the steps that run on one core.
+`.ci/run` on a fresh clone of commit ec49c4f (run B10), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine while one helper's runs of up to 3 cores went on beside it, exited 0 in 12 min 8 s of wall time with 51 min 50 s of CPU time (2848 s user, 262 s system), which is about 26 min on 2 cores. Its sign-off ended `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`, and `make tc` missed no figure. The table gives each step as the Makefile times it (bash `time`, children included). The 2-core figure is the CPU time over two for the steps that run in parallel, and the wall time for the steps that run on one core. The last column is run B7, on commit 513e4fc.
 
-| step | wall time on 8 cores | user and system CPU time | on 2 cores | budget on 2 cores |
-|---|---|---|---|---|
-| install | 5 s | | 5 s | |
-| `sculpin tables --kit sky130` | 31 s | 2 min 17 s | about 1 min 10 s | 3 min |
-| `sculpin tables --kit sg13g2` | 9 s | 45 s | about 23 s | 3 min |
-| pytest (751 passed, 16 expected failures) | 2 min 14 s | 3 min 20 s | about 2 min 14 s | 3 min |
-| `sculpin size --kit sky130` | 7 s | 9 s | 8 s | 30 s |
-| netlist and layout | 3 s | 4 s | 4 s | 2 min |
-| `signoff run signoff/ota_sky130.toml` | 3 min 17 s | 22 min 3 s | about 11 min | 12 min |
-| `make rc` | 34 s | 3 min 14 s | about 1 min 37 s | 3 min for both |
-| `make tc` (4 cores a run) | 2 min 25 s | 7 min 7 s | about 3 min 34 s | |
-| whole run | 9 min 26 s | 39 min 3 s | about 19 min 30 s | 45 min for both kits |
+| step | wall time on 8 cores | user and system CPU time | on 2 cores | budget on 2 cores | B7 on 2 cores |
+|---|---|---|---|---|---|
+| install | 6 s | | 6 s | | 5 s |
+| `sculpin tables --kit sky130` | 41 s | 3 min 6 s | about 1 min 33 s | 3 min | about 1 min 10 s |
+| `sculpin tables --kit sg13g2` | 11 s | 56 s | about 28 s | 3 min | about 23 s |
+| pytest (1200 passed, 40 expected failures) | 2 min 28 s | 4 min 23 s | about 2 min 28 s | 3 min | about 2 min 14 s |
+| `sculpin size --kit sky130` | 7 s | 9 s | 8 s | 30 s | 8 s |
+| netlist and layout | 3 s | 3 s | 3 s | 2 min | 4 s |
+| `signoff run signoff/ota_sky130.toml` | 3 min 33 s | 22 min 21 s | about 11 min 10 s | 12 min | about 11 min |
+| `make rc` | 2 min 48 s | 14 min 31 s | about 7 min 16 s | 3 min for both | about 1 min 37 s |
+| `make tc` (4 cores a run) | 2 min 10 s | 6 min 14 s | about 3 min 7 s | | about 3 min 34 s |
+| whole run | 12 min 8 s | 51 min 50 s | about 26 min | 45 min for both kits | about 19 min 30 s |
 
-The whole run of one kit takes about 20 of the 45 min that both kits share, and every step but one is within its budget. The wire-resistance and temperature-coefficient runs take about 5 min 10 s on 2 cores together against their 3 min. `make tc` simulates the 30 combinations at 125 and -40 C four times over (schematic and extraction, flat and at the card's coefficients), and the flat runs repeat figures that the sign-off already gives. Running only the card's bodies on the extraction, at the combinations where the rows are worst, would cut it to about a quarter; that cut was not made in this issue. pytest grew from 560 to 751 cases, and its time with it. Of the sign-off, `signoff` reports 6 s for DRC, 3 s for LVS and extraction, 150 s of wall time for the runs of the specification's rows and 46 s for the three faults. Run B3, the clone of commit d8c461d with the design of commit a3adaad and without `make tc`, took 29 min 40 s of CPU time, 21 min 0 s of it in the sign-off.
+The tables grew by five capacitance columns and the resistor's body capacitance, which added about 50 s of CPU time to the SKY130 sweep. pytest grew from 751 to 1200 cases. Its proof of the committed design now runs at five corners with 250 mismatch samples at tt and takes about 57 s of CPU time, against about 15 s at three corners with 30 samples, and the table tests run three AC drives a bias point.
+
+`make rc` took four and a half times its time of run B9 (33 s of wall time, 3 min 11 s of user time on commit f6b4842). Almost all of it is the `startup` bench on the netlist extracted with wire resistance: one run at ss, 125 C and 1.62 V took 151 s of user CPU time, against 3.8 s for `ac`, 4.2 s for `cmfb` and 18 s for `dc` (each timed with `/usr/bin/time ngspice -b run.sp` in its run folder of B10). That extraction holds 13397 resistors, against about 9800 on the layout that the `rc` item of `signoff/pending` describes, and its transient needs about 170 accepted steps before the detector fires. Neither cause was found in this issue, and the wire-resistance and temperature-coefficient runs together now take about 10 min 20 s on 2 cores against their 3 min. The whole run of one kit takes about 26 of the 45 min that both kits share.
 
 Most of the sign-off's CPU time is in the 360 `dc` runs (45 combinations, 270 mismatch samples and 45 for `reversed_cmfb_sense`), of which each spends 1.2 to 1.4 s reading and expanding the three extracted copies before its transient starts (`rusage` of the run: 0.24 s to load the netlist, 0.9 s to expand the subcircuits, 0.34 s to parse). The extracted cell holds every finger and every dummy as a transistor of its own, 160 a copy and 480 a run, and each of them is an instance of the kit's transistor subcircuit with its parameter expressions. An extraction that merged the fingers of each device would shorten that part (not measured here), but the extraction is made by `signoff`. The transient of three copies needs about 800 Newton iterations at a truncation tolerance of 1 (see below), and looser settings let a copy fall into the false state of the nulling resistor.
 
