@@ -36,7 +36,7 @@ Run B5 timed `make speed` on commit 0a79aaf from built tables with nothing else 
 
 The tables grew by five capacitance columns and the resistor's body capacitance, which added about 50 s of CPU time to the SKY130 sweep. pytest grew from 751 to 1200 cases. Its proof of the committed design now runs at five corners with 250 mismatch samples at tt and takes about 57 s of CPU time, against about 15 s at three corners with 30 samples, and the table tests run three AC drives a bias point.
 
-`make rc` took four and a half times its time of run B9 (33 s of wall time, 3 min 11 s of user time on commit f6b4842). Almost all of it is the `startup` bench on the netlist extracted with wire resistance: one run at ss, 125 C and 1.62 V took 151 s of user CPU time, against 3.8 s for `ac`, 4.2 s for `cmfb` and 18 s for `dc` (each timed with `/usr/bin/time ngspice -b run.sp` in its run folder of B10). That extraction holds 13397 resistors, against about 9800 on the layout that the `rc` item of `signoff/pending` describes, and its transient needs about 170 accepted steps before the detector fires. Neither cause was found in this issue, and the wire-resistance and temperature-coefficient runs together now take about 10 min 20 s on 2 cores against their 3 min. The whole run of one kit takes about 26 of the 45 min that both kits share.
+`make rc` took four and a half times its time of run B9 (33 s of wall time, 3 min 11 s of user time on commit f6b4842). Almost all of it is the `startup` bench on the netlist extracted with wire resistance: one run at ss, 125 C and 1.62 V took 151 s of user CPU time, against 3.8 s for `ac`, 4.2 s for `cmfb` and 18 s for `dc` (each timed with `/usr/bin/time ngspice -b run.sp` in its run folder of B10). The layout of commit f6b4842 extracts to the same 13397 resistors, and its `startup` run at that combination took 9.5 s of user CPU time, extraction included (`signoff sim signoff/ota_sky130.toml startup -D parasitics=rc --corner ss --at temp=125 --at vdd=1.62 --samples 0` in a worktree of that commit), so the cost comes with the present Miller and bypass capacitors and not with the size of the netlist. In the slow run the first-stage output `d1` starts 11.6 mV above the supply and the transient takes about 170 steps before the detector fires; a nodeset of `d1`, `d2`, `za` and `zb` at the supply put the start right but took 195 s. The cause was not found in this issue, and the wire-resistance and temperature-coefficient runs together now take about 10 min 20 s on 2 cores against their 3 min. The whole run of one kit takes about 26 of the 45 min that both kits share.
 
 Most of the sign-off's CPU time is in the 360 `dc` runs (45 combinations, 270 mismatch samples and 45 for `reversed_cmfb_sense`), of which each spends 1.2 to 1.4 s reading and expanding the three extracted copies before its transient starts (`rusage` of the run: 0.24 s to load the netlist, 0.9 s to expand the subcircuits, 0.34 s to parse). The extracted cell holds every finger and every dummy as a transistor of its own, 160 a copy and 480 a run, and each of them is an instance of the kit's transistor subcircuit with its parameter expressions. An extraction that merged the fingers of each device would shorten that part (not measured here), but the extraction is made by `signoff`. The transient of three copies needs about 800 Newton iterations at a truncation tolerance of 1 (see below), and looser settings let a copy fall into the false state of the nulling resistor.
 
