@@ -38,6 +38,10 @@ class Table:
         try:
             with np.load(self.path, allow_pickle=False) as data:
                 self.meta = json.loads(str(data["meta"]))
+                if "vth_slope" not in data.files:
+                    raise SculpinError(f"{self.path}: no array vth_slope, so the table predates the width runs; "
+                                       f"run `sculpin tables --kit {self.meta.get('kit', 'KIT')}` again")
+                self.vth_slope = np.asarray(data["vth_slope"], dtype=float)
                 arrays = {name: np.asarray(data[name], dtype=float) for name in (*tables.COLUMNS, *tables.NOISE_COLUMNS)}
         except FileNotFoundError:
             raise SculpinError(f"{self.path}: no such table; run `sculpin tables --kit KIT` first") from None
@@ -61,6 +65,8 @@ class Table:
         for axis in (self.lengths, self.vsb, self.vgs, self.vds, self.noise_vds):
             if axis.size < 2 or np.any(np.diff(axis) <= 0):
                 raise SculpinError(f"{self.path}: a grid axis is not increasing")
+        if self.vth_slope.shape != self.lengths.shape or not np.all(np.isfinite(self.vth_slope)):
+            raise SculpinError(f"{self.path}: vth_slope does not hold one finite slope for each length")
         with np.errstate(divide="ignore", invalid="ignore"):
             arrays["gm_id"] = np.where(arrays["id_w"] > 0, arrays["gm_w"] / arrays["id_w"], 0.0)
             arrays["gm_cgg"] = arrays["gm_w"] / arrays["cgg_w"]
@@ -87,12 +93,26 @@ class Table:
             raise SculpinError(f"{self.path.name}: {name} = {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
         return min(max(value, axis[0]), axis[-1])
 
-    def value(self, name, length, vgs, vds, vsb=0.0):
+    def shift(self, length, width=None):
+        """Threshold of a device of total width W (um) less that of the table's own width, in V.
+
+        The slope in 1/W is interpolated linearly in log L, as the columns are. No width means the
+        table's own device.
+        """
+        if width is None:
+            return 0.0
+        if not width > 0:
+            raise SculpinError(f"W = {width:g} um: the width must be positive")
+        slope = np.interp(math.log(length), np.log(self.lengths), self.vth_slope)
+        return float(slope) * (1 / width - 1 / self.width)
+
+    def value(self, name, length, vgs, vds, vsb=0.0, width=None):
         """One quantity at one bias point; never extrapolated.
 
         Between grid points the value is linear in log L and quadratic through three grid points in
         body, gate and drain voltage, because the body grid is coarse and the body effect bends every
-        column, and because the capacitances bend sharply where the drain leaves triode.
+        column, and because the capacitances bend sharply where the drain leaves triode. A device of
+        total width W (um) is read at its gate voltage less shift(L, W), and its vth is raised by it.
         """
         if name not in self.arrays:
             raise SculpinError(f"no quantity {name!r}; the quantities are {', '.join(QUANTITIES)}")
@@ -101,6 +121,9 @@ class Table:
         vsb = self._check("vsb", vsb, self.vsb)
         vgs = self._check("vgs", vgs, self.vgs)
         vds = self._check("vds", vds, drains)
+        shift = self.shift(length, width)
+        # a shifted gate a few mV past the grid's edge is read at the edge
+        vgs = min(max(vgs - shift, self.vgs[0]), self.vgs[-1])
         bodies, body_weights = _quadratic(self.vsb, vsb)
         gates, gate_weights = _quadratic(self.vgs, vgs)
         drains_near, drain_weights = _quadratic(drains, vds)
@@ -108,18 +131,21 @@ class Table:
         interpolator, scale = self._interpolator(name)
         weights = np.einsum("i,j,k->ijk", body_weights, gate_weights, drain_weights).ravel()
         result = float(weights @ interpolator(points))
+        if name == "vth":
+            return result + shift
         return scale * math.sinh(result) if scale else result
 
-    def noise(self, length, vgs, vds, vsb, frequency):
+    def noise(self, length, vgs, vds, vsb, frequency, width=None):
         """Drain current noise density per unit width (A^2/Hz/um) at a frequency."""
         if not frequency > 0:
             raise SculpinError(f"noise at {frequency} Hz: the frequency must be positive")
-        thermal = self.value("sth_w", length, vgs, vds, vsb)
-        flicker = self.value("sfl_w", length, vgs, vds, vsb)
-        return thermal + flicker / frequency ** self.value("ef", length, vgs, vds, vsb)
+        thermal = self.value("sth_w", length, vgs, vds, vsb, width)
+        flicker = self.value("sfl_w", length, vgs, vds, vsb, width)
+        return thermal + flicker / frequency ** self.value("ef", length, vgs, vds, vsb, width)
 
-    def vgs_for(self, gm_id, length, vds, vsb=0.0):
-        """The gate voltage that gives gm/ID, on the branch above the gm/ID peak."""
+    def vgs_for(self, gm_id, length, vds, vsb=0.0, width=None):
+        """The gate voltage that gives gm/ID, on the branch above the gm/ID peak; a device of total width W (um)
+        needs shift(L, W) more than the table's."""
         ratio = np.array([self.value("gm_id", length, vgs, vds, vsb) for vgs in self.vgs])
         peak = int(np.argmax(ratio))
         branch = ratio[peak:]
@@ -129,22 +155,23 @@ class Table:
         # first crossing downwards, then the root of the interpolated ratio between those grid points
         k = peak + int(np.nonzero(branch <= gm_id)[0][0])
         if k == peak:
-            return float(self.vgs[peak])
-        return float(brentq(lambda vgs: self.value("gm_id", length, vgs, vds, vsb) - gm_id, self.vgs[k - 1], self.vgs[k],
-                            xtol=1e-9))
+            return float(self.vgs[peak]) + self.shift(length, width)
+        found = brentq(lambda vgs: self.value("gm_id", length, vgs, vds, vsb) - gm_id, self.vgs[k - 1], self.vgs[k],
+                       xtol=1e-9)
+        return float(found) + self.shift(length, width)
 
-    def __call__(self, quantity, length, vgs=None, vds=None, vsb=0.0, gm_id=None, frequency=None):
+    def __call__(self, quantity, length, vgs=None, vds=None, vsb=0.0, gm_id=None, frequency=None, width=None):
         if vds is None or (vgs is None) == (gm_id is None):
             raise SculpinError("give L, vds and exactly one of vgs and gm_id")
         if gm_id is not None:
-            vgs = self.vgs_for(gm_id, length, vds, vsb)
+            vgs = self.vgs_for(gm_id, length, vds, vsb, width)
         if quantity == "noise_w":
             if frequency is None:
                 raise SculpinError("noise_w needs a frequency")
-            return self.noise(length, vgs, vds, vsb, frequency)
+            return self.noise(length, vgs, vds, vsb, frequency, width)
         if quantity == "vgs":
             return vgs
-        return self.value(quantity, length, vgs, vds, vsb)
+        return self.value(quantity, length, vgs, vds, vsb, width)
 
 
 def folder(kit, root="."):
@@ -176,7 +203,8 @@ def table(kit, device, corner="tt", temp=27, root="."):
 
 
 def look(kit, device, quantity, corner="tt", temp=27, root=".", **bias):
-    """One short call: look("sky130", NMOS, "id_w", L=0.5, gm_id=15, vds=0.9)."""
+    """One short call: look("sky130", NMOS, "id_w", L=0.5, gm_id=15, vds=0.9); width=W (um) reads a device of that
+    total width instead of the table's."""
     length = bias.pop("L", None)
     if length is None:
         raise SculpinError("give the length L in um")

@@ -24,7 +24,11 @@ COLUMNS = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "cdd_w",
 NOISE_COLUMNS = ("sth_w", "sfl_w", "ef")
 UNITS = {"id_w": "A/um", "gm_w": "S/um", "gds_w": "S/um", "gmb_w": "S/um", "cgg_w": "F/um", "cgs_w": "F/um",
          "cgd_w": "F/um", "cdd_w": "F/um", "cdg_w": "F/um", "cds_w": "F/um", "csg_w": "F/um", "csd_w": "F/um",
-         "css_w": "F/um", "vth": "V", "sth_w": "A^2/Hz/um", "sfl_w": "A^2/Hz/um at 1 Hz", "ef": "1"}
+         "css_w": "F/um", "vth": "V", "sth_w": "A^2/Hz/um", "sfl_w": "A^2/Hz/um at 1 Hz", "ef": "1", "vth_slope": "V um"}
+# finger counts of the width runs, each finger as wide as the grid's
+WIDTH_FINGERS = (1, 2, 8, 32)
+# a threshold of the width runs may lie this far off its line in 1/W, which moves the current by 0.2 % at gm/ID = 20 /V
+LINEARITY_V = 1e-4
 # kits whose MOS model gives no noise density at its operating point, so a noise analysis is run
 NOISE_RUNS = {"sky130"}
 GENERATOR = "made by `sculpin tables`; a build product, not to be edited"
@@ -49,6 +53,13 @@ class Grid:
 
     def noise_voltages(self):
         return np.round(np.arange(round(self.vmax / self.noise_step) + 1) * self.noise_step, 6)
+
+    def width_bias(self):
+        # gate and drain of the width runs, in saturation for both polarities at every corner and temperature
+        return round(0.6 * self.vmax, 3)
+
+    def widths(self):
+        return [self.width_um * fingers for fingers in sorted({*WIDTH_FINGERS, self.fingers})]
 
 
 # The swept transistor has two fingers of 4 um with the drain between them, as the design draws its
@@ -142,14 +153,17 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def _instance(kit, device, name, drain, body, width, length, fingers):
+    scale, count = ("u", "ng") if kit == "sg13g2" else ("", "nf")
+    return f"{name} {drain} g 0 {body} {device} w={_number(width)}{scale} l={_number(length)}{scale} {count}={fingers}"
+
+
 def _instance_lines(kit, device, grid, noise):
-    scale, fingers = ("u", "ng") if kit == "sg13g2" else ("", "nf")
     lines = []
     for i, length in enumerate(grid.lengths_um):
         for j in range(len(grid.vsb_v)):
             name = f"x{i}_{j}"
-            lines.append(f"{name} d{i}_{j} g 0 b{j} {device} w={_number(grid.total_um)}{scale} l={_number(length)}{scale} "
-                         f"{fingers}={grid.fingers}")
+            lines.append(_instance(kit, device, name, f"d{i}_{j}", f"b{j}", grid.total_um, length, grid.fingers))
             lines.append(f"vs{i}_{j} d d{i}_{j} 0")
             if noise:
                 lines.append(f"f{i}_{j} 0 out vs{i}_{j} 1")
@@ -179,6 +193,74 @@ def sweep_deck(kit, device, corner, grid, groups=()):
     if groups:
         control += noise_control(kit, device, grid, groups)
     return "\n".join(head + body + control + [".endc", ".end", ""])
+
+
+def width_deck(kit, device, corner, grid):
+    """Every grid length at several total widths of the grid's fingers, at one bias in saturation with the body at
+    the source, for the threshold against width at each temperature."""
+    polarity = devices(kit)[device]
+    bias = _number(grid.width_bias())
+    lines = [f"* threshold against width of {device} at {corner}", *spice.model_lines(kit, spice.Corner(process=corner))]
+    lines += [f"vg g 0 {bias}", f"vd d 0 {bias}"] if polarity == "n" else [f"vg 0 g {bias}", f"vd 0 d {bias}"]
+    saved = []
+    for i, length in enumerate(grid.lengths_um):
+        for j, width in enumerate(grid.widths()):
+            name = f"xw{i}_{j}"
+            lines.append(_instance(kit, device, name, "d", "0", width, length, round(width / grid.width_um)))
+            saved.append(f"@{instance_path(kit, device, name)}[vth]")
+    lines.append(".save " + " ".join(saved))
+    control = [".control", "set filetype=binary"]
+    for k, temp in enumerate(TEMPS):
+        control += [f"option temp={temp}", "op", f"write width{k}.raw", "destroy all"]
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def width_slopes(widths, own_width, thresholds, lengths, where, tolerance=None):
+    """Slope (V um) of the threshold against 1/W at each length, fitted through the table's own width.
+
+    thresholds holds one row per length and one column per width. A point that lies more than the
+    tolerance (LINEARITY_V unless given) off its line is refused, because the model moves the gate by
+    the line alone.
+    """
+    tolerance = LINEARITY_V if tolerance is None else tolerance
+    widths = np.asarray(widths, dtype=float)
+    own = np.nonzero(np.isclose(widths, own_width))[0]
+    if own.size != 1 or widths.size < 3:
+        raise SculpinError(f"{where}: the width runs need the table's {own_width:g} um and two other widths")
+    reciprocal = 1 / widths - 1 / own_width
+    rise = thresholds - thresholds[:, own]
+    slopes = rise @ reciprocal / (reciprocal @ reciprocal)
+    residual = rise - slopes[:, None] * reciprocal
+    if not np.all(np.isfinite(residual)):
+        raise SculpinError(f"{where}: a threshold of the width runs is not finite")
+    i, j = np.unravel_index(np.argmax(np.abs(residual)), residual.shape)
+    if abs(residual[i, j]) > tolerance:
+        raise SculpinError(f"{where}: the threshold at L = {lengths[i]:g} um and W = {widths[j]:g} um lies "
+                           f"{residual[i, j] * 1e3:+.3f} mV off its line in 1/W, past the {tolerance * 1e3:g} mV allowed")
+    return slopes
+
+
+def _width_run(job, grid, folder):
+    """{temp: vth_slope per length} of one device and corner, from a small run of its own."""
+    kit, device = job.kit, job.device
+    spice.execute(width_deck(kit, device, job.corner, grid), folder, kit)
+    widths = grid.widths()
+    found = {}
+    for k, temp in enumerate(TEMPS):
+        path = folder / f"width{k}.raw"
+        plots = read_raw(path)
+        if len(plots) != 1:
+            raise SculpinError(f"{path}: {len(plots)} plots instead of one")
+        thresholds = np.empty((len(grid.lengths_um), len(widths)))
+        for i in range(len(grid.lengths_um)):
+            for j in range(len(widths)):
+                name = f"@{instance_path(kit, device, f'xw{i}_{j}')}[vth]"
+                vector = plots[0][1].get(name)
+                if vector is None or vector.size != 1:
+                    raise SculpinError(f"{path}: no vector {name}")
+                thresholds[i, j] = abs(vector[0])
+        found[temp] = width_slopes(widths, grid.total_um, thresholds, grid.lengths_um, f"{path} at {temp} C")
+    return found
 
 
 def noise_deck(kit, device, corner, grid, group):
@@ -287,13 +369,14 @@ def run_job(job, grid, folder):
     # a fresh folder, because the noise plots are appended to their files
     folder.mkdir(parents=True)
     kit, device = job.kit, job.device
+    slopes = _width_run(job, grid, folder / "width")
     groups = noise_groups(grid) if kit in NOISE_RUNS else []
     deck = sweep_deck(kit, device, job.corner, grid, groups)
     for k, group in enumerate(groups):
         (folder / f"noise{k}.cir").write_text(noise_deck(kit, device, job.corner, grid, group))
     spice.execute(deck, folder, kit)
     noise = _noise(job, grid, folder, groups) if groups else {temp: {} for temp in TEMPS}
-    return {temp: _collect(job, grid, folder, k, noise[temp]) for k, temp in enumerate(TEMPS)}
+    return {temp: {**_collect(job, grid, folder, k, noise[temp]), "vth_slope": slopes[temp]} for k, temp in enumerate(TEMPS)}
 
 
 def _collect(job, grid, folder, k, noise):
@@ -374,8 +457,15 @@ def write_table(path, kit, device, corner, temp, grid, table, version):
             "vgs_v": grid.voltages().tolist(), "vds_v": grid.voltages().tolist(),
             "noise_vds_v": noise_drains(kit, grid).tolist(), "noise_frequencies_hz": list(NOISE_FREQUENCIES),
             "units": UNITS, "ngspice": version,
-            "voltages": "magnitudes from the source: VGS, VDS and VSB of an NMOS, VSG, VSD and VBS of a PMOS"}
-    np.savez(path, meta=json.dumps(meta), **{column: table[column].astype(np.float32) for column in COLUMNS + NOISE_COLUMNS})
+            "voltages": "magnitudes from the source: VGS, VDS and VSB of an NMOS, VSG, VSD and VBS of a PMOS",
+            "vth_slope": {"widths_um": grid.widths(), "vgs_v": grid.width_bias(), "vds_v": grid.width_bias(), "vsb_v": 0.0,
+                          "tolerance_v": LINEARITY_V,
+                          "method": "slope of the threshold magnitude against 1/W at each length, fitted by least squares "
+                                    "through the table's own width over devices of the listed total widths; a device of "
+                                    "total width W behaves as the table's with its gate lowered by "
+                                    "vth_slope*(1/W - 1/width_um)"}}
+    arrays = {column: np.asarray(table[column]).astype(np.float32) for column in (*COLUMNS, *NOISE_COLUMNS, "vth_slope")}
+    np.savez(path, meta=json.dumps(meta), **arrays)
 
 
 def plan(kit, root, device=None, corner=None):

@@ -35,7 +35,8 @@ def columns(scale=1.0):
             "cdd_w": 0.4e-15 + 0.1e-15 * vds, "cdg_w": 0.3e-15 + 0.1e-15 * vgs, "cds_w": -0.1e-15 * (1 + vds),
             "csg_w": 0.6e-15 * (1 + vgs), "csd_w": -0.05e-15 * vds, "css_w": 0.9e-15 + 0.5e-15 * vgs - 0.1e-15 * vsb,
             "vth": threshold(vsb, vds) + 0 * vgs,
-            "sth_w": np.full(noise_shape, 4e-24), "sfl_w": np.full(noise_shape, 1e-17), "ef": np.full(noise_shape, 0.9)}
+            "sth_w": np.full(noise_shape, 4e-24), "sfl_w": np.full(noise_shape, 1e-17), "ef": np.full(noise_shape, 0.9),
+            "vth_slope": np.zeros(len(GRID.lengths_um))}
 
 
 def write(root, corner="tt", temp=27, device=NMOS, scale=1.0, **changes):
@@ -198,6 +199,35 @@ def test_table_with_a_short_column_is_refused(tmp_path):
         lookup.Table(path)
 
 
+def test_table_without_the_width_slope_is_refused_in_one_line(tmp_path):
+    path = write(tmp_path)
+    with np.load(path) as data:
+        kept = {name: data[name] for name in data.files if name != "vth_slope"}
+    np.savez(path, **kept)
+
+    with pytest.raises(SculpinError, match="no array vth_slope") as failure:
+        lookup.Table(path)
+    assert "\n" not in str(failure.value)
+    assert "sculpin tables --kit sky130" in str(failure.value)
+
+
+def test_width_moves_the_gate_by_the_slope(tmp_path):
+    # 10 mV um at every length: 4 um against the table's 8 um raises the threshold by 10 * (1/4 - 1/8) = 1.25 mV
+    write(tmp_path, vth_slope=np.full(len(GRID.lengths_um), 0.01))
+    found = lookup.table("sky130", NMOS, root=tmp_path)
+    point = dict(length=0.7, vds=0.61, vsb=0.17)
+
+    assert found.shift(0.7, 4.0) == pytest.approx(1.25e-3, rel=1e-6, abs=0)
+    assert found.shift(0.7, 8.0) == 0
+    assert found.value("id_w", vgs=0.537, width=4.0, **point) == pytest.approx(
+        found.value("id_w", vgs=0.537 - 1.25e-3, **point), rel=1e-6, abs=0)
+    assert found.value("id_w", vgs=0.537, width=4.0, **point) < found.value("id_w", vgs=0.537, **point)
+    assert found.value("vth", vgs=0.537, width=4.0, **point) == pytest.approx(0.3865 + 1.25e-3, rel=1e-6, abs=0)
+    assert found.vgs_for(8.0, width=4.0, **point) == pytest.approx(found.vgs_for(8.0, **point) + 1.25e-3, abs=1e-9)
+    assert lookup.look("sky130", NMOS, "vgs", L=0.7, gm_id=8.0, vds=0.61, vsb=0.17, width=4.0, root=tmp_path) == \
+        pytest.approx(found.vgs_for(8.0, **point) + 1.25e-3, abs=1e-9)
+
+
 def test_table_of_another_corner_is_refused(tmp_path):
     path = write(tmp_path, "ff")
     path.rename(path.with_name(tables.table_name(NMOS, "ss", 27)))
@@ -212,4 +242,6 @@ def test_file_says_what_made_it(built):
     assert meta["generator"].startswith("made by `sculpin tables`")
     assert (meta["kit"], meta["device"], meta["corner"], meta["temp_c"]) == ("sky130", NMOS, "tt", 27)
     assert (meta["width_um"], meta["finger_width_um"], meta["fingers"]) == (8.0, 4.0, 2)
+    assert meta["units"]["vth_slope"] == "V um"
+    assert meta["vth_slope"]["widths_um"] == [4.0, 8.0, 32.0, 128.0]
     assert meta["ngspice"] == "45"

@@ -115,6 +115,52 @@ def test_temperatures_loop_inside_one_run(tmp_path):
     assert table[-40]["id_w"][0, 0, 3, -1] < table[27]["id_w"][0, 0, 3, -1] < table[125]["id_w"][0, 0, 3, -1]
 
 
+def test_width_slope_is_the_line_through_the_own_width():
+    widths = [4.0, 8.0, 32.0, 128.0]
+    straight = 0.5 - 0.008 * (1 / np.array(widths) - 1 / 8.0)
+
+    slopes = tables.width_slopes(widths, 8.0, np.array([straight, straight + 0.1]), (0.5, 1.0), "here")
+
+    assert slopes == pytest.approx([-0.008, -0.008], rel=1e-9, abs=0)
+
+
+def test_width_slope_off_its_line_is_refused():
+    # 0.2 mV more at 4 um than the line of the other widths, twice the tolerance
+    widths = [4.0, 8.0, 32.0, 128.0]
+    bent = 0.5 - 0.008 * (1 / np.array(widths) - 1 / 8.0) + np.array([2e-4, 0, 0, 0])
+
+    with pytest.raises(SculpinError, match=r"here: the threshold at L = 1 um and W = 4 um lies \+0\.1\d\d mV off its "
+                                           r"line in 1/W, past the 0\.1 mV allowed"):
+        tables.width_slopes(widths, 8.0, np.array([bent - 2e-4 * (1 / np.array(widths) - 1 / 8.0), bent]), (0.5, 1.0),
+                            "here")
+
+
+def test_build_refuses_a_width_run_off_its_line(project, monkeypatch):
+    # the kit's delvto holds a term in 1/W squared, a few uV at these lengths, which a tolerance of 1 nV catches
+    monkeypatch.setattr(tables, "LINEARITY_V", 1e-9)
+
+    with pytest.raises(SculpinError, match=r"sweep of sky130_fd_pr__nfet_01v8 at corner sf failed.*width0\.raw at -40 C: "
+                                           r"the threshold at L = .* mV off its line in 1/W"):
+        tables.build("sky130", project, device=["sky130_fd_pr__nfet_01v8"], corner=["sf"], jobs=1, grid=TINY,
+                     passives=False, out=io.StringIO())
+    assert not (project / "build/tables/sky130").exists()
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_width_run_gives_a_slope_at_each_length_and_temperature(corner, tmp_path):
+    table = tables.run_job(tables.Job("sky130", "sky130_fd_pr__nfet_01v8", corner), TINY, tmp_path / "run")
+
+    for temp in tables.TEMPS:
+        slopes = table[temp]["vth_slope"]
+        assert slopes.shape == (len(TINY.lengths_um),)
+        if corner == "tt":
+            # the same threshold at every width, but for rounding
+            assert np.all(np.abs(slopes) < 1e-6)
+        else:
+            # sf lowers the NMOS threshold, and more so on a narrow device
+            assert np.all(slopes < -0.005) and slopes[0] < slopes[1]
+
+
 @pytest.mark.parametrize("damage", ["missing", "truncated", "no_binary"])
 def test_damaged_raw_file_is_refused(tmp_path, damage):
     raw = tmp_path / "dc0.raw"

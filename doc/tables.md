@@ -50,11 +50,26 @@ The capacitance columns are the charge derivatives among gate, drain and source 
 
 The SKY130 noise analyses keep each generator apart. The drain current of every transistor flows through its own sense source and is copied into a 1 ohm output, so the contribution of the channel thermal generator (`id`) and of the flicker generator (`1overf`) reads directly as a current density. They are taken at 1 kHz and 100 kHz, and the flicker exponent follows from the two. On SG13G2 the columns are PSP's `sid`, `sfl` and its flicker exponent.
 
+## Threshold against width
+
+The swept transistor has one total width, 8 um, while the design's devices have 1 to 24 fingers. At the skewed corners the SKY130 transistor subcircuits (`continuous/models_fet.spice`) shift `vth0` by a `delvto` that falls with the total width W, for the NMOS `sw_vth0 (0.008·8/L + 0.992) (0.035·7/W + 0.965) (0.001·56/(W L) + 0.999)` and for the PMOS `sw_vth0 (0.023·8/L + 0.977) (0.028·7/W + 0.972) (0.0005·56/(W L) + 0.9995)`, with `sw_vth0` from the corner's `parameters_fet_CORNER.spice` (0 at tt). At sf and L = 1 um one finger of the NMOS has a threshold 1.08 mV below the table's and carries 1.0 % more current per um at VGS = 0.75 V, and 24 fingers carry 0.9 % less.
+
+Each device and corner therefore has a second, small run. It holds every grid length at total widths of 1, 2, 8 and 32 fingers of 4 um (4 to 128 um), with gate and drain at 0.6 of the grid's top voltage (1.2 V on SKY130, 0.81 V on SG13G2) and the body at the source, and reads the `vth` output of each at every temperature of the tables. The table's array `vth_slope` (V um, one value for each length) is the least-squares slope of the threshold magnitude against 1/W through the point of the table's own width. A device of total width W behaves as the table's device with its gate voltage lowered by `vth_slope (1/W - 1/8 um)`. A point that lies more than 0.1 mV off its line fails the sweep of that device and corner, because the model moves the gate by the line alone. The largest distance in the built SKY130 tables is 0.06 mV, at L = 0.15 um, where the product of the two width terms of `delvto` bends the line most.
+
+| | L = 0.15 um | L = 0.5 um | L = 1 um | L = 4 um |
+|---|---|---|---|---|
+| SKY130 NMOS, sf and fs | -23.9 and +23.9 mV um | -10.8 and +10.8 mV um | -8.6 and +8.6 mV um | -7.0 and +7.0 mV um |
+| SKY130 NMOS, ss and ff | +13.3 and -13.3 mV um | +6.0 and -6.0 mV um | +4.8 and -4.8 mV um | +3.9 and -3.9 mV um |
+| SKY130 PMOS, sf and fs | +31.1 and -31.0 mV um | +12.6 and -12.6 mV um | +9.6 and -9.6 mV um | +7.7 and -7.7 mV um |
+| SKY130 PMOS, ss and ff | +8.4 and -8.4 mV um | +3.4 and -3.4 mV um | +2.6 and -2.6 mV um | +2.1 and -2.1 mV um |
+
+These are the slopes at 27 C; at -40 and 125 C they differ by less than 0.05 mV um. At tt no SKY130 slope reaches 0.001 mV um, and every SG13G2 slope is zero at every corner, because PSP's corner shifts do not depend on the total width. The width runs take about 0.27 s of one core for each SKY130 device and corner and 0.17 s for each of SG13G2, 2.7 and 1.7 s of a kit's tables, whose whole sweep takes about 150 and 47 s of CPU time.
+
 ## Files
 
 | file | contents |
 |---|---|
-| `DEVICE.CORNER.tTEMP.npz` | one float32 array per column, indexed (length, body, gate, drain), and `meta`, a JSON record of the kit, device, corner, temperature, width, fingers, grid, units and ngspice version |
+| `DEVICE.CORNER.tTEMP.npz` | one float32 array per column, indexed (length, body, gate, drain), the array `vth_slope` indexed by length, and `meta`, a JSON record of the kit, device, corner, temperature, width, fingers, grid, units, ngspice version and the widths, bias and tolerance of the width runs |
 | `passive.json` | the passive tables, with the method of each measurement |
 | `index.json` | what was swept, in how many seconds and on how many workers |
 
@@ -68,9 +83,9 @@ The SKY130 noise analyses keep each generator apart. The drain current of every 
     lookup.look("sky130", "sky130_fd_pr__nfet_01v8", "id_w", L=0.5, gm_id=15, vds=0.9)
     lookup.look("sky130", "sky130_fd_pr__nfet_01v8", "ft", corner="ss", temp=125, L=0.5, vgs=0.7, vds=0.9, vsb=0.2)
 
-The quantities are the columns above and `gm_id` (1/V), `gm_cgg` (rad/s), `ft` (Hz), `gm_gds`, `noise_w` (A^2/Hz/um at a given `frequency`) and `vgs`. With `gm_id` in place of `vgs`, the gate voltage is found first on the branch above the peak of gm/ID. `lookup.spread` gives the least and greatest of a quantity over corners and temperatures and where each falls.
+The quantities are the columns above and `gm_id` (1/V), `gm_cgg` (rad/s), `ft` (Hz), `gm_gds`, `noise_w` (A^2/Hz/um at a given `frequency`) and `vgs`. With `gm_id` in place of `vgs`, the gate voltage is found first on the branch above the peak of gm/ID. `lookup.spread` gives the least and greatest of a quantity over corners and temperatures and where each falls. With `width` (the total width in um) the quantity is that of a device of that width: every column is read at the gate voltage less the threshold shift, `vth` is raised by the shift, and the gate voltage found from `gm_id` is raised by it. Without `width` the table's own device is read.
 
-Between grid points the value is interpolated linearly in log L and quadratically through three grid points in body, gate and drain voltage. Quantities that span decades are interpolated as asinh of the value over a small scale, which is logarithmic where they are large and linear near zero. A request outside the grid in any of the four voltages or in length is refused, as is a temperature or corner that the tables do not hold, a missing or damaged file and a file whose record names another device, corner or temperature.
+Between grid points the value is interpolated linearly in log L and quadratically through three grid points in body, gate and drain voltage. Quantities that span decades are interpolated as asinh of the value over a small scale, which is logarithmic where they are large and linear near zero. A request outside the grid in any of the four voltages or in length is refused, as is a temperature or corner that the tables do not hold, a missing or damaged file, a file without `vth_slope` (written before the width runs) and a file whose record names another device, corner or temperature.
 
 ## Passive tables
 
