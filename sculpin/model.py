@@ -136,14 +136,29 @@ class Device:
                                f"({', '.join(f'{x:g}' for x in self.table.lengths)})")
         return k
 
-    def value(self, name, length, vgs, vds, vsb=0.0):
-        """A table quantity per um at one bias, interpolated as sculpin.lookup does."""
+    def shift(self, length, width):
+        """Threshold of a device of total width W (um) less that of the table's own width, in V; none without W."""
+        if width is None:
+            return 0.0
+        return float(self.table.vth_slope[self._length(length)]) * (1 / width - 1 / self.table.width)
+
+    def _gate(self, vgs, shift):
+        # a shifted gate a few mV past the grid's edge is read at the edge, and a gate past it is refused
+        low, high = self.axes["vgs"][0], self.axes["vgs"][-1]
+        return min(max(vgs - shift, low), high) if low <= vgs <= high else vgs
+
+    def value(self, name, length, vgs, vds, vsb=0.0, width=None):
+        """A table quantity per um at one bias, interpolated as sculpin.lookup does, of a device of total width W
+        (um) where given."""
         values, scale = self._column(name, self._length(length))
+        shift = self.shift(length, width)
         axis = "noise_vds" if name in lookup.NOISE else "vds"
         bodies, wb = self._weights("vsb", vsb, "vsb")
-        gates, wg = self._weights("vgs", vgs, "vgs")
+        gates, wg = self._weights("vgs", self._gate(vgs, shift), "vgs")
         near, wd = self._weights(axis, vds, "vds")
         result = float(wb @ ((values[bodies, gates, near] @ wd) @ wg))
+        if name == "vth":
+            return result + shift
         return scale * math.sinh(result) if scale else result
 
     def _stack(self, names, k):
@@ -155,22 +170,23 @@ class Device:
             self._columns[names, k] = (np.stack([values for values, _ in columns], axis=-1), scales, scales > 0)
         return self._columns[names, k]
 
-    def values(self, names, length, vgs, vds, vsb=0.0):
+    def values(self, names, length, vgs, vds, vsb=0.0, width=None):
         names = tuple(names)
         axes = {"noise_vds" if name in lookup.NOISE else "vds" for name in names}
-        if len(axes) != 1:
-            return {name: self.value(name, length, vgs, vds, vsb) for name in names}
+        if len(axes) != 1 or "vth" in names:
+            return {name: self.value(name, length, vgs, vds, vsb, width) for name in names}
         stacked, scales, spanning = self._stack(names, self._length(length))
         bodies, wb = self._weights("vsb", vsb, "vsb")
-        gates, wg = self._weights("vgs", vgs, "vgs")
+        gates, wg = self._weights("vgs", self._gate(vgs, self.shift(length, width)), "vgs")
         near, wd = self._weights(axes.pop(), vds, "vds")
         block = stacked[bodies, gates, near]
         result = np.einsum("i,j,k,ijkn->n", wb, wg, wd, block)
         result = np.where(spanning, scales * np.sinh(result), result)
         return dict(zip(names, result.tolist()))
 
-    def gate_for(self, current_w, length, vds, vsb=0.0):
-        """The gate voltage at which one um carries current_w, in saturation or triode."""
+    def gate_for(self, current_w, length, vds, vsb=0.0, width=None):
+        """The gate voltage at which one um carries current_w, in saturation or triode; a device of total width W
+        (um) needs shift(L, W) more than the table's."""
         values, scale = self._column("id_w", self._length(length))
         bodies, wb = self._weights("vsb", vsb, "vsb")
         near, wd = self._weights("vds", vds, "vds")
@@ -187,7 +203,7 @@ class Device:
         # one secant step on the quadratic interpolation, which the other quantities use
         found = self.value("id_w", length, guess, vds, vsb)
         step = (high - low) * math.log(current_w / found) / math.log(above / below)
-        return float(min(max(guess + step, self.table.vgs[0]), self.table.vgs[-1]))
+        return float(min(max(guess + step, self.table.vgs[0]), self.table.vgs[-1])) + self.shift(length, width)
 
 
 @dataclasses.dataclass
@@ -264,8 +280,9 @@ def operating_point(model, design, combination, vout=None):
 def _noise(device, size, vgs, vds, vsb):
     """Drain current noise density of a device at a frequency, looked up only when noise is predicted."""
     def density(frequency):
-        found = device.values(("sth_w", "sfl_w", "ef"), size["l"], vgs, min(vds, device.axes["noise_vds"][-1]), vsb)
-        return (found["sth_w"] + found["sfl_w"] / frequency ** found["ef"]) * _width(size)
+        width = _width(size)
+        found = device.values(("sth_w", "sfl_w", "ef"), size["l"], vgs, min(vds, device.axes["noise_vds"][-1]), vsb, width)
+        return (found["sth_w"] + found["sfl_w"] / frequency ** found["ef"]) * width
     return density
 
 
@@ -284,10 +301,12 @@ def _operating_point(model, design, combination, vout=None):
     ibias = model.ibias
 
     def current(device, group, vgs, vds, vsb=0.0):
-        return device.value("id_w", mos[group]["l"], vgs, vds, vsb) * _width(mos[group])
+        width = _width(mos[group])
+        return device.value("id_w", mos[group]["l"], vgs, vds, vsb, width) * width
 
     def gate(device, group, amps, vds, vsb=0.0):
-        return device.gate_for(amps / _width(mos[group]), mos[group]["l"], vds, vsb)
+        width = _width(mos[group])
+        return device.gate_for(amps / width, mos[group]["l"], vds, vsb, width)
 
     def diode(device, group, amps, vgs=0.6):
         # a diode's drain follows its gate; its current moves little with the drain, so this settles fast
@@ -358,7 +377,8 @@ def _operating_point(model, design, combination, vout=None):
         if vds < 0:
             raise Infeasible(f"{name} has {vds * 1e3:.0f} mV across it")
         names = ("gm_w", "gds_w", "gmb_w", *CHARGES, "id_w")
-        small = {key[:-2]: value * _width(size) for key, value in device.values(names, size["l"], vgs, vds, vsb).items()}
+        width = _width(size)
+        small = {key[:-2]: value * width for key, value in device.values(names, size["l"], vgs, vds, vsb, width).items()}
         points[name] = Point(name, group, polarity, vgs, vds, vsb, small["id"], small, _noise(device, size, vgs, vds, vsb))
     supply = ibias + 2 * points["M3"].current + points["M10"].current + points["M11"].current \
         + points["M6A"].current + points["M6B"].current + points["M12"].current + points["M15"].current
@@ -625,11 +645,13 @@ def trip(model, design, combination, sigma=None):
     su = vdd / 4
 
     def current(device, group, vgs, vds, vsb=0.0):
-        return device.value("id_w", mos[group]["l"], vgs, vds, vsb) * _width(mos[group])
+        width = _width(mos[group])
+        return device.value("id_w", mos[group]["l"], vgs, vds, vsb, width) * width
 
     def diode(device, group, amps, vgs=0.6):
+        width = _width(mos[group])
         for _ in range(6):
-            last, vgs = vgs, device.gate_for(amps / _width(mos[group]), mos[group]["l"], vgs)
+            last, vgs = vgs, device.gate_for(amps / width, mos[group]["l"], vgs, width=width)
             if abs(vgs - last) < 1e-6:
                 break
         return vgs

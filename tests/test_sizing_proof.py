@@ -17,9 +17,7 @@ AIM = 0.02
 
 # errors measured in a run of this module on the committed design, past the bound or the aim
 PAST_BOUND = {
-    ("ff", "cm_error_mv"): "-29.4 % (0.345 against 0.4885 mV)",
-    ("sf", "cm_error_mv"): "-65.9 % (0.6321 against 1.852 mV)",
-    ("fs", "cm_error_mv"): "+270.4 % (0.6795 against -0.3988 mV, the sign reversed)",
+    ("fs", "cm_error_mv"): "-25.6 % (-0.501 against -0.3988 mV)",
 }
 PAST_AIM = {
     **PAST_BOUND,
@@ -28,13 +26,7 @@ PAST_AIM = {
     ("tt", "offset_sigma_mv"): "-5.8 % against 250 samples",
     ("tt", "trip_sigma_mv"): "-5.1 % against 250 samples",
     ("tt", "offset_spread_mv"): "-5.8 % against 250 samples",
-    ("ss", "cm_error_mv"): "+3.8 %",
-    ("sf", "gm_M12_us"): "+2.8 %",
-    ("sf", "gm_M14_us"): "+2.2 %",
-    ("sf", "trip_mv"): "+3.3 %",
-    ("fs", "gm_M12_us"): "-2.7 %",
-    ("fs", "gm_M14_us"): "-3.2 %",
-    ("fs", "trip_mv"): "-3.2 %",
+    ("ff", "cm_error_mv"): "-15.4 %",
 }
 
 

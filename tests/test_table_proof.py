@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from sculpin import lookup, passive, spice, tables
+from sculpin import lookup, model, passive, spice, tables
 from test_passive import capacitor_by_hand, parasitic_by_hand, resistor_by_hand
 
 # one bias point of each device, in saturation and off the grid in gate, drain and body voltage;
@@ -28,7 +28,7 @@ def built(kit):
         pytest.fail(f"build/tables/{kit} is not built; `make tables` builds it")
 
 
-def direct(kit, device, point, tmp_path, fingers=FINGERS, temp=27):
+def direct(kit, device, point, tmp_path, fingers=FINGERS, temp=27, corner="tt"):
     """One transistor biased at the point, with its drain current read through a CCVS of 1 ohm, under an ac drive
     of gate, drain and source in turn."""
     width = tables.GRIDS[kit].width_um * fingers
@@ -60,7 +60,7 @@ def direct(kit, device, point, tmp_path, fingers=FINGERS, temp=27):
         lines += [f"let frequency{k} = real(frequency[{2 * k}])", f"let density{k} = onoise_spectrum[{2 * k}]",
                   f"print frequency{k} density{k}"]
     lines += [".endc"]
-    head = [lines[0], *spice.model_lines(kit, spice.Corner())]
+    head = [lines[0], *spice.model_lines(kit, spice.Corner(process=corner))]
     text = "\n".join(head + lines[1:] + [".end", ""])
     printed = spice.run(text, tmp_path / "direct", kit)
     return {name: values[0] for name, values in printed.items()}, width
@@ -261,3 +261,48 @@ def test_lookup_between_grid_lengths(kit, device, length, tmp_path, request):
     assert look("gm_w") == pytest.approx(printed["gm"], rel=0.02, abs=0)
     assert look("gds_w") == pytest.approx(printed["gds"], rel=0.02, abs=0)
     assert look("noise_w", frequency=1e5) == pytest.approx(printed["density1"] ** 2, rel=0.02, abs=0)
+
+
+NMOS, PMOS = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+
+
+def delvto(device, width, length):
+    """The corner shift of vth0 of a SKY130 subcircuit at sf (continuous/models_fet.spice, with sw_vth0 of
+    continuous/parameters_fet_sf.spice), W the total width and L in um."""
+    if device == NMOS:
+        return -0.027 * (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    return -0.037 * (0.0230 * 8 / length + 0.9770) * (0.028 * 7 / width + 0.972) * (0.0005 * 56 / (width * length) + 0.9995)
+
+
+@pytest.mark.parametrize("device, sign", [(NMOS, 1), (PMOS, -1)])
+def test_width_shift_agrees_with_the_kit_formula_at_sf(device, sign):
+    built("sky130")
+    # one finger against the table's two at L = 1 um: -1.083 mV for the NMOS and +1.209 mV for the PMOS, whose
+    # vth0 is negative, so the same sign of delvto moves its magnitude the other way
+    by_hand = sign * (delvto(device, 4.0, 1.0) - delvto(device, 8.0, 1.0))
+    table = lookup.table("sky130", device, "sf", 27, ROOT)
+
+    assert table.shift(1.0, 4.0) == pytest.approx(by_hand, rel=0.02, abs=0)
+    assert table.shift(1.0, 8.0) == 0
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_width_slope_vanishes_at_tt(kit):
+    built(kit)
+    for device in tables.devices(kit):
+        for temp in tables.TEMPS:
+            # the SKY130 NMOS at L = 0.15 um and -40 C keeps 0.3 uV um, which moves one finger by 40 nV
+            assert np.all(np.abs(lookup.table(kit, device, "tt", temp, ROOT).vth_slope) < 1e-6), (device, temp)
+
+
+@pytest.mark.parametrize("device, fingers, vgs", [(NMOS, 1, 0.75), (NMOS, 24, 0.75), (PMOS, 1, 1.1), (PMOS, 24, 1.1)])
+def test_model_follows_the_total_width_at_sf(device, fingers, vgs, tmp_path):
+    built("sky130")
+    point = dict(L=1.0, vgs=vgs, vds=0.9, vsb=0.0)
+    printed, width = direct("sky130", device, point, tmp_path, fingers=fingers, corner="sf")
+    found = model.Model("sky130", ROOT).device(tables.devices("sky130")[device], "sf", 27)
+    measured = abs(printed["drain_current"])
+
+    assert found.value("id_w", 1.0, vgs, 0.9, 0.0, width) * width == pytest.approx(measured, rel=0.003, abs=0)
+    # read at the table's own width the same device is 0.9 to 1.8 % off
+    assert abs(found.value("id_w", 1.0, vgs, 0.9) * width / measured - 1) > 0.008
