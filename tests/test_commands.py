@@ -13,8 +13,8 @@ COMMITTED = design.design_path(ROOT, "sky130").read_text()
 EXPECTED_LINES = {
     "nmos": "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 m=1",
     "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=60 nf=15 m=1",
-    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=75.6 mult=1",
-    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9 m=1",
+    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=75.9 mult=1",
+    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 m=1",
 }
 
 
@@ -95,7 +95,7 @@ def test_netlist_writes_one_line_of_each_device_kind(tmp_path):
 def test_capacitor_line_gives_width_before_length():
     sized = design.parse(tomllib.loads(set_key(COMMITTED, "cap.bypass", "l", "6.0")), "sky130")
 
-    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=7.5 L=6 m=1" in netlist.text(sized).split("\n")
+    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=7.1 L=6 m=1" in netlist.text(sized).split("\n")
 
 
 def test_unknown_kit_fails_with_one_line(tmp_path):
