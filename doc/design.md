@@ -1,6 +1,6 @@
 # fdota on SKY130
 
-`fdota` is a fully differential two-stage Miller OTA with resistive-sense common-mode feedback. It is the amplifier of the fully differential TIA that follows the inverted-current-mirror preamplifier of "A low noise current readout architecture with 160 dB transimpedance gain and 1.3 MHz bandwidth" (sections 2.1 and 2.5). The sizes below are the committed sizes in `designs/sky130/fdota.toml`, which `python3 -m sculpin size --kit sky130` writes from the gm/ID tables and the targets in `designs/sky130/targets.toml`, and from which `sculpin netlist --kit sky130` writes the schematic. The page "Sizing" describes how the sizing code reaches them. The present sizes were written in commit e1e4df3 by the sizing code whose network holds every charge derivative of the transistors and the body capacitance of the resistors, with the phase-margin and CM loop margins of the targets lowered by the 2 and 1.5 deg that the earlier network's optimism had cost. Its transistors and resistors are those of commit 7fc5670, the design of the sizing code that first searched the sense network, took the card's temperature coefficients of `res_xhigh_po` and lengthened groups where a row needed it. Only the Miller capacitors (17.2 to 16.9 um a side) and the bypass capacitors (7.1 to 7.5 um) moved. The design before that was written in commit a3adaad. The first design of the sizing code, in commit 900932e, replaced an earlier design that had been chosen from short ngspice sweeps of the whole cell and was last changed in commit 2c2a8de. Figures of an earlier design are marked as such, with their commit.
+`fdota` is a fully differential two-stage Miller OTA with resistive-sense common-mode feedback. It is the amplifier of the fully differential TIA that follows the inverted-current-mirror preamplifier of "A low noise current readout architecture with 160 dB transimpedance gain and 1.3 MHz bandwidth" (sections 2.1 and 2.5). The sizes below are the committed sizes in `designs/sky130/fdota.toml`, which `python3 -m sculpin size --kit sky130` writes from the gm/ID tables and the targets in `designs/sky130/targets.toml`, and from which `sculpin netlist --kit sky130` writes the schematic. The page "Sizing" describes how the sizing code reaches them. The present sizes were written in commit 2a77ddc by the sizing code whose network holds every charge derivative of the transistors and the body capacitance of the resistors, and whose tables give the threshold of each device at its own total width, with the phase-margin and CM loop margins of the targets lowered by the 2 and 1.5 deg that the earlier network's optimism had cost. Its transistors and nulling resistors are those of commit 7fc5670, the design of the sizing code that first searched the sense network, took the card's temperature coefficients of `res_xhigh_po` and lengthened groups where a row needed it. The Miller capacitors (17.2 to 17.3 um a side) and the sense resistors (75.6 to 75.9 um) moved a little, and the bypass capacitors kept their 7.1 um. Commit e1e4df3 held an intermediate design with Miller and bypass capacitors of 16.9 and 7.5 um, signed off in run C7. The design before that was written in commit a3adaad. The first design of the sizing code, in commit 900932e, replaced an earlier design that had been chosen from short ngspice sweeps of the whole cell and was last changed in commit 2c2a8de. Figures of an earlier design are marked as such, with their commit.
 
 ## Circuit
 
@@ -28,9 +28,9 @@ An NMOS input pair with PMOS loads drives a PMOS common-source stage on each sid
 | device | role | size |
 |---|---|---|
 | RZA, RZB | nulling resistors, `res_xhigh_po_5p73` | W = 5.73 um, L = 11.9 um |
-| CCA, CCB | Miller capacitors, `cap_mim_m3_1`, top plate on the resistor side | 16.9 x 16.9 um |
-| RSA, RSB | CM sense resistors, `res_xhigh_po_0p35` | W = 0.35 um, L = 75.6 um |
-| CSA, CSB | sense bypass capacitors, `cap_mim_m3_1`, top plate on `cms` | 7.5 x 7.5 um |
+| CCA, CCB | Miller capacitors, `cap_mim_m3_1`, top plate on the resistor side | 17.3 x 17.3 um |
+| RSA, RSB | CM sense resistors, `res_xhigh_po_0p35` | W = 0.35 um, L = 75.9 um |
+| CSA, CSB | sense bypass capacitors, `cap_mim_m3_1`, top plate on `cms` | 7.1 x 7.1 um |
 
 The sense resistors are eight times the output resistance where that is highest, and the bypass capacitors about half the gate capacitance of `M8`, against four times and three times on the design of commit a3adaad. Each bypass capacitor loads its output differentially, and on that design the two took 5 to 7 deg of the phase margin, so the sizing code now sizes them to the CM loop margin alone (the page "Sizing").
 
@@ -90,11 +90,11 @@ In the readout each output drives the opposite input through the 1 MOhm feedback
 
 | point | crossing | phase margin | overshoot of the 0.5 V step |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 9.2 MHz | 12.6 deg | 66 % |
-| ss, 125 C, 1.62 V, high resistors and capacitors | 7.9 MHz | 15.9 deg | 60 % |
-| ff, -40 C, 1.98 V, low resistors and capacitors | 10.4 MHz | 10.0 deg | 72 % |
+| tt, 27 C, 1.8 V | 9.0 MHz | 13.4 deg | 65 % |
+| ss, 125 C, 1.62 V, high resistors and capacitors | 7.7 MHz | 16.8 deg | 58 % |
+| ff, -40 C, 1.98 V, low resistors and capacitors | 10.2 MHz | 10.6 deg | 70 % |
 
-The figures are those of run G3 on the design of commit e1e4df3. At the same points the design of commit 7fc5670 gave 10.5 to 16.6 deg (run G2), the design of commit a3adaad 8.3 to 13.1 deg, the earlier design 9.0 to 14.1 deg (commit 50fc22e), and the design of commit 900932e 7.8 to 12.0 deg. This is an open case of the design review. The amplifier is not changed for it, because the cure is the feedback capacitor of the `tia` cell, sized with the output capacitance of the preamplifier at the inputs, and the `tia` bench will print the loop margin at every corner.
+The figures are those of run G4 on the design of commit 2a77ddc. At the same points the design of commit e1e4df3 gave 10.0 to 15.9 deg (run G3), that of commit 7fc5670 10.5 to 16.6 deg (run G2), the design of commit a3adaad 8.3 to 13.1 deg, the earlier design 9.0 to 14.1 deg (commit 50fc22e), and the design of commit 900932e 7.8 to 12.0 deg. This is an open case of the design review. The amplifier is not changed for it, because the cure is the feedback capacitor of the `tia` cell, sized with the output capacitance of the preamplifier at the inputs, and the `tia` bench will print the loop margin at every corner.
 
 ## Common-mode loop measurement
 
@@ -104,7 +104,7 @@ The `cmfb` bench measures the CM loop through the ports, because a testbench can
 
 The `ac`, `cmfb` and `noise` benches hold the differential DC point with 1e9 H inductors, and the proof reads gm and the supply current from an operating point in the same surroundings. Newton converges there only from within about 0.1 V of the solution. The earlier nodeset put the first-stage outputs at 0.53 of the supply, while they sit a PMOS source-gate voltage of 0.8 to 1.3 V below it, a drop that grows by about 1.8 mV/K as the cell cools. At ss, -40 C and 1.62 V the first-stage outputs sit at 0.45 V against a nodeset of 0.86 V. Newton then failed, source stepping failed at some cold combinations, and ngspice fell back to its transient operating point. That fallback cannot settle the inductor loops and left 39 to 226 mV across the inductors. On the extracted netlist of commit a3adaad it happened in `ac` at fs, -40 C, 1.98 V, in `cmfb` at fs, -40 C, 1.62 and 1.98 V and at ss, -40 C, 1.62 V, and in `noise` at fs, -40 C, 1.62 V and ss, -40 C, 1.62 and 1.98 V.
 
-The nodeset of every inner node is now a linear function of the supply and the temperature, fitted to the committed design and within 60 mV of the solution at the 45 combinations, with the tail nodes 20 mV low because the search tolerates less error above them. ngspice passes `.temp` to the deck only as the option `temp`, so each bench sets its `celsius` parameter from it and reads the circuit again before the operating point. `reltol` is 1e-4, because at the default the tail node settles only to about 0.4 mV, which moved the UGBW by up to 0.5 % with the path of the search. In runs C5 and S4 (`signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0`, extracted and `--schematic`, commit 3761bf5) no run falls back or steps its sources. Against the earlier decks the worst figures are unchanged (section "Margins"), and at single combinations the UGBW moves by up to 0.55 % (sf, -40 C, 1.98 V) and the margins by up to 0.05 deg, the error of the earlier operating points. The fit was made for the design of commit a3adaad. The present design's inner nodes lie close to those of that design, and no `ac`, `cmfb` or `noise` run of C7 stepped its sources or fell back. A resized design whose nodes lie further off can fall back again, and then `signoff` notes the fallback and the proof refuses the operating point.
+The nodeset of every inner node is now a linear function of the supply and the temperature, fitted to the committed design and within 60 mV of the solution at the 45 combinations, with the tail nodes 20 mV low because the search tolerates less error above them. ngspice passes `.temp` to the deck only as the option `temp`, so each bench sets its `celsius` parameter from it and reads the circuit again before the operating point. `reltol` is 1e-4, because at the default the tail node settles only to about 0.4 mV, which moved the UGBW by up to 0.5 % with the path of the search. In runs C5 and S4 (`signoff sim signoff/ota_sky130.toml ac cmfb noise --samples 0`, extracted and `--schematic`, commit 3761bf5) no run falls back or steps its sources. Against the earlier decks the worst figures are unchanged (section "Margins"), and at single combinations the UGBW moves by up to 0.55 % (sf, -40 C, 1.98 V) and the margins by up to 0.05 deg, the error of the earlier operating points. The fit was made for the design of commit a3adaad. The present design's inner nodes lie close to those of that design, and no `ac`, `cmfb` or `noise` run of C8 stepped its sources or fell back. A resized design whose nodes lie further off can fall back again, and then `signoff` notes the fallback and the proof refuses the operating point.
 
 `sculpin proof` prints the voltage across each inductor of its operating point (`lfbp_uv`, `lfbn_uv`) and refuses the point when either exceeds 1 uV, or when the log shows the transient fallback. A DC solution holds the inductors to rounding, about 1e-16 V. `tests/test_balance.py` holds cases at 0.99 and 1.01 uV of either sign on either inductor, the imbalance of a fallback, and a missing, garbled or repeated figure, and runs the operating point of the committed schematic at ss, -40 C and 1.62 V.
 
@@ -124,7 +124,7 @@ Runs A, B and D to I were made on the files of commit a3adaad, and run C on thos
 | H | `build/op_cgg.sp` | `cells/sky130/fdota.spice` | `spice.Corner()` |
 | I | `tests/cases/op_fdota.sp` | `cells/sky130/fdota.spice`, then the netlist that `sculpin netlist` writes with the input fingers halved as `tests/faults/half_width_input_pair.patch` halves them | `spice.Corner()` |
 
-Runs A2, C2, G2 and H2 repeat A, C, G and H on the files of commit 7fc5670, with the same decks and corners (C2 with the `dc` bench of that commit), and write to `build/runs/NAME`. Run G3 repeats G on the files of commit e1e4df3 and writes to `build/runs/G3_tt`, `G3_ss` and `G3_ff`. Runs A2, C2 and H2 were not repeated on that design, whose transistors are the same.
+Runs A2, C2, G2 and H2 repeat A, C, G and H on the files of commit 7fc5670, with the same decks and corners (C2 with the `dc` bench of that commit), and write to `build/runs/NAME`. Runs G3 and G4 repeat G on the files of commits e1e4df3 and 2a77ddc and write to `build/runs/G3_tt` and `G4_tt` and the like. Runs A2, C2 and H2 were not repeated on that design, whose transistors are the same.
 
 The cell without the pull-downs of run C is written by `grep -v '^XM13' cells/sky130/fdota.spice > build/fdota_no_pull_downs.spice`, which drops the same two lines as `tests/test_startup.py`. The deck of run H is `tests/cases/op_fdota.sp` with the lines `let cgg_m1_ff = 1e15*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgg]` and `print cgg_m1_ff` added before `.endc`. Run E is `python3 -m pytest -q -s tests/test_cmfb_probe.py`, which prints both margins. The turning voltages of the nulling resistor body are `turning_volts(5.73, 13.0)`, `turning_volts(5.73, 10.5)`, `turning_volts(5.73, 8.0)` and `turning_volts(1.41, 2.0)` of `tests/test_nulling_resistor.py`, evaluated with `tests` on the Python path. The predictions of the load lengths are the lines that the `matching` method of `sculpin.sizing.Search` prints for the start candidate of `Search.run` (`initial` at the middle of the targets' Miller range), called alone on the same commit, so that no design file is written.
 
@@ -139,50 +139,50 @@ Every run loads the corner's model section of the kit's combined library as plai
 
 ## Margins
 
-Each figure below is the worst of the 45 combinations of the five corners with supplies of 1.62, 1.8 and 1.98 V and temperatures of -40, 27 and 125 C. A mismatch row takes 30 samples at each of the 9 combinations at tt, and each `dc` sample holds three copies of the cell with draws of their own. Every run below is of the files of commit e1e4df3. The run with wire resistance covers the combinations of `make rc` (ss, ff and fs at 125 C and 1.62 and 1.98 V, without mismatch), so it has no figure for the mismatch rows.
+Each figure below is the worst of the 45 combinations of the five corners with supplies of 1.62, 1.8 and 1.98 V and temperatures of -40, 27 and 125 C. A mismatch row takes 30 samples at each of the 9 combinations at tt, and each `dc` sample holds three copies of the cell with draws of their own. Every run below is of the files of commit 2a77ddc. The run with wire resistance covers the combinations of `make rc` (ss, ff and fs at 125 C and 1.62 and 1.98 V, without mismatch), so it has no figure for the mismatch rows.
 
 | run | command | verdict |
 |---|---|---|
-| S6 | `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic -j 4` | every binding row met, `input_noise` missed (stretch) |
-| C7 | `signoff run signoff/ota_sky130.toml`, as CI runs it | SIGNOFF OPEN, with only the two half-width faults open |
-| R6 | `make rc` | every row met |
-| T3 | `make tc` (section "Temperature coefficients of the resistors") | every row met, flat and with the card's coefficients |
+| S7 | `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic -j 4` | every binding row met, `input_noise` missed (stretch) |
+| C8 | `signoff run signoff/ota_sky130.toml`, as CI runs it | SIGNOFF OPEN, with only the two half-width faults open |
+| R7 | `make rc` | every row met |
+| T4 | `make tc` (section "Temperature coefficients of the resistors") | every row met, flat and with the card's coefficients |
 
-| row | limit | predicted (card, flat) | schematic (S6) | capacitance only (C7) | where (C7) | margin (C7) | card's coefficients, extracted (T3) | with wire resistance (R6) |
+| row | limit | predicted (card, flat) | schematic (S7) | capacitance only (C8) | where (C8) | margin (C8) | card's coefficients, extracted (T4) | with wire resistance (R7) |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 69.43, 69.62 dB | 69.62 dB | 69.61 dB | ff, 125 C, 1.62 V | 9.61 dB | 69.43 dB | 69.59 dB |
-| ugbw | at least 20 MHz | 24.92, 25.96 MHz | 25.99 MHz | 24.24 MHz | ss, 125 C, 1.62 V | 4.24 MHz | 23.28 MHz | 24.13 MHz |
-| phase_margin | at least 60 deg | 66.52, 69.97 deg | 69.82 deg | 68.62 deg | ff, 125 C, 1.98 V | 8.62 deg | 65.41 deg | 68.16 deg |
-| cmfb_phase_margin | at least 50 deg | 58.61, 60.64 deg | 60.58 deg | 54.75 deg | ff, 125 C, 1.98 V | 4.75 deg | 52.97 deg | 54.37 deg |
-| cm_error | at most 20 mV | 1.85 mV | 2.60 mV | 1.87 mV | fs, 125 C, 1.62 V | 18.13 mV | 1.87 mV | 1.92 mV |
-| cm_error_mismatch | at most 20 mV | 14.64 mV (4 sigma) | 10.49 mV | 9.39 mV | tt, 125 C, 1.62 V, sample 6 | 10.61 mV | | |
-| supply_current | at most 400 uA | 222.2 uA | 220.5 uA | 220.2 uA | sf, 125 C, 1.98 V | 179.8 uA | 220.3 uA | 217.3 uA |
-| output_offset (own) | at most 20 mV | 0 | below 1 nV | 0.54 uV | fs, -40 C, 1.62 V | 20.00 mV | 0.46 uV | 4.2 uV |
-| output_offset_mismatch (own) | at most 20 mV | 8.75 mV (4 sigma) | 4.76 mV | 4.75 mV | tt, 125 C, 1.62 V, sample 4 | 15.25 mV | | |
-| startup_trip (own) | 20 to 400 mV | 44.96 mV | 43.88 mV | 44.80 mV | fs, -40 C, 1.62 V | 24.80 mV | | 63.99 mV |
-| startup_trip_mismatch (own) | 20 to 400 mV | 32.15 mV (4 sigma) | 39.61 mV | 36.14 mV | tt, -40 C, 1.62 V, sample 16 | 16.14 mV | | |
-| input_noise (stretch) | at most 30 nV/rtHz | 64.76 nV/rtHz | 64.77 nV/rtHz | 64.79 nV/rtHz | ss | missed by 34.8 nV/rtHz | | |
+| dc_gain | at least 60 dB | 69.44, 69.63 dB | 69.62 dB | 69.62 dB | ff, 125 C, 1.62 V | 9.62 dB | 69.43 dB | 69.59 dB |
+| ugbw | at least 20 MHz | 24.05, 25.08 MHz | 25.05 MHz | 23.40 MHz | ss, 125 C, 1.62 V | 3.40 MHz | 22.45 MHz | 23.30 MHz |
+| phase_margin | at least 60 deg | 67.86, 71.40 deg | 71.33 deg | 70.16 deg | ff, 125 C, 1.98 V | 10.16 deg | 66.87 deg | 69.72 deg |
+| cmfb_phase_margin | at least 50 deg | 58.12, 60.21 deg | 60.16 deg | 54.21 deg | ff, 125 C, 1.98 V | 4.21 deg | 52.40 deg | 53.84 deg |
+| cm_error | at most 20 mV | 2.65 mV | 2.60 mV | 1.87 mV | fs, 125 C, 1.62 V | 18.13 mV | 1.87 mV | 1.92 mV |
+| cm_error_mismatch | at most 20 mV | 14.64 mV (4 sigma) | 10.49 mV | 11.75 mV | tt, 125 C, 1.62 V, sample 25 | 8.25 mV | | |
+| supply_current | at most 400 uA | 222.5 uA | 220.5 uA | 220.2 uA | sf, 125 C, 1.98 V | 179.8 uA | 220.3 uA | 217.3 uA |
+| output_offset (own) | at most 20 mV | 0 | below 1 nV | 0.66 uV | fs, -40 C, 1.62 V | 20.00 mV | 0.44 uV | 4.2 uV |
+| output_offset_mismatch (own) | at most 20 mV | 8.75 mV (4 sigma) | 4.76 mV | 6.15 mV | tt, -40 C, 1.62 V, sample 14 | 13.85 mV | | |
+| startup_trip (own) | 20 to 400 mV | 44.18 mV | 43.88 mV | 44.80 mV | fs, -40 C, 1.62 V | 24.80 mV | | 63.98 mV |
+| startup_trip_mismatch (own) | 20 to 400 mV | 32.15 mV (4 sigma) | 39.61 mV | 37.53 mV | tt, -40 C, 1.62 V, sample 30 | 17.53 mV | | |
+| input_noise (stretch) | at most 30 nV/rtHz | 64.75 nV/rtHz | 64.77 nV/rtHz | 64.79 nV/rtHz | ss | missed by 34.8 nV/rtHz | | |
 
-The predicted column is the worst of the sizing code's prediction in `designs/sky130/fdota.toml`, with the resistors' bodies at the card's temperature coefficients and, for the loop rows, flat as ngspice simulates them; the mismatch rows are the systematic figure plus 4 standard deviations. The flat prediction of the loop rows lies within 0.2 % of the schematic (S6), against 1.8 to 3.1 % above it for the network of commit 7fc5670. The T3 column is the worst of the 30 combinations at -40 and 125 C on the extracted netlist with every body scaled to the card, which is what silicon would do. The thinnest margins are those of the CM loop margin (4.75 deg, 2.97 deg with the card's coefficients) and of the UGBW (4.24 MHz, 3.28 MHz), both at 125 C. The extraction takes 5.8 deg of the CM loop margin, because the bypass capacitors are small (about 0.6 of the gate capacitance of `M8`), so the wiring weighs more against them; the targets aim 7.5 deg beyond the CM loop bound for that reason (the page "Sizing", "Targets"). Against the design of commit 7fc5670 (runs S5, C6, R5 and T2), the smaller Miller capacitor raised the UGBW by 0.6 MHz after extraction and cost 1.2 deg of phase margin, and the larger bypass capacitors gave 0.7 deg of CM loop margin.
+The predicted column is the worst of the sizing code's prediction in `designs/sky130/fdota.toml`, with the resistors' bodies at the card's temperature coefficients and, for the loop rows, flat as ngspice simulates them; the mismatch rows are the systematic figure plus 4 standard deviations. The flat prediction of the loop rows lies within 0.2 % of the schematic (S7), against 1.8 to 3.1 % above it for the network of commit 7fc5670. The T4 column is the worst of the 30 combinations at -40 and 125 C on the extracted netlist with every body scaled to the card, which is what silicon would do. The thinnest margins are those of the CM loop margin (4.21 deg, 2.40 deg with the card's coefficients) and of the UGBW (3.40 MHz, 2.45 MHz), both at 125 C. The extraction takes 5.9 deg of the CM loop margin, because the bypass capacitors are small (about half the gate capacitance of `M8`), so the wiring weighs more against them; the targets aim 7.5 deg beyond the CM loop bound for that reason (the page "Sizing", "Targets"). The design of commit e1e4df3 (Miller and bypass capacitors of 16.9 and 7.5 um) gave 24.24 MHz, 68.62 deg and 54.75 deg after extraction (run C7), and that of commit 7fc5670 (17.2 and 7.1 um) 23.61 MHz, 69.81 deg and 54.01 deg (run C6). The mismatch rows of the extraction drew other samples than C7's with the same seeds, because the extracted netlist changed.
 
-The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 14879 um2 (C7) against 14907 um2 for the design of commit 7fc5670 and 16106 um2 for that of commit a3adaad. At the combinations of R6, wire resistance moves the phase margins by less than 0.5 deg, the UGBW by up to 0.1 MHz and the CM error by up to 0.05 mV.
+The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS with sizes, with an area of 14916 um2 (C8) against 14907 um2 for the design of commit 7fc5670 and 16106 um2 for that of commit a3adaad. The capacitance-only extraction of C8 holds 617 fF of wiring capacitance. At the combinations of R7, wire resistance moves the phase margins by less than 0.5 deg, the UGBW by up to 0.1 MHz and the CM error by up to 0.05 mV.
 
 The CM loop margin is set by the pole at `cmc`, the gate of the first-stage loads, which the CM diode `M10` drives, and by the sense network. `M10` has twice the fingers of each load and carries twice its current, which keeps that pole above the crossing while the loads are 1 um long for matching.
 
 ## Temperature coefficients of the resistors
 
-ngspice holds the body of `res_xhigh_po` flat over temperature, while the card moves it by 1 + tc1 dT + tc2 dT^2 about 25 C (tc1 = -2.32e-3 to -2.62e-3 /K over the resistor corners, tc2 = 2.7e-6 /K^2), a factor of 0.765 to 0.795 at 125 C and 1.162 to 1.182 at -40 C (the tables reference). The sizing code designs with the card's resistance. Run T3, `make tc` on the files of commit e1e4df3, ran `ac`, `cmfb` and `dc` at every corner and supply at 125 and -40 C, with every body scaled to the card through its length and again flat, on the schematic and the extracted layout. It took 2 min 26 s of wall time and 6 min 54 s of CPU time with 4 cores, and no figure was missed.
+ngspice holds the body of `res_xhigh_po` flat over temperature, while the card moves it by 1 + tc1 dT + tc2 dT^2 about 25 C (tc1 = -2.32e-3 to -2.62e-3 /K over the resistor corners, tc2 = 2.7e-6 /K^2), a factor of 0.765 to 0.795 at 125 C and 1.162 to 1.182 at -40 C (the tables reference). The sizing code designs with the card's resistance. Run T4, `make tc` on the files of commit 2a77ddc, ran `ac`, `cmfb` and `dc` at every corner and supply at 125 and -40 C, with every body scaled to the card through its length and again flat, on the schematic and the extracted layout. It took 2 min 3 s of wall time and 5 min 44 s of CPU time with 4 cores, and no figure was missed.
 
 | row | 125 C, extracted, flat | 125 C, extracted, card | -40 C, extracted, flat | -40 C, extracted, card |
 |---|---|---|---|---|
 | dc_gain | 69.62 dB (ff, 1.62 V) | 69.43 dB (ff, 1.62 V) | 70.01 dB (sf, 1.62 V) | 70.09 dB (sf, 1.62 V) |
-| ugbw | 24.24 MHz (ss, 1.62 V) | 23.28 MHz (ss, 1.62 V) | 36.80 MHz (ss, 1.62 V) | 39.99 MHz (fs, 1.62 V) |
-| phase_margin | 68.62 deg (ff, 1.98 V) | 65.41 deg (ff, 1.98 V) | 74.39 deg (ff, 1.8 V) | 77.30 deg (ff, 1.8 V) |
-| cmfb_phase_margin | 54.75 deg (ff, 1.98 V) | 52.97 deg (ff, 1.98 V) | 57.32 deg (ff, 1.8 V) | 58.87 deg (ff, 1.8 V) |
+| ugbw | 23.40 MHz (ss, 1.62 V) | 22.45 MHz (ss, 1.62 V) | 35.60 MHz (ss, 1.62 V) | 38.79 MHz (fs, 1.62 V) |
+| phase_margin | 70.16 deg (ff, 1.98 V) | 66.87 deg (ff, 1.98 V) | 76.11 deg (ff, 1.8 V) | 79.11 deg (ff, 1.62 V) |
+| cmfb_phase_margin | 54.21 deg (ff, 1.98 V) | 52.40 deg (ff, 1.98 V) | 56.80 deg (ff, 1.8 V) | 58.38 deg (ff, 1.8 V) |
 | cm_error | 1.87 mV (fs, 1.62 V) | 1.87 mV (fs, 1.62 V) | 1.01 mV (fs, 1.62 V) | 1.01 mV (fs, 1.62 V) |
 | supply_current | 220.2 uA (sf, 1.98 V) | 220.3 uA (sf, 1.98 V) | 218.9 uA (sf, 1.98 V) | 218.9 uA (sf, 1.98 V) |
 
-On the schematic the card's coefficients move the worst phase margin from 69.82 to 66.42 deg at 125 C, where the nulling resistor is 22 % lower, and raise it from 75.83 to 78.96 deg at -40 C. The sizing code predicted 66.52 deg at 125 C with the card (section "Margins"). On the design of commit a3adaad, which the sizing code had sized with flat resistors, the same run gave 67.18 and 62.97 deg at 125 C on the schematic and 61.72 deg after extraction, and at -40 C moved the nulling zero below the crossing. The gain, CM error, supply current and offset move by less than 0.2 dB, 0.01 mV, 0.01 uA and 0.1 uV. The SG13G2 `rhigh` needs no such run: ngspice applies its tc1 of -2.3e-3 /K and tc2 of 2.1e-6 /K^2, and a swept resistor followed the card to five digits (1.16353 at -40 C, 0.79477 at 125 C).
+On the schematic the card's coefficients move the worst phase margin from 71.33 to 67.85 deg at 125 C, where the nulling resistor is 22 % lower, and raise it from 77.51 to 80.74 deg at -40 C. The sizing code predicted 67.86 deg at 125 C with the card (section "Margins"). On the design of commit a3adaad, which the sizing code had sized with flat resistors, the same run gave 67.18 and 62.97 deg at 125 C on the schematic and 61.72 deg after extraction, and at -40 C moved the nulling zero below the crossing. The gain, CM error, supply current and offset move by less than 0.2 dB, 0.01 mV, 0.01 uA and 0.3 uV. The SG13G2 `rhigh` needs no such run: ngspice applies its tc1 of -2.3e-3 /K and tc2 of 2.1e-6 /K^2, and a swept resistor followed the card to five digits (1.16353 at -40 C, 0.79477 at 125 C).
 
 ## Rows of the project's own configuration
 
@@ -197,12 +197,12 @@ The `startup` bench holds the inputs at `vss`, as they are in the stuck state th
 
 ## Planted faults
 
-The sizing code predicts the figure of each fault's row at its worst combination before the fault run, with the resistors flat as the sign-off simulates them (`[prediction.fault.*]` of `designs/sky130/fdota.toml`, the page "Sizing"). The runs are the fault runs of C7.
+The sizing code predicts the figure of each fault's row at its worst combination before the fault run, with the resistors flat as the sign-off simulates them (`[prediction.fault.*]` of `designs/sky130/fdota.toml`, the page "Sizing"). The runs are the fault runs of C8.
 
-| fault | patch | row | predicted worst (schematic) | faulted worst, capacitance only (C7) | good design (C7) | caught |
+| fault | patch | row | predicted worst (schematic) | faulted worst, capacitance only (C8) | good design (C8) | caught |
 |---|---|---|---|---|---|---|
-| `half_width_input_pair` | input fingers 6 to 3 at 4 um | dc_gain | 69.75 dB at ff, 125 C, 1.62 V | 69.76 dB at ff, 125 C, 1.62 V | 69.61 dB | no |
-| `half_width_input_pair_ugbw` | the same | ugbw | 24.39 MHz at ss, 125 C, 1.62 V | 22.87 MHz at ss, 125 C, 1.62 V | 24.24 MHz | no |
+| `half_width_input_pair` | input fingers 6 to 3 at 4 um | dc_gain | 69.75 dB at ff, 125 C, 1.62 V | 69.76 dB at ff, 125 C, 1.62 V | 69.62 dB | no |
+| `half_width_input_pair_ugbw` | the same | ugbw | 23.53 MHz at ss, 125 C, 1.62 V | 22.05 MHz at ss, 125 C, 1.62 V | 23.40 MHz | no |
 | `reversed_cmfb_sense` | `cms` and `vcm` swapped at M8/M9 | cm_error | the CM loop gain is at least 11 at DC at every combination, so the swapped loop is regenerative and the output common mode runs to a rail | 796 to 989 mV, every combination fails | 1.87 mV | yes |
 
 Halving the input pair at a fixed tail current doubles its current density, so its gm/ID and gm fall by only a few per cent, and its output conductance falls with them, so the gain rises by 0.15 dB. On the design of commit a3adaad run I measured the fall of gm at 6 % (`tests/cases/op_fdota.sp` at tt, 27 C and 1.8 V). Both half-width faults therefore pass their rows, as the prediction said and as finding R3 of the design review expects of a design with normal margin. They stay open in `signoff/pending` with these figures, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's, and the extraction lowers it by about 1.5 MHz, as it does for the good design. With three fingers a side the layout orders the halved pair ABBAAB, which still matches in LVS.
@@ -211,7 +211,7 @@ Halving the input pair at a fixed tail current doubles its current density, so i
 
 Two draws of single-device faults have been made, each from a list of widths halved, lengths doubled, devices opened, gate pairs swapped and passives cut. The first (seed 20261221) was made on the design before the sizing code (commit 2c2a8de). Three of its eight faults were caught there, and five survived (`M2` alone and `M7A` alone at twice their length, `M14` and `M16` at twice their length, and `M16` at half its width). The second (seed 20261222) was made on the sizing code's design with every bench at every combination on the schematic (`signoff sim --schematic`, stretch rows not counted). It caught seven of eight faults (`M7B`, `MB0` and `M6B` opened, `M4` at twice its length, `M14` at half its width by `startup_trip`, the gates of `M1` and `M2` swapped by `phase_margin` and `output_offset`, and `RZA` opened). Its survivor was `M12` at half its width, which failed only the stretch row `input_noise`, as the good design does.
 
-Run D2 drew the four survivors of the first draw that stood in `signoff/pending`, and the survivor of the second, again on the design of commit a3adaad. Run D3 drew the same five on the design of commit 7fc5670, whose transistors and resistors are those of the present design (its Miller and bypass capacitors were 17.2 and 7.1 um a side against 16.9 and 7.5 um, and D3 was not repeated), each changing one line of the schematic that `sculpin netlist` writes, with a width halved at the same finger count. Each fault was run by `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic --samples 0` (45 combinations) and `signoff sim signoff/ota_sky130.toml dc startup --schematic --samples 30` (30 samples at each of the 9 combinations at tt), with the faulted netlist given by `-D schematic=`. The mismatch runs use the seeds of the good design, so a faulted sample differs from the good sample of the same seed by the fault alone. No fault misses a binding row or a row of the project's own configuration, every `dc` copy of every fault starts at every combination and sample, and no run was voided. The 15 runs took about 25 min of CPU time with 4 cores.
+Run D2 drew the four survivors of the first draw that stood in `signoff/pending`, and the survivor of the second, again on the design of commit a3adaad. Run D3 drew the same five on the design of commit 7fc5670, whose transistors and nulling resistors are those of the present design (its Miller capacitors and sense resistors were 17.2 and 75.6 um against 17.3 and 75.9 um, and D3 was not repeated), each changing one line of the schematic that `sculpin netlist` writes, with a width halved at the same finger count. Each fault was run by `signoff sim signoff/ota_sky130.toml ac cmfb dc startup noise --schematic --samples 0` (45 combinations) and `signoff sim signoff/ota_sky130.toml dc startup --schematic --samples 30` (30 samples at each of the 9 combinations at tt), with the faulted netlist given by `-D schematic=`. The mismatch runs use the seeds of the good design, so a faulted sample differs from the good sample of the same seed by the fault alone. No fault misses a binding row or a row of the project's own configuration, every `dc` copy of every fault starts at every combination and sample, and no run was voided. The 15 runs took about 25 min of CPU time with 4 cores.
 
 | fault | what it does | good design (D3) | fault (D3) |
 |---|---|---|---|
@@ -223,6 +223,6 @@ Run D2 drew the four survivors of the first draw that stood in `signoff/pending`
 
 The moves that D3 measures lie close to those that D2 measured on the design of commit a3adaad (the trip-point moves within 2 mV, the fall of the supply current 20 to 25 uA against 18 to 21 uA), so the reasons below hold for both. Each of the three detector faults still fires within 116 mV of `vcm`, far inside the 400 mV whose reason is the stuck state, and leaves normal operation unchanged. An upper bound on the trip point between the 78.5 mV that the sizing code predicts for the good design at four standard deviations and 98 mV would catch the two width faults, but the start-up gives no reason for such a bound, so none is set. The longer `M16` lies about four standard deviations of the good design's spread (3.6 mV) above it, so no bound separates it with margin on both sides.
 
-`M2` at twice its length is the one fault that a printed figure separates well: a bound on `vod_mv` between the good design's 6.0 mV after extraction (C6, on the design of commit 7fc5670; 4.75 mV in C7) and the fault's 9.2 mV would catch it at every combination at 125 C. The reason of `output_offset` is the static error that the offset adds to the readout, which gives 20 mV, and a bound of 9 mV would lie close to the 8.7 mV that the sizing code predicts for the random offset at four standard deviations. The row keeps its 20 mV. `M7A` at twice its length is caught only by a lower bound on the supply current, which the specification does not have and which would also have to cover the tolerance of the external 10 uA reference, or by a bound on the phase margin within the 3.4 deg that it costs. All five stay in `signoff/pending` as `sculpin:draw:sky130:FAULT` with these figures, and the design was not changed to catch any of them.
+`M2` at twice its length is the one fault that a printed figure separates well: a bound on `vod_mv` between the good design's 6.0 mV after extraction (C6, on the design of commit 7fc5670; 6.15 mV in C8) and the fault's 9.2 mV would catch it at every combination at 125 C. The reason of `output_offset` is the static error that the offset adds to the readout, which gives 20 mV, and a bound of 9 mV would lie close to the 8.7 mV that the sizing code predicts for the random offset at four standard deviations. The row keeps its 20 mV. `M7A` at twice its length is caught only by a lower bound on the supply current, which the specification does not have and which would also have to cover the tolerance of the external 10 uA reference, or by a bound on the phase margin within the 3.4 deg that it costs. All five stay in `signoff/pending` as `sculpin:draw:sky130:FAULT` with these figures, and the design was not changed to catch any of them.
 
 `M14` at twice its length, which the first draw caught on the earlier design, was run in D3 with the `startup` bench alone at the 45 combinations: it moves the trip point by -13.6 to -15.8 mV, to 29.2 to 53.2 mV, inside the 20 to 400 mV of `startup_trip` by 9.2 mV at sf, -40 C and 1.62 V, so the present design does not catch it either. Its mismatch runs and its other benches were not run. In D3 the first operating point of 19 of the 45 nominal `startup` runs, of the good design as of the faults, printed singular-matrix warnings while stepping its sources, and three `dc` runs of `M12` at half its width (sample 1, tt, 125 C) printed them during dynamic gmin stepping; every one of those runs went on and printed figures within 0.3 mV of the good sample.

@@ -74,7 +74,7 @@ At the best Miller capacitor the sense resistance is searched over the targets' 
 
 Matching comes before the search. The CM error under mismatch is mostly the mismatch of the diode `M10` against the loads that it drives, referred to the error amplifier's input, so the loads, CM diodes and detector mirrors are given the least grid length, from the targets' length up, at which the systematic CM error plus 4 standard deviations is within the bound less its margin at every typical combination. On SKY130 that is 1 um (25.3, 20.1 and 17.4 mV predicted at 0.5, 0.75 and 1 um).
 
-After the search every row is predicted at every combination (`settle`). Where the CM error under mismatch is missed there, because the final candidate differs from the one that the matching step judged, the loads are lengthened one grid step and the search runs again. Where the gain is missed, by the search or the final check, the search runs once with each of the input pair, the loads and the second stage one grid step longer, and the least current of those that meet every row is kept. Where none does, the one that came nearest the gain is lengthened further, for up to six rounds. The `high_gain` target case (70 dB at the worst combination, where the committed targets reach 69.4 dB) is met this way with the input pair at 0.75 um (`tests/test_sizing.py`), at 345.9 uA against the 222.2 uA of the committed targets (run K2; section "Target cases").
+After the search every row is predicted at every combination (`settle`). Where the CM error under mismatch is missed there, because the final candidate differs from the one that the matching step judged, the loads are lengthened one grid step and the search runs again. Where the gain is missed, by the search or the final check, the search runs once with each of the input pair, the loads and the second stage one grid step longer, and the least current of those that meet every row is kept. Where none does, the one that came nearest the gain is lengthened further, for up to six rounds. The `high_gain` target case (70 dB at the worst combination, where the committed targets reach 69.4 dB) is met this way (`tests/test_sizing.py`); in run K3 the second stage went to 0.5 um, at 289.6 uA against the 222.5 uA of the committed targets (section "Target cases").
 
 ### Refusals
 
@@ -90,36 +90,36 @@ The input noise of the least-current design is predicted at every corner of the 
 
 ## The SKY130 design
 
-The committed design is the output of run Z5, `python3 -m sculpin size --kit sky130` on commit e1e4df3. It is given with its operating points in the design note. The predicted worst figures, with the resistors at the card's coefficients, are:
+The committed design is the output of run Z6, `python3 -m sculpin size --kit sky130` on commit a8040dd, committed in 2a77ddc. It is given with its operating points in the design note. The predicted worst figures, with the resistors at the card's coefficients, are:
 
 | row | bound | predicted worst | where | margin aimed for | left beyond it | with flat resistors, as ngspice |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 69.43 dB | ff, 125 C, 1.62 V | 3 | 6.43 | 69.62 dB |
-| ugbw | at least 20 MHz | 24.92 MHz | ss, 125 C, 1.62 V | 4 | 0.92 | 25.96 MHz |
-| phase_margin | at least 60 deg | 66.52 deg | ff, 125 C, 1.98 V | 5.5 | 1.02 | 69.97 deg |
-| cmfb_phase_margin | at least 50 deg | 58.61 deg | ff, 125 C, 1.98 V | 7.5 | 1.11 | 60.64 deg (1.8 V) |
-| cm_error | at most 20 mV | 1.853 mV | fs, 125 C, 1.62 V | 5 | 13.2 | |
+| dc_gain | at least 60 dB | 69.44 dB | ff, 125 C, 1.62 V | 3 | 6.44 | 69.63 dB |
+| ugbw | at least 20 MHz | 24.05 MHz | ss, 125 C, 1.62 V | 4 | 0.05 | 25.08 MHz |
+| phase_margin | at least 60 deg | 67.86 deg | ff, 125 C, 1.98 V | 5.5 | 2.36 | 71.40 deg |
+| cmfb_phase_margin | at least 50 deg | 58.12 deg | ff, 125 C, 1.98 V | 7.5 | 0.62 | 60.21 deg (1.8 V) |
+| cm_error | at most 20 mV | 2.653 mV | sf, 125 C, 1.62 V | 5 | 12.3 | |
 | cm_error_mismatch (4 sigma) | at most 20 mV | 14.64 mV | tt, 125 C, 1.62 V | 2 | 3.36 | |
-| supply_current | at most 400 uA | 222.2 uA | sf, 125 C, 1.98 V | 50 | 128 | |
+| supply_current | at most 400 uA | 222.5 uA | fs, 125 C, 1.98 V | 50 | 128 | |
 | output_offset_mismatch (4 sigma) | at most 20 mV | 8.748 mV | tt, -40 C, 1.62 V | 5 | 6.25 | |
-| startup_trip | at least 20 mV | 44.96 mV | fs, -40 C, 1.62 V | 5 | 20.0 | |
-| startup_trip | at most 400 mV | 65.77 mV | sf, 125 C, 1.98 V | 5 | 329 | |
+| startup_trip | at least 20 mV | 44.18 mV | sf, -40 C, 1.62 V | 5 | 19.2 | |
+| startup_trip | at most 400 mV | 67.18 mV | fs, 125 C, 1.98 V | 5 | 328 | |
 | startup_trip_mismatch (4 sigma) | at least 20 mV | 32.15 mV | tt, -40 C, 1.62 V | 2 | 10.2 | |
 | startup_trip_mismatch (4 sigma) | at most 400 mV | 78.52 mV | tt, 125 C, 1.98 V | 2 | 320 | |
-| nulling zero over the crossing (rule) | at least 1 | 1.032 | ss, -40 C, 1.98 V | 0 | 0.032 | |
-| least saturation margin (rule) | at least 0 mV | 7.228 mV | fs, -40 C, 1.62 V | 0 | 7.23 | |
+| nulling zero over the crossing (rule) | at least 1 | 1.007 | ss, -40 C, 1.98 V | 0 | 0.007 | |
+| least saturation margin (rule) | at least 0 mV | 7.012 mV | fs, -40 C, 1.62 V | 0 | 7.01 | |
 
-With the network of this page and the margins of commit 7fc5670 (7.5 and 9 deg), the search drew 282.2 uA at its worst combination (19 sinks of the second stage against 15, and 31 sinks against 24), because the new network puts the earlier design's CM loop margin 1.4 deg lower (57.95 against 59.38 deg at ff, 125 C, 1.98 V), below the 59 deg then aimed for, and its phase margin 1.7 deg lower (67.62 against 69.35 deg). Lowered by the bias that they had covered, the margins give the transistors of commit 7fc5670 again, with a Miller capacitor of 16.9 against 17.2 um and bypass capacitors of 7.5 against 7.1 um a side, about 0.6 of the gate capacitance of `M8`. The search took 413 candidates.
+With the network of this page and the margins of commit 7fc5670 (7.5 and 9 deg), the search drew 282.2 uA at its worst combination (19 fingers of the second stage against 15, and 31 sinks against 24), because the new network puts the earlier design's CM loop margin 1.4 deg lower (57.95 against 59.38 deg at ff, 125 C, 1.98 V), below the 59 deg then aimed for, and its phase margin 1.7 deg lower (67.62 against 69.35 deg). Lowered by the bias that they had covered, the margins give the transistors of commit 7fc5670 again. With the threshold's dependence on width (the tables reference, "Threshold against width") the search settled at the same supply current with a Miller capacitor of 17.3 um against 17.2 um, bypass capacitors of 7.1 um (about half the gate capacitance of `M8`) and sense resistors of 75.9 against 75.6 um; the design of commit e1e4df3, written without that dependence (16.9 and 7.5 um), lies on the same least current. The search took 413 candidates.
 
 ### Figure of merit
 
-The figure of merit UGBW x CL / Idd, in the `ac` bench and the `dc` bench's supply current at tt, 27 C and 1.8 V, is 331.2 MHz pF/mA predicted, 335.4 on the schematic in ngspice (36.29 MHz, 216.4 uA, run S6 of the design note) and 311.2 after extraction (33.67 MHz and 216.4 uA, run C7). At its worst combination (ss, 125 C, 1.62 V) it is 229.8 predicted and 225.7 after extraction (24.24 MHz, 214.8 uA). The design of the tree before the sizing code gave about 372 at tt, the previous sizing code's design 345, and the best public SKY130 fully differential OTA measured in the same bench about 420. The aim of passing 420 is missed.
+The figure of merit UGBW x CL / Idd, in the `ac` bench and the `dc` bench's supply current at tt, 27 C and 1.8 V, is 320.0 MHz pF/mA predicted, 324.0 on the schematic in ngspice (35.06 MHz, 216.4 uA, run S7 of the design note) and 301.2 after extraction (32.59 MHz and 216.4 uA, run C8). At its worst combination (ss, 125 C, 1.62 V) it is 220.9 predicted and 217.9 after extraction (23.40 MHz, 214.8 uA). The design of the tree before the sizing code gave about 372 at tt, the previous sizing code's design 345, and the best public SKY130 fully differential OTA measured in the same bench about 420. The aim of passing 420 is missed.
 
 The sense network was the first cause. In a run of the code of this page before the card's coefficients were added and with a CM loop margin of 5 deg (in the working tree, not committed, and not simulated), the searched bypass capacitors and sense resistors gave a design of 173.7 uA at its worst combination and a predicted 430 at tt. Taking the card's temperature coefficients of `res_xhigh_po` then cost that back: the nulling resistor at -40 C is about 1.5 times its value at 125 C, and the nulling zero must stay above the crossing at -40 C while it gives its lead at 125 C. That needs gm6 of about 3.5 times gm1 wherever the zero is lowest, so 24 sinks against 17 and 222 against 174 uA. `zeta` of 2.5 was chosen from runs of 2.0, 2.5, 3.0 and 3.5 of the same code with the CM loop margin of 5 deg, which gave 227, 222, 264 and 230 uA at the worst combination. A nulling resistor that tracks gm6, such as a transistor in triode, or a resistor with a smaller temperature coefficient would remove most of that cost, and neither is in the topology.
 
 ## Input noise
 
-The stretch row asks for at most 30 nV/rtHz at 100 kHz. The least-current design predicts 58.1 nV/rtHz at tt and 64.8 at ss, 125 C and 1.62 V (run Z5, and 64.79 after extraction in run C7), mostly flicker noise of the input pair and the loads. Against the earlier design the pair has 6 fingers against 8. The noise step raised the input pair's gm/ID from 22 to 25 (64.8, 50.8, 39.4 and 32.2 nV/rtHz at the worst corner for 22 to 25); at 26 the pair leaves the tables' range at the tail's current, so no quiet design was found and the least-current design is kept. The row stays open in `signoff/pending`.
+The stretch row asks for at most 30 nV/rtHz at 100 kHz. The least-current design predicts 58.1 nV/rtHz at tt and 64.8 at ss, 125 C and 1.62 V (run Z6, and 64.79 after extraction in run C8), mostly flicker noise of the input pair and the loads. Against the earlier design the pair has 6 fingers against 8. The noise step raised the input pair's gm/ID from 22 to 25 (64.8, 50.8, 39.4 and 32.2 nV/rtHz at the worst corner for 22 to 25); at 26 the pair leaves the tables' range at the tail's current, so no quiet design was found and the least-current design is kept. The row stays open in `signoff/pending`.
 
 ## Proof
 
@@ -139,38 +139,38 @@ The stretch row asks for at most 30 nV/rtHz at 100 kHz. The least-current design
 
 Every operating-point deck holds the nodeset and options of the `ac` bench, and a run that falls back to ngspice's transient operating point, or a cell that settles more than 200 mV from `vcm`, is refused. A standard deviation of 250 samples is known to about 4.5 % (1/sqrt(2 x 249)). The gain is compared as a voltage ratio. The pull-downs `M13A` and `M13B` are off, so their gm is not compared.
 
-Run P5, `python3 -m sculpin proof --kit sky130 --jobs 4 --out build/proof/P5` on commit a970072, compares the committed design (the 30-sample figures, the first three runs' worth, are in parentheses):
+Run P6, `python3 -m sculpin proof --kit sky130 --jobs 3 --out build/proof/P6` on commit 2a77ddc, compares the committed design (the 30-sample figures, the first three runs' worth, are in parentheses):
 
 | figure | tt, 27 C, 1.8 V: predicted, ngspice, error | ss, 125 C, 1.62 V: predicted, ngspice, error | ff, -40 C, 1.98 V: predicted, ngspice, error | sf, 27 C, 1.8 V: predicted, ngspice, error | fs, 27 C, 1.8 V: predicted, ngspice, error |
 |---|---|---|---|---|---|
 | gm_MB0_us | 175.2, 175.2, -0.0 % | 145.3, 145.3, -0.0 % | 202.2, 202.2, -0.0 % | 175.3, 175.3, -0.0 % | 175.2, 175.2, -0.0 % |
-| gm_M5_us | 222.1, 222.1, -0.0 % | 182.8, 183, -0.1 % | 257.3, 256.9, +0.2 % | 223.9, 223.4, +0.2 % | 220, 220.5, -0.2 % |
-| gm_M1_us | 139.4, 139.9, -0.4 % | 111.8, 112, -0.2 % | 161.8, 162, -0.1 % | 141.1, 140.9, +0.2 % | 137.7, 138.9, -0.9 % |
-| gm_M2_us | 139.4, 139.9, -0.4 % | 111.8, 112, -0.2 % | 161.8, 162, -0.1 % | 141.1, 140.9, +0.2 % | 137.7, 138.9, -0.9 % |
-| gm_M3_us | 72.45, 72.47, -0.0 % | 60.08, 60.14, -0.1 % | 86.02, 85.94, +0.1 % | 72.74, 72.59, +0.2 % | 72.11, 72.29, -0.2 % |
-| gm_M4_us | 72.45, 72.47, -0.0 % | 60.08, 60.14, -0.1 % | 86.02, 85.94, +0.1 % | 72.74, 72.59, +0.2 % | 72.11, 72.29, -0.2 % |
-| gm_M6A_us | 1065, 1065, -0.0 % | 870.6, 874.1, -0.4 % | 1289, 1283, +0.5 % | 1067, 1059, +0.8 % | 1063, 1071, -0.8 % |
-| gm_M6B_us | 1065, 1065, -0.0 % | 870.6, 874.1, -0.4 % | 1289, 1283, +0.5 % | 1067, 1059, +0.8 % | 1063, 1071, -0.8 % |
-| gm_M7A_us | 1432, 1432, -0.0 % | 1180, 1185, -0.4 % | 1666, 1657, +0.5 % | 1436, 1424, +0.8 % | 1428, 1440, -0.8 % |
-| gm_M7B_us | 1432, 1432, -0.0 % | 1180, 1185, -0.4 % | 1666, 1657, +0.5 % | 1436, 1424, +0.8 % | 1428, 1440, -0.8 % |
-| gm_M5C_us | 442, 442, -0.0 % | 360.8, 361.9, -0.3 % | 513.4, 511.4, +0.4 % | 445.7, 443.1, +0.6 % | 437.6, 440.4, -0.6 % |
-| gm_M8_us | 255.1, 255.8, -0.3 % | 208.5, 209.7, -0.6 % | 294.8, 293.8, +0.3 % | 257.5, 258.8, -0.5 % | 252.4, 252.6, -0.1 % |
-| gm_M9_us | 252.3, 252.7, -0.2 % | 203.7, 205, -0.6 % | 292.8, 291, +0.6 % | 254.8, 250.7, +1.6 % | 249.5, 254.3, -1.9 % |
-| gm_M10_us | 145.3, 145.3, -0.0 % | 120.6, 120.9, -0.2 % | 172.4, 172, +0.2 % | 145.8, 146.2, -0.3 % | 144.6, 144.3, +0.2 % |
-| gm_M11_us | 143.9, 143.9, -0.0 % | 118.4, 118.7, -0.3 % | 171.3, 170.7, +0.4 % | 144.5, 142.6, +1.3 % | 143.2, 145.1, -1.3 % |
-| gm_M12_us | 36.41, 36.42, -0.0 % | 29.95, 29.94, +0.0 % | 43.41, 43.44, -0.1 % | 36.53, 35.54, +2.8 % | 36.26, 37.26, -2.7 % |
-| gm_M15_us | 36.34, 36.35, -0.0 % | 30.15, 30.12, +0.1 % | 43.19, 43.27, -0.2 % | 36.45, 36.04, +1.1 % | 36.19, 36.62, -1.2 % |
-| gm_M16_us | 55.96, 55.97, -0.0 % | 46.35, 46.29, +0.1 % | 64.65, 64.78, -0.2 % | 56.32, 55.59, +1.3 % | 55.57, 56.32, -1.3 % |
-| gm_M14_us | 41.86, 42.1, -0.6 % | 33.86, 33.73, +0.4 % | 49.52, 50.12, -1.2 % | 42.05, 41.14, +2.2 % | 41.64, 43.02, -3.2 % |
-| idd_ua | 218.4, 218.4, +0.0 % | 216.8, 217.8, -0.4 % | 220.5, 219.2, +0.6 % | 219.3, 217.1, +1.0 % | 217.5, 219.7, -1.0 % |
-| gain_db | 72.46, 72.46, -0.0 % | 71.21, 71.21, +0.0 % | 72.77, 72.75, +0.2 % | 71.89, 71.9, -0.1 % | 72.86, 72.86, -0.0 % |
-| ugbw_mhz | 36.21, 36.29, -0.2 % | 25.96, 25.99, -0.1 % | 46.71, 46.62, +0.2 % | 36.65, 36.46, +0.5 % | 35.74, 36.08, -0.9 % |
-| pm_deg | 79.78, 79.62, +0.2 % | 82.36, 82.36, +0.0 % | 76.23, 75.92, +0.4 % | 79.8, 79.46, +0.4 % | 79.76, 79.78, -0.0 % |
-| cmfb_pm_deg | 67.13, 67.07, +0.1 % | 71.05, 71.03, +0.0 % | 63.33, 63.22, +0.2 % | 67.1, 67.08, +0.0 % | 67.18, 67.07, +0.2 % |
-| noise_nv | 58.08, 58.06, +0.0 % | 64.76, 64.77, -0.0 % | 55.83, 55.9, -0.1 % | 57.88, 57.93, -0.1 % | 58.27, 58.18, +0.2 % |
-| trip_mv | 53.1, 53.15, -0.1 % | 65.33, 66.05, -1.1 % | 45.97, 45.37, +1.3 % | 53.34, 51.66, +3.3 % | 52.92, 54.68, -3.2 % |
-| cm_error_mv | 0.6484, 0.7157, -9.4 % | 1.639, 1.579, +3.8 % | 0.345, 0.4885, -29.4 % | 0.6321, 1.852, -65.9 % | 0.6795, -0.3988, +270.4 % |
-| saturation_mv | 126.6, 126.7, -0.1 % | 62.39, 62.52, -0.2 % | 191.2, 191.1, +0.1 % | 149.4, 149.8, -0.3 % | 103.7, 103.5, +0.2 % |
+| gm_M5_us | 222.1, 222.1, -0.0 % | 183, 183, -0.0 % | 256.9, 256.9, -0.0 % | 223.3, 223.4, -0.0 % | 220.5, 220.5, -0.0 % |
+| gm_M1_us | 139.4, 139.9, -0.4 % | 112, 112, -0.0 % | 161.5, 162, -0.3 % | 140.8, 140.9, -0.1 % | 138, 138.9, -0.7 % |
+| gm_M2_us | 139.4, 139.9, -0.4 % | 112, 112, -0.0 % | 161.5, 162, -0.3 % | 140.8, 140.9, -0.1 % | 138, 138.9, -0.7 % |
+| gm_M3_us | 72.45, 72.47, -0.0 % | 60.14, 60.14, -0.0 % | 85.9, 85.94, -0.0 % | 72.59, 72.59, +0.0 % | 72.26, 72.29, -0.0 % |
+| gm_M4_us | 72.45, 72.47, -0.0 % | 60.14, 60.14, -0.0 % | 85.9, 85.94, -0.0 % | 72.59, 72.59, +0.0 % | 72.26, 72.29, -0.0 % |
+| gm_M6A_us | 1065, 1065, -0.0 % | 874, 874.1, -0.0 % | 1283, 1283, +0.0 % | 1058, 1059, -0.0 % | 1071, 1071, +0.0 % |
+| gm_M6B_us | 1065, 1065, -0.0 % | 874, 874.1, -0.0 % | 1283, 1283, +0.0 % | 1058, 1059, -0.0 % | 1071, 1071, +0.0 % |
+| gm_M7A_us | 1432, 1432, -0.0 % | 1185, 1185, -0.0 % | 1657, 1657, -0.0 % | 1424, 1424, -0.0 % | 1440, 1440, +0.0 % |
+| gm_M7B_us | 1432, 1432, -0.0 % | 1185, 1185, -0.0 % | 1657, 1657, -0.0 % | 1424, 1424, -0.0 % | 1440, 1440, +0.0 % |
+| gm_M5C_us | 442, 442, -0.0 % | 361.9, 361.9, -0.0 % | 511.3, 511.4, -0.0 % | 443, 443.1, -0.0 % | 440.3, 440.4, -0.0 % |
+| gm_M8_us | 255.1, 255.8, -0.3 % | 209.1, 209.7, -0.3 % | 293.7, 293.8, -0.1 % | 258.4, 258.8, -0.2 % | 251.5, 252.6, -0.4 % |
+| gm_M9_us | 252.3, 252.7, -0.2 % | 204.4, 205, -0.3 % | 291.3, 291, +0.1 % | 250.5, 250.7, -0.1 % | 253.7, 254.3, -0.2 % |
+| gm_M10_us | 145.3, 145.3, -0.0 % | 120.8, 120.9, -0.0 % | 171.9, 172, -0.0 % | 146.2, 146.2, -0.0 % | 144.3, 144.3, -0.0 % |
+| gm_M11_us | 143.9, 143.9, -0.0 % | 118.7, 118.7, -0.0 % | 170.7, 170.7, -0.0 % | 142.6, 142.6, -0.0 % | 145.1, 145.1, +0.0 % |
+| gm_M12_us | 36.41, 36.42, -0.0 % | 29.94, 29.94, +0.0 % | 43.43, 43.44, -0.0 % | 35.54, 35.54, +0.0 % | 37.26, 37.26, -0.0 % |
+| gm_M15_us | 36.34, 36.35, -0.0 % | 30.12, 30.12, -0.0 % | 43.25, 43.27, -0.0 % | 36.05, 36.04, +0.0 % | 36.6, 36.62, -0.0 % |
+| gm_M16_us | 55.96, 55.97, -0.0 % | 46.29, 46.29, -0.0 % | 64.77, 64.78, -0.0 % | 55.58, 55.59, -0.0 % | 56.31, 56.32, -0.0 % |
+| gm_M14_us | 41.86, 42.1, -0.6 % | 33.72, 33.73, -0.1 % | 49.85, 50.12, -0.5 % | 40.87, 41.14, -0.6 % | 42.81, 43.02, -0.5 % |
+| idd_ua | 218.4, 218.4, +0.0 % | 217.8, 217.8, -0.0 % | 219.2, 219.2, +0.0 % | 217.1, 217.1, -0.0 % | 219.7, 219.7, +0.0 % |
+| gain_db | 72.46, 72.47, -0.0 % | 71.21, 71.21, -0.0 % | 72.78, 72.76, +0.2 % | 71.91, 71.9, +0.1 % | 72.85, 72.87, -0.1 % |
+| ugbw_mhz | 34.98, 35.06, -0.2 % | 25.08, 25.05, +0.1 % | 45.04, 45.1, -0.1 % | 35.25, 35.22, +0.1 % | 34.67, 34.85, -0.5 % |
+| pm_deg | 81.41, 81.25, +0.2 % | 83.93, 83.81, +0.1 % | 77.83, 77.64, +0.2 % | 81.22, 81.09, +0.2 % | 81.58, 81.4, +0.2 % |
+| cmfb_pm_deg | 66.82, 66.76, +0.1 % | 70.78, 70.71, +0.1 % | 62.91, 62.87, +0.1 % | 66.82, 66.77, +0.1 % | 66.82, 66.76, +0.1 % |
+| noise_nv | 58.08, 58.06, +0.0 % | 64.75, 64.77, -0.0 % | 55.84, 55.9, -0.1 % | 57.9, 57.93, -0.0 % | 58.26, 58.18, +0.1 % |
+| trip_mv | 53.1, 53.15, -0.1 % | 66.04, 66.05, -0.0 % | 45.28, 45.37, -0.2 % | 51.57, 51.66, -0.2 % | 54.7, 54.68, +0.0 % |
+| cm_error_mv | 0.6484, 0.7157, -9.4 % | 1.569, 1.579, -0.7 % | 0.4135, 0.4885, -15.4 % | 1.819, 1.852, -1.8 % | -0.501, -0.3988, -25.6 % |
+| saturation_mv | 126.6, 126.7, -0.1 % | 62.44, 62.52, -0.1 % | 191.1, 191.1, +0.0 % | 149.8, 149.8, -0.0 % | 103.4, 103.5, -0.2 % |
 | cm_sigma_mv | 3.193, 3.103, +2.9 % (30 samples: 4.255, -25.0 %) |  |  |  |  |
 | offset_sigma_mv | 2.137, 2.269, -5.8 % (30 samples: 1.869, +14.4 %) |  |  |  |  |
 | trip_sigma_mv | 3.209, 3.383, -5.1 % (30 samples: 2.879, +11.4 %) |  |  |  |  |
@@ -180,9 +180,9 @@ Run P5, `python3 -m sculpin proof --kit sky130 --jobs 4 --out build/proof/P5` on
 | trip_spread_high_mv | 65.94, 66.77, -1.2 % (30 samples: 63.41, +4.0 %) |  |  |  |  |
 | saturation_device | M5C, M5C, same device | M5C, M5C, same device | M5C, M5C, same device | M5C, M5C, same device | M5C, M5C, same device |
 
-Every figure is within 20 % of ngspice except the systematic CM error at ff, sf and fs, and within the 2 % aim except the CM error, the spreads (2.9 to 5.8 %, against the 4.5 % that 250 samples resolve), and `gm` of `M12` and `M14` and the trip point at sf and fs (2.2 to 3.3 %). The phase margin lies within 0.4 % and the CM loop margin within 0.2 % at every corner.
+Every figure is within 20 % of ngspice except the systematic CM error at fs, and within the 2 % aim except the CM error at tt, ff and fs and four of the spreads (2.9 to 5.8 %, against the 4.5 % that 250 samples resolve). The phase margin lies within 0.2 % and the CM loop margin within 0.1 % at every corner, and the supply current, the gain, the noise, the trip point and the saturation margin within 0.5 %.
 
-The systematic CM error is about a millivolt, the difference of the gate voltages of `M8` and `M9`, so a mirror ratio 1 % off moves it by half a millivolt. At tt the prediction lies within 0.07 mV of ngspice. At sf and fs it is 1.2 and 1.1 mV off with opposite signs, and the gm of the start-up copies is 2 to 3 % off the same way, because the kit's corner models shift the threshold by an amount that depends on the total width of the device (the `delvto` of the SKY130 transistor subcircuits is scaled by 0.035 x 7/W + 0.965), while the tables are swept at 8 um. A single transistor at sf carries 1.0 % more current per um at one finger of 4 um and 0.8 % less at 24 fingers than the table says (ngspice against the lookup at 0.75 V, 1 um long), and the PMOS the opposite by about twice that. At tt the shift is zero and the tables agree to the digit. The tables do not yet take the width into account, so `sculpin:proof:prediction` stays open in `signoff/pending` with these figures.
+The systematic CM error is about a millivolt, the difference of the gate voltages of `M8` and `M9`, so a mirror ratio 1 % off moves it by half a millivolt. The kit's corner models shift the threshold by an amount that depends on the total width of each device (the tables reference, "Threshold against width"), which the tables, swept at 8 um, left out until commit a8040dd. Run P5, the same proof on commit a970072 without it, read the CM error 1.2 mV low at sf and 1.1 mV high at fs, the gm of the one-finger start-up devices 2 to 3 % off, and the trip point and supply current 3 and 1 % off, each with opposite signs at sf and fs. With the width the skewed corners agree within 0.1 mV. What remains, 0.07 mV at tt, 0.08 mV at ff and 0.10 mV at fs, is of the size of the lookup's error on a gate voltage; at fs it is 25.6 % of a figure of 0.4 mV, so `sculpin:proof:prediction` stays open in `signoff/pending` with that figure.
 
 Run P4, the proof of commit 7fc5670 at tt, ss and ff with 30 samples, put the spread of the CM error 24 % below ngspice. With 250 samples the prediction lies within 2.9 % (3.19 against 3.10 mV), while the first 30 of the same samples read 4.26 mV, 25 % above it, so the miss of P4 was the estimate's own error.
 
@@ -192,40 +192,40 @@ The phase-margin bias of run P4 (1.8 to 3.1 % high, and the CM loop margin 2.2 t
 
 ### Target cases
 
-Run K2, `make cases` on commit a970072, proved each sized target case at the five corners with its own load. The phase margin lies within 0.4 % and the CM loop margin within 0.1 % of ngspice on each of them at every corner. Every figure's error:
+Run K3, `make cases` on commit 2a77ddc, proved each sized target case at the five corners with its own load. The phase margin lies within 0.2 % and the CM loop margin within 0.1 % of ngspice on each of them at every corner. Every figure's error:
 
 #### gain_light_power
 
 | figure | tt, 27 C, 1.8 V: error | ss, 125 C, 1.62 V: error | ff, -40 C, 1.98 V: error | sf, 27 C, 1.8 V: error | fs, 27 C, 1.8 V: error |
 |---|---|---|---|---|---|
 | gm_MB0_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
-| gm_M5_us | -0.0 % | -0.1 % | +0.2 % | +0.2 % | -0.2 % |
-| gm_M1_us | -0.4 % | -0.2 % | -0.1 % | +0.2 % | -0.9 % |
-| gm_M2_us | -0.4 % | -0.2 % | -0.1 % | +0.2 % | -0.9 % |
-| gm_M3_us | -0.0 % | -0.1 % | +0.1 % | +0.2 % | -0.2 % |
-| gm_M4_us | -0.0 % | -0.1 % | +0.1 % | +0.2 % | -0.2 % |
-| gm_M6A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M6B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M7A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M7B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M5C_us | -0.0 % | -0.3 % | +0.4 % | +0.6 % | -0.6 % |
-| gm_M8_us | -0.3 % | -0.6 % | +0.3 % | -0.5 % | -0.1 % |
-| gm_M9_us | -0.2 % | -0.6 % | +0.6 % | +1.6 % | -1.9 % |
-| gm_M10_us | -0.0 % | -0.2 % | +0.2 % | -0.3 % | +0.2 % |
-| gm_M11_us | -0.0 % | -0.3 % | +0.4 % | +1.3 % | -1.3 % |
-| gm_M12_us | -0.0 % | +0.0 % | -0.1 % | +2.8 % | -2.7 % |
-| gm_M15_us | -0.0 % | +0.1 % | -0.2 % | +1.1 % | -1.2 % |
-| gm_M16_us | -0.0 % | +0.1 % | -0.2 % | +1.3 % | -1.3 % |
-| gm_M14_us | -0.6 % | +0.4 % | -1.2 % | +2.2 % | -3.2 % |
-| idd_ua | +0.0 % | -0.4 % | +0.6 % | +1.0 % | -1.0 % |
-| gain_db | -0.0 % | +0.0 % | +0.2 % | -0.1 % | -0.0 % |
-| ugbw_mhz | -0.3 % | -0.1 % | +0.1 % | +0.4 % | -1.0 % |
-| pm_deg | +0.1 % | +0.0 % | +0.3 % | +0.3 % | -0.1 % |
-| cmfb_pm_deg | +0.0 % | +0.0 % | +0.1 % | -0.0 % | +0.1 % |
-| noise_nv | +0.0 % | -0.0 % | -0.1 % | -0.1 % | +0.2 % |
-| trip_mv | -0.1 % | -1.1 % | +1.3 % | +3.3 % | -3.2 % |
-| cm_error_mv | -9.5 % | +3.8 % | -29.5 % | -66.0 % | +267.8 % |
-| saturation_mv | -0.1 % | -0.2 % | +0.1 % | -0.3 % | +0.2 % |
+| gm_M5_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M1_us | -0.4 % | -0.0 % | -0.3 % | -0.1 % | -0.7 % |
+| gm_M2_us | -0.4 % | -0.0 % | -0.3 % | -0.1 % | -0.7 % |
+| gm_M3_us | -0.0 % | -0.0 % | -0.0 % | +0.0 % | -0.0 % |
+| gm_M4_us | -0.0 % | -0.0 % | -0.0 % | +0.0 % | -0.0 % |
+| gm_M6A_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M6B_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M7A_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | +0.0 % |
+| gm_M7B_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | +0.0 % |
+| gm_M5C_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M8_us | -0.3 % | -0.3 % | -0.1 % | -0.2 % | -0.4 % |
+| gm_M9_us | -0.2 % | -0.3 % | +0.1 % | -0.1 % | -0.2 % |
+| gm_M10_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M11_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | +0.0 % |
+| gm_M12_us | -0.0 % | +0.0 % | -0.0 % | +0.0 % | -0.0 % |
+| gm_M15_us | -0.0 % | -0.0 % | -0.0 % | +0.0 % | -0.0 % |
+| gm_M16_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M14_us | -0.6 % | -0.1 % | -0.5 % | -0.6 % | -0.5 % |
+| idd_ua | +0.0 % | -0.0 % | -0.0 % | -0.0 % | +0.0 % |
+| gain_db | -0.0 % | -0.0 % | +0.2 % | +0.1 % | -0.1 % |
+| ugbw_mhz | -0.2 % | +0.1 % | -0.2 % | +0.1 % | -0.6 % |
+| pm_deg | +0.1 % | +0.1 % | +0.2 % | +0.1 % | +0.1 % |
+| cmfb_pm_deg | +0.0 % | +0.1 % | +0.0 % | +0.0 % | +0.0 % |
+| noise_nv | +0.0 % | -0.0 % | -0.1 % | -0.0 % | +0.1 % |
+| trip_mv | -0.1 % | -0.0 % | -0.2 % | -0.2 % | +0.0 % |
+| cm_error_mv | -9.5 % | -0.7 % | -15.4 % | -1.8 % | -25.4 % |
+| saturation_mv | -0.1 % | -0.1 % | +0.0 % | -0.0 % | -0.2 % |
 | cm_sigma_mv | +2.9 % (30 samples: -25.0 %) |  |  |  |  |
 | offset_sigma_mv | -5.8 % (30 samples: +14.4 %) |  |  |  |  |
 | trip_sigma_mv | -5.1 % (30 samples: +11.4 %) |  |  |  |  |
@@ -240,121 +240,80 @@ Run K2, `make cases` on commit a970072, proved each sized target case at the fiv
 | figure | tt, 27 C, 1.8 V: error | ss, 125 C, 1.62 V: error | ff, -40 C, 1.98 V: error | sf, 27 C, 1.8 V: error | fs, 27 C, 1.8 V: error |
 |---|---|---|---|---|---|
 | gm_MB0_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
-| gm_M5_us | -0.0 % | -0.3 % | +0.3 % | +0.5 % | -0.5 % |
-| gm_M1_us | -0.3 % | -0.2 % | +0.1 % | +0.6 % | -1.1 % |
-| gm_M2_us | -0.3 % | -0.2 % | +0.1 % | +0.6 % | -1.1 % |
-| gm_M3_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
-| gm_M4_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
-| gm_M6A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M6B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M7A_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
-| gm_M7B_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
-| gm_M5C_us | -0.0 % | -0.4 % | +0.5 % | +0.7 % | -0.7 % |
-| gm_M8_us | -0.3 % | -0.6 % | +0.4 % | -0.0 % | -0.5 % |
-| gm_M9_us | -0.2 % | -0.7 % | +0.7 % | +1.4 % | -1.7 % |
-| gm_M10_us | -0.0 % | -0.3 % | +0.3 % | +0.1 % | -0.1 % |
-| gm_M11_us | -0.0 % | -0.3 % | +0.4 % | +1.2 % | -1.2 % |
-| gm_M12_us | -0.0 % | +0.0 % | -0.1 % | +2.8 % | -2.7 % |
-| gm_M15_us | -0.0 % | +0.1 % | -0.2 % | +1.7 % | -1.7 % |
-| gm_M16_us | -0.0 % | +0.1 % | -0.2 % | +2.0 % | -1.9 % |
-| gm_M14_us | -0.6 % | +0.4 % | -1.2 % | +1.9 % | -2.9 % |
-| idd_ua | +0.0 % | -0.5 % | +0.7 % | +1.1 % | -1.1 % |
-| gain_db | -0.1 % | -0.0 % | +0.3 % | -0.1 % | -0.1 % |
-| ugbw_mhz | -0.2 % | -0.2 % | +0.4 % | +0.9 % | -1.3 % |
-| pm_deg | +0.1 % | -0.0 % | +0.3 % | +0.4 % | -0.1 % |
-| cmfb_pm_deg | +0.1 % | +0.0 % | +0.1 % | +0.1 % | +0.0 % |
-| noise_nv | +0.0 % | +0.0 % | -0.1 % | -0.1 % | +0.2 % |
-| trip_mv | -0.1 % | -1.1 % | +1.3 % | +3.4 % | -3.3 % |
-| cm_error_mv | -6.6 % | +2.1 % | -17.9 % | -49.5 % | +231.9 % |
-| saturation_mv | -0.1 % | -0.2 % | +0.1 % | -0.2 % | +0.1 % |
-| cm_sigma_mv | +2.9 % (30 samples: -24.9 %) |  |  |  |  |
-| offset_sigma_mv | -5.1 % (30 samples: +15.4 %) |  |  |  |  |
-| trip_sigma_mv | -5.5 % (30 samples: +11.8 %) |  |  |  |  |
-| cm_error_spread_mv | +0.7 % (30 samples: -26.2 %) |  |  |  |  |
-| offset_spread_mv | -5.1 % (30 samples: +15.4 %) |  |  |  |  |
-| trip_spread_low_mv | +1.5 % (30 samples: -0.3 %) |  |  |  |  |
-| trip_spread_high_mv | -1.3 % (30 samples: +4.0 %) |  |  |  |  |
-| saturation_device | same device | same device | same device | same device | same device |
-
-#### light_load
-
-| figure | tt, 27 C, 1.8 V: error | ss, 125 C, 1.62 V: error | ff, -40 C, 1.98 V: error | sf, 27 C, 1.8 V: error | fs, 27 C, 1.8 V: error |
-|---|---|---|---|---|---|
-| gm_MB0_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
-| gm_M5_us | -0.0 % | -0.3 % | +0.3 % | +0.5 % | -0.5 % |
-| gm_M1_us | -0.4 % | -0.3 % | -0.0 % | +0.4 % | -1.3 % |
-| gm_M2_us | -0.4 % | -0.3 % | -0.0 % | +0.4 % | -1.3 % |
-| gm_M3_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
-| gm_M4_us | -0.0 % | -0.2 % | +0.2 % | +0.4 % | -0.5 % |
-| gm_M6A_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M6B_us | -0.0 % | -0.4 % | +0.5 % | +0.8 % | -0.8 % |
-| gm_M7A_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
-| gm_M7B_us | -0.0 % | -0.4 % | +0.6 % | +0.9 % | -0.9 % |
-| gm_M5C_us | -0.0 % | -0.4 % | +0.5 % | +0.7 % | -0.7 % |
-| gm_M8_us | -0.3 % | -0.6 % | +0.4 % | -0.0 % | -0.5 % |
-| gm_M9_us | -0.2 % | -0.7 % | +0.7 % | +1.4 % | -1.7 % |
-| gm_M10_us | -0.0 % | -0.3 % | +0.3 % | +0.1 % | -0.1 % |
-| gm_M11_us | -0.0 % | -0.3 % | +0.4 % | +1.2 % | -1.2 % |
-| gm_M12_us | -0.0 % | +0.0 % | -0.1 % | +2.8 % | -2.7 % |
-| gm_M15_us | -0.0 % | +0.1 % | -0.2 % | +1.7 % | -1.7 % |
-| gm_M16_us | -0.0 % | +0.1 % | -0.2 % | +2.0 % | -1.9 % |
-| gm_M14_us | -0.6 % | +0.4 % | -1.2 % | +1.9 % | -2.9 % |
-| idd_ua | +0.0 % | -0.5 % | +0.7 % | +1.1 % | -1.1 % |
-| gain_db | -0.1 % | -0.0 % | +0.2 % | -0.2 % | -0.1 % |
-| ugbw_mhz | -0.4 % | -0.4 % | +0.2 % | +0.6 % | -1.5 % |
-| pm_deg | +0.0 % | -0.0 % | +0.2 % | +0.3 % | -0.2 % |
-| cmfb_pm_deg | +0.0 % | -0.0 % | +0.1 % | +0.0 % | +0.0 % |
-| noise_nv | +0.1 % | +0.0 % | -0.1 % | -0.1 % | +0.2 % |
-| trip_mv | -0.1 % | -1.1 % | +1.3 % | +3.4 % | -3.3 % |
-| cm_error_mv | -11.3 % | +2.4 % | -30.9 % | -60.5 % | +538.5 % |
-| saturation_mv | -0.1 % | -0.2 % | +0.1 % | -0.2 % | +0.1 % |
-| cm_sigma_mv | +2.9 % (30 samples: -25.0 %) |  |  |  |  |
-| offset_sigma_mv | -5.8 % (30 samples: +14.2 %) |  |  |  |  |
-| trip_sigma_mv | -5.5 % (30 samples: +11.8 %) |  |  |  |  |
-| cm_error_spread_mv | +0.6 % (30 samples: -26.8 %) |  |  |  |  |
-| offset_spread_mv | -5.8 % (30 samples: +14.2 %) |  |  |  |  |
-| trip_spread_low_mv | +1.5 % (30 samples: -0.3 %) |  |  |  |  |
-| trip_spread_high_mv | -1.3 % (30 samples: +4.0 %) |  |  |  |  |
+| gm_M5_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M1_us | -0.3 % | +0.0 % | -0.3 % | -0.1 % | -0.6 % |
+| gm_M2_us | -0.3 % | +0.0 % | -0.3 % | -0.1 % | -0.6 % |
+| gm_M3_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M4_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M6A_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M6B_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M7A_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | +0.0 % |
+| gm_M7B_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | +0.0 % |
+| gm_M5C_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M8_us | -0.3 % | -0.3 % | -0.1 % | -0.1 % | -0.4 % |
+| gm_M9_us | -0.2 % | -0.3 % | +0.1 % | -0.1 % | -0.2 % |
+| gm_M10_us | -0.0 % | -0.0 % | -0.0 % | -0.0 % | -0.0 % |
+| gm_M11_us | +0.0 % | -0.0 % | +0.0 % | -0.0 % | +0.0 % |
+| gm_M12_us | +0.0 % | +0.0 % | -0.0 % | +0.0 % | -0.0 % |
+| gm_M15_us | -0.0 % | -0.0 % | -0.0 % | +0.0 % | -0.0 % |
+| gm_M16_us | -0.0 % | +0.0 % | -0.0 % | +0.0 % | -0.1 % |
+| gm_M14_us | -0.3 % | +0.1 % | -0.3 % | -0.4 % | -0.3 % |
+| idd_ua | +0.0 % | -0.0 % | -0.0 % | -0.0 % | +0.0 % |
+| gain_db | -0.1 % | -0.1 % | +0.2 % | +0.1 % | -0.2 % |
+| ugbw_mhz | -0.2 % | +0.1 % | -0.2 % | +0.1 % | -0.5 % |
+| pm_deg | +0.1 % | +0.1 % | +0.2 % | +0.1 % | +0.2 % |
+| cmfb_pm_deg | +0.1 % | +0.0 % | +0.0 % | +0.0 % | +0.1 % |
+| noise_nv | +0.0 % | -0.0 % | -0.1 % | -0.0 % | +0.1 % |
+| trip_mv | -0.0 % | +0.0 % | -0.1 % | -0.1 % | +0.1 % |
+| cm_error_mv | -8.7 % | -0.6 % | -18.1 % | -1.5 % | -42.8 % |
+| saturation_mv | -0.1 % | -0.1 % | +0.0 % | -0.0 % | -0.2 % |
+| cm_sigma_mv | +2.6 % (30 samples: -25.2 %) |  |  |  |  |
+| offset_sigma_mv | -5.7 % (30 samples: +14.6 %) |  |  |  |  |
+| trip_sigma_mv | -6.7 % (30 samples: +10.5 %) |  |  |  |  |
+| cm_error_spread_mv | +0.4 % (30 samples: -27.0 %) |  |  |  |  |
+| offset_spread_mv | -5.7 % (30 samples: +14.6 %) |  |  |  |  |
+| trip_spread_low_mv | +1.9 % (30 samples: +0.1 %) |  |  |  |  |
+| trip_spread_high_mv | -1.4 % (30 samples: +3.7 %) |  |  |  |  |
 | saturation_device | same device | same device | same device | same device | same device |
 
 ## Target cases
 
 `tests/cases/targets/` holds ten targets files that differ from the committed one in load (0.5 to 5 pF), UGBW, gain and supply current, each described in its first line. `unreachable` asks for 200 MHz into 5 pF and must be refused. `make cases` sizes each into `build/cases/NAME`, records a refusal with its line, and otherwise writes its schematic, runs the proof with its load, and simulates the schematic by `signoff sim` at every combination of the specification with its load (`--at cload`), with the 30 mismatch samples at tt. The `startup` bench holds its outputs with sources, takes no load and runs apart. A case is judged from signoff's `values.csv`: the worst figure of each row over every combination and sample against its bound and against its aim, the bound moved inward by the case's margin. Every combination and sample must be present and agree with the verdicts that signoff prints, and a case that cannot be judged fails the command; a missed row or a refusal is a result. The table is written to `build/cases/table.md`.
 
-Run K2, `make cases` on commit a970072 with the case files as they are committed beside this page (each with the margins of the committed targets, 5.5 and 7.5 deg on the two loop margins), took 5 min 35 s of wall time and 16 min 30 s of CPU time with 4 cores for each `signoff sim`. The proof of each sized case is in section "Proof", "Target cases".
+Run K3, `make cases` on commit 2a77ddc with the case files as they are committed beside this page (each with the margins of the committed targets, 5.5 and 7.5 deg on the two loop margins), took 4 min 29 s of wall time and 14 min 22 s of CPU time with 4 cores for each `signoff sim`. The proof of each sized case is in section "Proof", "Target cases". Run K2 is the same on commit a970072, before the threshold's dependence on width, and run K1 on commit 7fc5670, before the network of this page.
 
-| case | load | aims beyond the committed targets | sizing | ngspice at every combination | figure of merit at tt (schematic) | run K1 (commit 7fc5670) |
-|---|---|---|---|---|---|---|
-| `light_load` | 0.5 pF | | sized, 345.8 uA | every bound and aim met | 58.4 | sized, 58.4 |
-| `gain_light_power` | 1 pF | 68 dB, at most 300 uA | sized, 236.1 uA | every bound and aim met | 177.2 | sized, 177.3 |
-| `high_gain` | 2 pF | 70 dB | sized, 345.9 uA, input pair at 0.75 um | every bound and aim met | 227.4 | sized, 338.7 |
-| `fast` | 2 pF | 32 MHz | refused: supply current at least 507.8 uA against 350 | missed | | sized, 315.3 |
-| `fast_full_supply` | 2 pF | 28 MHz, at most 400 uA | refused: supply current at least 405.3 uA | missed | | sized, 264.1 |
-| `low_power` | 1 pF | at most 160 uA | refused: supply current at least 236.1 uA | missed | | refused, 236.1 uA |
-| `mid_load` | 3.5 pF | | refused: supply current at least 434.8 uA against 350 | missed | | refused, 434.8 uA |
-| `heavy_load` | 5 pF | 20.5 MHz, at most 390 uA | refused: UGBW at most 20.2 MHz at ss, 125 C, 1.62 V | missed | | refused, 518 uA |
-| `light_fast_gain` | 0.5 pF | 60 MHz, 68 dB | refused: UGBW at most 44.66 MHz at ss, 125 C, 1.62 V | missed | | refused, 44.67 MHz |
-| `unreachable` | 5 pF | 200 MHz | refused: UGBW at most 136.1 MHz, as it must be | | | refused |
+| case | load | aims beyond the committed targets | sizing (K3) | ngspice at every combination | figure of merit at tt (schematic) | K2 | K1 |
+|---|---|---|---|---|---|---|---|
+| `light_load` | 0.5 pF | | refused: supply current at least 350.6 uA against 350 | missed | | sized, 345.8 uA | sized |
+| `gain_light_power` | 1 pF | 68 dB, at most 300 uA | sized, 236.4 uA | every bound and aim met | 183.1 | sized, 236.1 uA | sized |
+| `high_gain` | 2 pF | 70 dB | sized, 289.6 uA, second stage at 0.5 um | every bound and aim met | 268.0 | sized, 345.9 uA | sized, about 222 uA |
+| `fast` | 2 pF | 32 MHz | refused: supply current at least 522.9 uA against 350 | missed | | refused, 507.8 uA | sized, 318.1 uA |
+| `fast_full_supply` | 2 pF | 28 MHz, at most 400 uA | refused: supply current at least 406.2 uA | missed | | refused, 405.3 uA | sized, 331.9 uA |
+| `low_power` | 1 pF | at most 160 uA | refused: supply current at least 236.4 uA | missed | | refused | refused |
+| `mid_load` | 3.5 pF | | refused: supply current at least 378.3 uA against 350 | missed | | refused, 434.8 uA | refused |
+| `heavy_load` | 5 pF | 20.5 MHz, at most 390 uA | refused: UGBW at most 20.28 MHz at ss, 125 C, 1.62 V | missed | | refused | refused |
+| `light_fast_gain` | 0.5 pF | 60 MHz, 68 dB | refused: UGBW at most 44.84 MHz at ss, 125 C, 1.62 V | missed | | refused | refused |
+| `unreachable` | 5 pF | 200 MHz | refused: UGBW at most 136.8 MHz, as it must be | | | refused | refused |
 
-Every sized case meets every bound and aim in ngspice on its schematic at every combination. The largest error of each proof is the systematic CM error at fs, as for the committed design. Six cases are refused and stand in `signoff/pending` as `sculpin:sizing:CASE` with their figures.
+Every sized case meets every bound and aim in ngspice on its schematic at every combination. The largest error of each proof is the systematic CM error at fs, as for the committed design. Seven cases are refused and stand in `signoff/pending` as `sculpin:sizing:CASE` with their figures.
 
-The network of this page costs the faster cases. The design that K1 gave for `fast` (318.1 uA) meets the phase margin and the CM loop margin in the new network, but its nulling zero lies 0.8 % below the crossing at ss, -40 C and 1.98 V, where the long nulling resistor lifts the loop gain and the crossing lies up to 15 % above gm1/(2 pi Cc). `zero_length` bounds the resistor by gm1/(2 pi Cc), so near such a design the zero rule is met only once the sinks have grown until the zeta bound of the resistor is the shorter, and the search ends at 507.8 uA. A bound on the resistor from the crossing that the network gives at the cold combinations was tried in the working tree (not committed): it sized `fast_full_supply` at 329 uA but left `fast` refused at 410.7 uA, and it moved the committed design to 280.5 uA, because the minimisation over the Miller capacitor then settled elsewhere. `high_gain` is met at 345.9 uA against 222 uA in K1 for the same reason of a different local least. The search over the Miller capacitor is the weak step.
+The search over the Miller capacitor is the weak step, and the network of this page exposed it. The design that K1 gave for `fast` (318.6 uA in the present model) misses only the CM loop margin aimed for by 0.02 deg (57.48 deg at ff, 125 C, 1.8 V) and the nulling-zero rule by 1.8 % (0.982 at ss, -40 C, 1.98 V), where the long nulling resistor lifts the loop gain and the crossing lies up to 15 % above gm1/(2 pi Cc). `zero_length` bounds the resistor by gm1/(2 pi Cc), so near such a design the zero rule is met only once the sinks have grown until the zeta bound of the resistor is the shorter. The bounded minimisation over the Miller capacitor first tries 16.5 and 21.6 um, where the least candidates drew 925 and 508 uA on commit a970072, and settles near the second without trying the basin near 17.8 um. A bound on the resistor from the crossing that the network gives at the cold combinations was tried in the working tree on commit e1e4df3 (not committed): it sized `fast_full_supply` at 329 uA but left `fast` refused at 410.7 uA, and it moved the committed design to 280.5 uA, because the minimisation then settled elsewhere. `light_load` now misses its 350 uA by 0.6 uA, and `high_gain` draws 289.6 uA against about 222 uA in K1, for the same reason of a different local least. A coarse scan of the Miller capacitor before the minimisation would find the lower basins, at some seconds of sizing time against the 10 s aimed for; it is not in this issue.
 
 The two heavier loads are refused: a 3.5 or 5 pF load needs the non-dominant pole and the CM loop at the fast corner, where the crossing is nearly twice that at ss and 125 C, so the sinks grow with the load. `low_power` shows that a lighter load saves little, because the nulling-zero rule (gm6 about 3.5 times gm1, step 4) and the CM error amplifier, not the load, set the second stage's current at 1 pF, and the light-load figure of merit is low for the same reason. `light_fast_gain` asks for more bandwidth than the input tail can give at the targets' gm/ID before the phase margin runs out.
 
 ## Planted faults
 
-| fault | row | predicted worst, before the fault run (flat resistors, schematic) | fault run of C7, after extraction | good design (C7) | caught |
+| fault | row | predicted worst, before the fault run (flat resistors, schematic) | fault run of C8, after extraction | good design (C8) | caught |
 |---|---|---|---|---|---|
-| `half_width_input_pair` | dc_gain | 69.75 dB at ff, 125 C, 1.62 V | 69.76 dB at ff, 125 C, 1.62 V | 69.61 dB | no |
-| `half_width_input_pair_ugbw` | ugbw | 24.39 MHz at ss, 125 C, 1.62 V | 22.87 MHz at ss, 125 C, 1.62 V | 24.24 MHz | no |
-| `reversed_cmfb_sense` | cm_error | CM loop gain of at least 11 at DC (fs, -40 C, 1.62 V), so the swapped loop is regenerative everywhere | 796 to 989 mV at every combination | 1.87 mV | yes |
+| `half_width_input_pair` | dc_gain | 69.75 dB at ff, 125 C, 1.62 V | 69.76 dB at ff, 125 C, 1.62 V | 69.62 dB | no |
+| `half_width_input_pair_ugbw` | ugbw | 23.53 MHz at ss, 125 C, 1.62 V | 22.05 MHz at ss, 125 C, 1.62 V | 23.40 MHz | no |
+| `reversed_cmfb_sense` | cm_error | CM loop gain of at least 11.07 at DC (fs, -40 C, 1.62 V), so the swapped loop is regenerative everywhere | 796 to 989 mV at every combination | 1.87 mV | yes |
 
 The patch of the half-width faults now halves 6 fingers to 3 a side, which the layout orders ABBAAB. Halving the input pair at a fixed tail current raises its gm/ID and lowers its gm by only a few per cent, and its output conductance falls with it, so the gain barely moves. The prediction says that neither half-width fault can fail its row without a design of less margin, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's; the extraction lowers it by about 1.5 MHz, as it does for the good design.
 
 ## Sign-off
 
-The committed design went through netlist, layout and the whole `signoff run` (run C7 of the design note, on commit e1e4df3): every row of the specification and of the project's own configuration is met after extraction, and only the two half-width faults are open. The design note ("Margins") gives every row from the schematic and the extraction with the prediction beside them, and the figures of `make tc` with the card's resistor coefficients. The CM loop margin keeps 4.75 deg after extraction (2.97 deg with the card's coefficients) and the UGBW 4.24 MHz (3.28 MHz), the thinnest margins.
+The committed design went through netlist, layout and the whole `signoff run` (run C8 of the design note, on commit 2a77ddc): every row of the specification and of the project's own configuration is met after extraction, and only the two half-width faults are open. The design note ("Margins") gives every row from the schematic and the extraction with the prediction beside them, and the figures of `make tc` with the card's resistor coefficients. The CM loop margin keeps 4.21 deg after extraction (2.40 deg with the card's coefficients) and the UGBW 3.40 MHz (2.45 MHz), the thinnest margins.
 
 ## Speed
 

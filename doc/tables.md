@@ -63,7 +63,7 @@ Each device and corner therefore has a second, small run. It holds every grid le
 | SKY130 PMOS, sf and fs | +31.1 and -31.0 mV um | +12.6 and -12.6 mV um | +9.6 and -9.6 mV um | +7.7 and -7.7 mV um |
 | SKY130 PMOS, ss and ff | +8.4 and -8.4 mV um | +3.4 and -3.4 mV um | +2.6 and -2.6 mV um | +2.1 and -2.1 mV um |
 
-These are the slopes at 27 C; at -40 and 125 C they differ by less than 0.05 mV um. At tt no SKY130 slope reaches 0.001 mV um, and every SG13G2 slope is zero at every corner, because PSP's corner shifts do not depend on the total width. The width runs take about 0.27 s of one core for each SKY130 device and corner and 0.17 s for each of SG13G2, 2.7 and 1.7 s of a kit's tables, whose whole sweep takes about 150 and 47 s of CPU time.
+These are the slopes at 27 C; at -40 and 125 C they differ by less than 0.07 mV um. At tt no SKY130 slope reaches 0.001 mV um, and every SG13G2 slope is zero at every corner, because PSP's corner shifts do not depend on the total width. The width runs take about 0.27 s of one core for each SKY130 device and corner and 0.17 s for each of SG13G2, 2.7 and 1.7 s of a kit's tables, whose whole sweep takes about 150 and 47 s of CPU time.
 
 ## Files
 
@@ -89,7 +89,7 @@ Between grid points the value is interpolated linearly in log L and quadraticall
 
 ## Passive tables
 
-The resistance per square is the slope of resistance against L/W over lengths of 4, 16 and 64 um at each resistor width that the design may use, with 0.1 V across the resistor, and the head resistance is half the intercept. The capacitance from the resistor to its body comes from the AC current into both ends at once at 1 MHz, as the slope against length (`cpar_ff_um`) and the intercept (`cpar0_ff`) at each width. The kits' models place half of it at each end, which the sizing code's network does too. On SKY130 it is the poly-to-substrate capacitance of the combined library, 0.106 fF/um² over the effective width and the length plus 2.08 um, so 2.4 fF for each 75.6 um sense resistor and 8.4 fF for each nulling resistor. On SG13G2 `rhigh` has its own area and perimeter terms. `tests/test_passive.py` compares the table with both formulas, read from the model files, and `tests/test_table_proof.py` compares the built table with them. The sweep runs each resistor corner with the capacitor corner of its pair, and the SKY130 poly capacitance follows the capacitor corner's `sw_fox_poly_cap`, so the table holds it under the resistor corner of the pair; a limits file that paired a high resistor with a low capacitor would read the wrong body capacitance. The MIM capacitance per area and per perimeter come from the AC current of squares of 7, 14 and 28 um at 1 MHz. `tests/test_passive.py` compares both with the sheet resistance and capacitance density that the kits' model files state, at every corner, and `tests/test_table_proof.py` does so for the built `passive.json` at the typical corner.
+The resistance per square is the slope of resistance against L/W over lengths of 4, 16 and 64 um at each resistor width that the design may use, with 0.1 V across the resistor, and the head resistance is half the intercept. The capacitance from the resistor to its body comes from the AC current into both ends at once at 1 MHz, as the slope against length (`cpar_ff_um`) and the intercept (`cpar0_ff`) at each width. The kits' models place half of it at each end, which the sizing code's network does too. On SKY130 it is the poly-to-substrate capacitance of the combined library, 0.106 fF/um² over the effective width and the length plus 2.08 um, so 2.4 fF for each 75.9 um sense resistor and 8.4 fF for each 11.9 um nulling resistor. On SG13G2 `rhigh` has its own area and perimeter terms. `tests/test_passive.py` compares the table with both formulas, read from the model files, and `tests/test_table_proof.py` compares the built table with them. The sweep runs each resistor corner with the capacitor corner of its pair, and the SKY130 poly capacitance follows the capacitor corner's `sw_fox_poly_cap`, so the table holds it under the resistor corner of the pair; a limits file that paired a high resistor with a low capacitor would read the wrong body capacitance. The MIM capacitance per area and per perimeter come from the AC current of squares of 7, 14 and 28 um at 1 MHz. `tests/test_passive.py` compares both with the sheet resistance and capacitance density that the kits' model files state, at every corner, and `tests/test_table_proof.py` does so for the built `passive.json` at the typical corner.
 
 ngspice does not apply the temperature coefficients of the `res_xhigh_po` model card to its body, because the body resistance is an expression of node voltages, so the SKY130 table holds the same resistance per square at -40, 27 and 125 C. The heads are constant resistors, and ngspice applies their own coefficients to them. The table keeps what ngspice simulates, and `passive.resistance` (and with it `Model.resistance` of the sizing code) scales the body to the card. The body is the table's resistance per square over the squares of the effective length, l - 0.0592 um, and it is multiplied by 1 + tc1 dT + tc2 dT² about tnom. The coefficients are read from the card of the resistor corner when the process first asks for them.
 
