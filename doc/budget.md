@@ -15,28 +15,28 @@ One SKY130 sweep of a device at one corner, with its three temperatures, takes a
 
 ## Sizing
 
-Run B5 timed `make speed` on commit 0a79aaf from built tables with nothing else running: `python3 -m sculpin size --kit sky130` on one core took 7.76, 9.29 and 8.17 s of wall time, beside a fixed Python loop of 1.16, 0.66 and 0.76 s on the same core (the page "Sizing", "Speed"), against the 10 s that the sizing issue asks for and the 30 s of the architecture's budget. The step is one process on one core, so its time on 2 cores is the same. Run B1 of commit a3adaad had taken 10.6 to 11.7 s.
+Run B6 timed `make speed` on commit f1b2d24 from built tables with nothing else running: `python3 -m sculpin size --kit sky130` took 7.74, 7.31 and 7.52 s beside a loop of 0.74, 0.69 and 0.62 s. Run B5 timed `make speed` on commit 0a79aaf from built tables with nothing else running: `python3 -m sculpin size --kit sky130` on one core took 7.76, 9.29 and 8.17 s of wall time, beside a fixed Python loop of 1.16, 0.66 and 0.76 s on the same core (the page "Sizing", "Speed"), against the 10 s that the sizing issue asks for and the 30 s of the architecture's budget. The step is one process on one core, so its time on 2 cores is the same. Run B1 of commit a3adaad had taken 10.6 to 11.7 s.
 
 ## Whole CI run
 
-`.ci/run` on a fresh clone of commit ec49c4f (run B10), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine while one helper's runs of up to 3 cores went on beside it, exited 0 in 12 min 8 s of wall time with 51 min 50 s of CPU time (2848 s user, 262 s system), which is about 26 min on 2 cores. Its sign-off ended `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`, and `make tc` missed no figure. The table gives each step as the Makefile times it (bash `time`, children included). The 2-core figure is the CPU time over two for the steps that run in parallel, and the wall time for the steps that run on one core. The last column is run B7, on commit 513e4fc.
+`.ci/run` on a fresh clone of commit f1b2d24 (run B11), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine while nothing else ran, exited 0 in 9 min 33 s of wall time with 40 min 9 s of CPU time (2156 s user, 253 s system), which is about 20 min on 2 cores. Its sign-off ended `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`, and `make tc` missed no figure. The table gives each step as the Makefile times it (bash `time`, children included). The 2-core figure is the CPU time over two for the steps that run in parallel, and the wall time for the steps that run on one core. The last column is run B7, on commit 513e4fc.
 
 | step | wall time on 8 cores | user and system CPU time | on 2 cores | budget on 2 cores | B7 on 2 cores |
 |---|---|---|---|---|---|
 | install | 6 s | | 6 s | | 5 s |
-| `sculpin tables --kit sky130` | 41 s | 3 min 6 s | about 1 min 33 s | 3 min | about 1 min 10 s |
-| `sculpin tables --kit sg13g2` | 11 s | 56 s | about 28 s | 3 min | about 23 s |
-| pytest (1200 passed, 40 expected failures) | 2 min 28 s | 4 min 23 s | about 2 min 28 s | 3 min | about 2 min 14 s |
-| `sculpin size --kit sky130` | 7 s | 9 s | 8 s | 30 s | 8 s |
-| netlist and layout | 3 s | 3 s | 3 s | 2 min | 4 s |
-| `signoff run signoff/ota_sky130.toml` | 3 min 33 s | 22 min 21 s | about 11 min 10 s | 12 min | about 11 min |
-| `make rc` | 2 min 48 s | 14 min 31 s | about 7 min 16 s | 3 min for both | about 1 min 37 s |
-| `make tc` (4 cores a run) | 2 min 10 s | 6 min 14 s | about 3 min 7 s | | about 3 min 34 s |
-| whole run | 12 min 8 s | 51 min 50 s | about 26 min | 45 min for both kits | about 19 min 30 s |
+| `sculpin tables --kit sky130` | 34 s | 2 min 35 s | about 1 min 18 s | 3 min | about 1 min 10 s |
+| `sculpin tables --kit sg13g2` | 10 s | 53 s | about 27 s | 3 min | about 23 s |
+| pytest (1227 passed, 30 expected failures) | 2 min 26 s | 4 min 23 s | about 2 min 26 s | 3 min | about 2 min 14 s |
+| `sculpin size --kit sky130` | 8 s | 10 s | 8 s | 30 s | 8 s |
+| netlist and layout | 3 s | 4 s | 3 s | 2 min | 4 s |
+| `signoff run signoff/ota_sky130.toml` | 3 min 19 s | 22 min 34 s | about 11 min 17 s | 12 min | about 11 min |
+| `make rc` | 30 s | 2 min 49 s | about 1 min 24 s | 3 min for both | about 1 min 37 s |
+| `make tc` (4 cores a run) | 2 min 18 s | 6 min 36 s | about 3 min 18 s | | about 3 min 34 s |
+| whole run | 9 min 33 s | 40 min 9 s | about 20 min | 45 min for both kits | about 19 min 30 s |
 
-The tables grew by five capacitance columns and the resistor's body capacitance, which added about 50 s of CPU time to the SKY130 sweep. pytest grew from 751 to 1200 cases. Its proof of the committed design now runs at five corners with 250 mismatch samples at tt and takes about 57 s of CPU time, against about 15 s at three corners with 30 samples, and the table tests run three AC drives a bias point.
+The tables grew by five capacitance columns, the resistor's body capacitance and a small run of each device and corner for the threshold against width (about 3 s of CPU time in all). pytest grew from 751 to 1227 cases. Its proof of the committed design now runs at five corners with 250 mismatch samples at tt and takes about 57 s of CPU time, against about 15 s at three corners with 30 samples, and the table tests run three AC drives a bias point. The whole run of one kit takes about 20 of the 45 min that both kits share. The wire-resistance and temperature-coefficient runs take about 4 min 40 s on 2 cores together against their 3 min, the miss of B7 again.
 
-`make rc` took four and a half times its time of run B9 (33 s of wall time, 3 min 11 s of user time on commit f6b4842). Almost all of it is the `startup` bench on the netlist extracted with wire resistance: one run at ss, 125 C and 1.62 V took 151 s of user CPU time, against 3.8 s for `ac`, 4.2 s for `cmfb` and 18 s for `dc` (each timed with `/usr/bin/time ngspice -b run.sp` in its run folder of B10). The layout of commit f6b4842 extracts to the same 13397 resistors, and its `startup` run at that combination took 9.5 s of user CPU time, extraction included (`signoff sim signoff/ota_sky130.toml startup -D parasitics=rc --corner ss --at temp=125 --at vdd=1.62 --samples 0` in a worktree of that commit), so the cost comes with the present Miller and bypass capacitors and not with the size of the netlist. In the slow run the first-stage output `d1` starts 11.6 mV above the supply and the transient takes about 170 steps before the detector fires; a nodeset of `d1`, `d2`, `za` and `zb` at the supply put the start right but took 195 s. The cause was not found in this issue, and the wire-resistance and temperature-coefficient runs together now take about 10 min 20 s on 2 cores against their 3 min. The whole run of one kit takes about 26 of the 45 min that both kits share.
+Run B10, the clone of commit ec49c4f with the design of commit e1e4df3 (Miller and bypass capacitors of 16.9 and 7.5 um), exited 0 in 12 min 8 s of wall time with 51 min 50 s of CPU time, about 26 min on 2 cores, while a helper's runs of up to 3 cores went on beside it. Its `make rc` took 2 min 48 s of wall time and 14 min 31 s of CPU time. Almost all of that was the `startup` bench on the netlist extracted with wire resistance: one run at ss, 125 C and 1.62 V took 151 s of user CPU time, against 3.8 s for `ac`, 4.2 s for `cmfb` and 18 s for `dc` (each timed with `/usr/bin/time ngspice -b run.sp` in its run folder of B10). The layouts of commits f6b4842 and 2a77ddc extract to the same 13397 resistors, and their `startup` runs at that combination took 9.5 s (extraction included) and 9.2 s, so the cost came with those capacitors and not with the size of the netlist. In the slow run the first-stage output `d1` started 11.6 mV above the supply and the transient took about 170 steps before the detector fired; a nodeset of `d1`, `d2`, `za` and `zb` at the supply put the start right but took 195 s. The cause was not found in this issue.
 
 Most of the sign-off's CPU time is in the 360 `dc` runs (45 combinations, 270 mismatch samples and 45 for `reversed_cmfb_sense`), of which each spends 1.2 to 1.4 s reading and expanding the three extracted copies before its transient starts (`rusage` of the run: 0.24 s to load the netlist, 0.9 s to expand the subcircuits, 0.34 s to parse). The extracted cell holds every finger and every dummy as a transistor of its own, 160 a copy and 480 a run, and each of them is an instance of the kit's transistor subcircuit with its parameter expressions. An extraction that merged the fingers of each device would shorten that part (not measured here), but the extraction is made by `signoff`. The transient of three copies needs about 800 Newton iterations at a truncation tolerance of 1 (see below), and looser settings let a copy fall into the false state of the nulling resistor.
 

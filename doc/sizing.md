@@ -317,4 +317,4 @@ The committed design went through netlist, layout and the whole `signoff run` (r
 
 ## Speed
 
-`make speed` times `python3 -m sculpin size --kit sky130` on one core (`taskset -c 0`) from built tables, three times, each beside a fixed Python loop on the same core (`sum(k * k for k in range(10 ** 7))`), whose time gives the speed of the machine at that moment. Run B5, `make speed` on commit 0a79aaf with nothing else running, gave 7.76, 9.29 and 8.17 s for the sizing against 1.16, 0.66 and 0.76 s for the loop, that is 6.7, 14.1 and 10.8 loops. The sizing is within the 10 s aimed for, though the machine's speed moved by 1.8 times within the run, so the ratio is the steadier figure: about 11 loops on a quiet core. Run B1 of commit a3adaad took 10.6 to 11.7 s for 75 candidates, where this search takes 518, because the tables are read with the weights of each bias kept, every quantity of a device read in one step, the loops solved at a quarter of the frequencies first, each candidate judged only by the parts of the prediction that its rows need, and the passive resistances kept. The budget of the architecture is 30 s a kit on 2 cores.
+`make speed` times `python3 -m sculpin size --kit sky130` on one core (`taskset -c 0`) from built tables, three times, each beside a fixed Python loop on the same core (`sum(k * k for k in range(10 ** 7))`), whose time gives the speed of the machine at that moment. Run B6, `make speed` on commit f1b2d24 with nothing else running, gave 7.74, 7.31 and 7.52 s for the sizing against 0.74, 0.69 and 0.62 s for the loop, that is 10.5, 10.6 and 12.1 loops. Run B5 on commit 0a79aaf, before this page's network, gave 7.76, 9.29 and 8.17 s against 1.16, 0.66 and 0.76 s, while the machine's speed moved by 1.8 times within the run, so the ratio is the steadier figure: about 11 loops on a quiet core in both runs. The sizing is within the 10 s aimed for. Run B1 of commit a3adaad took 10.6 to 11.7 s for 75 candidates, where this search takes 413, because the tables are read with the weights of each bias kept, every quantity of a device read in one step, the loops solved at a quarter of the frequencies first, each candidate judged only by the parts of the prediction that its rows need, and the passive resistances kept. The budget of the architecture is 30 s a kit on 2 cores.
