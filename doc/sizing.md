@@ -297,7 +297,7 @@ Run K3, `make cases` on commit 2a77ddc with the case files as they are committed
 
 Every sized case meets every bound and aim in ngspice on its schematic at every combination. The largest error of each proof is the systematic CM error at fs, as for the committed design. Seven cases are refused and stand in `signoff/pending` as `sculpin:sizing:CASE` with their figures.
 
-The search over the Miller capacitor is the weak step, and the network of this page exposed it. The design that K1 gave for `fast` (318.6 uA in the present model) misses only the CM loop margin aimed for by 0.02 deg (57.48 deg at ff, 125 C, 1.8 V) and the nulling-zero rule by 1.8 % (0.982 at ss, -40 C, 1.98 V), where the long nulling resistor lifts the loop gain and the crossing lies up to 15 % above gm1/(2 pi Cc). `zero_length` bounds the resistor by gm1/(2 pi Cc), so near such a design the zero rule is met only once the sinks have grown until the zeta bound of the resistor is the shorter. The bounded minimisation over the Miller capacitor first tries 16.5 and 21.6 um, where the least candidates drew 925 and 508 uA on commit a970072, and settles near the second without trying the basin near 17.8 um. A bound on the resistor from the crossing that the network gives at the cold combinations was tried in the working tree on commit e1e4df3 (not committed): it sized `fast_full_supply` at 329 uA but left `fast` refused at 410.7 uA, and it moved the committed design to 280.5 uA, because the minimisation then settled elsewhere. `light_load` now misses its 350 uA by 0.6 uA, and `high_gain` draws 289.6 uA against about 222 uA in K1, for the same reason of a different local least. A coarse scan of the Miller capacitor before the minimisation would find the lower basins, at some seconds of sizing time against the 10 s aimed for; it is not in this issue.
+The search over the Miller capacitor is the weak step, and the network of this page exposed it. The design that K1 gave for `fast` (318.6 uA in the present model) misses only the CM loop margin aimed for by 0.02 deg (57.48 deg at ff, 125 C, 1.8 V) and the nulling-zero rule by 1.8 % (0.982 at ss, -40 C, 1.98 V), where the long nulling resistor lifts the loop gain and the crossing lies up to 15 % above gm1/(2 pi Cc). `zero_length` bounds the resistor by gm1/(2 pi Cc), so near such a design the zero rule is met only once the sinks have grown until the zeta bound of the resistor is the shorter. The bounded minimisation over the Miller capacitor first tries 16.5 and 21.6 um, where the least candidates drew 925 and 508 uA on commit a970072, and settles near the second without trying the basin near 17.8 um. A bound on the resistor from the crossing that the network gives at the cold combinations was tried in the working tree on commit e1e4df3 (not committed): it sized `fast_full_supply` at 329 uA but left `fast` refused at 410.7 uA, and it moved the committed design to 280.5 uA, because the minimisation then settled elsewhere. `light_load` now misses its 350 uA by 0.6 uA, and `high_gain` draws 289.6 uA against about 222 uA in K1, for the same reason of a different local least. A coarse scan of six Miller capacitors before the minimisation, tried on a copy of commit 9962169 (not committed), refused even the committed targets at 413.1 uA: the least-sink step starts from the counts of the nearest capacitor tried, and 16.8 um drew 144 sinks after 12.4 um's 186, where the committed search finds 24 at 17.3 um. The rows are not met monotonically in the sink count, so the sink step itself, not only the choice of capacitors, needs a new search.
 
 The two heavier loads are refused: a 3.5 or 5 pF load needs the non-dominant pole and the CM loop at the fast corner, where the crossing is nearly twice that at ss and 125 C, so the sinks grow with the load. `low_power` shows that a lighter load saves little, because the nulling-zero rule (gm6 about 3.5 times gm1, step 4) and the CM error amplifier, not the load, set the second stage's current at 1 pF, and the light-load figure of merit is low for the same reason. `light_fast_gain` asks for more bandwidth than the input tail can give at the targets' gm/ID before the phase margin runs out.
 
