@@ -106,6 +106,7 @@ class Device:
         self.axes = {name: [float(x) for x in getattr(table, name)] for name in ("vsb", "vgs", "vds", "noise_vds")}
         self._columns = {}
         self._scales = {}
+        self._shifts = {}
         self._near = {name: {} for name in self.axes}
 
     def _weights(self, axis, x, label):
@@ -137,10 +138,11 @@ class Device:
         return k
 
     def shift(self, length, width):
-        """Threshold of a device of total width W (um) less that of the table's own width, in V; none without W."""
-        if width is None:
-            return 0.0
-        return float(self.table.vth_slope[self._length(length)]) * (1 / width - 1 / self.table.width)
+        """sculpin.lookup's threshold shift of a device of total width W (um), kept for each grid length and width."""
+        key = (self._length(length), width)
+        if key not in self._shifts:
+            self._shifts[key] = self.table.shift(length, width)
+        return self._shifts[key]
 
     def _gate(self, vgs, shift):
         # a shifted gate a few mV past the grid's edge is read at the edge, and a gate past it is refused
