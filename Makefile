@@ -31,7 +31,7 @@ SIZING_KITS = sky130
 
 sizing: $(SIZING_KITS:%=build/sizing/%/fdota.toml)
 
-build/sizing/%/fdota.toml: build/tables/%/index.json designs/%/targets.toml sculpin/sizing.py sculpin/model.py sculpin/mismatch.py sculpin/lookup.py signoff/ota_%.limits.toml
+build/sizing/%/fdota.toml: build/tables/%/index.json designs/%/targets.toml sculpin/sizing.py sculpin/steps.py sculpin/search.py sculpin/predict.py sculpin/model.py sculpin/mismatch.py sculpin/lookup.py signoff/ota_%.limits.toml
 	time $(SCULPIN) size --kit $* --verbose
 
 # the sizing of each kit on one core, three times, each run beside a fixed Python loop on the same core,

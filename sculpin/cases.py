@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import SculpinError, cli, design, netlist, proof, sizing, tc
+from . import SculpinError, cli, design, netlist, predict, proof, sizing, tc
 
 CELL = "fdota"
 # the start-up bench holds both outputs with sources and takes no cload, and signoff refuses a condition that a deck
@@ -251,7 +251,7 @@ def size(case, kit, targets, folder):
     arguments = argparse.Namespace(kit=kit, targets=str(targets), out=str(folder), verbose=False)
     try:
         cli.run_size(arguments)
-    except sizing.Unreachable as error:
+    except predict.Unreachable as error:
         case.refusal = f"sculpin size: {error}"
         return None
     path = folder / f"{CELL}.toml"
@@ -426,7 +426,7 @@ def proof_text(cases):
     lines = ["# Proof of the target cases", "",
              "The predictions for each sized case are compared with ngspice on its schematic at every corner of the limits "
              f"file, at the corner's own supply and temperature and with the case's load. The figures over mismatch come from "
-             f"{proof.SAMPLES} samples at {sizing.TYPICAL}, with the error against the first {proof.FEW} in parentheses. "
+             f"{proof.SAMPLES} samples at {predict.TYPICAL}, with the error against the first {proof.FEW} in parentheses. "
              "The gain is compared as a voltage ratio. Each case's own table in NAME/proof/table.md gives the predicted "
              "and simulated figures."]
     for case in cases:

@@ -33,16 +33,16 @@ def run_tables(arguments):
 
 
 def run_size(arguments):
-    from . import sizing
+    from . import predict, sizing
     kit = kits.kit(arguments.kit).name
     targets = Path(arguments.targets) if arguments.targets else sizing.targets_path(root(), kit)
     folder = Path(arguments.out) if arguments.out else Path(root(), "build", "sizing", kit)
     # an earlier design is removed first, so that a failed run leaves none to be taken for its own
-    sizing.clear(folder)
+    predict.clear(folder)
     # the search's progress is printed with --verbose only, so that a refusal is one line
     with open(os.devnull, "w") as quiet:
         result = sizing.size(kit, root(), out=sys.stderr if arguments.verbose else quiet, targets_file=targets)
-    print(sizing.write(result, root(), folder=folder))
+    print(predict.write(result, root(), folder=folder))
 
 
 def run_proof(arguments):

@@ -21,6 +21,10 @@ QUANTITIES = (*tables.COLUMNS, *tables.NOISE_COLUMNS, *DERIVED, "noise_w")
 EDGE = 1e-9
 
 
+class OffGrid(SculpinError):
+    """A bias or gm/ID that lies outside a table's grid."""
+
+
 def _quadratic(axis, x):
     """Three grid points around x (two on a shorter axis) and their Lagrange weights."""
     count = min(3, axis.size)
@@ -90,7 +94,7 @@ class Table:
 
     def _check(self, name, value, axis):
         if not axis[0] - EDGE <= value <= axis[-1] + EDGE:
-            raise SculpinError(f"{self.path.name}: {name} = {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+            raise OffGrid(f"{self.path.name}: {name} = {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
         return min(max(value, axis[0]), axis[-1])
 
     def shift(self, length, width=None):
@@ -150,7 +154,7 @@ class Table:
         peak = int(np.argmax(ratio))
         branch = ratio[peak:]
         if not branch[-1] <= gm_id <= branch[0]:
-            raise SculpinError(f"{self.path.name}: gm/ID = {gm_id:g} /V lies outside the table's {branch[-1]:.3g} to "
+            raise OffGrid(f"{self.path.name}: gm/ID = {gm_id:g} /V lies outside the table's {branch[-1]:.3g} to "
                                f"{branch[0]:.3g} /V at L = {length:g} um, vds = {vds:g} V, vsb = {vsb:g} V")
         # first crossing downwards, then the root of the interpolated ratio between those grid points
         k = peak + int(np.nonzero(branch <= gm_id)[0][0])

@@ -543,8 +543,13 @@ def figures(model, design, combination, sigma=None, noise=True, parts=PARTS):
     """Every predicted figure of one combination, or those of the named parts; sigma(point) gives (sigma_vth,
     sigma_beta) for mismatch."""
     nodes, points, supply = operating_point(model, design, combination)
-    network = Network(model, design, combination, points)
+    # the operating point alone judges the current, the saturation and the input capacitance
+    network = Network(model, design, combination, points) if parts or noise else None
     result = {"idd_ua": supply * 1e6}
+    result["saturation_mv"], result["saturation_device"] = min(
+        (point.saturation * 1e3, name) for name, point in points.items() if name in SATURATED)
+    # gate capacitance of each input, which loads the TIA's input node
+    result["cin_ff"] = points["M1"].small["cgg"] * 1e15
     held = {"inp": 0.5, "inn": -0.5, "vcm": 0.0}
     if "ac" in parts:
         _differential(result, model, design, combination, network, points, held)
@@ -587,8 +592,6 @@ def _direct(result, network, nodes, points, sigma):
     if sigma is not None:
         cm, offset = mismatch(network, points, sigma)
         result["cm_sigma_mv"], result["offset_sigma_mv"] = cm * 1e3, offset * 1e3
-    result["saturation_mv"], result["saturation_device"] = min(
-        (point.saturation * 1e3, name) for name, point in points.items() if name in SATURATED)
     for name, point in points.items():
         result[f"gm_{name}_us"] = point.small["gm"] * 1e6
 

@@ -8,7 +8,7 @@ import re
 import statistics
 from pathlib import Path
 
-from . import SculpinError, circuit, design, kits, model, netlist, sizing, spice
+from . import SculpinError, circuit, design, kits, model, netlist, predict, sizing, spice
 
 BENCHES = ("ac", "cmfb", "noise", "startup")
 BENCH_FOLDER = Path(__file__).resolve().parents[1] / "benches"
@@ -292,7 +292,7 @@ def samples(printed):
 
 def spreads(errors, offsets, trip_points, sigmas):
     """{figure: (value, standard error of the estimate)} of the samples: the standard deviations, and the spreads of
-    the worst-case rows of sizing.predict formed the same way from the samples' means and standard deviations. The
+    the worst-case rows of predict.predict formed the same way from the samples' means and standard deviations. The
     balanced cell has no systematic offset, so the offset spread is sigmas standard deviations, as predicted."""
     for label, values in (("output CM error", errors), ("offset", offsets), ("trip point", trip_points)):
         if len(values) < 2:
@@ -334,7 +334,7 @@ DEVICE = "saturation_device"
 def figures(combination):
     """The figures compared at one combination, with a relative error each."""
     names = [f"gm_{name}_us" for name, *_ in circuit.TRANSISTORS if name not in IDLE] + list(COMPARED)
-    return names + list(SAMPLED) if combination.corner == sizing.TYPICAL else names
+    return names + list(SAMPLED) if combination.corner == predict.TYPICAL else names
 
 
 @dataclasses.dataclass(frozen=True)
@@ -370,7 +370,7 @@ def sized_for(targets_file, design_file, kit):
     if not isinstance(record, dict) or not isinstance(record.get("digest"), str):
         raise SculpinError(f"{design_file} records no [prediction.targets] digest, so it cannot be shown to be sized "
                            f"for {targets_file}; size it again")
-    if record["digest"] != sizing.targets_digest(targets):
+    if record["digest"] != predict.targets_digest(targets):
         raise SculpinError(f"{design_file} was sized for other targets than {targets_file} "
                            f"(it names {record.get('file', 'no file')}); size it from {targets_file} or give its own targets")
     return targets, sized
@@ -390,7 +390,7 @@ def compare(kit, root, folder, targets_file, design_file, jobs=None):
         raise SculpinError(f"{kit}: the limits file names no corner")
     # ngspice holds the bodies of res_xhigh_po flat over temperature, so the model is compared with them flat
     m = model.Model(kit, root, targets.vcm_fraction, targets.load_pf * 1e-12, targets.ibias_ua * 1e-6, card=False)
-    predicted = sizing.predict(m, sized, combinations, targets, sizing.sigma_of(kit, sized))
+    predicted = predict.predict(m, sized, combinations, targets, predict.sigma_of(kit, sized))
     folder = Path(folder)
     cell = folder / "fdota.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -399,7 +399,7 @@ def compare(kit, root, folder, targets_file, design_file, jobs=None):
     work = {}
     for combination in combinations:
         place = point_folder(folder, combination)
-        sampled = combination.corner == sizing.TYPICAL
+        sampled = combination.corner == predict.TYPICAL
         for name, text in decks(kit, cell, combination, place, targets.load_pf, sampled).items():
             work[place, name] = text
     printed = run(kit, work, jobs)
@@ -411,7 +411,7 @@ def compare(kit, root, folder, targets_file, design_file, jobs=None):
         found = measured(runs)
         names = figures(combination)
         sampled, few = {}, {}
-        if combination.corner == sizing.TYPICAL:
+        if combination.corner == predict.TYPICAL:
             errors, offsets, trip_points = samples(runs)
             sampled = spreads(errors, offsets, trip_points, targets.sigmas)
             few = spreads(errors[:FEW], offsets[:FEW], trip_points[:FEW], targets.sigmas)
@@ -467,5 +467,5 @@ def write(kit, root, targets_file, design_file, folder, jobs=None):
     rows = compare(kit, root, folder / "runs", targets_file, design_file, jobs)
     path = folder / "table.md"
     path.write_text(f"<!-- written by 'sculpin proof --kit {kit}' from {design_file} and {targets_file}; the figures over "
-                    f"mismatch come from {SAMPLES} samples at {sizing.TYPICAL} -->\n" + table(rows))
+                    f"mismatch come from {SAMPLES} samples at {predict.TYPICAL} -->\n" + table(rows))
     return path

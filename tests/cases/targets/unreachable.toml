@@ -5,6 +5,7 @@ load_pf = 5.0
 ibias_ua = 10.0
 vcm = "vdd/2"
 finger_um = 4.0
+input_cap_pf = 0.2
 
 # aimed-for margins beyond each bound, at the worst combination
 [margins]
@@ -23,9 +24,9 @@ sigmas = 4.0
 
 [groups]
 bias = {l = 1.0, gm_id = 17.0}
-input = {l = 0.5, gm_id = 22.0}
+input = {l = 0.5}
 load = {l = 0.5, gm_id = 11.0}
-second = {l = 0.35, gm_id = 13.0}
+second = {l = 0.35}
 cm_pair = {l = 1.0, gm_id = 20.0}
 start = {l = 1.0, gm_id = 12.0}
 
@@ -37,7 +38,7 @@ trip = 3
 zeta = 2.5
 kappa = [2.0, 8.0]
 bypass = [0.2, 3.0]
-miller_um = [8.0, 30.0]
+miller = [0.1, 1.0]
 
 [objective]
 minimise = "supply_current"
