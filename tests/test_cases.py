@@ -1,4 +1,7 @@
+import importlib.util
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +11,7 @@ from sculpin import SculpinError, cases, cli, model, proof, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "cases" / "judge"
+FAULT = ROOT / "tests" / "faults" / "verdict_single_miss.patch"
 LOADED = ("dc_gain", "ugbw", "supply_current", "cm_error_mismatch", "output_offset")
 
 
@@ -239,6 +243,60 @@ def test_figure_of_merit_without_the_typical_point_fails(rows, tmp_path):
     values = cases.read_values(values_file(tmp_path), loaded(rows), "2p")
     with pytest.raises(SculpinError, match="no ugbw and supply_current at tt, 125 C, 1.8 V"):
         cases.figure_of_merit(rows, values, 2.0, ("tt", 125.0, 1.8))
+
+
+# the verdict of a judged case
+
+MET = "every row met at every combination"
+WHERE = "at ss cload=2p temp=27 vdd=1.62"
+VERDICTS = [
+    # 59 dB lies 1 dB past the bound of 60, and 62 dB meets 60 but lies 1 dB short of the aim of 63
+    (59.0, "missed", f"dc_gain 59 dB (>= 60 dB) {WHERE}", "none"),
+    (62.0, MET, "none", f"dc_gain 62 dB (aim >= 63 dB) {WHERE}"),
+    (66.0, MET, "none", "none"),
+]
+
+
+def check_verdict(module, rows, folder, reverse, gain, verdict, bounds, aims):
+    """The verdict and miss cells of a case whose worst dc_gain is gain, judged with dc_gain first or last."""
+    chosen = dict(reversed(loaded(rows).items())) if reverse else loaded(rows)
+    _, given = module.read_targets(FIXTURES / "targets.toml", rows)
+    values = module.read_values(values_file(folder, [(GAIN, GAIN.replace("66.0", f"{gain}"))]), chosen, "2p")
+    case = module.Case("one", 2.0, given, sized=True, judged=module.judge(chosen, given, values))
+    assert list(case.judged).index("dc_gain") == (len(chosen) - 1 if reverse else 0)
+    assert module.verdict_text(case, chosen) == verdict
+    assert (module.misses_text(case, chosen, "bound"), module.misses_text(case, chosen, "aim")) == (bounds, aims)
+    line = module.table([case], chosen, ("tt", 27.0, 1.8)).splitlines()[6]
+    assert f"| sized | {verdict} | {bounds} | {aims} |" in line
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("gain,verdict,bounds,aims", VERDICTS)
+def test_verdict_of_a_judged_case(rows, tmp_path, reverse, gain, verdict, bounds, aims):
+    check_verdict(cases, rows, tmp_path, reverse, gain, verdict, bounds, aims)
+
+
+def patched_cases(folder, monkeypatch):
+    """sculpin.cases with the fault applied to a copy, imported as a module of the package."""
+    (folder / "sculpin").mkdir(parents=True)
+    shutil.copy(ROOT / "sculpin" / "cases.py", folder / "sculpin" / "cases.py")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=folder, check=True)
+    spec = importlib.util.spec_from_file_location("sculpin.cases_with_fault", folder / "sculpin" / "cases.py")
+    module = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, spec.name, module)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_verdict_catches_a_single_missed_row_read_as_met(rows, tmp_path, monkeypatch, reverse):
+    assert FAULT.read_text().startswith("deliberate test bug")
+    patched = patched_cases(tmp_path / "copy", monkeypatch)
+    with pytest.raises(AssertionError, match="== 'missed'"):
+        check_verdict(patched, rows, tmp_path, reverse, *VERDICTS[0])
+    # the fault leaves a case with no missed bound as it was
+    for expected in VERDICTS[1:]:
+        check_verdict(patched, rows, tmp_path, reverse, *expected)
 
 
 # a case that the sizing refuses
