@@ -34,14 +34,35 @@ sizing: $(SIZING_KITS:%=build/sizing/%/fdota.toml)
 build/sizing/%/fdota.toml: build/tables/%/index.json designs/%/targets.toml sculpin/sizing.py sculpin/steps.py sculpin/search.py sculpin/predict.py sculpin/model.py sculpin/mismatch.py sculpin/lookup.py signoff/ota_%.limits.toml
 	time $(SCULPIN) size --kit $* --verbose
 
-# the sizing of each kit on one core, three times, each run beside a fixed Python loop on the same core,
-# whose time gives the speed of the machine at that moment
+# the sizing of each kit and of the SKY130 target cases below on one core, three times, each run just after
+# a fixed Python loop on the same core, whose time gives the speed of the machine at that moment; each time
+# is printed beside its ratio to that loop's
 SPEED_LOOP = sum(k * k for k in range(10 ** 7))
+
+# target cases as NAME:STATUS, the exit status that the sizing must give. unreachable is refused (status 1),
+# and high_gain asks 10 dB of gain margin, which the search meets with longer groups
+SPEED_CASES = unreachable:1 high_gain:0
+
+# one timed run: $(1) its name and folder under build/speed, $(2) the options of sculpin size, $(3) its status
+define SPEED_RUN
+/usr/bin/time -f %e -o build/speed/loop.s taskset -c 0 $(PYTHON) -c "$(SPEED_LOOP)" || exit 1; \
+/usr/bin/time -q -f %e -o build/speed/$(1).s taskset -c 0 $(SCULPIN) size $(2) --out build/speed/$(1) > /dev/null; \
+status=$$?; [ $$status = $(3) ] || { echo "size $(1) exited with $$status, not $(3)"; exit 1; }; \
+awk -v name=$(1) -v loop=$$(cat build/speed/loop.s) \
+	'{ printf "size %s %.2f s, %.2f loops of %.2f s\n", name, $$1, $$1 / loop, loop }' build/speed/$(1).s
+endef
+
 speed: setup tables
-	for run in 1 2 3; do for kit in $(SIZING_KITS); do \
-		/usr/bin/time -f "loop %e s" taskset -c 0 $(PYTHON) -c "$(SPEED_LOOP)" || exit 1; \
-		/usr/bin/time -f "size $$kit %e s" taskset -c 0 $(SCULPIN) size --kit $$kit --out build/speed/$$kit > /dev/null || exit 1; \
-	done; done
+	@mkdir -p build/speed
+	for run in 1 2 3; do \
+		for kit in $(SIZING_KITS); do \
+			$(call SPEED_RUN,$$kit,--kit $$kit,0) || exit 1; \
+		done; \
+		for item in $(SPEED_CASES); do \
+			name=$${item%:*}; \
+			$(call SPEED_RUN,$$name,--kit sky130 --targets tests/cases/targets/$$name.toml,$${item#*:}) || exit 1; \
+		done; \
+	done
 
 plots: tables
 	for kit in $(TABLE_KITS); do $(SCULPIN) plot --kit $$kit --overview doc/gmid_$$kit.png || exit 1; done
