@@ -8,7 +8,7 @@ import numpy as np
 from scipy.stats import qmc
 
 from . import model, steps
-from .predict import (SEARCHED, TYPICAL, Unreachable, aim_of, among, evaluate, keys, predict, shortfall, sigma_of,
+from .predict import (LIMITED_BY, SEARCHED, TYPICAL, Unreachable, aim_of, among, evaluate, keys, predict, shortfall, sigma_of,
                       final_check, flat_bounds, flat_rows, cm_spread, worst)
 
 # continuous variables, of which the first three span the Sobol set
@@ -41,8 +41,9 @@ PEAK_GUARD_GM_ID = 1.0
 FT_RATIO = 10.0
 # the rows' scales for the thinnest margin of the tie-break, where the aim itself is no scale
 MARGIN_SCALE = {"saturation": 100.0, "nulling_zero": 1.0}
-# the devices stacked under vcm whose saturation the input pair's gm/ID sets
-HEADROOM = ("M5", "M1", "M2")
+# the tail, whose headroom under the input pair the pair's gm/ID sets, and the most tail fingers of its probe
+HEADROOM = ("M5",)
+PROBE_FINGERS = 8
 # bypass multiples of the inner step, on a geometric grid over the range
 BYPASS_STEPS = 25
 # rounds of lengthening after a full check, each one grid step of one group
@@ -465,7 +466,14 @@ class Search:
         if lengths is None:
             self.lengths = ()
             self.space = space(self.m, self.targets, self.bounds, (), self.all)
-            self.lengths = self.matching(self.choice_at([0.5] * len(VARIABLES)))
+            try:
+                self.lengths = self.matching(self.choice_at([0.5] * len(VARIABLES)))
+            except Unreachable as error:
+                if error.missed:
+                    raise
+                # the centre of the space has no operating point at any load length; the search then names the rows
+                # that its candidates reach, at the targets' lengths
+                print(f"sculpin size: matching step skipped: {error}", file=self.out)
         else:
             self.lengths = lengths
         self.space = space(self.m, self.targets, self.bounds, self.lengths, self.all)
@@ -497,7 +505,7 @@ class Search:
         return self.best.supply, self.best.choice, self.best.sized
 
     def headroom(self, found):
-        """The space with the input pair's least gm/ID raised to the least that keeps the tail and the pair saturated
+        """The space with the input pair's least gm/ID raised to the least that keeps the tail saturated
         where the headroom is least, at the lowest supply and temperature of each corner.
 
         The pair's source sits at vcm - VGS, so a pair in stronger inversion leaves the tail too little voltage.
@@ -506,9 +514,13 @@ class Search:
         supply, cold = min(c.vdd for c in self.all), min(c.temp for c in self.all)
         tight = [c for c in self.all if c.vdd == supply and c.temp == cold]
 
+        # the tail's and the pair's current densities, not the counts, set their saturation, so a probe of a few
+        # fingers serves every candidate
+        centre = self.choice_at([0.5] * len(VARIABLES))
+        probe = dataclasses.replace(centre, tail=min(centre.tail, PROBE_FINGERS), sink=min(centre.sink, 4 * PROBE_FINGERS))
+
         def saturated(gm_id):
-            unit = [0.5] * len(VARIABLES)
-            choice = dataclasses.replace(self.choice_at(unit), input_gm_id=round(gm_id, 1))
+            choice = dataclasses.replace(probe, input_gm_id=round(gm_id, 1))
             try:
                 sized = steps.build(self.m, self.targets, choice, self.all)
                 return all(model.operating_point(self.m, sized, c)[1][name].saturation >= 0 for c in tight
@@ -522,7 +534,7 @@ class Search:
         while high > low and saturated(high) is None:
             high = round(high - 1.0, 1)
         if not saturated(high):
-            raise Unreachable({}, f"no input pair of gm/ID up to {high:g} /V keeps the tail and the pair saturated at "
+            raise Unreachable({}, f"no input pair of gm/ID up to {high:g} /V keeps the tail saturated at "
                                   f"{supply:g} V and {cold:g} C", final=True)
         # the least saturated gm/ID to a tenth, by bisection
         while high - low > 0.1:
@@ -622,9 +634,10 @@ class Search:
         if choice is None or self.space is None:
             return None
         ends = []
+        # the sense and bypass multiples sit at an end of their range by the inner steps' own rule, so only the
+        # variables whose ranges the load, the tables and the headroom set are named
         for variable, value in (("miller", choice.miller_um), ("input_gm_id", choice.input_gm_id),
-                                ("second_gm_id", choice.second_gm_id), ("kappa", choice.kappa),
-                                ("bypass", choice.bypass)):
+                                ("second_gm_id", choice.second_gm_id)):
             edge = self.space.at_edge(variable, value)
             if edge and variable not in self.pinned:
                 source = self.space.sources[variable][0 if edge == "low" else 1]
@@ -641,7 +654,7 @@ class Search:
                 value, where, choice = self.reached[name]
                 missed[name] = (value, where, aim_of(self.bounds, self.targets, name))
                 if found := self.limit(name, choice):
-                    limits[name] = found
+                    limits[name] = f"{LIMITED_BY[name]}; {found}"
         if missed:
             return Unreachable(missed, limits=limits)
         if self.nearest:

@@ -20,13 +20,14 @@ The limits and corners are read from `signoff/ota_KIT.limits.toml` and the proje
 | `finger_um` | 4.0 | width of every finger, the width that the tables were swept at (inside one SKY130 bin) |
 | `margins.ROW` | 3 dB, 4 MHz, 5.5 deg, 7.5 deg, 5 mV, 2 mV, 50 uA, ... | margin aimed for beyond each bound at its worst combination; every row needs one |
 | `margins.sigmas` | 4 | a mismatch row is met when the systematic figure plus 4 standard deviations is |
-| `groups.G` | `l` and `gm_id` | starting length and gm/ID of each group (bias mirrors, input pair, loads, second stage, CM pair, start-up) |
+| `input_cap_pf` | 0.2 | greatest gate capacitance of each input device, which loads the TIA's input node |
+| `groups.G` | `l` and `gm_id` | starting length of each group and the gm/ID of the bias mirrors, loads, CM pair and start-up devices; the input pair and the second stage give their length only, because the search chooses their gm/ID |
 | `ratios.cm` | 2 | CM diodes and CM tail at this multiple of the first-stage loads and tail |
 | `ratios.trip` | 3 | fingers of the detector sink `M14` against its diode `M16` |
 | `passives.zeta` | 2.5 | Rz gm6 where it is least |
 | `passives.kappa` | 2 to 8 | range of each sense resistor as a multiple of the output resistance where that is highest |
 | `passives.bypass` | 0.2 to 3 | range of each bypass capacitor as a multiple of the gate capacitance of the sense device |
-| `passives.miller_um` | 8 to 30 | range of the side of the square Miller capacitor searched |
+| `passives.miller` | 0.1 to 1 | range of the Miller capacitance as a fraction of the load, so that the range follows the load |
 | `objective` | least supply current, 30 nV/rtHz, 0.25 | objective, noise aimed for at 100 kHz, and the fraction of current that the noise may cost |
 
 The CM loop margin aims 7.5 deg beyond its bound, which covers the extraction. On the first design with the smaller bypass capacitors the extraction took 6.2 deg of the CM loop margin (56.5 deg on the schematic, 50.4 deg after extraction, at ff, 125 C and 1.8 V), against about 3 deg with the larger ones before. The phase margin aims 5.5 deg beyond its bound, for the extraction and the card's coefficients at 125 C. Both margins were 2 and 1.5 deg larger (7.5 and 9 deg) while the prediction lay 2 to 3 % above ngspice. That bias came from the network model (section "Prediction"), and with it gone the margins were lowered by what it had cost, so the committed design keeps its transistors and moved only its Miller and bypass capacitors (section "The SKY130 design").
@@ -54,9 +55,9 @@ The body of `res_xhigh_po` is taken at the card's temperature coefficients, whic
 
 ## Design steps
 
-The steps run in this order, each a function of `sculpin/sizing.py` tested against a hand calculation or a case just past its bound in `tests/test_sizing.py`.
+The steps run in this order, each a function of `sculpin/steps.py` tested against a hand calculation or a case just past its bound in `tests/test_steps.py`. The search is `sculpin/search.py` (`tests/test_search.py`), and the prediction, the judgement of every row and the written file are `sculpin/predict.py` (`tests/test_predict.py`). `sculpin/sizing.py` reads the targets and the bounds and runs the steps of one sizing in order.
 
-1. gm/ID and length of each group come from the targets, with the lengths that the search has raised (below). The bias diode gets the whole fingers that carry 10 uA at the bias gm/ID, three on SKY130, so every mirror finger carries 3.33 uA (`bias_fingers`).
+1. Length of each group comes from the targets, with the lengths that the search has raised (below), and the gm/ID of the input pair and the second stage from the search. The bias diode gets the whole fingers that carry 10 uA at the bias gm/ID, three on SKY130, so every mirror finger carries 3.33 uA (`bias_fingers`).
 2. Input pair: gm1 = 2 pi f Cc for the UGBW aimed for (`input_pair_gm`). The tail fingers are the least whole number that carries 2 gm1 / (gm/ID)1 (`mirror_fingers`), and the pair gets the fingers of its gm/ID at half the tail, rounded to an even count so that it interleaves about its centre.
 3. Second stage: gm6 = 2 pi 2 f CL puts the non-dominant pole twice above the crossing as a start (`second_stage_gm`). The sinks get the least fingers that carry gm6 / (gm/ID)6, and the second stage the fingers of its gm/ID.
 4. Nulling resistor: its length gives Rz gm6 = zeta where the product is least, at the least resistance and the highest temperature (`nulling_length`, `passive_worst`), and no more than keeps the zero above the crossing where the resistance is greatest, at the lowest temperature (`zero_length`, `passive_cold`). The zero lies above the crossing gm1/(2 pi Cc) while Rz < 1/gm1 + 1/gm6. With the card's coefficients the body's resistance at -40 C is about 1.5 times that at 125 C, so both bounds can bind. `res_xhigh_po` of 5.73 um is used, because its negative voltage coefficient turns the body's resistance at about 7 V per um of length.
@@ -66,9 +67,29 @@ The steps run in this order, each a function of `sculpin/sizing.py` tested again
 
 ### Search
 
-The objective is the least supply current at the worst combination. For each Miller capacitor the tail is stepped to the least count that meets `ugbw`. The sinks are then stepped to the least count that meets `phase_margin`, `cmfb_phase_margin` and the nulling-zero rule, and at each sink count the bypass multiple is the least of a geometric grid of 25 over the targets' range that holds the CM loop margin there (`least_bypass`). Each bypass capacitor sits on its output as a differential load, so it is no larger than the CM loop needs, and the two are sized together because each trades against the other. Tail and sinks are repeated until they settle. scipy's bounded scalar minimisation searches the Miller capacitor's side over the targets' range. A capacitor whose least candidate meets every row but draws too much current still returns that current to the minimisation, so that it can move towards less current. Each count is judged only at the combinations where its rows were worst for a first design, and only with the parts of the prediction that judge those rows. Once a choice is found, every combination is predicted, and a row missed at a combination not watched adds it and starts the search again near the last choice.
+The objective is the least supply current at the worst combination. The continuous variables are the Miller capacitor, the gm/ID of the input pair and of the second stage, and the sense and bypass multiples. Their ranges follow from the load, the tables and the targets file (`search.space`):
 
-At the best Miller capacitor the sense resistance is searched over the targets' range in steps of two (`Search.sense`). A longer resistor loads the outputs less, so the gain and both margins gain by it and its thermal noise falls, while the bypass step sizes the capacitor to the CM loop. Of equal currents, which whole fingers make common, the longest resistor is kept. On the committed targets that is the greatest multiple, 8 (75.6 um).
+| variable | range | set by |
+|---|---|---|
+| Miller capacitor | `passives.miller` times the load, as the side of a square on the 0.1 um grid | the load |
+| input pair gm/ID | from the least that keeps the tail saturated at the lowest supply and temperature of every corner (`Search.headroom`) to the greatest whose gate capacitance at the centre's tail stays within `input_cap_pf` (`Search.input_load`), inside the tables' branch | the headroom, the TIA's input and the tables |
+| second stage gm/ID | from 5 /V to the greatest whose transit frequency reaches 10 times the UGBW aimed for, no closer than 1 /V to the peak of the tables' branch (`gm_id_range`) | the tables |
+| sense multiple | `passives.kappa` | the targets |
+| bypass multiple | `passives.bypass`, on a geometric grid of 25 | the targets |
+
+The second stage's gate sits on the first-stage output, so a slower device there loads that node as much as the Miller capacitor does, and the SKY130 PMOS tables flatten near 16.5 /V, past which the width grows by decades for little gm. The input pair's gate loads only the TIA's input node. The bound of 0.2 pF a side is a fifth of the 0.9 pF per input that the preamplifier may have for both stretch rows of the TIA to hold (architecture, "Readout around the amplifier", and finding R17 of the design review), so the amplifier adds at most about a fifth to the capacitance that the feedback capacitor is sized against. On the committed targets the range runs from 20.3 to 23.2 /V.
+
+The search draws the first 32 points of the unscrambled Sobol set (`scipy.stats.qmc.Sobol` with `scramble=False`, which has no random stream) over the Miller capacitor and the two gm/ID, with the sense resistor at the top of its range. At each point (`Search.at`):
+
+1. the sinks are the least count that meets the nulling-zero rule and the phase margin at the closed-form tail, by gallop and bisection, because both rise with the sinks;
+2. the tail is the least count that meets the UGBW, by gallop and bisection, because the UGBW rises with it, and the Miller capacitor the largest on its grid that keeps the UGBW at that tail (`largest_miller`), because at a given tail current the larger capacitor puts the crossing lower against the second stage's pole;
+3. the sinks are bisected again from there, and the bypass multiple is the least of its grid that holds the CM loop margin at those sinks (`least_bypass`), because each bypass capacitor sits on its output as a differential load;
+4. the sinks are scanned upward one count at a time and every searched row judged, because the CM loop, which the sinks load, is not met monotonically in the count; the scan stops at the first count that meets every row, or once the current passes the best candidate found (before one is found, twice the supply current aimed for);
+5. a fit is given the least tail and then the least sinks below its own that still meet every row (`tightened`).
+
+A count is priced before it is built by a lower bound of its supply current from the mirror ratios alone (`least_supply`, 0.97 of each ratio), so a point that cannot beat the best candidate ends early. The best two points are then refined by moves of an eighth and a sixteenth of each range along the two gm/ID and the sense multiple, first improvement taken, with the same inner steps. Candidates are ranked by the least supply current, currents within 0.05 uA being equal, then by the largest margin left on the thinnest searched row (each as a fraction of its aim), then by the longest sense resistor. Every candidate is built inside the search's handling of infeasible points, so a bias off the tables' grid refuses that candidate and never ends the run. Each count is judged only at the combinations where its rows were worst for a first design, and only with the parts of the prediction that judge those rows. Once a choice is found, every combination is predicted, and a row missed at a combination not watched adds it and the search runs again.
+
+The searched rows are the UGBW, both loop margins, the nulling-zero rule, the gain, the supply current, the saturation rule and the input capacitance. The bisection of step 1 assumes that the phase margin rises with the sinks, which it does on every case of this page. The search replaced a bounded scalar minimisation over the Miller capacitor alone, which settled in the first basin it met (design review, R23).
 
 ### Lengths
 
@@ -78,15 +99,15 @@ After the search every row is predicted at every combination (`settle`). Where t
 
 ### Refusals
 
-A target that no candidate meets ends the command with one line that names every row missed, the best figure reached with its combination, the aim, and the group or variable that limits it, and writes nothing. Where every row was met by some candidate but never all at once, the rows of the candidate that missed fewest are named. For example:
+A target that no candidate meets ends the command with one line that names every row that no candidate met, the best figure that any candidate reached with its combination, the aim, and the group or variable that limits it, and writes nothing. A candidate that fails a step is still judged on every searched row, so a refusal names every row, also where the UGBW step fails first. Where the best candidate of a row sits at an end of the Miller capacitor's or a gm/ID range, or at the largest finger count, the line names that end and what sets it (the load, the tables' grid, the headroom or the targets file). Where every row was met by some candidate but never all at once, the rows of the candidate that missed fewest are named. For example, `unreachable` (200 MHz into 5 pF) gives:
 
-    sculpin size: no candidate meets supply_current (best 236.1 at sf, 125 C, 1.98 V against 160; limited by the tail and sink currents that the bandwidth and the margins need)
+    sculpin size: no candidate meets ugbw (best 145.6 at ss, 125 C, 1.62 V against 200; limited by the tail fingers (at most 400), the input pair's gm/ID and the Miller capacitor); phase_margin (...); cmfb_phase_margin (...); supply_current (...); input_capacitance (...)
 
 The final check of every row, including those that the search does not size (the CM error, the output offset and the start-up rows), refuses in the same way, and a garbled or missing targets file, a missing margin, missing tables, a missing sign-off configuration and an unknown kit end the command with one line.
 
 ### Noise
 
-The input noise of the least-current design is predicted at every corner of the limits file. Where it misses the aim, the input pair's gm/ID is raised in steps of one (more gate area at the same current, because flicker noise dominates at 100 kHz), and the quiet pair is searched again. The quiet design is kept only if its supply current is within the targets' allowance of the least.
+The input noise of the least-current design is predicted at every corner of the limits file. Where it misses the aim, the input pair's gm/ID is raised in steps of one up to the top of its range (more gate area at the same current, because flicker noise dominates at 100 kHz), and the whole search runs again with the quiet pair's gm/ID held. The quiet design is kept only if its supply current is within the targets' allowance of the least.
 
 ## The SKY130 design
 
