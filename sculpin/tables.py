@@ -31,6 +31,10 @@ WIDTH_FINGERS = (1, 2, 8, 32)
 LINEARITY_V = 1e-4
 # kits whose MOS model gives no noise density at its operating point, so a noise analysis is run
 NOISE_RUNS = {"sky130"}
+# A noise circuit holds at most 15 transistors. With 20 (four lengths of five body voltages) glibc trimmed the top
+# of ngspice's heap each time a noise plot was destroyed, and the page faults took 9.6 of the 38 s of one device
+# and corner.
+NOISE_TRANSISTORS = 15
 GENERATOR = "made by `sculpin tables`; a build product, not to be edited"
 
 
@@ -67,9 +71,11 @@ class Grid:
 # bins of both, so each length of the grid is evaluated in the bin that the design's fingers use.
 # Its noise columns come from a noise analysis at every point, which costs about ten DC points, so
 # they are swept on a 200 mV drain grid to stay within the sweep budget.
+# The body axis runs to vcm of the highest supply (0.99 V on SKY130, 0.66 V on SG13G2) or just past it,
+# because the source of the input pair sits no higher.
 GRIDS = {
-    "sky130": Grid(4.0, (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.3, 0.6), 2.0, noise_step=0.2),
-    "sg13g2": Grid(4.0, (0.13, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4), 1.35),
+    "sky130": Grid(4.0, (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.25, 0.5, 0.75, 1.0), 2.0, noise_step=0.2),
+    "sg13g2": Grid(4.0, (0.13, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0), (0.0, 0.2, 0.4, 0.6, 0.8), 1.35),
 }
 
 
@@ -307,8 +313,9 @@ def noise_drains(kit, grid):
     return grid.noise_voltages() if kit in NOISE_RUNS else grid.voltages()
 
 
-def noise_groups(grid, size=4):
-    # four lengths to a circuit: fewer mean more noise runs, more make each run slower
+def noise_groups(grid, transistors=NOISE_TRANSISTORS):
+    # as many lengths to a circuit as fit: fewer mean more noise runs, more make each run slower
+    size = max(1, transistors // len(grid.vsb_v))
     indices = list(range(len(grid.lengths_um)))
     return [tuple(indices[k:k + size]) for k in range(0, len(indices), size)]
 
