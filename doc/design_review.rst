@@ -147,6 +147,34 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        budget. One ``dc`` run is bounded at 2 s and one ``startup`` run at 1 s of CPU time on the
        extracted netlist at ss, 125 C and 1.62 V.
      - The budget page, with the CI clone that it names.
+   * - R20. A fixed seed did not fix the design: scipy's seeded global methods change their stream
+       between releases, and the staircase of whole fingers lets another draw end on another point
+       of the same current.
+     - medium
+     - The search draws the first 32 points of the unscrambled Sobol set, which has no random
+       stream, and ranks candidates by the least current (0.05 uA apart), then the largest margin
+       on the thinnest row, then the longest sense resistor.
+     - ``tests/test_search.py`` sizes the committed targets twice and requires identical files, and
+       checks the first Sobol points and the ranking in both orders.
+   * - R22. A gm/ID range spanning the tables leaves the body-voltage grid, and the error ended the
+       sizing outside the search's handling of infeasible points.
+     - high
+     - The tables' body axis runs to 1.0 V on SKY130 and 0.8 V on SG13G2, past ``vcm`` of the
+       highest supply. The input pair's gm/ID runs from the least that keeps the tail saturated at
+       the lowest supply and temperature to the greatest whose gate stays within the targets'
+       ``input_cap_pf`` (0.2 pF a side), inside the tables' branch. Every candidate is built inside
+       the search's handling, and a refusal names a range end and what sets it.
+     - ``tests/test_search.py`` (a candidate off the grid is refused, not raised), the table proof
+       at the new body voltages and in weak inversion at -40 and 125 C
+       (``tests/test_table_proof.py``), and run K4 of the sizing page.
+   * - R23. A scanned global search could not meet the sizing budget.
+     - medium
+     - The tail is found by gallop and bisection, the sinks from their bisected bound with a scan
+       that stops once its current passes the best found, and a count is priced by a lower bound
+       of its current before it is built. The committed targets take about 24 s on one core, within
+       the 30 s of the budget and past the 10 loops aimed for.
+     - ``make speed`` (run B16 of the budget page) times the committed targets, the refused
+       ``unreachable`` case and the lengthening ``high_gain`` case.
    * - Fault draws (seeds 20261221 and 20261222). Faults drawn from widths halved, lengths
        doubled, devices opened, gate pairs swapped and passives cut, each run through every bench
        at every corner with ``signoff sim --schematic``. The five survivors that stood open (M2

@@ -6,10 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from sculpin import spice
+from sculpin import sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+
+
+def committed_targets():
+    return sizing.load_targets(sizing.targets_path(ROOT, "sky130"), "sky130")
 
 
 def only(printed, name):

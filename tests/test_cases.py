@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from sculpin import SculpinError, cases, cli, model, proof, sizing
+from sculpin import SculpinError, cases, cli, model, predict, proof
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "cases" / "judge"
@@ -315,7 +315,7 @@ def test_table_of_a_refused_case(rows):
 
 def test_refusal_is_a_result_and_runs_nothing_else(monkeypatch, tmp_path):
     def refuse(arguments):
-        raise sizing.Unreachable({}, "no load length holds its operating point")
+        raise predict.Unreachable({}, "no load length holds its operating point")
 
     monkeypatch.setattr(cli, "run_size", refuse)
     folder = tmp_path / "case"

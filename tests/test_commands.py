@@ -5,16 +5,16 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, sculpin
-from sculpin import SculpinError, cli, design, netlist, proof, sizing
+from sculpin import SculpinError, cli, design, netlist, predict, proof, sizing
 
 COMMITTED = design.design_path(ROOT, "sky130").read_text()
 
 # sizes read from designs/sky130/fdota.toml and nets from circuit.py, with W as w times nf
 EXPECTED_LINES = {
-    "nmos": "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 m=1",
-    "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=60 nf=15 m=1",
-    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=75.9 mult=1",
-    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 m=1",
+    "nmos": "XM1 d1 inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 m=1",
+    "pmos": "XM6A outp d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=48 nf=12 m=1",
+    "resistor": "XRSA outp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=77.7 mult=1",
+    "capacitor": "XCCA za outp sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8 m=1",
 }
 
 
@@ -95,7 +95,7 @@ def test_netlist_writes_one_line_of_each_device_kind(tmp_path):
 def test_capacitor_line_gives_width_before_length():
     sized = design.parse(tomllib.loads(set_key(COMMITTED, "cap.bypass", "l", "6.0")), "sky130")
 
-    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=7.1 L=6 m=1" in netlist.text(sized).split("\n")
+    assert "XCSA cms outp sky130_fd_pr__cap_mim_m3_1 W=7.5 L=6 m=1" in netlist.text(sized).split("\n")
 
 
 def test_unknown_kit_fails_with_one_line(tmp_path):
@@ -144,10 +144,10 @@ def test_committed_netlist_names_its_generator_first():
 
 def calls_of_size(monkeypatch):
     calls = []
-    monkeypatch.setattr(sizing, "clear", lambda folder: calls.append(("clear", Path(folder))))
+    monkeypatch.setattr(predict, "clear", lambda folder: calls.append(("clear", Path(folder))))
     monkeypatch.setattr(sizing, "size", lambda kit, root, **options: calls.append(
         ("size", kit, Path(root), Path(options["targets_file"]))) or "result")
-    monkeypatch.setattr(sizing, "write", lambda result, root, folder=None: calls.append(
+    monkeypatch.setattr(predict, "write", lambda result, root, folder=None: calls.append(
         ("write", result, Path(folder))) or Path(folder, "fdota.toml"))
     return calls
 
@@ -243,11 +243,11 @@ def test_size_and_proof_of_a_targets_file_elsewhere(tmp_path):
     assert done.stdout.strip() == str(tmp_path / "sized/fdota.toml")
     record = tomllib.loads((tmp_path / "sized/fdota.toml").read_text())["prediction"]["targets"]
     assert record["file"] == str(targets) and record["load_pf"] == 2.0
-    assert record["digest"] == sizing.targets_digest(sizing.load_targets(committed, "sky130"))
+    assert record["digest"] == predict.targets_digest(sizing.load_targets(committed, "sky130"))
     assert (kept.stat().st_mtime_ns if kept.exists() else None) == before
 
     done = sculpin(ROOT, "proof", "--kit", "sky130", "--targets", str(targets), "--design", str(tmp_path / "sized/fdota.toml"),
-                   "--out", str(tmp_path / "proof"))
+                   "--out", str(tmp_path / "proof"), "--jobs", "3")
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == str(tmp_path / "proof/table.md")
     assert (tmp_path / "proof/runs/tt_27_1.8/ac/deck.sp").is_file()

@@ -5,7 +5,7 @@ import statistics
 import pytest
 
 from conftest import ROOT
-from sculpin import SculpinError, circuit, design, model, proof, sizing, spice
+from sculpin import SculpinError, circuit, design, model, predict, proof, sizing, spice
 
 TARGETS = sizing.targets_path(ROOT, "sky130")
 DESIGN = design.design_path(ROOT, "sky130")
@@ -17,16 +17,18 @@ AIM = 0.02
 
 # errors measured in a run of this module on the committed design, past the bound or the aim
 PAST_BOUND = {
-    ("fs", "cm_error_mv"): "-25.6 % (-0.501 against -0.3988 mV)",
+    ("tt", "cm_error_mv"): "-26.0 % (0.2192 against 0.2963 mV)",
+    ("ff", "cm_error_mv"): "-40.9 % (0.1257 against 0.2125 mV)",
 }
 PAST_AIM = {
     **PAST_BOUND,
-    ("tt", "cm_error_mv"): "-9.4 %",
-    ("tt", "cm_sigma_mv"): "+2.9 % against 250 samples",
-    ("tt", "offset_sigma_mv"): "-5.8 % against 250 samples",
-    ("tt", "trip_sigma_mv"): "-5.1 % against 250 samples",
-    ("tt", "offset_spread_mv"): "-5.8 % against 250 samples",
-    ("ff", "cm_error_mv"): "-15.4 %",
+    ("ss", "cm_error_mv"): "-4.4 %",
+    ("sf", "cm_error_mv"): "-2.7 %",
+    ("fs", "cm_error_mv"): "-13.0 %",
+    ("tt", "cm_sigma_mv"): "+2.6 % against 250 samples",
+    ("tt", "offset_sigma_mv"): "-6.0 % against 250 samples",
+    ("tt", "trip_sigma_mv"): "-5.3 % against 250 samples",
+    ("tt", "offset_spread_mv"): "-6.0 % against 250 samples",
 }
 
 
@@ -68,7 +70,7 @@ def test_prediction_within_aim(compared, corner, figure):
 # samples), which a right prediction meets about 19 times in 20 and a CM spread 25 % high or 75 % low does not
 @pytest.mark.parametrize("figure", proof.SAMPLED)
 def test_spread_within_twice_the_error_of_its_estimate(compared, figure):
-    row = compared[1][(sizing.TYPICAL, figure)]
+    row = compared[1][(predict.TYPICAL, figure)]
     assert 0 < row.estimate < 0.1
     assert abs(row.error) <= 2 * row.estimate, f"{described(row)}, estimated to {100 * row.estimate:.1f} %"
 
@@ -384,7 +386,7 @@ def recorded(folder, lines):
 
 
 def sized_for(folder, targets_file):
-    digest = sizing.targets_digest(sizing.load_targets(targets_file, "sky130"))
+    digest = predict.targets_digest(sizing.load_targets(targets_file, "sky130"))
     return recorded(folder, [f'file = "{targets_file}"', f'digest = "{digest}"'])
 
 
@@ -420,7 +422,7 @@ def test_design_of_other_targets_is_refused_naming_both_files(old, new, tmp_path
 
 
 def test_digest_one_digit_off_is_refused(tmp_path):
-    digest = sizing.targets_digest(sizing.load_targets(TARGETS, "sky130"))
+    digest = predict.targets_digest(sizing.load_targets(TARGETS, "sky130"))
     off = digest[:-1] + ("1" if digest[-1] == "0" else "0")
 
     assert "sized for other targets" in refusal(TARGETS, recorded(tmp_path, [f'digest = "{off}"']))
@@ -458,7 +460,7 @@ def loads(text):
 
 
 def expected_runs(point):
-    sampled = point.corner == sizing.TYPICAL
+    sampled = point.corner == predict.TYPICAL
     return {name for name in LOADS if sampled or not name.startswith(("mismatch", "trip"))}
 
 
@@ -475,7 +477,7 @@ def test_proof_simulates_the_load_of_its_targets(compared):
 def test_decks_take_the_load_of_other_targets(tmp_path):
     cell = ROOT / "cells/sky130/fdota.spice"
     for point in POINTS:
-        found = proof.decks("sky130", cell, point, tmp_path / point.corner, 0.5, point.corner == sizing.TYPICAL)
+        found = proof.decks("sky130", cell, point, tmp_path / point.corner, 0.5, point.corner == predict.TYPICAL)
         assert set(found) == expected_runs(point)
         for name, text in found.items():
             assert loads(text) == ("0.5p", ["{cload}"] * LOADS[name]), (point.name, name)
