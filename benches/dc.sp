@@ -66,9 +66,12 @@ istepnhi 0 outnhi pwl(0 0 {tstep} 0 {tstep+100n} 1u)
 * with the default truncation tolerance a 10 ns step in the fast start of copy "hi" was accepted
 * although it threw the nulling resistors' node far beyond the rails, where the kit's resistor
 * model turns negative and holds a false state; a tighter tolerance rejects such steps.
+* With the trapezoidal rule a step in the start of copy "up" still threw that node past the same
+* voltage at one combination of the extracted cell (sf, 27 C, 1.62 V); the second-order Gear
+* method settled there, with the same figures elsewhere, at about a tenth more CPU time.
 * KLU solves the three copies of an extracted netlist with wire resistance about three times
 * faster than the default sparse solver, with the same figures
-.option trtol=1 klu
+.option trtol=1 klu method=gear
 
 .control
 tran 10n 2.6u 0 200n
