@@ -79,18 +79,15 @@ def biased(tmp_path_factory):
     """The direct run of a device at its point, or at another drain voltage, finger count or temperature, run
     once for all the tests that read it."""
     @functools.cache
-    def run(kit, device, vds, fingers, temp):
+    def run(kit, device, vds, fingers, temp, vgs=None, vsb=None):
         point = dict(POINTS[(kit, device)], vds=vds or POINTS[(kit, device)]["vds"])
+        point.update({name: value for name, value in (("vgs", vgs), ("vsb", vsb)) if value is not None})
         printed, width = direct(kit, device, point, tmp_path_factory.mktemp("direct"), fingers=fingers, temp=temp)
         return point, printed, width
     return run
 
 
-@pytest.mark.parametrize("temp", tables.TEMPS)
-@pytest.mark.parametrize("kit, device", list(POINTS))
-def test_lookup_agrees_with_a_direct_operating_point(kit, device, temp, biased):
-    built(kit)
-    point, printed, width = biased(kit, device, None, FINGERS, temp)
+def agrees_at_operating_point(kit, device, temp, point, printed, width):
     look = lambda quantity: lookup.look(kit, device, quantity, temp=temp, root=ROOT, **point)
 
     assert width * look("id_w") == pytest.approx(abs(printed["drain_current"]), rel=0.02, abs=0)
@@ -100,24 +97,91 @@ def test_lookup_agrees_with_a_direct_operating_point(kit, device, temp, biased):
     assert look("vth") == pytest.approx(abs(printed["vth"]), rel=0.02, abs=0)
 
 
-# vsb 0.1 V lies between the body voltages of the grid, 0 and 0.3 V; on the grid the noise agrees to 0.04 %
-BODY_NOISE = pytest.mark.xfail(strict=True, reason="sky130 pfet noise at -40 C and vsb 0.1 V is 2.19 % high at "
-                                                   "100 kHz and 10 MHz")
-
-
-@pytest.mark.parametrize("temp", tables.TEMPS)
-@pytest.mark.parametrize("kit, device", list(POINTS))
-def test_noise_agrees_with_a_direct_noise_analysis(kit, device, temp, biased, request):
-    built(kit)
-    if (device, temp) == ("sky130_fd_pr__pfet_01v8", -40):
-        request.applymarker(BODY_NOISE)
-    point, printed, width = biased(kit, device, None, FINGERS, temp)
-
+def agrees_in_noise(kit, device, temp, point, printed, width):
     for k, frequency in enumerate(FREQUENCIES):
         assert printed[f"frequency{k}"] == pytest.approx(frequency)
         # the output is the drain current through 1 ohm, in V/sqrt(Hz)
         table = width * lookup.look(kit, device, "noise_w", temp=temp, root=ROOT, frequency=frequency, **point)
         assert table == pytest.approx(printed[f"density{k}"] ** 2, rel=0.02, abs=0), frequency
+
+
+@pytest.mark.parametrize("temp", tables.TEMPS)
+@pytest.mark.parametrize("kit, device", list(POINTS))
+def test_lookup_agrees_with_a_direct_operating_point(kit, device, temp, biased):
+    built(kit)
+    point, printed, width = biased(kit, device, None, FINGERS, temp)
+
+    agrees_at_operating_point(kit, device, temp, point, printed, width)
+
+
+@pytest.mark.parametrize("temp", tables.TEMPS)
+@pytest.mark.parametrize("kit, device", list(POINTS))
+def test_noise_agrees_with_a_direct_noise_analysis(kit, device, temp, biased):
+    built(kit)
+    point, printed, width = biased(kit, device, None, FINGERS, temp)
+
+    agrees_in_noise(kit, device, temp, point, printed, width)
+
+
+# between and on the body voltages of the upper part of the axis, at the source of the input pair at vcm of the
+# highest supply (0.99 V on SKY130, 0.66 V on SG13G2) and at the top; each gate voltage lies as far from the model's
+# threshold at 27 C as that of POINTS does at vsb 0.1 V
+HIGH_BODY = {
+    ("sky130", "sky130_fd_pr__nfet_01v8"): {0.62: 0.814, 0.75: 0.836, 0.87: 0.856, 0.99: 0.881, 1.0: 0.882},
+    ("sky130", "sky130_fd_pr__pfet_01v8"): {0.62: 0.943, 0.75: 0.968, 0.87: 0.989, 0.99: 1.011, 1.0: 1.013},
+    ("sg13g2", "sg13_lv_nmos"): {0.51: 0.513, 0.6: 0.519, 0.66: 0.529, 0.73: 0.533, 0.8: 0.539},
+    ("sg13g2", "sg13_lv_pmos"): {0.51: 0.591, 0.6: 0.606, 0.66: 0.611, 0.73: 0.621, 0.8: 0.629},
+}
+# weak inversion, with the gate about 0.13 V below the model's threshold at that temperature and body voltage, where
+# gm/ID is 82 to 100 % of the top of the device's range; the SKY130 PMOS reaches about 60 % there, so its last four
+# points lie deeper, at 86 to 91 %
+WEAK = {
+    ("sky130", "sky130_fd_pr__nfet_01v8"): [(-40, 0.1, 0.583), (125, 0.1, 0.434), (-40, 0.87, 0.723), (125, 0.87, 0.589)],
+    ("sky130", "sky130_fd_pr__pfet_01v8"): [(-40, 0.1, 0.983), (125, 0.1, 0.709), (-40, 0.87, 1.133), (125, 0.87, 0.882),
+                                            (-40, 0.1, 0.743), (125, 0.1, 0.478), (-40, 0.87, 0.893), (125, 0.87, 0.643)],
+    ("sg13g2", "sg13_lv_nmos"): [(-40, 0.1, 0.193), (125, 0.1, 0.088), (-40, 0.51, 0.238), (125, 0.51, 0.133)],
+    ("sg13g2", "sg13_lv_pmos"): [(-40, 0.1, 0.281), (125, 0.1, 0.191), (-40, 0.51, 0.34), (125, 0.51, 0.257)],
+}
+HIGH_BODY_CASES = [pytest.param(kit, device, temp, vgs, vsb, id=f"{device}-vsb{vsb:g}-{temp}C")
+                   for (kit, device), gates in HIGH_BODY.items() for vsb, vgs in gates.items() for temp in tables.TEMPS]
+WEAK_CASES = [pytest.param(kit, device, temp, vgs, vsb, id=f"{device}-vsb{vsb:g}-vgs{vgs:g}-{temp}C")
+              for (kit, device), points in WEAK.items() for temp, vsb, vgs in points]
+# measured in a run of this module; on the gate and body grid the same noise agrees to 0.01 %
+WEAK_NOISE = {
+    ("sky130_fd_pr__pfet_01v8", -40, 0.1, 0.743):
+        "sky130 pfet noise at -40 C, vsb 0.1 V and vsg 0.743 V (gm/ID 31.5) is 16.3 % high at 1 kHz and 17.7 % at "
+        "100 kHz and 10 MHz, where the model's thermal noise bends sharply with gate and body voltage",
+}
+
+
+@pytest.mark.parametrize("kit, device, temp, vgs, vsb", HIGH_BODY_CASES)
+def test_lookup_agrees_high_on_the_body_axis(kit, device, temp, vgs, vsb, biased):
+    built(kit)
+
+    agrees_at_operating_point(kit, device, temp, *biased(kit, device, None, FINGERS, temp, vgs, vsb))
+
+
+@pytest.mark.parametrize("kit, device, temp, vgs, vsb", HIGH_BODY_CASES)
+def test_noise_agrees_high_on_the_body_axis(kit, device, temp, vgs, vsb, biased):
+    built(kit)
+
+    agrees_in_noise(kit, device, temp, *biased(kit, device, None, FINGERS, temp, vgs, vsb))
+
+
+@pytest.mark.parametrize("kit, device, temp, vgs, vsb", WEAK_CASES)
+def test_lookup_agrees_in_weak_inversion(kit, device, temp, vgs, vsb, biased):
+    built(kit)
+
+    agrees_at_operating_point(kit, device, temp, *biased(kit, device, None, FINGERS, temp, vgs, vsb))
+
+
+@pytest.mark.parametrize("kit, device, temp, vgs, vsb", WEAK_CASES)
+def test_noise_agrees_in_weak_inversion(kit, device, temp, vgs, vsb, biased, request):
+    built(kit)
+    if (device, temp, vsb, vgs) in WEAK_NOISE:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=WEAK_NOISE[device, temp, vsb, vgs]))
+
+    agrees_in_noise(kit, device, temp, *biased(kit, device, None, FINGERS, temp, vgs, vsb))
 
 
 # measured in a run of this module; PSP gives less capacitance per um at four fingers than at two (the table's)
@@ -128,8 +192,8 @@ FINGER_COUNT = {
 }
 # off the grid in drain and body voltage near the edge of triode csd bends more than the interpolation follows;
 # on the grid it agrees to 0.03 %
-TRIODE_CSD = pytest.mark.xfail(strict=True, reason="sky130 pfet csd at vds 0.06 V is 7.7 % high at two and four "
-                                                   "fingers (-0.578 against -0.537 fF at two)")
+TRIODE_CSD = pytest.mark.xfail(strict=True, reason="sky130 pfet csd at vds 0.06 V is 6.7 % high at two and four "
+                                                   "fingers (-0.573 against -0.537 fF at two)")
 
 
 @pytest.mark.parametrize("sense, drive", [(sense, drive) for sense in TERMINALS for drive in TERMINALS],
@@ -166,14 +230,14 @@ PINCH_OFF_V = 0.15
 # the least values of the built tables, each confirmed by the ac currents of direct at that point (two fingers)
 SIGN_EXCEPTIONS = {
     ("sky130_fd_pr__nfet_01v8", "css_w"): "BSIM4 gives a negative Css near vds = 0 V, down to -3.8e-16 F/um (sf, "
-                                          "125 C, L 4 um, vsb 0.6, vgs 0.075 V); a source drive reads -3.0 fF there "
-                                          "and -1.9 fF at vds = 1 mV",
+                                          "125 C, L 4 um, vsb 1, vgs 0.175 V); a source drive reads -3.1 fF there "
+                                          "and -2.0 fF at vds = 1 mV",
     ("sky130_fd_pr__pfet_01v8", "css_w"): "BSIM4 gives a negative Css near vds = 0 V, down to -6.0e-16 F/um (fs, "
                                           "125 C, L 4 um, vsb 0, vgs 0.375 V); a source drive reads -4.8 fF there "
                                           "and -2.9 fF at vds = 1 mV",
     ("sky130_fd_pr__pfet_01v8", "cgd_w"): "at L = 0.15 um and a high drain voltage BSIM4 gives a negative Cgd, "
-                                          "down to -3.1 % of Cgg (ff, 27 C, vsb 0.6, vgs 1.4, vds 2.0 V); a drain "
-                                          "drive reads -0.22 fF there against 9.2 fF of Cgg",
+                                          "down to -3.3 % of Cgg (ff, -40 C, vsb 1, vgs 1.45, vds 2.0 V); a drain "
+                                          "drive reads -0.24 fF there against 8.8 fF of Cgg",
 }
 
 

@@ -1,5 +1,6 @@
 import io
 import shutil
+import tomllib
 
 import numpy as np
 import pytest
@@ -89,6 +90,24 @@ def test_build_writes_every_table_with_progress(project):
     assert (final / "index.json").is_file()
     assert "tables sg13g2: 4/4 sweeps done" in progress.getvalue()
     assert not (project / "build/tables/sg13g2.partial").exists()
+
+
+def highest_supply(kit):
+    limits = tomllib.loads(tables.limits_path(kit, ROOT).read_text())
+    supplies = [row["vdd"] for row in limits["corner"] if "vdd" in row]
+    supplies += [vdd for row in limits.get("spec", []) for vdd in row.get("at", {}).get("vdd", [])]
+    return max(supplies)
+
+
+# vcm is half the highest supply, 1.98 V and 1.32 V, and the source of the input pair sits no higher
+@pytest.mark.parametrize("kit, vcm, step", [("sky130", 0.99, 0.25), ("sg13g2", 0.66, 0.2)])
+def test_body_axis_reaches_vcm_of_the_highest_supply(kit, vcm, step):
+    body = np.array(tables.GRIDS[kit].vsb_v)
+
+    assert highest_supply(kit) == pytest.approx(2 * vcm, rel=1e-9, abs=0)
+    assert body[0] == 0 and body[-1] >= vcm
+    # the proof points of the lookup hold their bounds at these steps
+    assert np.all(np.diff(body) > 0) and np.all(np.diff(body) <= step + 1e-9)
 
 
 @pytest.mark.parametrize("kit, device", DEVICES)

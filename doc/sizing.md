@@ -111,30 +111,31 @@ The input noise of the least-current design is predicted at every corner of the 
 
 ## The SKY130 design
 
-The committed design is the output of run Z6, `python3 -m sculpin size --kit sky130` on commit a8040dd, committed in 2a77ddc. It is given with its operating points in the design note. The predicted worst figures, with the resistors at the card's coefficients, are:
+The committed design is the output of run Z7, `python3 -m sculpin size --kit sky130` on commit 049f27a (the global search of this page and the tables with the body axis to 1.0 V), which took 1524 candidates at 108 points. The search chose an input pair at gm/ID 21.4 /V with 4 fingers a side, a second stage at 12.2 /V with 12 fingers, 4 tail fingers and 24 sinks, Miller capacitors of 16.8 um, bypass capacitors of 7.5 um, sense resistors of 77.7 um (the longest of the range) and nulling resistors of 12.6 um. It draws 222.4 uA at its worst combination, against 222.5 uA for the design that the bounded minimisation over the Miller capacitor had found (6 input fingers, 15 second-stage fingers, the same tail and sinks). The predicted worst figures, with the resistors at the card's coefficients, are:
 
 | row | bound | predicted worst | where | margin aimed for | left beyond it | with flat resistors, as ngspice |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 69.44 dB | ff, 125 C, 1.62 V | 3 | 6.44 | 69.63 dB |
-| ugbw | at least 20 MHz | 24.05 MHz | ss, 125 C, 1.62 V | 4 | 0.05 | 25.08 MHz |
-| phase_margin | at least 60 deg | 67.86 deg | ff, 125 C, 1.98 V | 5.5 | 2.36 | 71.40 deg |
-| cmfb_phase_margin | at least 50 deg | 58.12 deg | ff, 125 C, 1.98 V | 7.5 | 0.62 | 60.21 deg (1.8 V) |
-| cm_error | at most 20 mV | 2.653 mV | sf, 125 C, 1.62 V | 5 | 12.3 | |
-| cm_error_mismatch (4 sigma) | at most 20 mV | 14.64 mV | tt, 125 C, 1.62 V | 2 | 3.36 | |
-| supply_current | at most 400 uA | 222.5 uA | fs, 125 C, 1.98 V | 50 | 128 | |
-| output_offset_mismatch (4 sigma) | at most 20 mV | 8.748 mV | tt, -40 C, 1.62 V | 5 | 6.25 | |
-| startup_trip | at least 20 mV | 44.18 mV | sf, -40 C, 1.62 V | 5 | 19.2 | |
-| startup_trip | at most 400 mV | 67.18 mV | fs, 125 C, 1.98 V | 5 | 328 | |
-| startup_trip_mismatch (4 sigma) | at least 20 mV | 32.15 mV | tt, -40 C, 1.62 V | 2 | 10.2 | |
-| startup_trip_mismatch (4 sigma) | at most 400 mV | 78.52 mV | tt, 125 C, 1.98 V | 2 | 320 | |
-| nulling zero over the crossing (rule) | at least 1 | 1.007 | ss, -40 C, 1.98 V | 0 | 0.007 | |
-| least saturation margin (rule) | at least 0 mV | 7.012 mV | fs, -40 C, 1.62 V | 0 | 7.01 | |
+| dc_gain | at least 60 dB | 69.16 dB | ff, 125 C, 1.62 V | 3 | 6.17 | 69.35 dB |
+| ugbw | at least 20 MHz | 24.44 MHz | ss, 125 C, 1.62 V | 4 | 0.44 | 25.49 MHz |
+| phase_margin | at least 60 deg | 67.66 deg | ff, 125 C, 1.98 V | 5.5 | 2.16 | 71.26 deg (1.8 V) |
+| cmfb_phase_margin | at least 50 deg | 58.55 deg | ff, 125 C, 1.8 V | 7.5 | 1.05 | 60.64 deg |
+| cm_error | at most 20 mV | 2.49 mV | fs, -40 C, 1.62 V | 5 | 12.5 | |
+| cm_error_mismatch (4 sigma) | at most 20 mV | 13.83 mV | tt, 125 C, 1.62 V | 2 | 4.17 | |
+| supply_current | at most 400 uA | 222.4 uA | fs, 125 C, 1.98 V | 50 | 128 | |
+| output_offset_mismatch (4 sigma) | at most 20 mV | 9.942 mV | tt, -40 C, 1.62 V | 5 | 5.06 | |
+| startup_trip | at least 20 mV | 44.0 mV | sf, -40 C, 1.62 V | 5 | 19.0 | |
+| startup_trip | at most 400 mV | 67.28 mV | fs, 125 C, 1.98 V | 5 | 328 | |
+| startup_trip_mismatch (4 sigma) | at least 20 mV | 31.99 mV | tt, -40 C, 1.62 V | 2 | 9.99 | |
+| startup_trip_mismatch (4 sigma) | at most 400 mV | 78.65 mV | tt, 125 C, 1.98 V | 2 | 319 | |
+| nulling zero over the crossing (rule) | at least 1 | 1.018 | ss, -40 C, 1.98 V | 0 | 0.018 | |
+| least saturation margin (rule) | at least 0 mV | 1.831 mV | fs, -40 C, 1.62 V | 0 | 1.83 | |
+| input capacitance (rule) | at most 200 fF | 45.14 fF | sf, -40 C, 1.62 V | 0 | 155 | |
 
-With the network of this page and the margins of commit 7fc5670 (7.5 and 9 deg), the search drew 282.2 uA at its worst combination (19 fingers of the second stage against 15, and 31 sinks against 24), because the new network puts the earlier design's CM loop margin 1.4 deg lower (57.95 against 59.38 deg at ff, 125 C, 1.98 V), below the 59 deg then aimed for, and its phase margin 1.7 deg lower (67.62 against 69.35 deg). Lowered by the bias that they had covered, the margins give the transistors of commit 7fc5670 again. With the threshold's dependence on width (the tables reference, "Threshold against width") the search settled at the same supply current with a Miller capacitor of 17.3 um against 17.2 um, bypass capacitors of 7.1 um (about half the gate capacitance of `M8`) and sense resistors of 75.9 against 75.6 um; the design of commit e1e4df3, written without that dependence (16.9 and 7.5 um), lies on the same least current. The search took 413 candidates.
+The smaller input pair costs input noise (75.3 nV/rtHz at ss after extraction in run C11, against 64.8 for 6 fingers) and leaves a thinner saturation margin, 1.8 mV at the tail at fs, -40 C and 1.62 V. Neither is a binding row, and the tie-break does not weigh them, because the least current comes first.
 
 ### Figure of merit
 
-The figure of merit UGBW x CL / Idd, in the `ac` bench and the `dc` bench's supply current at tt, 27 C and 1.8 V, is 320.0 MHz pF/mA predicted, 324.0 on the schematic in ngspice (35.06 MHz, 216.4 uA, run S7 of the design note) and 301.2 after extraction (32.59 MHz and 216.4 uA, run C8). At its worst combination (ss, 125 C, 1.62 V) it is 220.9 predicted and 217.9 after extraction (23.40 MHz, 214.8 uA). The design of the tree before the sizing code gave about 372 at tt, the previous sizing code's design 345, and the best public SKY130 fully differential OTA measured in the same bench about 420. The aim of passing 420 is missed.
+The figure of merit UGBW x CL / Idd, in the `ac` bench and the `dc` bench's supply current at tt, 27 C and 1.8 V, is 323.2 MHz pF/mA predicted and 303.7 after extraction (32.85 MHz and 216.3 uA, run C11). At its worst combination (ss, 125 C, 1.62 V) it is 224.6 predicted and 221.4 after extraction (23.77 MHz, 214.7 uA). The schematic was not simulated for this figure. The design of the tree before the sizing code gave about 372 at tt, the previous sizing code's design 345 at the last review and 321 in the peer bench, and the best public SKY130 fully differential OTA measured in the same bench about 420. The aim of passing 420 is missed, and `make tc` (run T5) gives the margins with the card's coefficients.
 
 The sense network was the first cause. In a run of the code of this page before the card's coefficients were added and with a CM loop margin of 5 deg (in the working tree, not committed, and not simulated), the searched bypass capacitors and sense resistors gave a design of 173.7 uA at its worst combination and a predicted 430 at tt. Taking the card's temperature coefficients of `res_xhigh_po` then cost that back: the nulling resistor at -40 C is about 1.5 times its value at 125 C, and the nulling zero must stay above the crossing at -40 C while it gives its lead at 125 C. That needs gm6 of about 3.5 times gm1 wherever the zero is lowest, so 24 sinks against 17 and 222 against 174 uA. `zeta` of 2.5 was chosen from runs of 2.0, 2.5, 3.0 and 3.5 of the same code with the CM loop margin of 5 deg, which gave 227, 222, 264 and 230 uA at the worst combination. A nulling resistor that tracks gm6, such as a transistor in triode, or a resistor with a smaller temperature coefficient would remove most of that cost, and neither is in the topology.
 
