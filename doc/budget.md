@@ -11,7 +11,18 @@ Run T1 built the tables of both kits on commit d8eefc5 with `/usr/bin/time tasks
 | SKY130 | 10 MOS and 1 passive | 2 min 10 s | 4 min 11 s |
 | SG13G2 | 10 MOS and 1 passive | 31 s | 1 min 1 s |
 
-One SKY130 sweep of a device at one corner, with its three temperatures, takes about 10 s for the DC sweeps and 11 s for the noise analyses on one core (timed with `taskset -c 5 ngspice -b sweep.sp` in its run folder). Models load in a fraction of a second on both kits. The SG13G2 sweeps need no noise analyses, because PSP reports its noise densities at each operating point. An earlier trial with noise circuits of two lengths took 2 min 38 s for SKY130 on 2 cores. Circuits of four lengths cost about 15 % less per point, and the number of lengths to a noise circuit is four for that reason.
+One SKY130 sweep of a device at one corner, with its three temperatures, takes about 10 s for the DC sweeps and 11 s for the noise analyses on one core (timed with `taskset -c 5 ngspice -b sweep.sp` in its run folder). Models load in a fraction of a second on both kits. The SG13G2 sweeps need no noise analyses, because PSP reports its noise densities at each operating point. An earlier trial with noise circuits of two lengths took 2 min 38 s for SKY130 on 2 cores. Circuits of four lengths cost about 15 % less per point than circuits of two with three body voltages. With five body voltages a noise circuit holds three lengths (the page "gm/ID tables", "Grid").
+
+The body axis of five points (the page "gm/ID tables", "Grid") was timed with `/usr/bin/time taskset -c 5,6 python3 -m sculpin tables --kit KIT --jobs 2` on the code of commit 1cbca24, against the three points of commit 507026f run the same way. The first pair ran at separate times, the old one while little else ran. The next two pairs ran old and new back to back while other work loaded the machine (load average 2.3 to 13), which slowed both alike.
+
+| kit | three body points (507026f) | five body points (1cbca24) | ratio |
+|---|---|---|---|
+| SKY130, apart | 1 min 16 s (144 s user, 8 s system) | 2 min 13 s (245 s user, 16 s system) | 1.74 |
+| SKY130, loaded | 1 min 43 s and 1 min 45 s | 3 min 0 s and 2 min 43 s | 1.75 and 1.55 |
+| SG13G2, apart | 27 s (51 s user, 1 s system) | 43 s (84 s user, 2 s system) | 1.63 |
+| SG13G2, loaded | 34 s and 30 s | 57 s and 58 s | 1.68 and 1.92 |
+
+Two more runs of commit 1cbca24, one kit after the other, took 2 min 38 s and 3 min 2 s for SKY130 and 54 s and 52 s for SG13G2, so the SKY130 tables take 2 min 13 s to 3 min 2 s of their 3 min and meet the budget only while the machine runs at the faster end of its range. With four lengths to a noise circuit (20 transistors) the SKY130 run took 2 min 50 s with 85 s of system time, from glibc trimming ngspice's heap after each noise plot.
 
 ## Sizing
 

@@ -10,22 +10,28 @@ The sizing code reads the small-signal behaviour of each transistor from tables 
 | swept transistor | 2 fingers of 4 um (`nf=2`) | 2 fingers of 4 um (`ng=2`) |
 | lengths (um) | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 2, 4 | 0.13, 0.25, 0.35, 0.5, 0.75, 1, 2, 4 |
 | gate and drain voltage | 0 to 2.0 V in steps of 25 mV | 0 to 1.35 V in steps of 25 mV |
-| body voltage | 0, 0.3 and 0.6 V | 0, 0.2 and 0.4 V |
+| body voltage | 0 to 1.0 V in steps of 0.25 V | 0 to 0.8 V in steps of 0.2 V |
 | drain voltage of the noise columns | 0 to 2.0 V in steps of 200 mV | as the other columns |
 | process corners | tt, ss, ff, sf, fs | tt, ss, ff, sf, fs |
 | temperatures | -40, 27 and 125 C | -40, 27 and 125 C |
 
 The process corners are read from the `[[corner]]` entries of the copied limits file, so the tables follow the specification. Resistors and capacitors are typical in the MOS tables. Every voltage is a magnitude taken from the source, so a PMOS table is indexed by its source-gate, source-drain and body-source voltages.
 
+The body axis reaches vcm at the highest supply of the limits file, 0.99 V of 1.98 V on SKY130 and 0.66 V of 1.32 V on SG13G2. The body voltage of an input pair is vcm less the pair's gate-source voltage, so it never lies past that point, but it comes close in weak inversion at a fast corner: an SG13G2 NMOS pair at gm/ID 27 has its source at 0.51 V at ff, 125 C and 1.32 V. The lookup refuses a body voltage past the axis, and `tests/test_tables.py` checks the top of the axis against the limits file. The lookup interpolates quadratically through three body points, so the axis keeps steps of 0.25 and 0.2 V, at which the proof below holds its bounds.
+
 The swept transistor is drawn as the design draws its devices, with fingers of 4 um and the drain between two of them. ngspice selects a SKY130 model bin by the width of one finger, and 4 um lies inside the 3 to 5 um bins of both devices, so every length of the grid is evaluated in the bin that the design's fingers use. A finger width outside that bin needs a table of its own.
 
-The noise columns of SKY130 are swept on a drain grid of 200 mV, not 25 mV. BSIM4 in ngspice gives no noise density at an operating point, so each point of those columns is a noise analysis of its own, which costs about ten points of the DC sweep. A noise analysis of one drain voltage over the whole gate grid takes about 1 s for the eight lengths and three body voltages of one device and corner, so the 81 drain voltages of the 25 mV grid would take the SKY130 tables to about 8 min on 2 cores against their budget of 3 min (see "Budget"). This is an open item (`sculpin:tables:sky130` in `signoff/pending`). Three ways were timed on one core for the SKY130 NMOS at tt:
+The noise columns of SKY130 are swept on a drain grid of 200 mV, not 25 mV. BSIM4 in ngspice gives no noise density at an operating point, so each point of those columns is a noise analysis of its own, which costs about ten points of the DC sweep. A noise analysis of one drain voltage over the whole gate grid takes about 2 s for the eight lengths and five body voltages of one device and corner, so the 81 drain voltages of the 25 mV grid would take the SKY130 tables to about 15 min on 2 cores against their budget of 3 min (see "Budget"). This is an open item (`sculpin:tables:sky130` in `signoff/pending`). These ways were timed on one core for the SKY130 NMOS at tt:
 
 | attempt | cost |
 |---|---|
 | a noise analysis a point in circuits of two lengths, the chosen generators written as text (`wrdata`) | 1.6 ms an analysis, 46 s a device and corner on a 100 mV drain grid |
 | one circuit holding every gate voltage at once (6 lengths, 3 body voltages, 81 gate voltages: 1458 transistors), one noise analysis a drain voltage | 0.9 ms a transistor and point, about four times the cost of small circuits |
-| circuits of four lengths, the whole noise plot written in binary, as built | about 1 s a drain voltage, 11 s a device and corner on the 200 mV grid |
+| circuits of four lengths, the whole noise plot written in binary, with three body voltages | about 1 s a drain voltage, 11 s a device and corner on the 200 mV grid |
+| the same with five body voltages (20 transistors a circuit) | 30 s a device and corner, 12.5 s of it in the kernel |
+| circuits of three lengths of five body voltages (15 transistors), as built | about 2 s a drain voltage, 21 s a device and corner |
+
+The last three rows were timed one after the other with `taskset -c 5 ngspice -b` on the noise part of the sweep deck, while other work ran on the machine. With 20 transistors a circuit, glibc gave the top of ngspice's heap back to the kernel each time a noise plot was destroyed and took it again for the next, so a noise circuit holds at most 15 transistors (`NOISE_TRANSISTORS` in `sculpin/tables.py`). Raising glibc's trim threshold (`MALLOC_TRIM_THRESHOLD_`) in the environment of ngspice removed the cost as well.
 
 The DC sweep cannot carry the noise, because the BSIM4 model of ngspice lists no noise density among its operating-point outputs. PSP, the SG13G2 model, gives its noise densities at every operating point, so those columns share the full grid.
 
@@ -122,7 +128,7 @@ Run P6, `python3 -m pytest -q tests/test_table_proof.py` on the tables of commit
 | `sg13_lv_nmos` | 0.0, +1.5, 0.0, +1.8 | -0.7, +2.5, -0.2, +1.8 | -0.8, -0.8, -0.3, -0.3 | +0.5, +2.9, +0.2, +2.2 | +0.4, +5.5, +0.2, +5.6 |
 | `sg13_lv_pmos` | 0.0, +0.8, +0.1, +0.9 | 0.0, +1.7, 0.0, +1.0 | 0.0, 0.0, +0.2, +0.2 | 0.0, +1.2, 0.0, +1.0 | 0.0, +3.9, +0.1, +4.2 |
 
-The threshold voltage agrees within 0.05 % everywhere and gmb within 1.6 % (the SKY130 devices at -40 C, from the coarse body grid). The SKY130 PMOS noise at -40 C lies 2.19 % high at 100 kHz and 10 MHz, from the body voltage between grid points (0.04 % on the grid), and its Csd in triode 7.7 % off, from the drain and body voltages between grid points; both stay in as expected failures. On SG13G2 the four-finger Css lies 5.5 % above the table in saturation and triode, as Cgd and Cdd do (below). The sign test found three places where the model itself, checked by an AC drive, gives a capacitance of the wrong sign: the SKY130 Css near VDS = 0 at long lengths (down to -0.60 fF/um for the PMOS), and the SKY130 PMOS Cgd at 0.15 um and high drain voltage (-3 % of Cgg). They stay in as expected failures. The lookup interpolates through the VDS = 0 row, so a device biased within a few millivolts of it would read a wrong Css; no device of `fdota` sits there.
+The threshold voltage agrees within 0.05 % everywhere. On the body grid of 0, 0.3 and 0.6 V of that run, gmb agreed within 1.6 % (the SKY130 devices at -40 C) and the SKY130 PMOS noise at -40 C lay 2.19 % high at 100 kHz and 10 MHz, from the body voltage between grid points. On the grid of 0.25 V steps, on the tables of commit 1cbca24, they lie within 0.97 and 1.35 %. The SKY130 PMOS Csd in triode is 6.7 % off, from the drain and body voltages between grid points, and stays in as an expected failure. On SG13G2 the four-finger Css lies 5.5 % above the table in saturation and triode, as Cgd and Cdd do (below). The sign test found three places where the model itself, checked by an AC drive, gives a capacitance of the wrong sign: the SKY130 Css near VDS = 0 at long lengths (down to -0.60 fF/um for the PMOS), and the SKY130 PMOS Cgd at 0.15 um and high drain voltage (-3 % of Cgg). They stay in as expected failures. The lookup interpolates through the VDS = 0 row, so a device biased within a few millivolts of it would read a wrong Css; no device of `fdota` sits there.
 
 The figures below are the errors of the earlier columns in percent, from run P1, the lookup of commit d8eefc5 on the tables of run T1 (see the budget note), against the direct runs of `tests/test_table_proof.py`. The last two columns compare with a transistor of two fingers.
 
@@ -138,6 +144,21 @@ The bias points are (L = 0.5 um, VGS = 0.71 V, VDS = 0.93 V, VSB = 0.1 V) for th
 Between grid lengths the lookup is linear in log L. At 0.6 and 1.5 um, with the other voltages of the bias points, SKY130 current, gm and noise were off by 1 to 6 % and gds by up to 19 % (the NMOS at 0.6 um), because the model's length bins change its parameters from bin to bin. SG13G2 agreed within 2 % except the NMOS noise at 0.6 um, 2.03 % low. The sizing code must choose lengths of the grid on SKY130. These cases stay in `tests/test_table_proof.py` as expected failures, and quadratic interpolation in log L, tried on the same points, did not bring gds within 2 %.
 
 In saturation PSP gives less gate-drain and drain capacitance per um at four fingers than at two, so the table overstates the SG13G2 Cgd of a four-finger transistor by 6 to 11 % and its Cdd by 4 to 8 %, and its Cgg by 1 to 2.5 %. The two Cgd and Cdd cases stay in `tests/test_table_proof.py` as expected failures. With two fingers, as swept, every capacitance agrees within 0.3 %. The SKY130 devices scale with finger count within 0.1 %.
+
+### High body voltage and weak inversion
+
+Further points of `tests/test_table_proof.py` lie high on the body axis and in weak inversion, with the transistor of four fingers and the drain voltages of the bias points (0.93 V on SKY130, 0.61 V on SG13G2), under the same bounds. The body points lie between and on the upper grid points, at vcm of the highest supply and at the top of the axis (0.62, 0.75, 0.87, 0.99 and 1.0 V on SKY130, 0.51, 0.6, 0.66, 0.73 and 0.8 V on SG13G2), at -40, 27 and 125 C, with the gate as far from the threshold as at the bias points. The weak-inversion points lie about 0.13 V below the threshold at -40 and 125 C, at VSB = 0.1 V and at one body voltage high on the axis (0.87 V on SKY130, 0.51 V on SG13G2), where gm/ID is 82 to 100 % of the top of the device's range. The SKY130 PMOS reaches only about 60 % there, so four more of its points lie deeper, at 86 to 91 %.
+
+The largest errors in percent, on the tables of commit 1cbca24, against the direct runs of the test (compared by a script that is not committed), were:
+
+| device | high body: id, gm, gds, gmb, vth | high body: noise | weak inversion: id, gm, gds, gmb, vth | weak inversion: noise | gm/ID in weak inversion (1/V) |
+|---|---|---|---|---|---|
+| `sky130_fd_pr__nfet_01v8` | 0.47 | 0.71 | 0.25 | 0.67 | 18.7 to 31.0 |
+| `sky130_fd_pr__pfet_01v8` | 0.45 | 0.59 | 0.63 | 1.39, and 17.7 at one point | 14.9 to 32.3 |
+| `sg13_lv_nmos` | 0.05 | 0.33 | 0.15 | 0.21 | 23.0 to 40.4 |
+| `sg13_lv_pmos` | 0.18 | 0.21 | 0.85 | 0.54 | 22.7 to 41.3 |
+
+The one miss is the noise of the SKY130 PMOS at -40 C, VSB = 0.1 V and VSG = 0.743 V (gm/ID 31.5, 45 pA/um), 16.3 % high at 1 kHz and 17.7 % at 100 kHz and 10 MHz, and it stays in as an expected failure. There the model's channel noise, against 2qI, peaks at a gate voltage that moves with the body voltage (VSG of about 0.675 V at VSB = 0, 0.7 V at 0.1 V and 0.74 V at 0.25 V), so between grid points the lookup is off by up to 30 %, while on them it agrees within 0.01 %. With the body grid of 0, 0.3 and 0.6 V the same point was 21.4 % high.
 
 ## Mismatch
 
