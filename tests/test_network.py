@@ -20,11 +20,11 @@ def entry(network, row, column):
 
 def test_nulling_node_holds_half_the_body_capacitance_of_its_resistor(network):
     # za meets only the nulling resistor and the Miller capacitor, whose model has no plate to the substrate, so its
-    # capacitance to ground is the resistor's half: (11.9 + 2.08) um x (5.73 - 0.056) um x 0.106 fF/um2 / 2 = 4.204 fF
+    # capacitance to ground is the resistor's half: (12.6 + 2.08) um x (5.73 - 0.056) um x 0.106 fF/um2 / 2 = 4.415 fF
     sized, _, found = network
-    assert sized.res["nulling"] == {"w": 5.73, "l": 11.9}
+    assert sized.res["nulling"] == {"w": 5.73, "l": 12.6}
 
-    assert found.c[found.index["za"]].sum() == pytest.approx(4.204e-15, rel=0.002, abs=0)
+    assert found.c[found.index["za"]].sum() == pytest.approx(4.415e-15, rel=0.002, abs=0)
 
 
 def test_drain_row_takes_cdg_and_gate_row_cgd_of_the_second_stage(network):

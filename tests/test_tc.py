@@ -285,11 +285,11 @@ def test_run_with_every_row_met(project, monkeypatch, capsys):
     # 1 extraction and 24 runs: 3 resistor corners at 2 temperatures, flat and card, schematic and extracted
     calls = [json.loads(line) for line in (root / "fake.log").read_text().split("\n") if line]
     assert calls[0][0] == "extract" and len(calls) == 25
-    # the card's schematic at high, 125 C: 0.0592 + (1 - 2.62e-3*100 + 2.7e-6*100**2)*11.8408 = 9.117412 um
+    # the card's schematic at high, 125 C: 0.0592 + (1 - 2.62e-3*100 + 2.7e-6*100**2)*12.5408 = 9.652912 um
     run_at = next(call for call in calls[1:] if "temp=125" in call and "ss" in call and any(
         word.startswith("schematic=") and "/card/" in word for word in call))
     netlist = Path(next(word for word in run_at if word.startswith("schematic="))[len("schematic="):])
-    assert "XRZA d1 za vss sky130_fd_pr__res_xhigh_po_5p73 L=9.117412 mult=1" in netlist.read_text()
+    assert "XRZA d1 za vss sky130_fd_pr__res_xhigh_po_5p73 L=9.652912 mult=1" in netlist.read_text()
 
 
 def test_missed_row_is_listed_and_fails_the_run(project, monkeypatch, capsys):

@@ -10,9 +10,9 @@ An NMOS input pair with PMOS loads drives a PMOS common-source stage on each sid
 |---|---|---|---|---|---|
 | MB0 | bias diode | ibias ibias vss | 12/1, 3 | 10.0 uA | 17.5 |
 | M5 | input tail | tail ibias vss | 16/1, 4 | 12.6 uA | 17.6 |
-| M1, M2 | input pair | d1/d2 inp/inn tail | 24/0.5, 6 | 6.3 uA | 22.2 |
+| M1, M2 | input pair | d1/d2 inp/inn tail | 16/0.5, 4 | 6.3 uA | 21.5 |
 | M3, M4 | first-stage loads | d1/d2 cmc vdd | 8/1, 2 | 6.3 uA | 11.5 |
-| M6A, M6B | second stage | outp/outn d1/d2 vdd | 60/0.35, 15 | 82.2 uA | 13.0 |
+| M6A, M6B | second stage | outp/outn d1/d2 vdd | 48/0.35, 12 | 82.2 uA | 12.2 |
 | M7A, M7B | output sinks | outp/outn ibias vss | 96/1, 24 | 82.2 uA | 17.4 |
 | M5C | CM error amplifier tail | ctail ibias vss | 32/1, 8 | 25.1 uA | 17.6 |
 | M8 | CM error amplifier, sense side | cmc cms ctail | 32/1, 8 | 12.6 uA | 20.3 |
@@ -27,20 +27,20 @@ An NMOS input pair with PMOS loads drives a PMOS common-source stage on each sid
 
 | device | role | size |
 |---|---|---|
-| RZA, RZB | nulling resistors, `res_xhigh_po_5p73` | W = 5.73 um, L = 11.9 um |
-| CCA, CCB | Miller capacitors, `cap_mim_m3_1`, top plate on the resistor side | 17.3 x 17.3 um |
-| RSA, RSB | CM sense resistors, `res_xhigh_po_0p35` | W = 0.35 um, L = 75.9 um |
-| CSA, CSB | sense bypass capacitors, `cap_mim_m3_1`, top plate on `cms` | 7.1 x 7.1 um |
+| RZA, RZB | nulling resistors, `res_xhigh_po_5p73` | W = 5.73 um, L = 12.6 um |
+| CCA, CCB | Miller capacitors, `cap_mim_m3_1`, top plate on the resistor side | 16.8 x 16.8 um |
+| RSA, RSB | CM sense resistors, `res_xhigh_po_0p35` | W = 0.35 um, L = 77.7 um |
+| CSA, CSB | sense bypass capacitors, `cap_mim_m3_1`, top plate on `cms` | 7.5 x 7.5 um |
 
 The sense resistors are eight times the output resistance where that is highest, and the bypass capacitors about half the gate capacitance of `M8`, against four times and three times on the design of commit a3adaad. Each bypass capacitor loads its output differentially, and on that design the two took 5 to 7 deg of the phase margin, so the sizing code now sizes them to the CM loop margin alone (the page "Sizing").
 
-The currents and gm/ID above are those of run A2 (see "Schematic runs" below), the operating point of the schematic at tt, 27 C and 1.8 V in the surroundings of `benches/ac.sp`, on the design of commit 7fc5670, whose transistors are those of the present design and whose capacitors carry no DC current. `M14` runs in triode there, with 21 mV across it against a saturation voltage of 85 mV. The first-stage outputs sit at 0.77 V, the input tail node at 259 mV and the CM tail node at 240 mV, each against a saturation voltage of 87 mV.
+The currents and gm/ID above are those of run A3 (see "Schematic runs" below), the operating point of the schematic at tt, 27 C and 1.8 V in the surroundings of `benches/ac.sp`, on the design of commit 049f27a. The first-stage outputs sit at 0.753 V and the tail node at 0.243 V, against a saturation voltage of 87 mV for `M5`. `M14` runs in triode there, with 21 mV across it against a saturation voltage of 85 mV.
 
 Run B, on the design of commit a3adaad and not repeated on the present one, took the same operating point at 1.62 V and -40 C at all five corners, where the prediction in the design file puts the least saturation margin. The source-gate voltage of the second stage is largest at sf, where it reaches 1.20 V and the first-stage outputs sit at 0.42 V. Both tails come closest to their saturation voltage at fs. There the common source of the CM error amplifier sits at 108 mV against a saturation voltage of 69 mV for `M5C`, and the input tail node at 118 mV against 69 mV for `M5`. `M14` stays in triode at all five corners, with 18 mV across it. The sizing code predicts the least saturation margin of the present design at 7.2 mV, at fs, -40 C and 1.62 V.
 
 The first-stage loads, the CM diodes and the start-up copies `M12` and `M15` are 1 um long. The sizing code lengthens them from the 0.5 um of the targets to the least length of the tables at which the CM error under mismatch holds with the targets' margin (18 mV against the bound of 20 mV), because that error is set mostly by the mismatch of `M10` against the loads that it drives. Its matching step predicts 25.3 mV at 0.5 um, 20.1 mV at 0.75 um and 17.4 mV at 1 um, each at tt, 125 C and 1.62 V (see "Schematic runs").
 
-The nulling resistors are 5.73 um wide and 11.9 um long. The kit's `res_xhigh_po` model has a negative quadratic voltage coefficient, so the resistance of its body turns negative once the voltage across it exceeds about 9.09/(1.304 Efac), where Efac is close to 1/L. That is 80.4 V for the 11.9 um body, against 16.3 V for a 2 um body, 56.2 V for the 8 um body of the earlier design, 71.8 V for the 10.5 um body of commit 900932e and 87.1 V for the 13.0 um body of commit a3adaad (`turning_volts` in `tests/test_nulling_resistor.py`, see "Schematic runs"). The test requires the committed body to turn above 40 V and a body 1.41 um wide and 2 um long to turn between 15 and 18 V, and checks the formula against the model at 10 V on the 2 um and 8 um bodies. The 2 um body was used in the designs before commit 2c2a8de. There a Newton iterate of a fast transient reached that voltage in the `dc` bench at steps of 4 ns and more, at some corners, and the simulator then held a false state in which `za` ran hundreds of volts below ground and the outputs sat below ground. With the 8 um body of the earlier design, the `dc` bench of commit 2c2a8de (10 ns steps at the default truncation tolerance) still threw the node past it in 2 of 270 mismatch runs on the extracted netlist. Commit 21a0499 replaced that bench with the present one, which holds a tight truncation tolerance (`trtol=1`). Neither the 2 um design nor the earlier bench is in the tree.
+The nulling resistors are 5.73 um wide and 12.6 um long. The kit's `res_xhigh_po` model has a negative quadratic voltage coefficient, so the resistance of its body turns negative once the voltage across it exceeds about 9.09/(1.304 Efac), where Efac is close to 1/L. That is 84.7 V for the 12.6 um body and 80.4 V for the 11.9 um body of commit 2a77ddc, against 16.3 V for a 2 um body, 56.2 V for the 8 um body of the earlier design, 71.8 V for the 10.5 um body of commit 900932e and 87.1 V for the 13.0 um body of commit a3adaad (`turning_volts` in `tests/test_nulling_resistor.py`, see "Schematic runs"). The test requires the committed body to turn above 40 V and a body 1.41 um wide and 2 um long to turn between 15 and 18 V, and checks the formula against the model at 10 V on the 2 um and 8 um bodies. The 2 um body was used in the designs before commit 2c2a8de. There a Newton iterate of a fast transient reached that voltage in the `dc` bench at steps of 4 ns and more, at some corners, and the simulator then held a false state in which `za` ran hundreds of volts below ground and the outputs sat below ground. With the 8 um body of the earlier design, the `dc` bench of commit 2c2a8de (10 ns steps at the default truncation tolerance) still threw the node past it in 2 of 270 mismatch runs on the extracted netlist. Commit 21a0499 replaced that bench with the present one, which holds a tight truncation tolerance (`trtol=1`). On the present design a trapezoidal step of copy `up` still threw the node past the turning voltage at sf, 27 C and 1.62 V in run C10 (a supply current of 17.4 mA and an output common-mode error of 1351 mV, the one run of C10 that missed a row), and the bench now integrates with the second-order Gear method, under which run C11 met every row. Neither the 2 um design nor the earlier bench is in the tree.
 
 ## Start-up
 
@@ -124,7 +124,7 @@ Runs A, B and D to I were made on the files of commit a3adaad, and run C on thos
 | H | `build/op_cgg.sp` | `cells/sky130/fdota.spice` | `spice.Corner()` |
 | I | `tests/cases/op_fdota.sp` | `cells/sky130/fdota.spice`, then the netlist that `sculpin netlist` writes with the input fingers halved as `tests/faults/half_width_input_pair.patch` halves them | `spice.Corner()` |
 
-Runs A2, C2, G2 and H2 repeat A, C, G and H on the files of commit 7fc5670, with the same decks and corners (C2 with the `dc` bench of that commit), and write to `build/runs/NAME`. Runs G3 and G4 repeat G on the files of commits e1e4df3 and 2a77ddc and write to `build/runs/G3_tt` and `G4_tt` and the like. Runs A2, C2 and H2 were not repeated on that design, whose transistors are the same.
+Run A3 repeats A on the files of commit 049f27a and writes to `build/runs/A3`. Runs A2, C2, G2 and H2 repeat A, C, G and H on the files of commit 7fc5670, with the same decks and corners (C2 with the `dc` bench of that commit), and write to `build/runs/NAME`. Runs G3 and G4 repeat G on the files of commits e1e4df3 and 2a77ddc and write to `build/runs/G3_tt` and `G4_tt` and the like. Runs A2, C2 and H2 were not repeated on that design, whose transistors are the same.
 
 The cell without the pull-downs of run C is written by `grep -v '^XM13' cells/sky130/fdota.spice > build/fdota_no_pull_downs.spice`, which drops the same two lines as `tests/test_startup.py`. The deck of run H is `tests/cases/op_fdota.sp` with the lines `let cgg_m1_ff = 1e15*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgg]` and `print cgg_m1_ff` added before `.endc`. Run E is `python3 -m pytest -q -s tests/test_cmfb_probe.py`, which prints both margins. The turning voltages of the nulling resistor body are `turning_volts(5.73, 13.0)`, `turning_volts(5.73, 10.5)`, `turning_volts(5.73, 8.0)` and `turning_volts(1.41, 2.0)` of `tests/test_nulling_resistor.py`, evaluated with `tests` on the Python path. The predictions of the load lengths are the lines that the `matching` method of `sculpin.sizing.Search` prints for the start candidate of `Search.run` (`initial` at the middle of the targets' Miller range), called alone on the same commit, so that no design file is written.
 
