@@ -166,14 +166,14 @@ and low where only time or tooling is lost. Figures that a row needs are given i
        the search's handling, and a refusal names a range end and what sets it.
      - ``tests/test_search.py`` (a candidate off the grid is refused, not raised), the table proof
        at the new body voltages and in weak inversion at -40 and 125 C
-       (``tests/test_table_proof.py``), and run K4 of the sizing page.
+       (``tests/test_table_proof.py``), and run K5 of the sizing page.
    * - R23. A scanned global search could not meet the sizing budget.
      - medium
      - The tail is found by gallop and bisection, the sinks from their bisected bound with a scan
        that stops once its current passes the best found, and a count is priced by a lower bound
        of its current before it is built. The committed targets take about 24 s on one core, within
        the 30 s of the budget and past the 10 loops aimed for.
-     - ``make speed`` (run B16 of the budget page) times the committed targets, the refused
+     - ``make speed`` (run B17 of the budget page) times the committed targets, the refused
        ``unreachable`` case and the lengthening ``high_gain`` case.
    * - Fault draws (seeds 20261221 and 20261222). Faults drawn from widths halved, lengths
        doubled, devices opened, gate pairs swapped and passives cut, each run through every bench

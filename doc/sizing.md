@@ -214,7 +214,7 @@ The phase-margin bias of run P4 (1.8 to 3.1 % high, and the CM loop margin 2.2 t
 
 ### Target cases
 
-Run K3, `make cases` on commit 2a77ddc, proved each sized target case at the five corners with its own load. The phase margin lies within 0.2 % and the CM loop margin within 0.1 % of ngspice on each of them at every corner. Every figure's error:
+Run K3, `make cases` on commit 2a77ddc (the design and search before this page's), proved each then sized target case at the five corners with its own load; the proof of the cases of run K5 is in `build/cases/proof.md` of that run and is not copied here. The phase margin lies within 0.2 % and the CM loop margin within 0.1 % of ngspice on each of them at every corner. Every figure's error:
 
 #### gain_light_power
 
@@ -302,40 +302,38 @@ Run K3, `make cases` on commit 2a77ddc, proved each sized target case at the fiv
 
 `tests/cases/targets/` holds ten targets files that differ from the committed one in load (0.5 to 5 pF), UGBW, gain and supply current, each described in its first line. `unreachable` asks for 200 MHz into 5 pF and must be refused. `make cases` sizes each into `build/cases/NAME`, records a refusal with its line, and otherwise writes its schematic, runs the proof with its load, and simulates the schematic by `signoff sim` at every combination of the specification with its load (`--at cload`), with the 30 mismatch samples at tt. The `startup` bench holds its outputs with sources, takes no load and runs apart. A case is judged from signoff's `values.csv`: the worst figure of each row over every combination and sample against its bound and against its aim, the bound moved inward by the case's margin. Every combination and sample must be present and agree with the verdicts that signoff prints, and a case that cannot be judged fails the command; a missed row or a refusal is a result. The table is written to `build/cases/table.md`.
 
-Run K3, `make cases` on commit 2a77ddc with the case files as they are committed beside this page (each with the margins of the committed targets, 5.5 and 7.5 deg on the two loop margins), took 4 min 29 s of wall time and 14 min 22 s of CPU time with 4 cores for each `signoff sim`. The proof of each sized case is in section "Proof", "Target cases". Run K2 is the same on commit a970072, before the threshold's dependence on width, and run K1 on commit 7fc5670, before the network of this page.
+Run K5, `python3 -m sculpin.cases --kit sky130 --jobs 3` on commit 79ac4e5 (the global search, the design of 049f27a and the `dc` bench with Gear integration), took about 19 min of wall time (03:47 to 04:06) while other runs shared the machine. Each case file carries the margins of the committed targets. The supply current is the predicted worst, and the figure of merit is the `ac` bench's UGBW times the load over the `dc` bench's supply current on the schematic. K3 is the same command on commit 2a77ddc, with the bounded minimisation over the Miller capacitor.
 
-| case | load | aims beyond the committed targets | sizing (K3) | ngspice at every combination | figure of merit at tt (schematic) | K2 | K1 |
+| case | load | aims beyond the committed targets | sizing (K5) | ngspice at every combination (K5) | merit at tt, 27 C, 1.8 V | merit at the worst combination | K3 |
 |---|---|---|---|---|---|---|---|
-| `light_load` | 0.5 pF | | refused: supply current at least 350.6 uA against 350 | missed | | sized, 345.8 uA | sized |
-| `gain_light_power` | 1 pF | 68 dB, at most 300 uA | sized, 236.4 uA | every bound and aim met | 183.1 | sized, 236.1 uA | sized |
-| `high_gain` | 2 pF | 70 dB | sized, 289.6 uA, second stage at 0.5 um | every bound and aim met | 268.0 | sized, 345.9 uA | sized, about 222 uA |
-| `fast` | 2 pF | 32 MHz | refused: supply current at least 522.9 uA against 350 | missed | | refused, 507.8 uA | sized, 318.1 uA |
-| `fast_full_supply` | 2 pF | 28 MHz, at most 400 uA | refused: supply current at least 406.2 uA | missed | | refused, 405.3 uA | sized, 331.9 uA |
-| `low_power` | 1 pF | at most 160 uA | refused: supply current at least 236.4 uA | missed | | refused | refused |
-| `mid_load` | 3.5 pF | | refused: supply current at least 378.3 uA against 350 | missed | | refused, 434.8 uA | refused |
-| `heavy_load` | 5 pF | 20.5 MHz, at most 390 uA | refused: UGBW at most 20.28 MHz at ss, 125 C, 1.62 V | missed | | refused | refused |
-| `light_fast_gain` | 0.5 pF | 60 MHz, 68 dB | refused: UGBW at most 44.84 MHz at ss, 125 C, 1.62 V | missed | | refused | refused |
-| `unreachable` | 5 pF | 200 MHz | refused: UGBW at most 136.8 MHz, as it must be | | | refused | refused |
+| `light_load` | 0.5 pF | | refused: the matching step finds no load length that holds `cm_error_mismatch` at the centre of the ranges (19.05 mV against 18) | | | | refused, 350.6 uA against 350 |
+| `gain_light_power` | 1 pF | 68 dB, at most 300 uA | refused: `cmfb_phase_margin` at most 51.86 deg against 57.5, every row met by some candidate | | | | sized, 236.4 uA |
+| `high_gain` | 2 pF | 70 dB | sized, 215.5 uA, input pair at 0.75 um | every bound and aim met | 333.8 | 243.2 | sized, 289.6 uA |
+| `fast` | 2 pF | 32 MHz | refused: supply current at least 366.2 uA against 350 | | | | refused, 522.9 uA |
+| `fast_full_supply` | 2 pF | 28 MHz, at most 400 uA | sized, 292.2 uA | every bound and aim met | 281.2 | 201.6 | refused, 406.2 uA |
+| `low_power` | 1 pF | at most 160 uA | refused: UGBW at most 23.26 MHz against 24 and `cmfb_phase_margin` at most 51.26 deg, every row met by some candidate | | | | refused, 236.4 uA |
+| `mid_load` | 3.5 pF | | refused: `cmfb_phase_margin` at most 53.99 deg and supply current at least 481 uA | | | | refused, 378.3 uA |
+| `heavy_load` | 5 pF | 20.5 MHz, at most 390 uA | refused: supply current at least 492.8 uA against 390 | | | | refused, UGBW at most 20.28 MHz |
+| `light_fast_gain` | 0.5 pF | 60 MHz, 68 dB | sized, 310.5 uA | every bound and aim met | 147.2 | 104.3 | refused, UGBW at most 44.84 MHz |
+| `unreachable` | 5 pF | 200 MHz | refused: UGBW at most 184.1 MHz, as it must be, with every other row named | | | | refused, 136.8 MHz |
 
-Every sized case meets every bound and aim in ngspice on its schematic at every combination. The largest error of each proof is the systematic CM error at fs, as for the committed design. Seven cases are refused and stand in `signoff/pending` as `sculpin:sizing:CASE` with their figures.
+Three cases are sized against two in K3, and every sized case meets every bound and aim in ngspice on its schematic at every combination. `fast_full_supply` and `light_fast_gain` are new, and `high_gain` draws 215.5 uA against 289.6 uA. `gain_light_power`, which K3 sized, is refused. `Search.at` at the point of input gm/ID 22 and second-stage gm/ID 16 with loads of 1 um finds 167.2 uA for it (a script on commit 049f27a, not committed), so that case is within reach. The matching step judges the loads at the centre of the search's ranges, whose tail and input pair are small, and there it lengthens the loads to 2 um, which costs the CM loop its margin. The same step refuses `light_load` before the search runs. A matching step at the centre's least tail for the UGBW was tried in the working tree on commit 7b12328 (not committed): it kept `gain_light_power` refused and moved the committed design to 229.1 uA with loads of 0.75 um, because the start-up copies `M12` and `M15` follow the loads' length and carry more current when shorter. Raising the Sobol points to 64 and the refined points to 3 was tried the same way and changed none of the refusals. Every refused case stands in `signoff/pending` as `sculpin:sizing:CASE` with its figures; no hand calculation shows any of them out of the topology's reach.
 
-The search over the Miller capacitor is the weak step, and the network of this page exposed it. The design that K1 gave for `fast` (318.6 uA in the present model) misses only the CM loop margin aimed for by 0.02 deg (57.48 deg at ff, 125 C, 1.8 V) and the nulling-zero rule by 1.8 % (0.982 at ss, -40 C, 1.98 V), where the long nulling resistor lifts the loop gain and the crossing lies up to 15 % above gm1/(2 pi Cc). `zero_length` bounds the resistor by gm1/(2 pi Cc), so near such a design the zero rule is met only once the sinks have grown until the zeta bound of the resistor is the shorter. The bounded minimisation over the Miller capacitor first tries 16.5 and 21.6 um, where the least candidates drew 925 and 508 uA on commit a970072, and settles near the second without trying the basin near 17.8 um. A bound on the resistor from the crossing that the network gives at the cold combinations was tried in the working tree on commit e1e4df3 (not committed): it sized `fast_full_supply` at 329 uA but left `fast` refused at 410.7 uA, and it moved the committed design to 280.5 uA, because the minimisation then settled elsewhere. `light_load` now misses its 350 uA by 0.6 uA, and `high_gain` draws 289.6 uA against about 222 uA in K1, for the same reason of a different local least. A coarse scan of six Miller capacitors before the minimisation, tried on a copy of commit 9962169 (not committed), refused even the committed targets at 413.1 uA: the least-sink step starts from the counts of the nearest capacitor tried, and 16.8 um drew 144 sinks after 12.4 um's 186, where the committed search finds 24 at 17.3 um. The rows are not met monotonically in the sink count, so the sink step itself, not only the choice of capacitors, needs a new search.
-
-The two heavier loads are refused: a 3.5 or 5 pF load needs the non-dominant pole and the CM loop at the fast corner, where the crossing is nearly twice that at ss and 125 C, so the sinks grow with the load. `low_power` shows that a lighter load saves little, because the nulling-zero rule (gm6 about 3.5 times gm1, step 4) and the CM error amplifier, not the load, set the second stage's current at 1 pF, and the light-load figure of merit is low for the same reason. `light_fast_gain` asks for more bandwidth than the input tail can give at the targets' gm/ID before the phase margin runs out.
+The largest proof error of each sized case is again the systematic CM error at fs or ff (-91.3 % for `fast_full_supply` at fs, 27 C, 1.8 V, of a figure below 3 mV), as for the committed design.
 
 ## Planted faults
 
-| fault | row | predicted worst, before the fault run (flat resistors, schematic) | fault run of C8, after extraction | good design (C8) | caught |
+| fault | row | predicted worst, before the fault run (flat resistors, schematic) | fault run of C11, after extraction | good design (C11) | caught |
 |---|---|---|---|---|---|
-| `half_width_input_pair` | dc_gain | 69.75 dB at ff, 125 C, 1.62 V | 69.76 dB at ff, 125 C, 1.62 V | 69.62 dB | no |
-| `half_width_input_pair_ugbw` | ugbw | 23.53 MHz at ss, 125 C, 1.62 V | 22.05 MHz at ss, 125 C, 1.62 V | 23.40 MHz | no |
-| `reversed_cmfb_sense` | cm_error | CM loop gain of at least 11.07 at DC (fs, -40 C, 1.62 V), so the swapped loop is regenerative everywhere | 796 to 989 mV at every combination | 1.87 mV | yes |
+| `half_width_input_pair` | dc_gain | 69.41 dB at ff, 125 C, 1.62 V | 69.40 dB at ff, 125 C, 1.62 V | 69.34 dB | no |
+| `half_width_input_pair_ugbw` | ugbw | 23.45 MHz at ss, 125 C, 1.62 V | 21.97 MHz at ss, 125 C, 1.62 V | 23.77 MHz | no |
+| `reversed_cmfb_sense` | cm_error | CM loop gain of at least 11.13 at DC (fs, -40 C, 1.62 V), so the swapped loop is regenerative everywhere | 792 to 989 mV at every combination | 0.93 mV | yes |
 
-The patch of the half-width faults now halves 6 fingers to 3 a side, which the layout orders ABBAAB. Halving the input pair at a fixed tail current raises its gm/ID and lowers its gm by only a few per cent, and its output conductance falls with it, so the gain barely moves. The prediction says that neither half-width fault can fail its row without a design of less margin, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's; the extraction lowers it by about 1.5 MHz, as it does for the good design.
+The patch of the half-width faults halves 4 fingers to 2 a side, which the layout orders ABBA. Halving the input pair at a fixed tail current raises its gm/ID and lowers its gm by only a few per cent, and its output conductance falls with it, so the gain barely moves. The prediction says that neither half-width fault can fail its row without a design of less margin, and the design is not thinned to catch them. The prediction of the halved UGBW is the schematic's; the extraction lowers it by about 1.5 MHz, as it does for the good design.
 
 ## Sign-off
 
-The committed design went through netlist, layout and the whole `signoff run` (run C8 of the design note, on commit 2a77ddc): every row of the specification and of the project's own configuration is met after extraction, and only the two half-width faults are open. The design note ("Margins") gives every row from the schematic and the extraction with the prediction beside them, and the figures of `make tc` with the card's resistor coefficients. The CM loop margin keeps 4.21 deg after extraction (2.40 deg with the card's coefficients) and the UGBW 3.40 MHz (2.45 MHz), the thinnest margins.
+The committed design went through netlist, layout and the whole `signoff run` (run C11 of the design note, on the files of commit 049f27a with the `dc` bench of commit 79ac4e5): every row of the specification and of the project's own configuration is met after extraction, and only the two half-width faults are open. The run before it, C10, without the Gear integration of the `dc` bench, failed the CM error, the supply current and the output offset at one combination (sf, 27 C, 1.62 V) in copy `up` (the design note, "Circuit"). The design note ("Margins") gives every row after extraction with the prediction beside it, and the figures of `make tc` (run T6) with the card's resistor coefficients. The CM loop margin keeps 4.72 deg after extraction (2.87 deg with the card's coefficients) and the UGBW 3.77 MHz (2.81 MHz), the thinnest margins.
 
 ## Speed
 
