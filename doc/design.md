@@ -145,23 +145,24 @@ Each figure below is the worst of the 45 combinations of the five corners with s
 |---|---|---|
 | C11 | `signoff run signoff/ota_sky130.toml` on the files of commit 049f27a with the `dc` bench of commit 79ac4e5, as CI runs it | SIGNOFF OPEN, with only the two half-width faults open |
 | T6 | `python3 -m sculpin.tc --kit sky130 --jobs 3` on commit 7b12328 with the `as_printed` entry of the `dc` bench (section "Temperature coefficients of the resistors") | every row met, flat and with the card's coefficients |
+| R8 | `make rc` on commit ac2b59e | every row met |
 
-The schematic (run S7) and the wire-resistance run (`make rc`, run R7) were made on the design of commit 2a77ddc and were not repeated on the present design before this page was written; CI runs `make rc` on every submission.
+The schematic run of every bench (run S7) was made on the design of commit 2a77ddc and was not repeated on the present design.
 
-| row | limit | predicted (card, flat) | capacitance only (C11) | where (C11) | margin (C11) | card's coefficients, extracted (T6) |
-|---|---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 69.16, 69.35 dB | 69.34 dB | ff, 125 C, 1.62 V | 9.34 dB | 69.15 dB |
-| ugbw | at least 20 MHz | 24.44, 25.49 MHz | 23.77 MHz | ss, 125 C, 1.62 V | 3.77 MHz | 22.81 MHz |
-| phase_margin | at least 60 deg | 67.66, 71.26 deg | 69.95 deg | ff, 125 C, 1.98 V | 9.95 deg | 66.59 deg |
-| cmfb_phase_margin | at least 50 deg | 58.55, 60.64 deg | 54.72 deg | ff, 125 C, 1.98 V | 4.72 deg | 52.87 deg |
-| cm_error | at most 20 mV | 2.49 mV | 0.93 mV | fs, 125 C, 1.62 V | 19.07 mV | 0.93 mV |
-| cm_error_mismatch | at most 20 mV | 13.83 mV (4 sigma) | 11.61 mV | tt, -40 C, 1.62 V, sample 16 | 8.39 mV | |
-| supply_current | at most 400 uA | 222.4 uA | 220.2 uA | sf, 125 C, 1.98 V | 179.8 uA | 220.2 uA |
-| output_offset (own) | at most 20 mV | 0 | 0.73 uV | sf, -40 C, 1.98 V | 20.00 mV | 0.86 uV |
-| output_offset_mismatch (own) | at most 20 mV | 9.94 mV (4 sigma) | 8.32 mV | tt, 125 C, 1.62 V, sample 5 | 11.68 mV | |
-| startup_trip (own) | 20 to 400 mV | 44.0 mV | 44.80 mV | fs, -40 C, 1.62 V | 24.80 mV | |
-| startup_trip_mismatch (own) | 20 to 400 mV | 31.99 mV (4 sigma) | 37.73 mV | tt, -40 C, 1.62 V, sample 10 | 17.73 mV | |
-| input_noise (stretch) | at most 30 nV/rtHz | 75.26 nV/rtHz | 75.31 nV/rtHz | ss | missed by 45.3 nV/rtHz | |
+| row | limit | predicted (card, flat) | capacitance only (C11) | where (C11) | margin (C11) | card's coefficients, extracted (T6) | with wire resistance (R8) |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 69.16, 69.35 dB | 69.34 dB | ff, 125 C, 1.62 V | 9.34 dB | 69.15 dB | 69.31 dB |
+| ugbw | at least 20 MHz | 24.44, 25.49 MHz | 23.77 MHz | ss, 125 C, 1.62 V | 3.77 MHz | 22.81 MHz | 23.66 MHz |
+| phase_margin | at least 60 deg | 67.66, 71.26 deg | 69.95 deg | ff, 125 C, 1.98 V | 9.95 deg | 66.59 deg | 69.50 deg |
+| cmfb_phase_margin | at least 50 deg | 58.55, 60.64 deg | 54.72 deg | ff, 125 C, 1.98 V | 4.72 deg | 52.87 deg | 54.32 deg |
+| cm_error | at most 20 mV | 2.49 mV | 0.93 mV | fs, 125 C, 1.62 V | 19.07 mV | 0.93 mV | 0.96 mV |
+| cm_error_mismatch | at most 20 mV | 13.83 mV (4 sigma) | 11.61 mV | tt, -40 C, 1.62 V, sample 16 | 8.39 mV | | |
+| supply_current | at most 400 uA | 222.4 uA | 220.2 uA | sf, 125 C, 1.98 V | 179.8 uA | 220.2 uA | 217.3 uA |
+| output_offset (own) | at most 20 mV | 0 | 0.73 uV | sf, -40 C, 1.98 V | 20.00 mV | 0.86 uV | 4.4 uV |
+| output_offset_mismatch (own) | at most 20 mV | 9.94 mV (4 sigma) | 8.32 mV | tt, 125 C, 1.62 V, sample 5 | 11.68 mV | | |
+| startup_trip (own) | 20 to 400 mV | 44.0 mV | 44.80 mV | fs, -40 C, 1.62 V | 24.80 mV | | 63.98 mV |
+| startup_trip_mismatch (own) | 20 to 400 mV | 31.99 mV (4 sigma) | 37.73 mV | tt, -40 C, 1.62 V, sample 10 | 17.73 mV | | |
+| input_noise (stretch) | at most 30 nV/rtHz | 75.26 nV/rtHz | 75.31 nV/rtHz | ss | missed by 45.3 nV/rtHz | | |
 
 The predicted column is the worst of the sizing code's prediction in `designs/sky130/fdota.toml`, with the resistors' bodies at the card's temperature coefficients and, for the loop rows, flat as ngspice simulates them; the mismatch rows are the systematic figure plus 4 standard deviations. The flat prediction of the loop rows lies within 0.2 % of the schematic (S7), against 1.8 to 3.1 % above it for the network of commit 7fc5670. The T4 column is the worst of the 30 combinations at -40 and 125 C on the extracted netlist with every body scaled to the card, which is what silicon would do. The thinnest margins are those of the CM loop margin (4.21 deg, 2.40 deg with the card's coefficients) and of the UGBW (3.40 MHz, 2.45 MHz), both at 125 C. The extraction takes 5.9 deg of the CM loop margin, because the bypass capacitors are small (about half the gate capacitance of `M8`), so the wiring weighs more against them; the targets aim 7.5 deg beyond the CM loop bound for that reason (the page "Sizing", "Targets"). The design of commit e1e4df3 (Miller and bypass capacitors of 16.9 and 7.5 um) gave 24.24 MHz, 68.62 deg and 54.75 deg after extraction (run C7), and that of commit 7fc5670 (17.2 and 7.1 um) 23.61 MHz, 69.81 deg and 54.01 deg (run C6). The mismatch rows of the extraction drew other samples than C7's with the same seeds, because the extracted netlist changed.
 

@@ -337,4 +337,14 @@ The committed design went through netlist, layout and the whole `signoff run` (r
 
 ## Speed
 
-`make speed` times `python3 -m sculpin size --kit sky130` on one core (`taskset -c 0`) from built tables, three times, each beside a fixed Python loop on the same core (`sum(k * k for k in range(10 ** 7))`), whose time gives the speed of the machine at that moment. Run B6, `make speed` on commit f1b2d24 with nothing else running, gave 7.74, 7.31 and 7.52 s for the sizing against 0.74, 0.69 and 0.62 s for the loop, that is 10.5, 10.6 and 12.1 loops. Run B5 on commit 0a79aaf, before this page's network, gave 7.76, 9.29 and 8.17 s against 1.16, 0.66 and 0.76 s, while the machine's speed moved by 1.8 times within the run, so the ratio is the steadier figure: about 11 loops on a quiet core in both runs. The sizing is within the 10 s aimed for. Run B1 of commit a3adaad took 10.6 to 11.7 s for 75 candidates, where this search takes 413, because the tables are read with the weights of each bias kept, every quantity of a device read in one step, the loops solved at a quarter of the frequencies first, each candidate judged only by the parts of the prediction that its rows need, and the passive resistances kept. The budget of the architecture is 30 s a kit on 2 cores.
+`make speed` times `python3 -m sculpin size` on one core (`taskset -c 0`) from built tables, three times, for the committed targets, the refused `unreachable` case (which must exit 1) and the `high_gain` case, which needs longer groups. Each run follows a fixed Python loop on the same core (`sum(k * k for k in range(10 ** 7))`), whose time gives the speed of the machine at that moment, and is printed as a ratio to it.
+
+Run B17, `make speed` on commit ac2b59e (the search of commit 049f27a), gave:
+
+| targets | first round | second round | third round |
+|---|---|---|---|
+| committed | 25.78 s, 29.0 loops | 34.78 s, 25.6 loops | 30.35 s, 32.3 loops |
+| `unreachable` (refused) | 9.85 s, 11.6 loops | 11.40 s, 10.9 loops | 11.57 s, 12.6 loops |
+| `high_gain` (longer groups) | 171.3 s, 194.7 loops | 170.1 s, 191.2 loops | 180.3 s, 158.1 loops |
+
+The first round ran with nothing else on the machine; pytest shared it during the others. The committed targets take about 26 to 35 s, against the 30 s of the budget and the about 10 loops aimed for, which are missed: the bounded minimisation took 413 candidates in about 7.5 s (run B6), where the global search takes 1524 candidates at 108 points, two passes of the Sobol set because the first design's worst combinations added new ones. `high_gain` runs the whole search once for each group that the gain lengthens, three times in its first round. The step is one process on one core, so its time on 2 cores is the same.
