@@ -26,6 +26,8 @@ Two more runs of commit 1cbca24, one kit after the other, took 2 min 38 s and 3 
 
 ## Sizing
 
+`.ci/run` on a fresh clone of commit 7d9e0db (run B18), started with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on the 8-core machine while nothing else ran, exited 0 in 18 min 59 s of wall time with 62 min 32 s of CPU time (3565 s user, 187 s system), which is about 31 min on 2 cores, within the 45 min of the budget. Its steps took, as the Makefile times them: tables 1 min 31 s (SKY130) and 26 s (SG13G2) on 8 workers, pytest 8 min 49 s (1464 passed, 37 xfailed), sizing 29.5 s, netlist and layout 3 s, the sign-off 4 min 24 s ending `SIGNOFF OPEN ota_sky130 (not signed off): 6 passed; open: faults; not applicable: lef, goals`, `make rc` 50 s with every row met and `make tc` 2 min 19 s with no figure missed. Pytest is past its 3 min row, and the sign-off and the table step were not timed on 2 cores.
+
 Run B17 timed `make speed` on commit ac2b59e, with the global search: `python3 -m sculpin size --kit sky130` took 25.78, 34.78 and 30.35 s beside a loop of 0.89, 1.36 and 0.94 s (29.0, 25.6 and 32.3 loops), the refused `unreachable` case 9.85 to 11.57 s and the lengthening `high_gain` case 170 to 180 s (the page "Sizing", "Speed"). The committed targets thus lie about at the 30 s of the budget, past it in two of three rounds while pytest shared the machine. The full pytest on commit ac2b59e took 472.6 s while `make speed` and `make rc` shared the machine, against the 3 min of its budget row, because eight of its tests size a targets file whole, the `high_gain` case of `tests/test_sizing.py` alone for about 3 min. Earlier, run B6 timed `make speed` on commit f1b2d24 from built tables with nothing else running: `python3 -m sculpin size --kit sky130` took 7.74, 7.31 and 7.52 s beside a loop of 0.74, 0.69 and 0.62 s. Run B5 timed `make speed` on commit 0a79aaf from built tables with nothing else running: `python3 -m sculpin size --kit sky130` on one core took 7.76, 9.29 and 8.17 s of wall time, beside a fixed Python loop of 1.16, 0.66 and 0.76 s on the same core (the page "Sizing", "Speed"), against the 10 s that the sizing issue asks for and the 30 s of the architecture's budget. The step is one process on one core, so its time on 2 cores is the same. Run B1 of commit a3adaad had taken 10.6 to 11.7 s.
 
 ## Whole CI run
