@@ -317,7 +317,7 @@ Run K5, `python3 -m sculpin.cases --kit sky130 --jobs 3` on commit 79ac4e5 (the 
 | `light_fast_gain` | 0.5 pF | 60 MHz, 68 dB | sized, 310.5 uA | every bound and aim met | 147.2 | 104.3 | refused, UGBW at most 44.84 MHz |
 | `unreachable` | 5 pF | 200 MHz | refused: UGBW at most 184.1 MHz, as it must be, with every other row named | | | | refused, 136.8 MHz |
 
-Three cases are sized against two in K3, and every sized case meets every bound and aim in ngspice on its schematic at every combination. `fast_full_supply` and `light_fast_gain` are new, and `high_gain` draws 215.5 uA against 289.6 uA. `gain_light_power`, which K3 sized, is refused. `Search.at` at the point of input gm/ID 22 and second-stage gm/ID 16 with loads of 1 um finds a candidate of 167.2 uA for it that meets every searched row (a script on commit 049f27a, not committed); the final check, with the CM error under mismatch, was not run on that candidate. The matching step judges the loads at the centre of the search's ranges, whose tail and input pair are small, and there it lengthens the loads to 2 um, which costs the CM loop its margin. The same step refuses `light_load` before the search runs. A matching step at the centre's least tail for the UGBW was tried in the working tree on commit 7b12328 (not committed): it kept `gain_light_power` refused and moved the committed design to 229.1 uA with loads of 0.75 um, because the start-up copies `M12` and `M15` follow the loads' length and carry more current when shorter. Raising the Sobol points to 64 and the refined points to 3 was tried the same way and changed none of the refusals. A third attempt on commit 7d9e0db (not committed) shortened the loads one grid step wherever the CM loop margin was missed with loads longer than the targets', and let the matching step start from its nearest length instead of refusing: `gain_light_power` then finds a design at 1 um loads that misses `cm_error_mismatch` (19.52 mV at tt, 125 C, 1.62 V against the 18 mV aimed for), so the loads alternate between 1 and 2 um for the six rounds of lengthening and the case is refused. That case lies between the CM error under mismatch, which longer loads or a larger tail hold, and the CM loop margin, which shorter loads hold, at the least current, and the search does not judge the CM error under mismatch at its points, so it does not raise the tail for it. `light_load` misses the CM loop margin at every length from 4 um down in the same attempt. Every refused case stands in `signoff/pending` as `sculpin:sizing:CASE` with its figures; no hand calculation shows any of them out of the topology's reach.
+Three cases are sized against two in K3, and every sized case meets every bound and aim in ngspice on its schematic at every combination. `fast_full_supply` and `light_fast_gain` are new, and `high_gain` draws 215.5 uA against 289.6 uA. `gain_light_power`, which K3 sized, is refused. `Search.at` at the point of input gm/ID 22 and second-stage gm/ID 16 with loads of 1 um finds a candidate of 167.2 uA for it that meets every searched row (a script on commit 049f27a, not committed); the final check, with the CM error under mismatch, was not run on that candidate. The matching step judges the loads at the centre of the search's ranges, whose tail and input pair are small, and there it lengthens the loads to 2 um, which costs the CM loop its margin. The same step refuses `light_load` before the search runs. A matching step at the centre's least tail for the UGBW was tried in the working tree on commit 7b12328 (not committed): it kept `gain_light_power` refused and moved the committed design to 229.1 uA with loads of 0.75 um, because the start-up copies `M12` and `M15` follow the loads' length and carry more current when shorter. Raising the Sobol points to 64 and the refined points to 3 was tried the same way and changed none of the refusals. A third attempt on commit 7d9e0db (not committed) shortened the loads one grid step wherever the CM loop margin was missed with loads longer than the targets', and let the matching step start from its nearest length instead of refusing: `gain_light_power` then finds a design at 1 um loads that misses `cm_error_mismatch` (19.52 mV at tt, 125 C, 1.62 V against the 18 mV aimed for), so the loads alternate between 1 and 2 um for the six rounds of lengthening and the case is refused. That case lies between the CM error under mismatch, which longer loads or a larger tail hold, and the CM loop margin, which shorter loads hold, at the least current, and the search does not judge the CM error under mismatch at its points, so it does not raise the tail for it. `light_load` misses the CM loop margin at every length from 4 um down in the same attempt. A fourth attempt, on a copy of commit 75a0488 (not committed), added the CM error under mismatch to the rows that the search judges at its points, with the shortening of the third: the committed targets gave the same design (1528 candidates against 1524), and `gain_light_power` and `low_power` were refused on `cm_error_mismatch` at 19.52 mV after six rounds, `mid_load` on its supply current (395.3 uA against 350) and `light_load` as before. Every refused case stands in `signoff/pending` as `sculpin:sizing:CASE` with its figures; no hand calculation shows any of them out of the topology's reach.
 
 The largest proof error of each sized case is again the systematic CM error at fs or ff (-91.3 % for `fast_full_supply` at fs, 27 C, 1.8 V, of a figure below 3 mV), as for the committed design.
 
