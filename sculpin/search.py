@@ -269,25 +269,6 @@ class Search:
         self.cache[key] = found
         return found
 
-    def supply(self, choice):
-        """Worst supply current of a candidate at its watched combinations, or None where it has no operating point.
-
-        A candidate priced here is no candidate of the supply-current row: only those judged on every searched row
-        name its best figure.
-        """
-        key = (choice, "supply")
-        if key not in self.cache:
-            self.evaluations += 1
-            try:
-                sized = steps.build(self.m, self.targets, choice, self.all)
-                rows = evaluate(self.m, sized, self.combinations(("supply_current",)), names=("supply_current",))
-            except model.Infeasible as error:
-                self.reasons.append(str(error))
-                self.cache[key] = None
-            else:
-                self.cache[key] = worst(rows, "idd_ua", "max")[0]
-        return self.cache[key]
-
     def least_supply(self, choice):
         """A lower bound of a candidate's supply current in uA from its mirror counts alone, without a build.
 

@@ -208,7 +208,6 @@ def test_a_candidate_off_the_tables_grid_is_refused_not_raised(fresh, field, val
     assert fit is False and sized is None and isinstance(error, model.Infeasible)
     assert trial.reasons == [str(error)] and f"gm/ID = {value:g} /V lies outside" in str(error)
     assert trial.fits(choice, ("ugbw",))[2] is error and trial.evaluations == 1
-    assert trial.supply(choice) is None
 
 
 def test_least_supply_is_a_lower_bound_near_the_supply_current(fresh):
